@@ -1,0 +1,64 @@
+* colpre block bench: bitline recovery after a full-swing write (budget: VDD - 10 mV within 15 ns at ss)
+* Load per bitline: 16 cells (WL = 0, their MN5/MN6 drains), 10 fF of wire, the colmux's gate on it.
+* The write left BL at 0 and BLB at VDD (set by .ic: the write driver is released as PCH_N falls).
+* PCH_N comes from a PWL through a kit buffer, loaded by the other 15 colpre of the bit slice.
+Vdd vdd 0 {vdd}
+Vdrv vddd 0 {vdd}
+Vpch pchin 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)
+xbuf pch_n pchin vddd 0 sg13g2_buf_2
+xdut bl blb pch_n vdd colpre
+* PCH_N load: the other 15 colpre of the slice (their lines parked at VDD)
+xp1 vdd vdd pch_n vdd colpre
+xp2 vdd vdd pch_n vdd colpre
+xp3 vdd vdd pch_n vdd colpre
+xp4 vdd vdd pch_n vdd colpre
+xp5 vdd vdd pch_n vdd colpre
+xp6 vdd vdd pch_n vdd colpre
+xp7 vdd vdd pch_n vdd colpre
+xp8 vdd vdd pch_n vdd colpre
+xp9 vdd vdd pch_n vdd colpre
+xp10 vdd vdd pch_n vdd colpre
+xp11 vdd vdd pch_n vdd colpre
+xp12 vdd vdd pch_n vdd colpre
+xp13 vdd vdd pch_n vdd colpre
+xp14 vdd vdd pch_n vdd colpre
+xp15 vdd vdd pch_n vdd colpre
+* the column: 16 cells with WL = 0, CSL = 0, lines grounded, row tails on
+xc0 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc1 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc2 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc3 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc4 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc5 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc6 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc7 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc8 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc9 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc10 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc11 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc12 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc13 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc14 bl blb 0 0 0 0 vt vdd 0 bitcell
+xc15 bl blb 0 0 0 0 vt vdd 0 bitcell
+xt vt vdd 0 rowtail
+* colmux on each line: one deselected transmission gate (S = 0, S_N = VDD)
+xmux bl vdd vdd vdd blb vdd vdd vdd 0 0 0 0 vdd vdd vdd vdd dl dlb vdd 0 colmux
+cdl dl 0 5f
+cdlb dlb 0 5f
+* wire estimate
+cwbl bl 0 10f
+cwblb blb 0 10f
+.ic v(bl)=0 v(blb)={vdd} v(dl)={vdd} v(dlb)={vdd}
++ v(xc0.l)=0 v(xc1.l)={vdd} v(xc2.l)=0 v(xc3.l)={vdd} v(xc4.l)=0 v(xc5.l)={vdd} v(xc6.l)=0 v(xc7.l)={vdd}
++ v(xc8.l)=0 v(xc9.l)={vdd} v(xc10.l)=0 v(xc11.l)={vdd} v(xc12.l)=0 v(xc13.l)={vdd} v(xc14.l)=0 v(xc15.l)={vdd}
+.tran 5p 18n
+* PCH_N 50% fall to each line's last crossing of VDD - 10 mV
+.meas tran tpch when v(pch_n)='0.5*vdd' fall=1
+.meas tran tbl when v(bl)='vdd-0.01' rise=last
+.meas tran tblb when v(blb)='vdd-0.01' rise=last
+.meas tran t_pre_ns param='(max(tbl,tblb)-tpch)*1e9'
+* droop left at the end of the 15 ns window (mV below VDD, worst line)
+.meas tran blend find v(bl) at=16n
+.meas tran blbend find v(blb) at=16n
+.meas tran pre_end_droop_mv param='(vdd-min(blend,blbend))*1e3'
+.end

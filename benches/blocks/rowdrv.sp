@@ -1,0 +1,66 @@
+* rowdrv block bench: WLE to WL delay on a real row, and PD held at VDD in every slot (D12)
+* The DUT drives the WL of a row of 16 cells (their 32 gates) plus 10 fF of wire; PD drives that row's tail.
+* WLE is shared with the 15 other row drivers (PB = 0 there), driven through a kit buffer.
+* Access 1 (0-20 ns): row selected, WLE in slot 1 (a read: CSL = 0, bitlines held at VDD).
+* Access 2 (20-40 ns): row deselected (PB = 0), WLE in slot 1 again: WL must stay low.
+Vdd vdd 0 {vdd}
+Vdrv vddd 0 {vdd}
+Vwle wlein 0 pwl(0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0)
+Vpb pbin 0 pwl(0 {vdd} 20n {vdd} 20.15n 0)
+xbw wle wlein vddd 0 sg13g2_buf_4
+xbpa pa vddd vddd 0 sg13g2_buf_2
+xbpb pb pbin vddd 0 sg13g2_buf_2
+xdut pa pb wle wl pd vdd 0 rowdrv
+* the 15 other row drivers on WLE, deselected; their WL carry 45 fF each
+xo1 pa 0 wle wo1 pdo vdd 0 rowdrv
+xo2 pa 0 wle wo2 pdo vdd 0 rowdrv
+xo3 pa 0 wle wo3 pdo vdd 0 rowdrv
+xo4 pa 0 wle wo4 pdo vdd 0 rowdrv
+xo5 pa 0 wle wo5 pdo vdd 0 rowdrv
+xo6 pa 0 wle wo6 pdo vdd 0 rowdrv
+xo7 pa 0 wle wo7 pdo vdd 0 rowdrv
+xo8 pa 0 wle wo8 pdo vdd 0 rowdrv
+xo9 pa 0 wle wo9 pdo vdd 0 rowdrv
+xo10 pa 0 wle wo10 pdo vdd 0 rowdrv
+xo11 pa 0 wle wo11 pdo vdd 0 rowdrv
+xo12 pa 0 wle wo12 pdo vdd 0 rowdrv
+xo13 pa 0 wle wo13 pdo vdd 0 rowdrv
+xo14 pa 0 wle wo14 pdo vdd 0 rowdrv
+xo15 pa 0 wle wo15 pdo vdd 0 rowdrv
+cpdo pdo 0 200f
+* the row: 16 cells, alternating data, CSL = 0, lines grounded, bitlines at VDD (precharged)
+xc0 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc1 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc2 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc3 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc4 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc5 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc6 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc7 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc8 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc9 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc10 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc11 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc12 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc13 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc14 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc15 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xt vt pd 0 rowtail
+cwl wl 0 10f
+.ic v(xc0.l)=0 v(xc1.l)={vdd} v(xc2.l)=0 v(xc3.l)={vdd} v(xc4.l)=0 v(xc5.l)={vdd} v(xc6.l)=0 v(xc7.l)={vdd}
++ v(xc8.l)=0 v(xc9.l)={vdd} v(xc10.l)=0 v(xc11.l)={vdd} v(xc12.l)=0 v(xc13.l)={vdd} v(xc14.l)=0 v(xc15.l)={vdd}
+.tran 5p 40n
+* WLE 50% (at the DUT pin) to WL 50%, rise and fall
+.meas tran twr trig v(wle) val='0.5*vdd' rise=1 targ v(wl) val='0.5*vdd' rise=1
+.meas tran twf trig v(wle) val='0.5*vdd' fall=1 targ v(wl) val='0.5*vdd' fall=1
+.meas tran twe trig v(wl) val='0.1*vdd' rise=1 targ v(wl) val='0.9*vdd' rise=1
+.meas tran t_wle_wl_ns param='twr*1e9'
+.meas tran t_wle_wl_fall_ns param='twf*1e9'
+.meas tran t_wl_edge_ns param='twe*1e9'
+* deselected row: WL stays low through the second WLE pulse (mV)
+.meas tran wl_unsel_max_mv_raw max v(wl) from=21n to=40n
+.meas tran wl_unsel_max_mv param='wl_unsel_max_mv_raw*1e3'
+* PD at VDD in every slot of both accesses
+.meas tran pd_min_v min v(pd) from=0.5n to=40n
+.meas tran pd_droop_mv param='(vdd-pd_min_v)*1e3'
+.end

@@ -1,0 +1,110 @@
+* RevTenCell hsel bench (the project's own, design review D1, D2): the cell under test column-half-
+* selected while another row of its column is written with the opposite data: WL = 0, CSL = 1, AE = 1,
+* D = dat, so coldrv raises the line of the written data and grounds the other; the cell holds not dat,
+* and its 1-node is pulled through MN3-MN7 (dat = 1: H toward VSSR) or MN4-MN8 (dat = 0: L toward VSSL)
+* against its PMOS alone. The 15 other cells of the column hold not dat too (all-opposite column, D7).
+* Part 1, hsel_mv: the butterfly under that bias. The loop of the cell is broken at L (then at H) by a
+* source through 1 ohm, the other side left through 1e15 ohm; the forced node is ramped 0 to VDD in
+* 30 ns (30 mV/ns, about 0.1 of the half-cell's settling per step), slow enough to be static, in a
+* transient so that the .ic states of the other cells hold (a DC operating point loses them).
+* revmeas.snm takes the largest square in each lobe of both butterflies (dat = 1 and 0).
+* Part 2, hsel_flips: 7 ns from a read of the cell's row, with both storage nodes free: the read (WL
+* = 1, bitlines precharged) leaves the Y node on the 0 side near VDD - Vtn and the one on the 1 side at
+* 0 V (D2); WL falls at 0.2 ns, AE rises at 0.5 ns, CSLE at 1.5 ns (CSL at coldrv's edge rate), and the
+* cell must still hold not dat 5 ns after CSL rose. Both data are run (alterparam and reset keep the
+* sample's mismatch); revmeas.snm checks the start states and prints hsel_flips.
+.include slice.inc
+.param dat=1 rl=1 rh=1e15 force=0 ramp=0 tread=0
+
+Vsup vdd 0 {vdd}
+* bench drivers' own supply
+Vio vio 0 {vdd}
+
+xs bl blb wl pd pch_n s d ae csle mbl mblb csl vssl vssr vt vdd 0 mslice
+
+* Bitlines stay precharged (PCH_N = 0): with WL = 0 the cell does not see them.
+Vs_pch s_pch 0 0
+xdr_pch pch_n s_pch vio 0 sg13g2_buf_2
+Vs_s   s_s   0 {vdd}
+xdr_s  s  s_s  vio 0 sg13g2_buf_2
+Vs_d   s_d   0 {vdd*dat}
+xdr_d  d  s_d  vio 0 sg13g2_buf_2
+Vs_pd  s_pd  0 {vdd}
+xdr_pd pd s_pd vio 0 sg13g2_buf_2
+* Part 1 (tread = 0): AE and CSLE high from the start, WL low. Part 2 (tread = 1): a read, then the
+* write order of D2.
+Vs_ae  s_ae  0 pwl(0 {vdd*(1-tread)} 0.5n {vdd*(1-tread)} 0.65n {vdd})
+xdr_ae ae s_ae vio 0 sg13g2_buf_2
+Vs_cs  s_cs  0 pwl(0 {vdd*(1-tread)} 1.5n {vdd*(1-tread)} 1.65n {vdd})
+xdr_cs csle s_cs vio 0 sg13g2_buf_2
+Vs_wl  s_wl  0 pwl(0 {vdd*tread} 0.2n {vdd*tread} 0.35n 0)
+xdr_wl wl s_wl vio 0 sg13g2_buf_4
+
+* Loop breakers (part 1 only: in part 2 both sides are left through 1e15 ohm)
+Vfl fl 0 pwl(0 0 0.5n 0 30.5n {vdd})
+Rfl fl xs.xdut.l {rl}
+Vfh fh 0 pwl(0 0 0.5n 0 30.5n {vdd})
+Rfh fh xs.xdut.h {rh}
+
+.ic v(xs.xdut.l)={vdd*(1-dat)} v(xs.xdut.h)={vdd*dat} v(xs.xc1.l)={vdd*(1-dat)} v(xs.xc1.h)={vdd*dat}
++ v(xs.xc2.l)={vdd*(1-dat)} v(xs.xc2.h)={vdd*dat} v(xs.xc3.l)={vdd*(1-dat)} v(xs.xc3.h)={vdd*dat}
++ v(xs.xc4.l)={vdd*(1-dat)} v(xs.xc4.h)={vdd*dat} v(xs.xc5.l)={vdd*(1-dat)} v(xs.xc5.h)={vdd*dat}
++ v(xs.xc6.l)={vdd*(1-dat)} v(xs.xc6.h)={vdd*dat} v(xs.xc7.l)={vdd*(1-dat)} v(xs.xc7.h)={vdd*dat}
++ v(xs.xc8.l)={vdd*(1-dat)} v(xs.xc8.h)={vdd*dat} v(xs.xc9.l)={vdd*(1-dat)} v(xs.xc9.h)={vdd*dat}
++ v(xs.xc10.l)={vdd*(1-dat)} v(xs.xc10.h)={vdd*dat} v(xs.xc11.l)={vdd*(1-dat)} v(xs.xc11.h)={vdd*dat}
++ v(xs.xc12.l)={vdd*(1-dat)} v(xs.xc12.h)={vdd*dat} v(xs.xc13.l)={vdd*(1-dat)} v(xs.xc13.h)={vdd*dat}
++ v(xs.xc14.l)={vdd*(1-dat)} v(xs.xc14.h)={vdd*dat} v(xs.xc15.l)={vdd*(1-dat)} v(xs.xc15.h)={vdd*dat}
++ v(xs.xm1.l)={vdd*(1-dat)} v(xs.xm1.h)={vdd*dat} v(xs.xm2.l)={vdd*(1-dat)} v(xs.xm2.h)={vdd*dat}
++ v(xs.xm3.l)={vdd*(1-dat)} v(xs.xm3.h)={vdd*dat} v(xs.xu1.l)={vdd*(1-dat)} v(xs.xu1.h)={vdd*dat}
++ v(xs.xu2.l)={vdd*(1-dat)} v(xs.xu2.h)={vdd*dat} v(xs.xu3.l)={vdd*(1-dat)} v(xs.xu3.h)={vdd*dat}
++ v(xs.xu4.l)={vdd*(1-dat)} v(xs.xu4.h)={vdd*dat} v(xs.xu5.l)={vdd*(1-dat)} v(xs.xu5.h)={vdd*dat}
++ v(xs.xu6.l)={vdd*(1-dat)} v(xs.xu6.h)={vdd*dat} v(xs.xu7.l)={vdd*(1-dat)} v(xs.xu7.h)={vdd*dat}
++ v(xs.xu8.l)={vdd*(1-dat)} v(xs.xu8.h)={vdd*dat} v(xs.xu9.l)={vdd*(1-dat)} v(xs.xu9.h)={vdd*dat}
++ v(xs.xu10.l)={vdd*(1-dat)} v(xs.xu10.h)={vdd*dat} v(xs.xu11.l)={vdd*(1-dat)} v(xs.xu11.h)={vdd*dat}
++ v(xs.xu12.l)={vdd*(1-dat)} v(xs.xu12.h)={vdd*dat}
+
+* Gear held to order 2 with a tighter truncation check (trtol 1), and gmin 1e-11 S (10 pA at 1 V, far
+* below any cell current): with the defaults one sample in four stopped with 'timestep too small' on
+* node L at the flip (sf -40 C); gmin alone or a 1 Tohm rshunt only moved the failures to other samples.
+.option gmin=1e-11 maxord=2 trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+* ---- part 1: butterflies, dat = 1 then 0
+alterparam dat=1
+alterparam rl=1
+alterparam rh=1e15
+reset
+tran 50p 30.5n 0 300p
+wrdata hsel_l_d1.dat v(xs.xdut.l) v(xs.xdut.h)
+alterparam rl=1e15
+alterparam rh=1
+reset
+tran 50p 30.5n 0 300p
+wrdata hsel_h_d1.dat v(xs.xdut.h) v(xs.xdut.l)
+alterparam dat=0
+alterparam rl=1
+alterparam rh=1e15
+reset
+tran 50p 30.5n 0 300p
+wrdata hsel_l_d0.dat v(xs.xdut.l) v(xs.xdut.h)
+alterparam rl=1e15
+alterparam rh=1
+reset
+tran 50p 30.5n 0 300p
+wrdata hsel_h_d0.dat v(xs.xdut.h) v(xs.xdut.l)
+* ---- part 2: CSL rising on a cell fresh from a read, dat = 1 then 0
+alterparam tread=1
+alterparam rl=1e15
+alterparam rh=1e15
+alterparam dat=1
+reset
+tran 20p 6.5n 0 100p
+wrdata hsel_t_d1.dat v(csl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+alterparam dat=0
+reset
+tran 20p 6.5n 0 100p
+wrdata hsel_t_d0.dat v(csl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+.endc
+.end

@@ -1,0 +1,79 @@
+* RevTenCell wm bench: write margin with the column assist on, by a slow word-line sweep (D6).
+* Write of data dat into the cell under test, which holds the opposite; the 15 other cells of its
+* column hold the opposite too (all-opposite column, D7), and so do its three word-mates, which are
+* written with it (four flips on one tail). Order as in a write (D2): the data and AE settle first
+* (coldrv raises VSSL for dat = 1, VSSR for dat = 0), CSL rises at 1 ns with WL still at ground and
+* stays so for a whole 5 ns slot (a cell that the assist and CSL alone flip is a half-select failure,
+* D1), then WL is swept from 0 to VDD over 50 ns (18 mV/ns at 0.9 V), at most 200 ps a step. The flip
+* lags the static fold: at tt the margin reads 235 mV with a 20 ns sweep, 250 with 50 ns; a 100 ps
+* step moves it by 1.5 mV. The lag makes the figure smaller (conservative). WL is the swept bias, so it
+* comes straight from its source; every other port comes through a kit buffer.
+* Both data are run (alterparam dat and reset keep the sample's mismatch); each run writes time,
+* V(WL), V(L), V(H), V(VDD) with wrdata, and revmeas.wm prints wm_mv = VDD - V(WL) at the flip, the
+* smaller of the two writes. A flip before WL leaves ground, a missing flip or a wrong starting
+* state is an invalid sample: revmeas.wm then prints no figure and fails the run.
+.include slice.inc
+.param dat=1
+
+Vsup vdd 0 {vdd}
+* bench drivers' own supply
+Vio vio 0 {vdd}
+
+xs bl blb wl pd pch_n s d ae csle mbl mblb csl vssl vssr vt vdd 0 mslice
+
+* Bitlines driven as the write driver does through the column mux: BLB = D, BL = not D
+Vs_blb s_blb 0 {vdd*dat}
+xdr_blb blb s_blb vio 0 sg13g2_buf_2
+Vs_bl  s_bl  0 {vdd*(1-dat)}
+xdr_bl bl s_bl vio 0 sg13g2_buf_2
+xdr_mblb mblb s_blb vio 0 sg13g2_buf_2
+xdr_mbl mbl s_bl vio 0 sg13g2_buf_2
+* Column controls through kit buffers: precharge off, column selected, data, AE then CSLE
+Vs_pch s_pch 0 {vdd}
+xdr_pch pch_n s_pch vio 0 sg13g2_buf_2
+Vs_s   s_s   0 {vdd}
+xdr_s  s  s_s  vio 0 sg13g2_buf_2
+Vs_d   s_d   0 {vdd*dat}
+xdr_d  d  s_d  vio 0 sg13g2_buf_2
+Vs_ae  s_ae  0 pwl(0 0 0.2n 0 0.35n {vdd})
+xdr_ae ae s_ae vio 0 sg13g2_buf_2
+Vs_cs  s_cs  0 pwl(0 0 1n 0 1.15n {vdd})
+xdr_cs csle s_cs vio 0 sg13g2_buf_2
+Vs_pd  s_pd  0 {vdd}
+xdr_pd pd s_pd vio 0 sg13g2_buf_2
+* the swept word line
+Vwl wl 0 pwl(0 0 6n 0 56n {vdd})
+
+.ic v(xs.xdut.l)={vdd*(1-dat)} v(xs.xdut.h)={vdd*dat} v(xs.xc1.l)={vdd*(1-dat)} v(xs.xc1.h)={vdd*dat}
++ v(xs.xc2.l)={vdd*(1-dat)} v(xs.xc2.h)={vdd*dat} v(xs.xc3.l)={vdd*(1-dat)} v(xs.xc3.h)={vdd*dat}
++ v(xs.xc4.l)={vdd*(1-dat)} v(xs.xc4.h)={vdd*dat} v(xs.xc5.l)={vdd*(1-dat)} v(xs.xc5.h)={vdd*dat}
++ v(xs.xc6.l)={vdd*(1-dat)} v(xs.xc6.h)={vdd*dat} v(xs.xc7.l)={vdd*(1-dat)} v(xs.xc7.h)={vdd*dat}
++ v(xs.xc8.l)={vdd*(1-dat)} v(xs.xc8.h)={vdd*dat} v(xs.xc9.l)={vdd*(1-dat)} v(xs.xc9.h)={vdd*dat}
++ v(xs.xc10.l)={vdd*(1-dat)} v(xs.xc10.h)={vdd*dat} v(xs.xc11.l)={vdd*(1-dat)} v(xs.xc11.h)={vdd*dat}
++ v(xs.xc12.l)={vdd*(1-dat)} v(xs.xc12.h)={vdd*dat} v(xs.xc13.l)={vdd*(1-dat)} v(xs.xc13.h)={vdd*dat}
++ v(xs.xc14.l)={vdd*(1-dat)} v(xs.xc14.h)={vdd*dat} v(xs.xc15.l)={vdd*(1-dat)} v(xs.xc15.h)={vdd*dat}
++ v(xs.xm1.l)={vdd*(1-dat)} v(xs.xm1.h)={vdd*dat} v(xs.xm2.l)={vdd*(1-dat)} v(xs.xm2.h)={vdd*dat}
++ v(xs.xm3.l)={vdd*(1-dat)} v(xs.xm3.h)={vdd*dat} v(xs.xu1.l)={vdd*(1-dat)} v(xs.xu1.h)={vdd*dat}
++ v(xs.xu2.l)={vdd*(1-dat)} v(xs.xu2.h)={vdd*dat} v(xs.xu3.l)={vdd*(1-dat)} v(xs.xu3.h)={vdd*dat}
++ v(xs.xu4.l)={vdd*(1-dat)} v(xs.xu4.h)={vdd*dat} v(xs.xu5.l)={vdd*(1-dat)} v(xs.xu5.h)={vdd*dat}
++ v(xs.xu6.l)={vdd*(1-dat)} v(xs.xu6.h)={vdd*dat} v(xs.xu7.l)={vdd*(1-dat)} v(xs.xu7.h)={vdd*dat}
++ v(xs.xu8.l)={vdd*(1-dat)} v(xs.xu8.h)={vdd*dat} v(xs.xu9.l)={vdd*(1-dat)} v(xs.xu9.h)={vdd*dat}
++ v(xs.xu10.l)={vdd*(1-dat)} v(xs.xu10.h)={vdd*dat} v(xs.xu11.l)={vdd*(1-dat)} v(xs.xu11.h)={vdd*dat}
++ v(xs.xu12.l)={vdd*(1-dat)} v(xs.xu12.h)={vdd*dat}
+
+* Gear held to order 2 with a tighter truncation check (trtol 1), and gmin 1e-11 S (10 pA at 1 V, far
+* below any cell current): with the defaults one sample in four stopped with 'timestep too small' on
+* node L at the flip (sf -40 C); gmin alone or a 1 Tohm rshunt only moved the failures to other samples.
+.option gmin=1e-11 maxord=2 trtol=1
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 50p 56n 0 200p
+wrdata wm_d1.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+alterparam dat=0
+reset
+tran 50p 56n 0 200p
+wrdata wm_d0.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+.endc
+.end

@@ -1,0 +1,165 @@
+"""Scorer of the pattern bench: bit errors and half-select upsets from the sampled array map.
+
+The deck (benches/pattern.sp, written by scripts/gen_benches.py) samples both storage nodes of all 256
+cells and the four outputs Q on a 5 ns grid and writes them with wrdata to pattern.dat in its run folder.
+benches/pattern.expect.json lists the checks: the initial map (before the first access), then, for
+every access, the expected map after it, the written cells (writes) or the expected Q (reads), and the
+time to sample (the middle of slot 7).
+
+A cell reads 1 where v(L) - v(H) > +VDD/2, 0 where it is below -VDD/2, and is unsettled in between
+(an unsettled cell is never right). Q reads 1 above 0.8 VDD, 0 below 0.2 VDD, undecided in between.
+
+bit_errors: read-back bits of Q that are not the expected word, plus written cells that do not hold
+    the written bit right after their write.
+half_select_upsets: cells not written by an access that are wrong after it although they were right
+    before it (each upset counted once, when it happens).
+The initial map must be exactly the one set by .ic (design review D11), and the operating point must
+not have fallen back to a transient one; otherwise the run is invalid and no figure is printed.
+"""
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+ROWS, COLS, BITS = 16, 16, 4
+
+
+class PatternError(Exception):
+    """The run can't be scored: the figures would mean nothing."""
+
+
+def node(r, p, side):
+    return f"v(xdut.xarr.xr{r}c{p}.{side})"
+
+
+def load_samples(path):
+    """wrdata output with wr_singlescale and wr_vecnames: a header of names, then rows of numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise PatternError(f"no sample file {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise PatternError(f"{path} holds no samples")
+    names = [name.lower() for name in lines[0]]
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise PatternError(f"{path} line {number}: {len(words)} values for {len(names)} names")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PatternError(f"{path} line {number} is not numeric") from None
+        if not all(map(math.isfinite, values)):
+            raise PatternError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    return names, rows
+
+
+def sample_at(names, rows, t_ns):
+    """{name: value} of the sample row at t_ns (within 1 ps); the grid must hold that time."""
+    for values in rows:
+        if abs(values[0] * 1e9 - t_ns) < 1e-3:
+            return dict(zip(names[1:], values[1:]))
+    raise PatternError(f"no sample at {t_ns} ns")
+
+
+def cell_value(sample, r, p, vdd):
+    try:
+        d = sample[node(r, p, "l")] - sample[node(r, p, "h")]
+    except KeyError as missing:
+        raise PatternError(f"the samples lack {missing}") from None
+    return 1 if d > vdd / 2 else 0 if d < -vdd / 2 else None
+
+
+def q_value(sample, b, vdd):
+    try:
+        v = sample[f"v(q{b})"]
+    except KeyError:
+        raise PatternError(f"the samples lack v(q{b})") from None
+    return 1 if v > 0.8 * vdd else 0 if v < 0.2 * vdd else None
+
+
+def score(expect, names, rows, vdd):
+    """Return (bit_errors, half_select_upsets, notes)."""
+    checks = expect["checks"]
+    if not checks or checks[0]["kind"] != "initial":
+        raise PatternError("the expectations start with no initial map")
+    bit_errors, upsets, notes = 0, 0, []
+    right_before = None
+    for check in checks:
+        sample = sample_at(names, rows, check["t_ns"])
+        want = [[int(ch) for ch in line] for line in check["map"]]
+        if len(want) != ROWS or any(len(line) != COLS for line in want):
+            raise PatternError(f"the expected map at {check['t_ns']} ns is not {ROWS} x {COLS}")
+        got = [[cell_value(sample, r, p, vdd) for p in range(COLS)] for r in range(ROWS)]
+        right = [[got[r][p] == want[r][p] for p in range(COLS)] for r in range(ROWS)]
+        if check["kind"] == "initial":
+            wrong = [(r, p) for r in range(ROWS) for p in range(COLS) if not right[r][p]]
+            if wrong:
+                raise PatternError(f"the initial map is not the one set: {len(wrong)} cells differ, first {wrong[0]}")
+            right_before = right
+            continue
+        written = set()
+        if check["kind"] == "write":
+            c = check["col"]
+            written = {(check["row"], 4 * b + c) for b in range(BITS)}
+            for r, p in sorted(written):
+                if not right[r][p]:
+                    bit_errors += 1
+                    notes.append(f"access {check['access']}: cell ({r},{p}) does not hold the written bit")
+        elif check["kind"] == "read":
+            for b in range(BITS):
+                expected = int(check["q"][3 - b])
+                q = q_value(sample, b, vdd)
+                if q != expected:
+                    bit_errors += 1
+                    notes.append(f"access {check['access']}: Q{b} = {q}, expected {expected}")
+        elif check["kind"] != "hold":  # hold: an idle span, only the map is compared
+            raise PatternError(f"unknown access kind {check['kind']!r}")
+        for r in range(ROWS):
+            for p in range(COLS):
+                if (r, p) not in written and right_before[r][p] and not right[r][p]:
+                    upsets += 1
+                    notes.append(f"access {check['access']}: cell ({r},{p}) upset to {got[r][p]}")
+        right_before = right
+    return bit_errors, upsets, notes
+
+
+def check_log(path):
+    """The deck's log must exist, show that the operating point converged without ngspice's transient
+    fallback (design review D11), and show no aborted analysis (linearize fills a cut run with zeros)."""
+    path = Path(path)
+    if not path.is_file():
+        raise PatternError(f"no log {path}")
+    text = path.read_text(errors="replace").lower()
+    if "transient op" in text:
+        raise PatternError("the operating point fell back to a transient one (design review D11)")
+    for sign in ("timestep too small", "simulation(s) aborted", "no simulations run"):
+        if sign in text:
+            raise PatternError(f"the simulation stopped early ('{sign}'): its samples past that point are not the circuit's")
+
+
+def main(argv=None):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    expect_path = Path(argv[0] if argv else "benches/pattern.expect.json")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        expect = json.loads(expect_path.read_text())
+        check_log(folder / "run.log")
+        names, rows = load_samples(folder / expect.get("samples", "pattern.dat"))
+        bit_errors, upsets, notes = score(expect, names, rows, vdd)
+    except (PatternError, KeyError, ValueError, OSError) as error:
+        print(f"error: pattern scorer: {error}")
+        return 1
+    for line in notes[:40]:
+        print("note:", line)
+    labels = expect.get("figures", {})
+    if any(check["kind"] in ("read", "write") for check in expect["checks"]):
+        print(f"{labels.get('bit_errors', 'bit_errors')} = {bit_errors}")
+    print(f"{labels.get('upsets', 'half_select_upsets')} = {upsets}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,106 @@
+"""Write margin by word-line sweep: wm_mv = VDD - V(WL) where the written cell flips.
+
+The deck (benches/wm.sp) writes each data value once into a cell holding the opposite, with the
+column assist on and WL swept slowly up from ground, and writes one wrdata file a write
+(`set wr_singlescale`, a header line allowed), columns:
+    time, V(WL), V(L), V(H), V(VDD)
+    wm_d1.dat  writing 1: the cell starts at L = 0 and flips when V(L) - V(H) rises through 0
+    wm_d0.dat  writing 0: the cell starts at L = 1 and flips when V(L) - V(H) falls through 0
+For each write the flip is the first such crossing; V(WL) and V(VDD) there are interpolated.
+wm_mv is the smaller margin of the two writes (the sample's weaker side).
+
+An invalid sample prints no figure and exits 1 (design review D1, D10): a file missing, short or
+garbled; a start not in the opposite state (|V(L) - V(H)| < VDD/2 or the wrong sign at the first
+point); no flip at all; or a flip with WL still at ground (V(WL) below WL_GROUND_V), which is the cell
+flipped by CSL and the assist alone, a column half-select failure, not a good write margin.
+
+Usage: python3 -m revmeas.wm [FILE_D1 FILE_D0]   (default: wm_d1.dat, wm_d0.dat in $SIGNOFF_DIR)
+"""
+import os
+import sys
+
+import numpy as np
+
+WL_GROUND_V = 0.010    # WL below 10 mV has not left ground: both access devices are off
+MIN_POINTS = 20
+
+
+class WmError(Exception):
+    """The sample is invalid: no figure may be printed."""
+
+
+def read_sweep(path):
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as err:
+        raise WmError(f"{path}: can't read ({err.strerror})") from err
+    rows = []
+    for n, line in enumerate(lines, 1):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            vals = [float(p) for p in parts]
+        except ValueError:
+            if rows or n > 1:
+                raise WmError(f"{path}:{n}: not numbers: {line[:60]!r}")
+            continue
+        if len(vals) != 5:
+            raise WmError(f"{path}:{n}: expected time, V(WL), V(L), V(H), V(VDD)")
+        rows.append(vals)
+    if len(rows) < MIN_POINTS:
+        raise WmError(f"{path}: {len(rows)} points, too few for a sweep")
+    arr = np.array(rows)
+    if not np.all(np.isfinite(arr)) or np.any(np.diff(arr[:, 0]) < 0):
+        raise WmError(f"{path}: non-finite values or time not increasing")
+    return arr
+
+
+def margin(arr, data):
+    """wm in volts for one write of `data` (1: L rises; 0: L falls)."""
+    _, wl, l, h, vdd = arr.T
+    sgn = 1.0 if data == 1 else -1.0
+    d = sgn * (l - h)                        # negative before the flip, positive after
+    if not d[0] < -vdd[0] / 2:
+        raise WmError(f"write {data}: the cell does not start in the opposite state "
+                      f"(V(L) - V(H) = {l[0] - h[0]:+.3f} V)")
+    after = np.flatnonzero(d >= 0)
+    if after.size == 0:
+        raise WmError(f"write {data}: no flip, WL reached {wl.max():.3f} V")
+    i = after[0]
+    frac = -d[i - 1] / (d[i] - d[i - 1])     # d[i-1] < 0 <= d[i]
+    wl_flip = wl[i - 1] + frac * (wl[i] - wl[i - 1])
+    vdd_flip = vdd[i - 1] + frac * (vdd[i] - vdd[i - 1])
+    if wl_flip < WL_GROUND_V:
+        raise WmError(f"write {data}: flipped with WL at ground ({1e3 * wl_flip:.1f} mV): "
+                      f"a column half-select upset, not a write margin")
+    return vdd_flip - wl_flip
+
+
+def wm_mv(file_d1, file_d0):
+    m1 = margin(read_sweep(file_d1), 1)
+    m0 = margin(read_sweep(file_d0), 0)
+    return 1e3 * min(m1, m0), 1e3 * m1, 1e3 * m0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    if len(argv) not in (0, 2):
+        print("usage: python3 -m revmeas.wm [FILE_D1 FILE_D0]", file=sys.stderr)
+        return 2
+    files = argv or [os.path.join(run_dir, "wm_d1.dat"), os.path.join(run_dir, "wm_d0.dat")]
+    try:
+        total, m1, m0 = wm_mv(*files)
+    except WmError as err:
+        print(f"wm: invalid sample: {err}; no figure", file=sys.stderr)
+        return 1
+    print(f"wm_d1_mv = {m1:.2f}")
+    print(f"wm_d0_mv = {m0:.2f}")
+    print(f"wm_mv = {total:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,57 @@
+# Design notes: failures met on the way, with cause and fix
+
+Each note says what was run (bench, corner, schematic or model). All figures here are from
+schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn yet.
+
+## Column driver (coldrv)
+- **Pull-down too small for the column ground budget (D7).** With 12 um of line pull-down NMOS the
+  grounded assist line rose 23.5 mV at ff 1.32 V 85 C under the written cell plus 15 opposite cells
+  (about 31 uA each), leaving 6.5 mV of the 30 mV budget for wire resistance and mismatch.
+  Fix: 16 um in 16 fingers; 17.8 mV (bench blk_coldrv, ff).
+
+## Predecoder (predec)
+- **Miswired by its generator.** A shell function in the schematic's generator overwrote the loop
+  variable, so two inputs of each NAND3 went to VDD and VSS. Found by reading the netlist; fixed by
+  local names in the function. The block bench now counts decode errors over all eight input states
+  (a swap of two outputs gives 4).
+
+## Sense amplifier (sa)
+- **SR NAND latch driven straight from the StrongARM outputs remembered the last decision.** Near zero
+  input the decisions alternated 1, 0, 1: the NAND gates load SN and RN differently by the stored
+  state. Fix: a small inverter on each output, then an SR NOR latch.
+- **Offset sigma 17 mV with 1/0.25 um latch NMOS.** Switching mismatch on by device group: latch NMOS
+  pair 20.6 mV, input pair 5.1, latch PMOS 1.5, the rest 1.8. With DL/DLB at VDD the input pair is in
+  triode by the time the latch NMOS turn on, so its gain is only about 0.6. A weaker tail or longer
+  input devices did not help (17 to 16 mV, and ss delay 1.44 ns). Fix: latch NMOS 6/0.25 um and latch
+  PMOS 2/0.25 um: 7.9 mV sigma at tt over 40 samples, 1.16 ns at ss.
+- **Memory of tens of mV in one sample of 20** after the latch grew: after 1 ns of reset the losing
+  output was still 50 mV below the other. Fix: two equalizing PMOS (SN-RN, XP-XN) during reset.
+- **Offset bench artefact.** Feeding the bitlines through 5-20 kOhm let each strobe's kick-back move
+  the input by about 6% of the difference and broke the ramp's monotonic order. Fix: 1 kOhm source.
+
+## Margins (rsnm, wm, hsel)
+- **Write margin by DC sweep of WL.** The operating point under CSL = 1 and assist settled at the
+  cell's metastable point (L 0.34 V, H 0.44 V); the bench rejected it as a wrong starting state.
+  Fix: a transient WL ramp from .ic.
+- **Write margin with a 1 ns maximum step.** The two write directions disagreed (275 against 261 mV
+  at tt, where the cell is symmetric): integration error through the flip. Fix: at most 200 ps.
+- **Write margin at sf -40 C with mismatch: 'timestep too small' at the flip** in 11 of 40 samples
+  with default options, 3 of 40 with gmin=1e-11 maxord=2 trtol=1. Still open: the row stays
+  pending (a bisection on a stepped WL level, never integrating through the flip, is the next try).
+
+## Whole-macro benches
+- **Simulation time.** The first read bench (three accesses, 127.5 ns) took 630 s at tt: 3,600 PSP
+  devices cost about 60 ms a Newton iteration in ngspice, and a 0.1 ns maximum step forced ten points
+  a nanosecond. Fix: KLU (load time now dominates; 173 s against 310 s for 30 ns), no forced maximum
+  step in the pattern bench and reltol 1e-3 there alone (a functional bench): about 1.8 s a
+  nanosecond of simulated time, including the operating point.
+- **ngspice measures.** FIND of an expression or of v(a,b) at a time from another measure is not
+  accepted in a netlist .meas (AT= cannot name a measure); fixed with FIND ... WHEN and a PARAM
+  difference.
+- **The array's supply floated in the first pattern run.** All 256 cells sagged to about 0.43 V in the
+  first write. ngspice 45 rewrites a node named like a parameter (VDD, with the corner's .param vdd)
+  into a new node "{vdd}" when it stands past about the 96th node of an instance line; the array's
+  instance line has 114 nodes with VDD near the end, so the array's supply became a floating net.
+  Reads alone had passed on the charge held by .ic. Reproduced with a bare resistor subcircuit of 100
+  ports (80 do not show it). Fix: the array's ports start with VDD VSS (a change from the order in
+  the architecture's block table, stated in scripts/gen_array.py).
