@@ -36,6 +36,8 @@ import sys
 
 import numpy as np
 
+from .wrdata import read_rows
+
 GRID_V = 0.2e-3        # resampling step along c, volts: 0.2 mV, far below the mV the rows resolve
 MIN_POINTS = 20        # a VTC with fewer points is not a sweep
 
@@ -46,27 +48,8 @@ class SnmError(Exception):
 
 def read_vtc(path):
     """Return (forced, response) voltages from a wrdata file: the last two numeric columns."""
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as err:
-        raise SnmError(f"{path}: can't read ({err.strerror})") from err
-    rows = []
-    for n, line in enumerate(lines, 1):
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            vals = [float(p) for p in parts]
-        except ValueError:
-            if rows or n > 1:       # only the first line may be a header of names
-                raise SnmError(f"{path}:{n}: not numbers: {line[:60]!r}")
-            continue
-        if len(vals) < 3:
-            raise SnmError(f"{path}:{n}: expected sweep, forced and response columns")
-        rows.append(vals[-2:])
-    if len(rows) < MIN_POINTS:
-        raise SnmError(f"{path}: {len(rows)} points, a VTC needs at least {MIN_POINTS}")
+    rows = [vals[-2:] for vals in read_rows(path, SnmError, (3, None), MIN_POINTS,
+                                            "sweep, forced and response columns")]
     arr = np.array(rows)
     if not np.all(np.isfinite(arr)):
         raise SnmError(f"{path}: non-finite voltages")

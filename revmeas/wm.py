@@ -21,6 +21,8 @@ import sys
 
 import numpy as np
 
+from .wrdata import read_rows
+
 WL_GROUND_V = 0.010    # WL below 10 mV has not left ground: both access devices are off
 MIN_POINTS = 20
 
@@ -30,27 +32,7 @@ class WmError(Exception):
 
 
 def read_sweep(path):
-    try:
-        with open(path) as fh:
-            lines = fh.read().splitlines()
-    except OSError as err:
-        raise WmError(f"{path}: can't read ({err.strerror})") from err
-    rows = []
-    for n, line in enumerate(lines, 1):
-        parts = line.split()
-        if not parts:
-            continue
-        try:
-            vals = [float(p) for p in parts]
-        except ValueError:
-            if rows or n > 1:
-                raise WmError(f"{path}:{n}: not numbers: {line[:60]!r}")
-            continue
-        if len(vals) != 5:
-            raise WmError(f"{path}:{n}: expected time, V(WL), V(L), V(H), V(VDD)")
-        rows.append(vals)
-    if len(rows) < MIN_POINTS:
-        raise WmError(f"{path}: {len(rows)} points, too few for a sweep")
+    rows = read_rows(path, WmError, 5, MIN_POINTS, "time, V(WL), V(L), V(H), V(VDD)")
     arr = np.array(rows)
     if not np.all(np.isfinite(arr)) or np.any(np.diff(arr[:, 0]) < 0):
         raise WmError(f"{path}: non-finite values or time not increasing")

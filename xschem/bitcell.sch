@@ -16,8 +16,9 @@ C {iopin.sym} -400 -340 0 0 {name=p6 lab=VSSR}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=VT}
 C {iopin.sym} -400 -300 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=VSS}
-T {MP1: minimum PMOS, so MN3/MN5 (and MN4/MN6) overpower it in a write at sf -40 C} 60 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: minimum width, 0.2 um long: weaker than at 0.13 um, so MN3/MN5 (and MN4/MN6) overpower it in a write
+at sf -40 C (wm 153 -> 206 mV nominal), and 1.5x the gate area for matching (design notes)} 60 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=H}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
@@ -28,8 +29,8 @@ C {lab_pin.sym} -20 -250 0 0 {name=l5 lab=H}
 C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=L}
 C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=VT}
-T {MP2: minimum PMOS (mirror of MP1)} 560 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: mirror of MP1 (0.15/0.2 um)} 560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l9 lab=L}
 C {lab_pin.sym} 520 -430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 520 -400 0 1 {name=l11 lab=VDD}

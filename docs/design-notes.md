@@ -55,3 +55,13 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
   Reads alone had passed on the charge held by .ic. Reproduced with a bare resistor subcircuit of 100
   ports (80 do not show it). Fix: the array's ports start with VDD VSS (a change from the order in
   the architecture's block table, stated in scripts/gen_array.py).
+- **Write margin at sf -40 C below its goal with mismatch (attempt 1 of the wm rows).** With minimum
+  PMOS (0.15/0.13 um) the 37 valid samples of 40 at sf gave mean 138.0 mV, sigma 18.5 mV: mean - 4
+  sigma 64 mV against 80 (bench wm, sf, 40 samples, schematic). Cause: a fast cold PMOS against slow
+  NMOS access devices, and the small PMOS's mismatch. Fix: MP1/MP2 0.15/0.2 um (weaker, 1.5x the gate
+  area): nominal wm at sf 153 -> 206 mV; 37 valid samples of 40 gave mean 200.7 mV, sigma 14.6 mV,
+  mean - 4 sigma 142 mV. The half-select margin moved little at fs (210.7 -> 214.2 mV nominal) and
+  dropped at ff 1.32 V (330.8 -> 265.5 mV nominal, hsel bench), still far above 100 mV.
+- **'timestep too small' in 3 of 40 wm samples at sf,** always on node L at the flip, with gear
+  (order 2, trtol 1). Trapezoidal integration (or reltol 1e-5) ran all three; trapezoidal is the
+  cheaper and moved three passing samples by at most 1.4 mV. Fix: method=trap in the wm deck.
