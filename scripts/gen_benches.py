@@ -385,7 +385,8 @@ def leak_deck():
             kind = "pmos" if d.startswith("mp") else "nmos"
             vec = f"@n.{storage(0, p)}.x{d}.nsg13_lv_{kind}[ids]"
             saves.append(vec)
-            m.append(f".meas tran {tag}_{d}_na AVG '1e9*abs({vec})' FROM={meas_ns(idle - 50e-9)} TO={meas_ns(idle)}")
+            m.append(f".meas tran {tag}_{d} AVG {vec} FROM={meas_ns(idle - 50e-9)} TO={meas_ns(idle)}")
+            m.append(f".meas tran {tag}_{d}_na PARAM='1e9*abs({tag}_{d})'")
         m.append(f".meas tran {tag}_cell_na PARAM='{tag}_mp1_na+{tag}_mp2_na+{tag}_mn5_na+{tag}_mn6_na'")
     m.append(".meas tran leak_array_est_na_per_bit PARAM='(c0_cell_na+c1_cell_na)/2'")
     m.append(".meas tran leak_periphery_est_na PARAM='-1e9*ivdd-256*leak_array_est_na_per_bit'")

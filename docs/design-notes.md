@@ -65,3 +65,18 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
 - **'timestep too small' in 3 of 40 wm samples at sf,** always on node L at the flip, with gear
   (order 2, trtol 1). Trapezoidal integration (or reltol 1e-5) ran all three; trapezoidal is the
   cheaper and moved three passing samples by at most 1.4 mV. Fix: method=trap in the wm deck.
+- **Macro power over its limit with the first cell (attempt 1 of macro_power).** 114.3 uW at tt 1.2 V
+  27 C with writes into all-opposite columns (73.9 uW on the checkerboard background), whole sign-off
+  run 1, schematic. Cause: the disturb current of column-half-selected cells through MN3-MN7 (or
+  MN4-MN8) while CSL is high (design review D3), against a PMOS that then still pulled hard.
+  The longer PMOS (0.2 um, taken for the write margin) brought it to 98.4 uW (65.4 uW checkerboard):
+  met, with little room. Tried and not taken: MN7/MN8 1 um long gave 79.9 uW, but the half-select
+  margin at fs fell from 214 to 190 mV nominal (hsel bench), too close to its own goal of
+  mean - 4 sigma >= 100 mV. The architecture's budget of 50 uW is still missed.
+- **Hold leakage over its limit (attempt 1 of hold_leakage).** 6.54 nA a bit at ff 1.32 V 85 C (leak
+  bench, schematic, with MP1/MP2 0.2 um long and MN7/MN8 0.5 um). Per-device drain currents of a cell
+  holding 0: MP1 0.43 nA, MP2 1.81 (the on PMOS, feeding the leakage of MN2 and MN3), MN3 0.68, MN5
+  0.68, MN6 0.59, MN7 1.63 (MN3 and MN5 into the grounded VSSR), MN1 0.50, MN2 0.52. The cell draws
+  about 3.5 nA (2.2 from VDD, 1.3 from the precharged bitlines); the periphery about 3 nA a bit.
+  Open: the design review's levers (longer MN3-MN6, or VSSL/VSSR parked at VDD when idle) and the
+  periphery's wide devices are next.
