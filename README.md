@@ -50,7 +50,40 @@ Address and data are held from slot 0 through slot 7; Q holds from SAE's rise un
 
 ## Results
 
-RESULTS_TABLE
+All figures: schematic (xschem leaf cells, generated array with estimated wire loads, hand-written
+SPICE above them; no layout is drawn yet), from the whole sign-off run of `bash .ci/run` on a clean
+clone of this release (run "CI-1", 2026-12-24, 8 cores, 2,990 s wall in all), unless the row says
+otherwise. Margin rows are over 40 fixed-seed mismatch samples at each listed corner. Corners:
+tt 0.9 V 27 C; ss 0.9 V -40 C; ff 1.32 V 85 C; sf 0.9 V -40 C; fs 0.9 V 85 C (rows set their own supply
+where the specification does).
+
+| row | limit | figure (worst) | where | status |
+|---|---|---|---|---|
+| function_tt: pattern bit errors, typical | 0 | 0 | tt 0.9 V | met |
+| patterns, bit errors | 0 | 0 | all five corners at 0.9 and 1.32 V | met |
+| patterns, half-select upsets | 0 | 0 | all five corners at 0.9 and 1.32 V | met |
+| read access, WL rise to latched Q | <= 8 ns | 5.49 ns | ss 0.9 V -40 C (5.38 ns at 85 C) | met (schematic; the specification asks it on the extracted array: pending with the layout) |
+| bitline split at SAE (signed) | >= 0 | 833 mV | ss 0.9 V 85 C | met |
+| split / sense-offset sigma (goal) | >= 5 | not computed | - | open: the offset sigma row is not measured (below) |
+| write time, WL/CSL to node at 90% | <= 4 ns | 0.71 ns | ss 0.9 V | met, every corner |
+| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean 340 mV (ff), worst sigma 9.1 mV (fs) | met |
+| write margin mean - 4 sigma (goal) | >= 80 mV | 140 mV | worst mean 200.8 mV (sf), worst sigma 15.2 mV (ff) | met |
+| hold leakage | <= 5 nA/bit | 6.54 nA/bit | ff 1.32 V 85 C | **missed** (pending, attempt 1) |
+| macro power, W/R alternating every 40 ns | <= 100 uW | 98.4 uW | tt 1.2 V 27 C, writes into all-opposite columns (65.4 uW on checkerboard) | met |
+| stretch: patterns at 0.8 V | 0 | 0 errors, 0 upsets | ss 0.8 V -40 C | met |
+| stretch: sense offset sigma | <= 10 mV | not measured | - | 7 of 200 samples stop on an undecided strobe; valid samples: sigma 8.3 mV at fs (signoff sim, pre-CI run) |
+| own: half-select mean - 4 sigma (D1) | >= 100 mV | 132 mV | worst mean 202.7 mV (fs), worst sigma 17.6 mV (ff); no flip in 80 samples | met |
+| own: block budgets (colpre, coldrv, rowdrv, wrdrv, predec, sa) | architecture | all met | e.g. line rise 14.3 mV at ff, WLE to WL 0.44 ns at ss, SAE to Q 1.16 ns at ss | met |
+| model, march, sequencer rows | - | - | - | not built yet (third release) |
+
+Other records (design review D3-D6):
+- D4: one tt 0.9 V pattern run (36 accesses, 1,447.5 ns) took 1,208 s on one thread in CI-1, with the
+  other seven cores busy; the whole `.ci/run` took 2,990 s on 8 cores.
+- D5: leak parts at ff 1.32 V 85 C (CI-1, leak bench): cell holding 0: MP1 0.43, MP2 1.81, MN1 0.50,
+  MN2 0.52, MN3 0.68, MN4 0.03, MN5 0.68, MN6 0.59, MN7 1.63, MN8 0.56 nA (drain currents); the cell
+  draws 3.50 nA (VDD and bitlines), the periphery about 777 nA in all (3.0 nA a bit).
+- D6: nominal wm at sf -40 C: 206.5 mV (`signoff sim signoff/revtencell.toml wm --corner sf --samples 0`).
+- D3: power 98.4 uW with writes into all-opposite columns, 65.4 uW on the checkerboard background.
 
 ## Set up and run
 
