@@ -17,7 +17,7 @@ C {iopin.sym} -400 -320 0 0 {name=p7 lab=VT}
 C {iopin.sym} -400 -300 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=VSS}
 T {MP1: minimum width, 0.2 um long: weaker than at 0.13 um, so MN3/MN5 (and MN4/MN6) overpower it in a write
-at sf -40 C (wm 153 -> 206 mV nominal), and 1.5x the gate area for matching (design notes)} 60 -470 0 0 0.2 0.2 {}
+at sf -40 C (nominal wm 153 -> 206 mV: wm bench, sf, schematic), and 1.5x the gate area for matching (design notes)} 60 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=H}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
@@ -53,8 +53,10 @@ C {lab_pin.sym} -20 100 0 0 {name=l21 lab=CSL}
 C {lab_pin.sym} 20 70 0 1 {name=l22 lab=Y1}
 C {lab_pin.sym} 20 100 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l24 lab=H}
-T {MN7: read stack Y1-VSSR, gate H. Weak and long (0.15/0.5 um): carries the 1-2 uA read current
-and sets the disturb current of column-half-selected cells against MP2 (D3, D1)} 60 190 0 0 0.2 0.2 {}
+T {MN7: read stack Y1-VSSR, gate H. Weak and long (0.15/0.5 um): the read needs only 1-2 uA at ss -40 C and
+this gives more (bitline split over 800 mV at SAE, read bench, ss, schematic); its length sets the disturb current
+of column-half-selected cells against MP2 (D3, D1). At 1 um power fell to 80 uW but the fs half-select margin
+fell 214 -> 190 mV (design notes)} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=H}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=Y1}
