@@ -15,6 +15,13 @@ half_select_upsets: cells not written by an access that are wrong after it altho
     before it (each upset counted once, when it happens).
 The initial map must be exactly the one set by .ic (design review D11), and the operating point must
 not have fallen back to a transient one; otherwise the run is invalid and no figure is printed.
+
+Two continuous figures stand beside the counts, so that a change of simulator settings can be judged
+by how far they move (design review D14):
+hold_margin_mv: the smallest |v(L) - v(H)| of any cell over every sample of the file, leaving out the
+    four cells of the word being accessed while its access runs (a check's span_ns).
+q_margin_mv: the smallest distance of Q from VDD/2 towards the expected bit over every read check;
+    negative for a wrong bit.
 """
 import json
 import math
@@ -126,6 +133,44 @@ def score(expect, names, rows, vdd):
     return bit_errors, upsets, notes
 
 
+def accessed_word(checks, t_ns):
+    """The cells of the word whose access spans t_ns (empty between accesses and before the first)."""
+    for check in checks:
+        span = check.get("span_ns")
+        if span and span[0] <= t_ns < span[1] and check["kind"] in ("read", "write"):
+            return {(check["row"], 4 * b + check["col"]) for b in range(BITS)}
+    return set()
+
+
+def margins(expect, names, rows, vdd):
+    """(hold_margin_mv, q_margin_mv); q_margin_mv is None where the checks hold no read."""
+    index = {name: i for i, name in enumerate(names)}
+    try:
+        pairs = [(r, p, index[node(r, p, "l")], index[node(r, p, "h")]) for r in range(ROWS) for p in range(COLS)]
+    except KeyError as missing:
+        raise PatternError(f"the samples lack {missing}") from None
+    hold = math.inf
+    for values in rows:
+        skip = accessed_word(expect["checks"], values[0] * 1e9)
+        for r, p, il, ih in pairs:
+            if (r, p) not in skip:
+                hold = min(hold, abs(values[il] - values[ih]))
+    if not math.isfinite(hold):
+        raise PatternError("no cell sample for the hold margin")
+    q_margin = None
+    for check in expect["checks"]:
+        if check["kind"] != "read":
+            continue
+        sample = sample_at(names, rows, check["t_ns"])
+        for b in range(BITS):
+            if f"v(q{b})" not in sample:
+                raise PatternError(f"the samples lack v(q{b})")
+            sign = 1 if check["q"][3 - b] == "1" else -1
+            m = sign * (sample[f"v(q{b})"] - vdd / 2)
+            q_margin = m if q_margin is None else min(q_margin, m)
+    return 1e3 * hold, None if q_margin is None else 1e3 * q_margin
+
+
 def check_log(path):
     """The deck's log must exist, show that the operating point converged without ngspice's transient
     fallback (design review D11), and show no aborted analysis (linearize fills a cut run with zeros)."""
@@ -149,6 +194,7 @@ def main(argv=None):
         check_log(folder / "run.log")
         names, rows = load_samples(folder / expect.get("samples", "pattern.dat"))
         bit_errors, upsets, notes = score(expect, names, rows, vdd)
+        hold_mv, q_mv = margins(expect, names, rows, vdd)
     except (PatternError, KeyError, ValueError, OSError) as error:
         print(f"error: pattern scorer: {error}")
         return 1
@@ -158,6 +204,9 @@ def main(argv=None):
     if any(check["kind"] in ("read", "write") for check in expect["checks"]):
         print(f"{labels.get('bit_errors', 'bit_errors')} = {bit_errors}")
     print(f"{labels.get('upsets', 'half_select_upsets')} = {upsets}")
+    print(f"{labels.get('hold_margin', 'hold_margin_mv')} = {hold_mv:.2f}")
+    if q_mv is not None:
+        print(f"{labels.get('q_margin', 'q_margin_mv')} = {q_mv:.2f}")
     return 0
 
 

@@ -203,13 +203,22 @@ def sample_times(accesses):
     return [first] + [T0 + k * ACCESS + 7 * SLOT + 2.5e-9 for k in range(len(accesses))]
 
 
+def stamp_times(checks, accesses):
+    """Each check's sample time, and each access's span (the scorer leaves the accessed word out of the
+    hold margin while the access runs)."""
+    for check, t in zip(checks, sample_times(accesses)):
+        check["t_ns"] = round(t * 1e9, 4)
+        if check["access"] is not None:
+            start = T0 + check["access"] * ACCESS
+            check["span_ns"] = [round(start * 1e9, 4), round((start + ACCESS) * 1e9, 4)]
+
+
 def pattern_deck():
     state, accesses = pattern_plan()
     assert len(accesses) <= 40
     t_end = T0 + len(accesses) * ACCESS
     checks = simulate_expectations(state, accesses)
-    for check, t in zip(checks, sample_times(accesses)):
-        check["t_ns"] = round(t * 1e9, 4)
+    stamp_times(checks, accesses)
     nodes = [f"v({storage(r, p)}.{n})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
     outs = [f"v(q{b})" for b in range(BITS)]
     lines = header("RevTenCell pattern bench: whole macro, rows 0, 7, 8, 15.", [
@@ -278,8 +287,7 @@ def sampled_deck(name, title, purpose, state, accesses, t_end, measures, extra_c
               f"wrdata {name}.dat " + " ".join(outs + nodes),
               "quit", ".endc", ".end"]
     checks = simulate_expectations(state, accesses)
-    for check, t in zip(checks, sample_times(accesses)):
-        check["t_ns"] = round(t * 1e9, 4)
+    stamp_times(checks, accesses)
     checks += list(extra_checks)
     return "\n".join(lines) + "\n", checks
 

@@ -42,8 +42,9 @@ def samples(expect, flip=None, q_wrong=None, swap=False, unsettled=None):
                     l = h = VDD / 2
                 values += [l, h]
         rows.append(values)
-        # A sample between checks, as the 5 ns grid has, must not be taken for a check.
-        rows.append([values[0] + 2.5e-9] + [0.0] * (len(values) - 1))
+        # A sample between checks, as the 5 ns grid has, must not be taken for a check: every bit in
+        # it is inverted (the cells still at full swing, so the hold margin stays VDD).
+        rows.append([values[0] + 2.5e-9] + [VDD - v for v in values[1:]])
     return [n.lower() for n in names], rows
 
 
@@ -157,6 +158,70 @@ def test_main_prints_figures_and_fails_without_samples(tmp_path, monkeypatch, ca
     assert pattern.main([]) == 0
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out and "half_select_upsets = 1" in out
+    assert "hold_margin_mv = 900.00" in out and "q_margin_mv = 450.00" in out
     (tmp_path / "pattern.dat").unlink()
     assert pattern.main([]) == 1
     assert "error:" in capsys.readouterr().out
+
+
+def column_of(names, name):
+    return names.index(name)
+
+
+def test_margins_of_a_clean_run():
+    e = expectations()
+    names, rows = samples(e)
+    hold, q = pattern.margins(e, names, rows, VDD)
+    assert hold == pytest.approx(900.0) and q == pytest.approx(450.0)
+
+
+def dip(names, rows, i, r, p, l, h):
+    rows[i][column_of(names, pattern.node(r, p, "l"))] = l
+    rows[i][column_of(names, pattern.node(r, p, "h"))] = h
+
+
+def test_hold_margin_is_the_smallest_dip_in_either_order():
+    e = expectations()
+    for first, second in ((0.30, 0.50), (0.50, 0.30)):
+        names, rows = samples(e)
+        dip(names, rows, 11, 3, 5, 0.60, 0.60 - first)     # |L - H| = first
+        dip(names, rows, 31, 12, 9, 0.20, 0.20 + second)   # |L - H| = second, H above L
+        hold, _ = pattern.margins(e, names, rows, VDD)
+        assert hold == pytest.approx(300.0)
+
+
+def test_the_accessed_word_is_left_out_only_during_its_access():
+    e = expectations()
+    k = next(i for i, c in enumerate(e["checks"]) if c["kind"] == "write")
+    check = e["checks"][k]
+    cell = (check["row"], 4 * 2 + check["col"])
+    start, end = check["span_ns"]
+    names, rows = samples(e)
+    inside = next(i for i, row in enumerate(rows) if start <= row[0] * 1e9 < end)
+    dip(names, rows, inside, *cell, 0.45, 0.45)
+    assert pattern.margins(e, names, rows, VDD)[0] == pytest.approx(900.0)
+    names, rows = samples(e)
+    after = next(i for i, row in enumerate(rows) if row[0] * 1e9 >= end)
+    dip(names, rows, after, *cell, 0.50, 0.35)
+    assert pattern.margins(e, names, rows, VDD)[0] == pytest.approx(150.0)
+
+
+def test_q_margin_follows_the_expected_bit():
+    e = expectations()
+    reads = [i for i, c in enumerate(e["checks"]) if c["kind"] == "read"]
+    one = next(i for i in reads if e["checks"][i]["q"][3] == "1")
+    zero = next(i for i in reads if e["checks"][i]["q"][3] == "0")
+    names, rows = samples(e)
+    rows[2 * one][column_of(names, "v(q0)")] = 0.70       # a 1 at 0.70 V: 250 mV
+    rows[2 * zero][column_of(names, "v(q0)")] = 0.30      # a 0 at 0.30 V: 150 mV
+    assert pattern.margins(e, names, rows, VDD)[1] == pytest.approx(150.0)
+    rows[2 * zero][column_of(names, "v(q0)")] = 0.60      # a wrong 0: -150 mV
+    assert pattern.margins(e, names, rows, VDD)[1] == pytest.approx(-150.0)
+
+
+def test_margins_fail_on_a_missing_node():
+    e = expectations()
+    names, rows = samples(e)
+    names = [n if n != pattern.node(4, 4, "h") else "v(other)" for n in names]
+    with pytest.raises(pattern.PatternError, match="lack"):
+        pattern.margins(e, names, rows, VDD)
