@@ -6,7 +6,7 @@ PYTHON    ?= python3
 LEAVES    := bitcell rowtail predec rowdrv colpre colmux wrdrv coldrv sa
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array benches test signoff clean
+.PHONY: all netlists array benches test signoff clean crossings
 all: netlists array benches
 
 netlists: $(NETLISTS)
@@ -47,3 +47,7 @@ benches: build/benches/.stamp
 build/benches/.stamp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py build/benches
 	touch $@
+
+# Block, read and write benches at the corner crossings (outside CI); writes doc/crossings.md.
+crossings: all
+	$(PYTHON) scripts/crossings.py
