@@ -42,9 +42,21 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
 ## Whole-macro benches
 - **Simulation time.** The first read bench (three accesses, 127.5 ns) took 630 s at tt: 3,600 PSP
   devices cost about 60 ms a Newton iteration in ngspice, and a 0.1 ns maximum step forced ten points
-  a nanosecond. Fix: KLU (load time now dominates; 173 s against 310 s for 30 ns), no forced maximum
-  step in the pattern bench and reltol 1e-3 there alone (a functional bench): about 1.8 s a
-  nanosecond of simulated time, including the operating point.
+  a nanosecond. Fix: KLU (load time now dominates; 173 s against 310 s for 30 ns) and no forced
+  maximum step in the pattern bench. The first release's note also claimed reltol 1e-3 in the pattern
+  bench, but no deck set it: every bench ran at the sign-off's reltol 1e-4 with gear (design review
+  D14), and a tt pattern run took 1,208 s in CI-1.
+- **Pattern bench cost (D14).** reltol 1e-3 in the pattern deck ended the tt run with 'timestep too
+  small' at 968 ns (node xdut.xarr.xr0c0.l), so Newton's tolerance stays at 1e-4. The first 207.5 ns
+  of the deck at tt, six variants side by side on one thread each, gave (seconds, then the largest
+  difference of any sampled node from the default): default 246; reltol 3e-4 208, 0.35 mV; abstol
+  1e-10 246, 0.02 mV; chgtol 1e-13 186, 0.55 mV; reltol 1e-3 178, 0.76 mV. chgtol 1e-12 and chgtol
+  1e-13 with reltol 3e-4 wrote a sample of all zeros at 175 ns, so both were dropped. Fix: chgtol
+  1e-13 and trtol 10 in the pattern deck alone. Whole pattern runs, four side by side with other
+  work on the machine (schematic): tt 0.9 V 1,286 -> 687 s, ss 0.9 V 1,339 -> 746 s, fs 0.9 V
+  1,260 -> 673 s, ff 1.32 V 1,393 -> 732 s. Bit errors and upsets stayed 0 and 0. The hold margin
+  (tt 699.3, ss 746.5, fs 637.3, ff 969.7 mV) and the Q margin (450 mV, 660 mV at 1.32 V) moved by
+  at most 0.14 mV, and no sampled node moved by more than 7.9 mV (ss).
 - **ngspice measures.** FIND of an expression or of v(a,b) at a time from another measure is not
   accepted in a netlist .meas (AT= cannot name a measure); fixed with FIND ... WHEN and a PARAM
   difference.
