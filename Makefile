@@ -22,12 +22,13 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
-# The array is generated; the committed copy must equal a fresh one.
+# The array and its estimated line loads are generated; the committed copies must equal fresh ones.
 array: build/array.spice
-	cmp build/array.spice spice/array.spice || { echo "spice/array.spice is stale: run scripts/gen_array.py"; exit 1; }
+	for f in array array_wires; do cmp build/$$f.spice spice/$$f.spice \
+	  || { echo "spice/$$f.spice is stale: run scripts/gen_array.py"; exit 1; }; done
 
 build/array.spice: scripts/gen_array.py | build/xschem
-	$(PYTHON) scripts/gen_array.py > $@
+	$(PYTHON) scripts/gen_array.py build
 
 test: all
 	$(PYTHON) -m pytest -q tests
