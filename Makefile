@@ -6,7 +6,7 @@ PYTHON    ?= python3
 LEAVES    := bitcell rowtail predec rowdrv colpre colmux wrdrv coldrv sa
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array benches test signoff clean
+.PHONY: all netlists array benches layout test signoff clean
 all: netlists array benches
 
 netlists: $(NETLISTS)
@@ -29,6 +29,19 @@ array: build/array.spice
 
 build/array.spice: scripts/gen_array.py | build/xschem
 	$(PYTHON) scripts/gen_array.py build
+
+# The drawn array: bitcell, rowtail and array as .mag and GDS in build/layout (never committed).
+# Magic runs in batch with stdin closed, so a script error ends the run instead of waiting at a prompt.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/array.mag
+
+build/layout/array.mag: layout/array.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^bitcell .* um2$$' build/layout/magic.log && test -s $@ \
+	  || { tail -20 build/layout/magic.log; echo "layout/array.tcl did not finish"; rm -f build/layout/*.mag; exit 1; }
+	@grep '^bitcell .* um2$$' build/layout/magic.log
 
 test: all
 	$(PYTHON) -m pytest -q tests
