@@ -22,13 +22,14 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
-# The array and its estimated line loads are generated; the committed copies must equal fresh ones.
+# The array, its estimated line loads and its leakage deck are generated; the committed copies must
+# equal fresh ones.
 array: build/array.spice
-	for f in array array_wires; do cmp build/$$f.spice spice/$$f.spice \
-	  || { echo "spice/$$f.spice is stale: run scripts/gen_array.py"; exit 1; }; done
+	for f in spice/array.spice spice/array_wires.spice benches/array_leak.sp; do cmp build/$$(basename $$f) $$f \
+	  || { echo "$$f is stale: run scripts/gen_array.py"; exit 1; }; done
 
 build/array.spice: scripts/gen_array.py | build/xschem
-	$(PYTHON) scripts/gen_array.py build
+	$(PYTHON) scripts/gen_array.py build build
 
 # The drawn array: bitcell, rowtail and array as .mag and GDS in build/layout (never committed).
 # Magic runs in batch with stdin closed, so a script error ends the run instead of waiting at a prompt.

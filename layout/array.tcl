@@ -73,7 +73,7 @@ proc tag {name layer x1 y1 x2 y2} {
 # Columns are mirrored in x: VSS and both taps sit on the x = 0 edge, shared by two columns.
 set m2_vss  0.00
 set m2_vssr 0.41
-set m2_bl   0.82
+set m2_bl   1.05                             ;# wide of VSSR: halves the bitline coupling to it
 set xc      1.60                                   ;# left NMOS stack centre, pads for WL and VT above it
 set y_bl    0.0
 set y_wl0   [expr {$y_bl + $cut / 2 + $cpo}]

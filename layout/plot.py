@@ -1,0 +1,19 @@
+"""Render a corner of the drawn array (row tails and the first columns) to a PNG.
+
+Run by KLayout: klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
+"""
+import os
+
+import pya
+
+LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(LAYERS)
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.max_hier()
+# lower left corner: the tails, four columns and four rows (pitch 4.4 x 3.235 um)
+view.zoom_box(pya.DBox(-7.0, -1.2, 17.8, 13.2))
+view.save_image(png, 1240, 720)
