@@ -35,17 +35,20 @@ build/array.spice: scripts/gen_array.py | build/xschem
 # the project's own LU.b and wide-metal rules on its GDS (layout/rules.py).
 # Magic runs in batch with stdin closed, so a script error ends the run instead of waiting at a prompt.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/array.mag
+layout: build/layout/rules.txt
 
-build/layout/array.mag: layout/array.tcl layout/rules.py
+build/layout/array.mag: layout/array.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^bitcell .* um2$$' build/layout/magic.log && test -s $@ \
 	  || { tail -20 build/layout/magic.log; echo "layout/array.tcl did not finish"; rm -f build/layout/*.mag; exit 1; }
 	@grep '^bitcell .* um2$$' build/layout/magic.log
-	$(PYTHON) layout/rules.py build/layout/array.gds > build/layout/rules.txt || { cat build/layout/rules.txt; rm -f $@; exit 1; }
-	@tail -2 build/layout/rules.txt
+
+build/layout/rules.txt: build/layout/array.mag layout/rules.py
+	$(PYTHON) layout/rules.py build/layout/array.gds > $@.new || { cat $@.new; rm -f $@.new; exit 1; }
+	@mv $@.new $@
+	@tail -2 $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

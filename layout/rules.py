@@ -133,6 +133,10 @@ def check(path, cell_name=None):
     worst = lu_b_worst(layout, cell)
     lines.append(f"lu_b_worst_um = {worst:.2f}")
     lines.append(f"wide_space_failures = {failures}")
+    if worst > LU_B_UM:
+        lines.append(f"FAIL LU.b: N+ lies {worst:.2f} um from a substrate tie (at most {LU_B_UM:g})")
+    if failures:
+        lines.append(f"FAIL wide-metal spacing: {failures} rule(s)")
     return lines, failures > 0 or worst > LU_B_UM
 
 

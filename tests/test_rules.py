@@ -154,6 +154,6 @@ def test_exit_codes(tmp_path):
     assert run(good).returncode == 0
     result = run(far)
     assert result.returncode == 1 and "lu_b_worst_um = 24.50" in result.stdout
-    assert "wide_space_failures = 0" in result.stdout
+    assert "wide_space_failures = 0" in result.stdout and "FAIL LU.b" in result.stdout
     assert run(str(tmp_path / "missing.gds")).returncode == 2
     assert run(str(garbled)).returncode == 2
