@@ -191,13 +191,13 @@ proc bitcell_shapes {} {
     rect m1 [expr {$x_mid - 0.16}] [expr {$y_csc - 0.15}] [expr {$x_mid + 0.16}] [expr {$y_csc + 0.15}]
     via via1 $x_mid $y_csc
 
-    # WL and VT up to Metal3
-    rect m1 [expr {$xc - 0.145}] [expr {$y_wlc - 0.105}] [expr {$x_mid + $hc + 0.05}] [expr {$y_wlc + 0.105}]
+    # WL and VT up to Metal3, one stack in each half so that BL and BLB see the same neighbours
+    pair m1 [expr {$xc - 0.145}] [expr {$y_wlc - 0.105}] [expr {$x_mid + $hc + 0.05}] [expr {$y_wlc + 0.105}]
     rect m1 [expr {$xc - 0.145}] [expr {$y_vt - 0.11}] [expr {$cell_w - $xc + 0.145}] [expr {$y_vt + 0.11}]
     foreach y [list $y_wlc $y_vt] {
-        via via1 $xc $y
-        rect m2 [expr {$xc - 0.15}] [expr {$y - 0.25}] [expr {$xc + 0.15}] [expr {$y + 0.25}]
-        via via2 $xc $y
+        pair via1 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
+        pair m2 [expr {$xc - 0.15}] [expr {$y - 0.25}] [expr {$xc + 0.15}] [expr {$y + 0.25}]
+        pair via2 [expr {$xc - 0.10}] [expr {$y - 0.10}] [expr {$xc + 0.10}] [expr {$y + 0.10}]
         rect m3 0 [expr {$y - 0.10}] $cell_w [expr {$y + 0.10}]
     }
 
@@ -329,6 +329,15 @@ for {set r 0} {$r < $rows} {incr r} {
     # VDD rails reach the strap beyond the right edge
     rect m1 [expr {-0.30}] [expr {$cell_h - 0.15}] [expr {$array_w + 0.85}] [expr {$cell_h + 0.15}]
     if {!$odd_r} { rect via1 [expr {$array_w + 0.55}] [expr {$cell_h - 0.10}] [expr {$array_w + 0.75}] [expr {$cell_h + 0.10}] }
+}
+
+# Array edge: a dummy poly line beyond the bitline contacts of the outer rows, where the next row's
+# word line would lie (0.07 um further out, clear of the contact diffusion), so the outer rows see the
+# poly of an inner row. The left edge is bounded by the row tails; no dummy columns are drawn.
+place 0 0 0 0
+set y_dummy [expr {$dogbone / 2 + $pas}]
+foreach {y0 sign} [list 0 -1 $array_h 1] {
+    rect poly -0.35 [expr {$y0 + $sign * $y_dummy}] [expr {$array_w + 0.35}] [expr {$y0 + $sign * ($y_dummy + $l_ax)}]
 }
 
 # VSS and VDD straps: VSS Metal2 columns joined by a Metal3 strap below the array, VDD rails joined
