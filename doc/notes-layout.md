@@ -1,0 +1,120 @@
+# Drawn array: design notes
+
+The array is drawn by one Magic script, `layout/array.tcl`, which paints the bit cell, the row tail and
+the 16 x 16 array with a tail at the left end of every row. The array is painted flat from the same
+cell procedure under a mirror transform, so the structures that neighbours share (bitline contacts,
+taps, PMOS sources, the VDD rail) are drawn in full by each cell and merge where they overlap.
+`make layout` writes `build/layout/{bitcell,rowtail,array}.mag` and `.gds` and then runs the project's
+rule script on the array GDS. Device sizes sit at the top of the script and the cell's coordinates
+are computed from them and from the kit's logic rules.
+
+![Lower left corner of the array: row tails, four columns, four rows](array_corner.png)
+
+## Bit cell
+
+The cell pitch is 4.40 um (column) by 3.235 um (row), 14.23 um2 against the budget of 15 um2. The
+`bitcell.area_um2` that sign-off reports (20.75 um2) is the bounding box of the stand-alone cell,
+which includes the halves of the taps, contacts, rails and wells that belong to its neighbours.
+
+Each half holds one NMOS stack and one PMOS. The left stack runs from the bitline contact on the row
+edge through MN5 (WL), Y1, MN3 (CSL), H and MN2 to VT; MN7 branches off Y1 between the WL and CSL
+gates towards its VSSR contact. MP2 sits above in the n-well and shares the H riser in Metal1 with
+the MN7 gate contact. The right half is the mirror image (MN6, MN4, MN1, MN8, MP1).
+
+The halves are mirror images in every device and wire except the cross-coupling: the contact on the
+L gate poly sits left of centre and the one on the H gate poly right of centre, one Metal1 track
+higher, so that the two links (left gate to L, H to right gate) pass each other without crossing.
+
+| layer | carries |
+|---|---|
+| Poly | WL and CSL gates across the cell, the core gates, MN7/MN8 gates |
+| Metal1 | local wiring, VT across the cell, the VDD rail on the PMOS row edge |
+| Metal2 (vertical) | BL, BLB, CSL, VSSL, VSSR; VSS on every other column edge |
+| Metal3 (horizontal) | WL, VT |
+
+Rows are mirrored in y: the bitline contacts and substrate taps share one row edge, the PMOS sources,
+n-well taps and VDD rail the other. Columns are mirrored in x: VSS, the substrate tap and the n-well
+tap sit on every other column edge, including both outer edges of the array.
+
+## Row tail, supplies and ports
+
+MN9 is drawn as eight fingers of 1 um under a gate bar, left of column 0. Its drains reach the row's
+VT line in Metal3, its sources the substrate tap at the array corner and a tap of its own, and PD is a
+Metal1 pad at the tail. VDD runs in Metal1 rails along the n-well row edges, joined by a Metal2 strap
+beyond the right edge; VSS runs in Metal2 on the tap column edges, joined by a Metal3 strap below the
+array. Every port of `spice/array.spice` is labelled on metal in the top cell: BL, BLB, CSL, VSSL and
+VSSR on Metal2 inside row 0, WL on Metal3 and PD on Metal1 at the left end, VDD on the Metal2 strap and
+VSS on the Metal3 strap.
+
+## Array edge
+
+We chose dummy poly rather than a dummy ring. A poly line runs beyond the bitline contacts of the
+outer rows (rows 0 and 15), where the next row's word line would lie, 0.03 um further out to keep
+0.07 um from the contact diffusion. The left edge is bounded by the row tails; the right edge has no
+dummy column. A full ring of dummy cells would add about 900 um2 to the 4,123 um2 of the array. The
+outer columns are therefore the least matched ones, which the margin benches do not cover (they run
+on the schematic cell).
+
+## Latch-up and wide metal
+
+Substrate taps sit at every other column edge on every bitline row edge, so N+ is never far from a
+tie. `layout/rules.py` (the specification's own LU.b and wide-metal spacing check, on the GDS) gives
+a worst distance of 3.92 um against 20 um. The array has no Metal1 wider than 0.3 um and no
+Metal2-5 wider than 0.39 um, so no wide-metal rule applies. The script gates `make layout` rather
+than a sign-off row, because a command bench must read the extracted netlist.
+
+## Results
+
+From `signoff run signoff/array.toml` (extracted array, Magic capacitance only):
+
+| item | figure |
+|---|---|
+| DRC (kit deck), bitcell, rowtail, array | no violation |
+| LVS, array | 2,576 devices and 114 ports match |
+| array_hold_leakage, ff 1.32 V 85 C | 3.51 nA a bit (limit 5); schematic array 3.52 nA |
+| LU.b worst (own script) | 3.92 um (limit 20) |
+
+Extracted wiring capacitance per line, against the estimates used until now (array_wires):
+
+| line | extracted | estimate |
+|---|---|---|
+| BL, BLB | 13.6, 13.5 fF | 9.6 fF |
+| CSL | 14.7 fF | 9.6 fF |
+| VSSL, VSSR | 11.8, 19.7-20.0 fF | 9.6 fF |
+| WL | 21.2-26.3 fF | 16 fF |
+| VT | 21.4 fF | none (inside the array) |
+| PD | 1.2 fF | 16 fF |
+
+VSSR is heavier than VSSL because it runs beside the VSS line at minimum space; the column driver's
+budget should be rerun with the extracted loads. The storage nodes carry 1.4 to 1.5 fF of wiring.
+
+## Probing the extracted array (D20)
+
+Sign-off renames the extracted nets to the schematic's flattened names (xr0c0/l becomes xr0c0_l) and
+rewrites `v(xarr.xr0c0.l)` in `.ic`, B-sources and measures when the array is instanced at the top of
+the deck: array_leak sets all 512 storage nodes and counts lost bits, and with the expected map
+inverted it counts all 256. One level deeper, as in the whole-macro benches (`v(xdut.xarr.xr0c0.l)`),
+the names are left unchanged and the run stops (KLU: "the needed element doesn't exist"; without KLU
+a singular matrix on the new floating node). Written as `v(xdut.xarr.xr0c0_l)` they reach the
+extracted nodes. Both failures are loud, so no map goes silently unset.
+
+## Failures met, cause and fix
+
+- **Cells named by their path.** `save build/layout/bitcell` named the cell "build/layout/bitcell" in
+  the GDS. Fix: the script changes into the output folder first.
+- **Old drawing kept.** `load` of an existing .mag painted the new cell over the old one (two VT
+  vias in the tail). Fix: the script deletes the .mag before loading, and make removes them.
+- **Act.c at the MN3-MN2 width step.** The stack narrows from 0.4 um (MN3) to 0.3 um (MN2); with the
+  step 0.19 um past the CSL gate the side strips of diffusion were short of 0.23 um. Fix: the step
+  sits at the H contact with 0.23 um to each gate (0.08 um of cell height).
+- **nFET to tap 0.33 um (pSD.j + pSD.c1).** The shared substrate tap was 0.32 um from MN7's gate.
+  Fix: tap 0.7 by 0.3 um (its pSD still 0.27 um2) and the MN7 branch 0.045 um higher.
+- **WL contact pad 0.16 um from the CSL poly.** Fix: the CSL gate 0.02 um higher.
+- **Via enclosure in the tail.** The VT via sat on the end of a 0.16 um drain strip. Fix: the via
+  moved onto the drain bar, which is 0.21 um tall.
+- **Bitline 18.9 fF.** BL ran 0.21 um from VSSR over the whole column (0.8 fF a cell). Fix: BL moved
+  to 0.44 um from VSSR: 13.6 fF.
+- **BL and BLB unequal (13.6 and 11.2 fF).** Only the left half had the WL and VT pads in Metal2
+  beside BL. Fix: a stack in each half; the bitlines now load alike, at 5 fF more on WL.
+- **Wide-metal check found nothing.** In the rule script the wide part lies on its own metal, which
+  shielded every edge from the neighbour. Fix: the separation check runs unshielded.
