@@ -10,6 +10,13 @@ set w_cs  0.40 ; set l_cs  0.13   ;# MN3 MN4 column write access
 set w_rd  0.15 ; set l_rd  0.50   ;# MN7 MN8 read stack
 set w_tl  8.0  ; set l_tl  0.13 ; set ng_tl 8   ;# MN9 row tail
 
+# The drawing assumes one width along the MN5-MN3 stack, a narrower MN2, MP and MN7 narrower than a
+# contact and MN7 at least 0.5 um long; other sizes need new geometry, so stop instead of drawing a
+# wrong cell. Longer gates and a longer MN7 are drawn (the cell grows).
+if {$w_cs != $w_ax || $w_mn > $w_ax || $w_mp >= 0.30 || $w_rd >= 0.30 || $w_ax < 0.30 || $l_rd < 0.50} {
+    error "layout/array.tcl: sizes outside what the cell geometry handles"
+}
+
 # ARRAY
 set rows 16
 set cols 16
@@ -62,7 +69,6 @@ proc via {layer xc yc} {
 }
 
 proc tag {name layer x1 y1 x2 y2} {
-    global ox oy fx fy
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
 }
@@ -73,13 +79,13 @@ proc tag {name layer x1 y1 x2 y2} {
 # Columns are mirrored in x: VSS and both taps sit on the x = 0 edge, shared by two columns.
 set m2_vss  0.00
 set m2_vssr 0.41
-set m2_bl   1.05                             ;# wide of VSSR: halves the bitline coupling to it
-set xc      1.60                                   ;# left NMOS stack centre, pads for WL and VT above it
+set xc      [expr {1.60 + max(0, $l_rd - 0.50)}]       ;# left NMOS stack centre; pads for WL and VT above it
+set m2_bl   [expr {$xc - 0.55}]                ;# clear of VSSR: halves the bitline coupling to it
 set y_bl    0.0
 set y_wl0   [expr {$y_bl + $cut / 2 + $cpo}]
 set y_wl1   [expr {$y_wl0 + $l_ax}]
-set y_arm   [expr {$y_wl1 + max(0.235, $w_rd / 2 + $pas)}] ;# MN7 branches off Y1, 0.33 clear of the tap
-set y_cs0   [expr {$y_arm + max(0.21, $w_rd / 2 + $pas)}]  ;# WL contact pad clears CSL
+set y_arm   [expr {max($y_wl1 + $w_rd / 2 + $pas, 0.15 + 0.33 + $w_rd / 2)}]  ;# MN7 off Y1, 0.33 clear of the tap
+set y_cs0   [expr {max($y_arm + $w_rd / 2 + $pas, $y_wl1 + 0.07 + $dogbone / 2 + $pps)}]  ;# clear of the WL contact pad
 set y_cs1   [expr {$y_cs0 + $l_cs}]
 set y_h     [expr {$y_cs1 + max($cpo + $cut / 2, 0.23)}]  ;# MN3 to MN2 step: 0.23 of diffusion past each gate
 set y_mn0   [expr {$y_h + max($cut / 2 + $cpo, 0.23)}]

@@ -14,6 +14,6 @@ view.load_layer_props(LAYERS)
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()
-# lower left corner: the tails, four columns and four rows (pitch 4.4 x 3.235 um)
+# lower left corner: the tails, four columns and four rows
 view.zoom_box(pya.DBox(-7.0, -1.2, 17.8, 13.2))
 view.save_image(png, 1240, 720)

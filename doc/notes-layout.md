@@ -12,8 +12,8 @@ are computed from them and from the kit's logic rules.
 
 ## Bit cell
 
-The cell pitch is 4.40 um (column) by 3.235 um (row), 14.23 um2 against the budget of 15 um2. The
-`bitcell.area_um2` that sign-off reports (20.75 um2) is the bounding box of the stand-alone cell,
+The cell pitch is 4.40 um (column) by 3.19 um (row), 14.04 um2 against the budget of 15 um2. The
+`bitcell.area_um2` that sign-off reports (20.51 um2) is the bounding box of the stand-alone cell,
 which includes the halves of the taps, contacts, rails and wells that belong to its neighbours.
 
 Each half holds one NMOS stack and one PMOS. The left stack runs from the bitline contact on the row
@@ -51,7 +51,7 @@ VSS on the Metal3 strap.
 We chose dummy poly rather than a dummy ring. A poly line runs beyond the bitline contacts of the
 outer rows (rows 0 and 15), where the next row's word line would lie, 0.03 um further out to keep
 0.07 um from the contact diffusion. The left edge is bounded by the row tails; the right edge has no
-dummy column. A full ring of dummy cells would add about 900 um2 to the 4,123 um2 of the array. The
+dummy column. A full ring of dummy cells would add about 900 um2 to the 4,067 um2 of the array. The
 outer columns are therefore the least matched ones, which the margin benches do not cover (they run
 on the schematic cell).
 
@@ -78,11 +78,11 @@ Extracted wiring capacitance per line, against the estimates used until now (arr
 
 | line | extracted | estimate |
 |---|---|---|
-| BL, BLB | 13.6, 13.5 fF | 9.6 fF |
-| CSL | 14.7 fF | 9.6 fF |
-| VSSL, VSSR | 11.8, 19.7-20.0 fF | 9.6 fF |
-| WL | 21.2-26.3 fF | 16 fF |
-| VT | 21.4 fF | none (inside the array) |
+| BL, BLB | 13.4-13.5, 13.4 fF | 9.6 fF |
+| CSL | 14.8 fF | 9.6 fF |
+| VSSL, VSSR | 11.7, 19.4-19.8 fF | 9.6 fF |
+| WL | 21.5-26.5 fF | 16 fF |
+| VT | 21.6 fF | none (inside the array) |
 | PD | 1.2 fF | 16 fF |
 
 VSSR is heavier than VSSL because it runs beside the VSS line at minimum space; the column driver's
@@ -97,6 +97,13 @@ inverted it counts all 256. One level deeper, as in the whole-macro benches (`v(
 the names are left unchanged and the run stops (KLU: "the needed element doesn't exist"; without KLU
 a singular matrix on the new floating node). Written as `v(xdut.xarr.xr0c0_l)` they reach the
 extracted nodes. Both failures are loud, so no map goes silently unset.
+
+We tried the whole-macro leak deck on the extracted array (a copy of revtencell.toml with the array's
+layout key, storage nodes renamed, the per-device currents removed): ngspice ran at tt 85 C 1.32 V,
+gave 1.19 nA a bit (schematic 1.19), and all 256 cells held the checkerboard at 200 ns by the node
+values it wrote. Two parts of the benches do not survive extraction: the device-current probes of
+the leak deck (devices are renumbered) and the pattern scorer, which looks for the schematic names
+of the storage nodes in the written samples.
 
 ## Failures met, cause and fix
 
@@ -116,5 +123,10 @@ extracted nodes. Both failures are loud, so no map goes silently unset.
   to 0.44 um from VSSR: 13.6 fF.
 - **BL and BLB unequal (13.6 and 11.2 fF).** Only the left half had the WL and VT pads in Metal2
   beside BL. Fix: a stack in each half; the bitlines now load alike, at 5 fF more on WL.
+- **Sizes the geometry did not follow.** Trying other sizes in the script showed the tap spacing
+  and the WL pad clearance were fixed offsets. Fix: the MN7 branch and the CSL gate are placed from
+  the rules (tap clearance, pad clearance), which also took 0.045 um off the row; a longer MN7 moves
+  the stack out and widens the cell (0.8 um: 5.0 by 3.19 um). Sizes the drawing does not handle
+  (MN3 unlike MN5, MN7 shorter than 0.5 um, PMOS or MN7 as wide as a contact) stop the script.
 - **Wide-metal check found nothing.** In the rule script the wide part lies on its own metal, which
   shielded every edge from the neighbour. Fix: the separation check runs unshielded.
