@@ -6,8 +6,8 @@ PYTHON    ?= python3
 LEAVES    := bitcell rowtail predec rowdrv colpre colmux wrdrv coldrv sa
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array benches test signoff clean crossings
-all: netlists array benches
+.PHONY: all netlists array benches layout test signoff clean crossings
+all: netlists array benches layout
 
 netlists: $(NETLISTS)
 
@@ -22,12 +22,33 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
-# The array is generated; the committed copy must equal a fresh one.
+# The array, its estimated line loads and its leakage deck are generated; the committed copies must
+# equal fresh ones.
 array: build/array.spice
-	cmp build/array.spice spice/array.spice || { echo "spice/array.spice is stale: run scripts/gen_array.py"; exit 1; }
+	for f in spice/array.spice spice/array_wires.spice benches/array_leak.sp; do cmp build/$$(basename $$f) $$f \
+	  || { echo "$$f is stale: run scripts/gen_array.py"; exit 1; }; done
 
 build/array.spice: scripts/gen_array.py | build/xschem
-	$(PYTHON) scripts/gen_array.py > $@
+	$(PYTHON) scripts/gen_array.py build build
+
+# The drawn array: bitcell, rowtail and array as .mag and GDS in build/layout (never committed), and
+# the project's own LU.b and wide-metal rules on its GDS (layout/rules.py).
+# Magic runs in batch with stdin closed, so a script error ends the run instead of waiting at a prompt.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/rules.txt
+
+build/layout/array.mag: layout/array.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^bitcell .* um2$$' build/layout/magic.log && test -s $@ \
+	  || { tail -20 build/layout/magic.log; echo "layout/array.tcl did not finish"; rm -f build/layout/*.mag; exit 1; }
+	@grep '^bitcell .* um2$$' build/layout/magic.log
+
+build/layout/rules.txt: build/layout/array.mag layout/rules.py
+	$(PYTHON) layout/rules.py build/layout/array.gds > $@.new || { cat $@.new; rm -f $@.new; exit 1; }
+	@mv $@.new $@
+	@tail -2 $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
