@@ -37,7 +37,8 @@ class PatternError(Exception):
 
 
 def node(r, p, side):
-    return f"v(xdut.xarr.xr{r}c{p}.{side})"
+    """A storage node as the decks name it on the extracted array."""
+    return f"v(xdut.xarr.xr{r}c{p}_{side})"
 
 
 def load_samples(path):

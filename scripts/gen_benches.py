@@ -128,6 +128,12 @@ def storage(r, p):
     return f"xdut.xarr.xr{r}c{p}"
 
 
+def storage_node(r, p, side):
+    """A storage node of the extracted array. signoff maps schematic names onto an extracted block one
+    instance level deep only, so the decks use the flat names of the extraction (x1/n becomes x1_n)."""
+    return f"{storage(r, p)}_{side}"
+
+
 def initial_conditions(state):
     lines = ["* Initial array map, set by .ic on both storage nodes of every cell (checked before the"
              " first access by the pattern scorer)."]
@@ -135,7 +141,7 @@ def initial_conditions(state):
         parts = []
         for p in range(COLS):
             v = state[r][p]
-            parts.append(f"v({storage(r, p)}.l)={'{vdd}' if v else '0'} v({storage(r, p)}.h)={'0' if v else '{vdd}'}")
+            parts.append(f"v({storage_node(r, p, 'l')})={'{vdd}' if v else '0'} v({storage_node(r, p, 'h')})={'0' if v else '{vdd}'}")
         for i in range(0, COLS, 4):
             lines.append(".ic " + " ".join(parts[i:i + 4]))
     return lines
@@ -219,7 +225,7 @@ def pattern_deck():
     t_end = T0 + len(accesses) * ACCESS
     checks = simulate_expectations(state, accesses)
     stamp_times(checks, accesses)
-    nodes = [f"v({storage(r, p)}.{n})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
+    nodes = [f"v({storage_node(r, p, n)})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
     outs = [f"v(q{b})" for b in range(BITS)]
     lines = header("RevTenCell pattern bench: whole macro, rows 0, 7, 8, 15.", [
         "Row 0 is written with the physical checkerboard (cell r,p = (r+p) mod 2), row 7 with its inverse,",
@@ -254,7 +260,7 @@ def pattern_deck():
         ".end",
     ]
     expect = {"vdd_param": "vdd", "rows": ROWS, "cols": COLS, "checks": checks,
-              "nodes": "v(xdut.xarr.xr<r>c<p>.l) and .h, r = 0..15, p = 0..15"}
+              "nodes": "v(xdut.xarr.xr<r>c<p>_l) and _h, r = 0..15, p = 0..15"}
     return "\n".join(lines) + "\n", json.dumps(expect, indent=1) + "\n"
 
 
@@ -274,7 +280,7 @@ def map_with(words, base=checkerboard):
 
 def sampled_deck(name, title, purpose, state, accesses, t_end, measures, extra_checks=()):
     """A deck with drivers, .ic, measures, and the array map written at the end for the scorer."""
-    nodes = [f"v({storage(r, p)}.{n})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
+    nodes = [f"v({storage_node(r, p, n)})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
     outs = [f"v(q{b})" for b in range(BITS)]
     lines = header(title, purpose)
     lines += drivers(waveforms(accesses, t_end))
@@ -359,7 +365,7 @@ def write_deck():
         for b in range(BITS):
             p = column(b, 1)
             m.append(f".meas tran tcsl{k}_{b} WHEN v(xdut.csl{p})='0.5*vdd' RISE=1 TD={meas_ns(t0)}")
-            m.append(f".meas tran tn{k}_{b} WHEN v({storage(8, p)}.{rising})='0.9*vdd' RISE=1 TD={meas_ns(t0)}")
+            m.append(f".meas tran tn{k}_{b} WHEN v({storage_node(8, p, rising)})='0.9*vdd' RISE=1 TD={meas_ns(t0)}")
             m.append(f".meas tran tw{k}_{b} PARAM='tn{k}_{b}-max(twl{k},tcsl{k}_{b})'")
             m.append(f".meas tran ln{k}_{b} MAX v(xdut.{grounded}{p}) FROM={meas_ns(t0 + 2 * SLOT)} TO={meas_ns(t0 + 3 * SLOT)}")
             t_terms.append(f"tw{k}_{b}")
@@ -403,7 +409,7 @@ def leak_deck():
     m.append(".meas tran leak_array_est_na_per_bit PARAM='(c0_cell_na+c1_cell_na)/2'")
     m.append(".meas tran leak_periphery_est_na PARAM='-1e9*ivdd-256*leak_array_est_na_per_bit'")
     m.insert(0, ".save all " + " ".join(saves))
-    nodes = [f"v({storage(r, p)}.{n})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
+    nodes = [f"v({storage_node(r, p, n)})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
     outs = [f"v(q{b})" for b in range(BITS)]
     lines = header("RevTenCell hold-leakage bench: whole macro idle.", [
         "Background checkerboard. Figure leak_na_per_bit; all 256 bits are checked at the end",

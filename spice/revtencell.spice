@@ -6,9 +6,6 @@
 * enable). Address and data are held from slot 0 through slot 7 of an access.
 .include rowdec.spice
 .include bitslice.spice
-* Estimated line loads for the undrawn array. Remove this include and xwires once the models
-* configuration simulates the extracted array, because extraction carries the wires.
-.include array_wires.spice
 .subckt revtencell VDD VSS A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 PCH_N WLE CSLE AE SAE
 * The array's supply pins come first (see scripts/gen_array.py: a long instance line in ngspice).
 xarr VDD VSS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
@@ -19,14 +16,6 @@ xarr VDD VSS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL
 + VSSL0 VSSL1 VSSL2 VSSL3 VSSL4 VSSL5 VSSL6 VSSL7 VSSL8 VSSL9 VSSL10 VSSL11 VSSL12 VSSL13 VSSL14 VSSL15
 + VSSR0 VSSR1 VSSR2 VSSR3 VSSR4 VSSR5 VSSR6 VSSR7 VSSR8 VSSR9 VSSR10 VSSR11 VSSR12 VSSR13 VSSR14 VSSR15
 + array
-xwires VSS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15
-+ CSL0 CSL1 CSL2 CSL3 CSL4 CSL5 CSL6 CSL7 CSL8 CSL9 CSL10 CSL11 CSL12 CSL13 CSL14 CSL15
-+ VSSL0 VSSL1 VSSL2 VSSL3 VSSL4 VSSL5 VSSL6 VSSL7 VSSL8 VSSL9 VSSL10 VSSL11 VSSL12 VSSL13 VSSL14 VSSL15
-+ VSSR0 VSSR1 VSSR2 VSSR3 VSSR4 VSSR5 VSSR6 VSSR7 VSSR8 VSSR9 VSSR10 VSSR11 VSSR12 VSSR13 VSSR14 VSSR15
-+ array_wires
 xrd A5 A4 A3 A2 WLE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 VDD VSS rowdec
