@@ -68,6 +68,7 @@ Rfh fh xs.xdut.h {rh}
 * node L at the flip (sf -40 C); gmin alone or a 1 Tohm rshunt only moved the failures to other samples.
 .option gmin=1e-11 maxord=2 trtol=1
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

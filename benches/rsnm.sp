@@ -47,6 +47,7 @@ Rfh fh xs.xdut.h 1e15
 + v(xs.xu7.l)=0 v(xs.xu7.h)={vdd} v(xs.xu8.l)=0 v(xs.xu8.h)={vdd} v(xs.xu9.l)=0 v(xs.xu9.h)={vdd}
 + v(xs.xu10.l)=0 v(xs.xu10.h)={vdd} v(xs.xu11.l)=0 v(xs.xu11.h)={vdd} v(xs.xu12.l)=0 v(xs.xu12.h)={vdd}
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -67,6 +67,7 @@ Vwl wl 0 pwl(0 0 6n 0 56n {vdd})
 * and moved the margin of three passing samples by at most 1.4 mV (doc/design-notes.md).
 .option gmin=1e-11 method=trap
 
+.options klu
 .control
 set wr_singlescale
 set wr_vecnames
