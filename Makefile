@@ -22,10 +22,10 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
-# The array, its estimated line loads and its leakage deck are generated; the committed copies must
+# The array and its leakage deck are generated; the committed copies must
 # equal fresh ones.
 array: build/array.spice
-	for f in spice/array.spice spice/array_wires.spice benches/array_leak.sp; do cmp build/$$(basename $$f) $$f \
+	for f in spice/array.spice benches/array_leak.sp; do cmp build/$$(basename $$f) $$f \
 	  || { echo "$$f is stale: run scripts/gen_array.py"; exit 1; }; done
 
 build/array.spice: scripts/gen_array.py | build/xschem
