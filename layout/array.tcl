@@ -10,10 +10,11 @@ set w_cs  0.40 ; set l_cs  0.13   ;# MN3 MN4 column write access
 set w_rd  0.15 ; set l_rd  0.50   ;# MN7 MN8 read stack
 set w_tl  8.0  ; set l_tl  0.13 ; set ng_tl 8   ;# MN9 row tail
 
-# The drawing assumes one width along the MN5-MN3 stack, a narrower MN2, MP and MN7 narrower than a
+# The drawing assumes MN3 no wider than MN5, MN2 no wider than MN5, MP and MN7 narrower than a
 # contact and MN7 at least 0.5 um long; other sizes need new geometry, so stop instead of drawing a
 # wrong cell. Longer gates and a longer MN7 are drawn (the cell grows).
-if {$w_cs != $w_ax || $w_mn > $w_ax || $w_mp >= 0.30 || $w_rd >= 0.30 || $w_ax < 0.30 || $l_rd < 0.50} {
+if {$w_cs > $w_ax || $w_cs < 0.15 || $w_mn > $w_ax || $w_mp >= 0.30 || $w_rd >= 0.30 || $w_ax < 0.30
+        || $l_rd < 0.50} {
     error "layout/array.tcl: sizes outside what the cell geometry handles"
 }
 
@@ -85,7 +86,11 @@ set y_bl    0.0
 set y_wl0   [expr {$y_bl + $cut / 2 + $cpo}]
 set y_wl1   [expr {$y_wl0 + $l_ax}]
 set y_arm   [expr {max($y_wl1 + $w_rd / 2 + $pas, 0.15 + 0.33 + $w_rd / 2)}]  ;# MN7 off Y1, 0.33 clear of the tap
+# A narrower MN3 leaves the stack at the top of the MN7 arm, with 0.23 of diffusion past the WL gate
+# (Act.c) and the step 0.07 clear of the CSL gate.
+set y_jog   [expr {max($y_arm + $w_rd / 2, $y_wl1 + 0.23)}]
 set y_cs0   [expr {max($y_arm + $w_rd / 2 + $pas, $y_wl1 + 0.07 + $dogbone / 2 + $pps)}]  ;# clear of the WL contact pad
+if {$w_cs < $w_ax} { set y_cs0 [expr {max($y_cs0, $y_jog + $pas)}] }
 set y_cs1   [expr {$y_cs0 + $l_cs}]
 set y_h     [expr {$y_cs1 + max($cpo + $cut / 2, 0.23)}]  ;# MN3 to MN2 step: 0.23 of diffusion past each gate
 set y_mn0   [expr {$y_h + max($cut / 2 + $cpo, 0.23)}]
@@ -99,7 +104,7 @@ set y_mp0   [expr {$y_ph + $cut / 2 + $enc + $pas}]
 set y_mp1   [expr {$y_mp0 + $l_mp}]
 set cell_h  [expr {$y_mp1 + $pas + $enc + $cut / 2}]
 
-set x_ax0   [expr {$xc - $w_ax / 2}]               ;# MN5 and MN3 share the stack width
+set x_ax0   [expr {$xc - $w_ax / 2}]
 set x_mn0   [expr {$xc - $w_mn / 2}]
 set x_mn1   [expr {$xc + $w_mn / 2}]
 set x_gate  [expr {max($x_mn1, $xc + $dogbone / 2) + $pas}]     ;# vertical gate poly of MN2 and MP2
@@ -116,7 +121,8 @@ proc bitcell_shapes {} {
     set hc [expr {$cut / 2}]
 
     # NMOS stack: BL | MN5 | Y1 | MN3 | H | MN2 | VT
-    pair ndiff $x_ax0 [expr {$y_bl - $hb}] [expr {$xc + $w_ax / 2}] $y_h
+    pair ndiff $x_ax0 [expr {$y_bl - $hb}] [expr {$xc + $w_ax / 2}] $y_jog
+    pair ndiff [expr {$xc - $w_cs / 2}] $y_jog [expr {$xc + $w_cs / 2}] $y_h
     pair ndiff [expr {$xc - $hb}] [expr {$y_h - $hb}] [expr {$xc + $hb}] $y_h
     pair ndiff $x_mn0 $y_h $x_mn1 $y_ntop
     pair ndiff [expr {$xc - $hb}] $y_h [expr {$xc + $hb}] $y_ntop
@@ -185,7 +191,7 @@ proc bitcell_shapes {} {
     # Bitlines, read-stack returns, CSL and VSS in Metal2
     pair m1 [expr {$m2_bl - 0.15}] -0.105 [expr {$xc + $hc + 0.05}] 0.105
     pair via1 [expr {$m2_bl - 0.10}] -0.10 [expr {$m2_bl + 0.10}] 0.10
-    pair m1 [expr {$x_ssr - $hc - 0.05}] [expr {$y_arm - 0.15}] [expr {$m2_vssr + 0.11}] [expr {$y_arm + 0.15}]
+    pair m1 [expr {min($x_ssr - $hc - 0.05, $m2_vssr - 0.21)}] [expr {$y_arm - 0.15}] [expr {$m2_vssr + 0.11}] [expr {$y_arm + 0.15}]
     pair via1 [expr {$m2_vssr - 0.10}] [expr {$y_arm - 0.10}] [expr {$m2_vssr + 0.10}] [expr {$y_arm + 0.10}]
     foreach x [list $m2_vssr $m2_bl] {
         pair m2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] [expr {$cell_h + 0.15}]
