@@ -12,7 +12,7 @@ set w_tl  8.0  ; set l_tl  0.13 ; set ng_tl 8   ;# MN9 row tail
 
 # The drawing assumes MN3 no wider than MN5, MN2 no wider than MN5, MP and MN7 narrower than a
 # contact and MN7 at least 0.5 um long; other sizes need new geometry, so stop instead of drawing a
-# wrong cell. Longer gates and a longer MN7 are drawn (the cell grows).
+# wrong cell. Longer gates are drawn (the cell grows), and a longer MN7 stands upright.
 if {$w_cs > $w_ax || $w_cs < 0.15 || $w_mn > $w_ax || $w_mp >= 0.30 || $w_rd >= 0.30 || $w_ax < 0.30
         || $l_rd < 0.50} {
     error "layout/array.tcl: sizes outside what the cell geometry handles"
@@ -80,12 +80,22 @@ proc tag {name layer x1 y1 x2 y2} {
 # Columns are mirrored in x: VSS and both taps sit on the x = 0 edge, shared by two columns.
 set m2_vss  0.00
 set m2_vssr 0.41
-set xc      [expr {1.60 + max(0, $l_rd - 0.50)}]       ;# left NMOS stack centre; pads for WL and VT above it
+set xc      1.60                               ;# left NMOS stack centre; pads for WL and VT above it
 set m2_bl   [expr {$xc - 0.55}]                ;# clear of VSSR: halves the bitline coupling to it
 set y_bl    0.0
 set y_wl0   [expr {$y_bl + $cut / 2 + $cpo}]
 set y_wl1   [expr {$y_wl0 + $l_ax}]
-set y_arm   [expr {max($y_wl1 + $w_rd / 2 + $pas, 0.15 + 0.33 + $w_rd / 2)}]  ;# MN7 off Y1, 0.33 clear of the tap
+# MN7 up to 0.5 um long lies in its arm between the stack and the VSSR contact, with the gate 0.33
+# clear of the tap. A longer one would widen the cell by twice its extra length, so it stands in the
+# corner above the tap instead: the arm drops past the end of the WL gate to 0.18 from the tap's pSD
+# (pSD.d, the pSD grows 0.03 in the GDS) and runs to the column edge, the gate crosses a vertical
+# strip there and the VSSR contact sits on top. The n-well moves up if the strip reaches it.
+set stand   [expr {$l_rd > 0.50}]
+if {$stand} {
+    set y_arm [expr {$y_wl1 + $w_rd / 2 + $pas}]
+} else {
+    set y_arm [expr {max($y_wl1 + $w_rd / 2 + $pas, 0.15 + 0.33 + $w_rd / 2)}]
+}
 # A narrower MN3 leaves the stack at the top of the MN7 arm, with 0.23 of diffusion past the WL gate
 # (Act.c) and the step 0.07 clear of the CSL gate.
 set y_jog   [expr {max($y_arm + $w_rd / 2, $y_wl1 + 0.23)}]
@@ -97,7 +107,16 @@ set y_mn0   [expr {$y_h + max($cut / 2 + $cpo, 0.23)}]
 set y_mn1   [expr {$y_mn0 + $l_mn}]
 set y_vt    [expr {$y_mn1 + $cpo + $cut / 2}]
 set y_ntop  [expr {$y_vt + $cut / 2 + $enc}]
-set y_nw    [expr {$y_ntop + $nwd}]
+if {$stand} {
+    set y_low [expr {min(0.15 + 0.03 + 0.18, $y_arm - $w_rd / 2)}]
+    set y_rd0 [expr {max($y_low + $w_rd + $pas, $y_low + 0.23)}]
+    set y_rd1 [expr {$y_rd0 + $l_rd}]
+    set y_ssr [expr {$y_rd1 + $pas + $dogbone / 2}]
+    set y_nw  [expr {max($y_ntop, $y_ssr + $dogbone / 2) + $nwd}]
+} else {
+    set y_ssr $y_arm
+    set y_nw  [expr {$y_ntop + $nwd}]
+}
 set y_pbot  [expr {$y_nw + $nwd}]
 set y_ph    [expr {$y_pbot + $enc + $cut / 2}]
 set y_mp0   [expr {$y_ph + $cut / 2 + $enc + $pas}]
@@ -108,10 +127,21 @@ set x_ax0   [expr {$xc - $w_ax / 2}]
 set x_mn0   [expr {$xc - $w_mn / 2}]
 set x_mn1   [expr {$xc + $w_mn / 2}]
 set x_gate  [expr {max($x_mn1, $xc + $dogbone / 2) + $pas}]     ;# vertical gate poly of MN2 and MP2
-set x_rd1   [expr {$x_ax0 - $cap - $pps}]          ;# MN7 gate, clear of the WL and CSL end caps
-set x_rd0   [expr {$x_rd1 - $l_rd}]
-set x_ssr   [expr {$x_rd0 - $pas - $dogbone / 2}]  ;# VSSR contact
-set x_h     [expr {($x_rd0 + $x_rd1) / 2}]         ;# H riser in Metal1, MP2 column, MN7 gate contact
+if {$stand} {
+    set x_ssr [expr {$pps / 2 + $cap + $w_rd / 2}]  ;# gate 0.18 from its mirror image
+    set x_rd0 [expr {$x_ssr - $w_rd / 2 - $cap}]
+    set x_rd1 [expr {$x_ssr + $w_rd / 2 + $cap}]
+    set x_h   [expr {max($x_ssr + $w_rd / 2 + $cpa + $cut / 2, $m2_vssr + 0.11 + $m1s + $cut / 2)}]
+    set y_rdc [expr {max($y_arm + $w_rd / 2 + $cpa + $cut / 2, $y_rd0 + $dogbone / 2)}]
+} else {
+    set x_rd1 [expr {$x_ax0 - $cap - $pps}]        ;# MN7 gate, clear of the WL and CSL end caps
+    set x_rd0 [expr {$x_rd1 - $l_rd}]
+    set x_ssr [expr {$x_rd0 - $pas - $dogbone / 2}]
+    set x_h   [expr {($x_rd0 + $x_rd1) / 2}]       ;# H riser in Metal1, MP2 column, MN7 gate contact
+    set y_rd0 [expr {$y_arm - $w_rd / 2 - $cap}]
+    set y_rd1 [expr {$y_arm + $w_rd / 2 + $cap}]
+    set y_rdc [expr {$y_arm + $w_rd / 2 + $cpa + $cut / 2}]
+}
 set cell_w  [expr {ceil((2 * $x_gate + 0.13 + $dogbone + $pps + 0.15) * 20) / 20.0}]
 set x_mid   [expr {$cell_w / 2}]
 
@@ -127,8 +157,16 @@ proc bitcell_shapes {} {
     pair ndiff $x_mn0 $y_h $x_mn1 $y_ntop
     pair ndiff [expr {$xc - $hb}] $y_h [expr {$xc + $hb}] $y_ntop
     # MN7 arm from Y1 to the VSSR contact
-    pair ndiff [expr {$x_ssr + $hb - 0.01}] [expr {$y_arm - $w_rd / 2}] $x_ax0 [expr {$y_arm + $w_rd / 2}]
-    pair ndiff [expr {$x_ssr - $hb}] [expr {$y_arm - $hb}] [expr {$x_ssr + $hb}] [expr {$y_arm + $hb}]
+    if {$stand} {
+        set x_knee [expr {$x_ax0 - $cap - $pas - $w_rd}]
+        pair ndiff $x_knee [expr {$y_arm - $w_rd / 2}] $x_ax0 [expr {$y_arm + $w_rd / 2}]
+        pair ndiff $x_knee $y_low [expr {$x_knee + $w_rd}] [expr {$y_arm + $w_rd / 2}]
+        pair ndiff [expr {$x_ssr - $w_rd / 2}] $y_low [expr {$x_knee + $w_rd}] [expr {$y_low + $w_rd}]
+        pair ndiff [expr {$x_ssr - $w_rd / 2}] $y_low [expr {$x_ssr + $w_rd / 2}] $y_ssr
+    } else {
+        pair ndiff [expr {$x_ssr + $hb - 0.01}] [expr {$y_arm - $w_rd / 2}] $x_ax0 [expr {$y_arm + $w_rd / 2}]
+    }
+    pair ndiff [expr {$x_ssr - $hb}] [expr {$y_ssr - $hb}] [expr {$x_ssr + $hb}] [expr {$y_ssr + $hb}]
     # PMOS: H drain | MP2 | VDD source on the row edge
     pair pdiff [expr {$x_h - $hb}] $y_pbot [expr {$x_h + $hb}] [expr {$y_ph + $hb}]
     pair pdiff [expr {$x_h - $w_mp / 2}] [expr {$y_ph + $hb}] [expr {$x_h + $w_mp / 2}] [expr {$cell_h - $hb}]
@@ -159,16 +197,19 @@ proc bitcell_shapes {} {
     pair poly $x_gate $y_mn0 [expr {$x_gate + 0.13}] $y_mp1
     pair poly [expr {$x_h - $w_mp / 2 - $cap}] $y_mp0 [expr {$x_gate + 0.13}] $y_mp1
     # MN7 gate (H) with its contact above the arm
-    set y_rdc [expr {$y_arm + $w_rd / 2 + $cpa + $hc}]
-    pair poly $x_rd0 [expr {$y_arm - $w_rd / 2 - $cap}] $x_rd1 [expr {$y_arm + $w_rd / 2 + $cap}]
-    pair poly [expr {$x_h - $hb}] [expr {$y_arm + $w_rd / 2}] [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
+    pair poly $x_rd0 $y_rd0 $x_rd1 $y_rd1
+    if {$stand} {
+        pair poly $x_ssr [expr {$y_rdc - $hb}] [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
+    } else {
+        pair poly [expr {$x_h - $hb}] [expr {$y_arm + $w_rd / 2}] [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
+    }
     pair pc [expr {$x_h - $hc}] [expr {$y_rdc - $hc}] [expr {$x_h + $hc}] [expr {$y_rdc + $hc}]
 
     # Diffusion contacts
     pair ndc [expr {$xc - $hc}] [expr {$y_bl - $hc}] [expr {$xc + $hc}] [expr {$y_bl + $hc}]
     pair ndc [expr {$xc - $hc}] [expr {$y_h - $hc}] [expr {$xc + $hc}] [expr {$y_h + $hc}]
     pair ndc [expr {$xc - $hc}] [expr {$y_vt - $hc}] [expr {$xc + $hc}] [expr {$y_vt + $hc}]
-    pair ndc [expr {$x_ssr - $hc}] [expr {$y_arm - $hc}] [expr {$x_ssr + $hc}] [expr {$y_arm + $hc}]
+    pair ndc [expr {$x_ssr - $hc}] [expr {$y_ssr - $hc}] [expr {$x_ssr + $hc}] [expr {$y_ssr + $hc}]
     pair pdc [expr {$x_h - $hc}] [expr {$y_ph - $hc}] [expr {$x_h + $hc}] [expr {$y_ph + $hc}]
     pair pdc [expr {$x_h - $hc}] [expr {$cell_h - $hc}] [expr {$x_h + $hc}] [expr {$cell_h + $hc}]
 
@@ -191,8 +232,8 @@ proc bitcell_shapes {} {
     # Bitlines, read-stack returns, CSL and VSS in Metal2
     pair m1 [expr {$m2_bl - 0.15}] -0.105 [expr {$xc + $hc + 0.05}] 0.105
     pair via1 [expr {$m2_bl - 0.10}] -0.10 [expr {$m2_bl + 0.10}] 0.10
-    pair m1 [expr {min($x_ssr - $hc - 0.05, $m2_vssr - 0.21)}] [expr {$y_arm - 0.15}] [expr {$m2_vssr + 0.11}] [expr {$y_arm + 0.15}]
-    pair via1 [expr {$m2_vssr - 0.10}] [expr {$y_arm - 0.10}] [expr {$m2_vssr + 0.10}] [expr {$y_arm + 0.10}]
+    pair m1 [expr {min($x_ssr - $hc - 0.05, $m2_vssr - 0.21)}] [expr {$y_ssr - 0.15}] [expr {$m2_vssr + 0.11}] [expr {$y_ssr + 0.15}]
+    pair via1 [expr {$m2_vssr - 0.10}] [expr {$y_ssr - 0.10}] [expr {$m2_vssr + 0.10}] [expr {$y_ssr + 0.10}]
     foreach x [list $m2_vssr $m2_bl] {
         pair m2 [expr {$x - 0.10}] -0.15 [expr {$x + 0.10}] [expr {$cell_h + 0.15}]
     }
