@@ -130,3 +130,75 @@ of the storage nodes in the written samples.
   (MN3 unlike MN5, MN7 shorter than 0.5 um, PMOS or MN7 as wide as a contact) stop the script.
 - **Wide-metal check found nothing.** In the rule script the wide part lies on its own metal, which
   shielded every edge from the neighbour. Fix: the separation check runs unshielded.
+
+## Other device sizes
+
+The script also draws MN3/MN4 narrower than MN5/MN6 (from 0.15 um up to the MN5 width), longer
+MN3-MN6 gates and MN7/MN8 longer than 0.5 um. It still stops for MN3 or MN2 wider than MN5, MN5
+narrower than 0.3 um, MN3 under 0.15 um, MP1/MP2 or MN7/MN8 as wide as a contact, and MN7/MN8
+shorter than 0.5 um.
+
+- **Narrow MN3.** The stack keeps the MN5 width up to the top edge of the MN7 arm and narrows there
+  to the MN3 width, centred on the stack. The step is at least 0.23 um past the WL gate (Act.c) and
+  0.07 um below the CSL gate, which the present row height already allows. Where MN3 is narrower
+  than a contact, the diffusion widens again at the H contact, 0.08 um above the CSL gate.
+- **Longer gates.** The WL and CSL gates are horizontal, so the row grows by the extra length of
+  both (0.04 um for 0.15 um gates). The column pitch does not change.
+- **Long MN7.** Lying in the arm, a 1 um MN7 pushed the stacks apart and made the cell 5.40 by
+  3.19 um (17.2 um2). Above 0.5 um it now stands in the corner above the substrate tap. The arm
+  leaves Y1 between the WL and CSL gates, drops past the end of the WL gate to 0.18 um from the
+  tap's pSD (pSD.d, with the 0.03 um that pSD grows in the GDS) and runs to a vertical strip near
+  the column edge. The gate crosses the strip with its contact on a tab towards the H riser, and
+  the VSSR contact sits on top. The column pitch stays 4.40 um, which the Metal2 tracks set, and the
+  n-well moves up once the strip reaches it (MN7 beyond about 0.8 um). A 0.5 um MN7 is drawn as
+  before, so the present cell is unchanged (its GDS is identical to the one signed off above).
+
+We also ran DRC and LVS alone (`signoff run signoff/array.toml --only drc,lvs`) on the final script
+at the sizes below, with the schematic to match. Every one was clean and matched.
+
+| MN3/MN4 (um) | MN5/MN6 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|
+| 0.15/0.13 | 0.4/0.13 | 0.15/0.5 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.2 | 0.4/0.2 | 0.15/0.5 | 4.40 x 3.33 | 14.65 |
+| 0.15/0.2 | 0.3/0.15 | 0.15/0.5 | 4.40 x 3.28 | 14.43 |
+| 0.15/0.2 | 0.4/0.2 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| 0.3/0.2 | 0.4/0.2 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| 0.4/0.13 | 0.4/0.13 | 0.15/0.6 | 4.40 x 3.19 | 14.04 |
+| 0.3/0.13 | 0.3/0.13 | 0.15/1.5 | 4.40 x 3.87 | 17.03 |
+| 0.4/0.13 | 0.6/0.13 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+
+### Results at three size sets
+
+From `signoff run signoff/array.toml` on the extracted array, with the sizes set at the top of
+`layout/array.tcl` and in `xschem/bitcell.sch`. MN1/MN2 stay 0.3/0.13 um and MP1/MP2 0.15/0.2 um.
+The schematic column is `signoff sim signoff/array.toml array_leak --corner ff --schematic`.
+
+| set | MN3/MN4 (um) | MN5/MN6 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|---|
+| a, present | 0.4/0.13 | 0.4/0.13 | 0.15/0.5 | 4.40 x 3.19 | 14.04 |
+| b | 0.2/0.13 | 0.4/0.13 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| c | 0.4/0.15 | 0.4/0.15 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+
+| set | DRC | LVS, array | array_hold_leakage, extracted | schematic | verdict |
+|---|---|---|---|---|---|
+| a | no violation | 2,576 devices, 114 ports match | 3.51 nA | 3.52 nA | SIGNOFF PASS |
+| b | no violation | 2,576 devices, 114 ports match | 3.93 nA | 3.94 nA | SIGNOFF PASS |
+| c | no violation | 2,576 devices, 114 ports match | 5.08 nA | 5.09 nA | SIGNOFF FAIL (limit 5 nA) |
+
+The leakage is per bit at ff, 1.32 V, 85 C. Set (c) misses the limit on the schematic as well, so
+the devices cause it, not the drawing. Two more schematic runs split set (b): MN3/MN4 at 0.2 um
+alone give 3.26 nA and MN7/MN8 at 1 um alone 4.20 nA. The longer read stack therefore adds about
+0.7 nA a bit and the narrow MN3 takes 0.26 nA off, and in set (c) the 0.15 um gates on MN3-MN6 add
+another 0.9 nA. Sets (b) and (c) make the array 4,291 and 4,292 um2 instead of 4,067 um2 (sign-off's
+array.area_um2), the bit cell's wiring rises from 7.05 to 7.49 fF (b) and 7.45 fF (c), and the
+LU.b worst distance is 4.26 um.
+
+### Failures met, cause and fix
+
+- **VSSR pad under the Metal1 area (M1.d).** With MN5 at 0.3 um the VSSR contact moved towards the
+  VSSR via and the Metal1 pad between them shrank to 0.084 um2. Fix: the pad reaches at least
+  0.21 um left of the centre of the VSSR line.
+- **Standing MN7 over the budget.** Drawn first with the strip rising straight from the arm, the
+  MN7 gate had to start 0.23 um above the bottom of the arm (Act.c), and set (c) came to 3.42 um
+  and 15.05 um2. Fix: the arm drops past the end of the WL gate before it turns up, which saved
+  0.05 um of row.
