@@ -6,9 +6,10 @@ one file, sa_offset.dat, whose header names the columns
     time  v(dl)  v(dlb)  v(sae)  v(q)  v(vdd)
 For strobe k (SAE rising through VDD/2 at t_k, linear interpolation between the written points):
     d_k   = V(DL) - V(DLB) at t_k, at the sense amplifier's own pins, before its kick-back,
-    q_k   = V(Q) at 90% of the way from SAE's fall after t_k to the next rise (or the end of the
-            data): what the output latch holds when the next strobe comes; 1 above 0.8 VDD, 0 below
-            0.2 VDD, anything between is an undecided strobe.
+    q_k   = V(Q) at SAE's fall after t_k (the end of the read's slot), and again at 90% of the way
+            from that fall to the next rise (or the end of the data): what the output latch holds
+            when the next strobe comes. 1 above 0.8 VDD, 0 below 0.2 VDD. A strobe whose Q is no
+            logic level at either time, or whose two readings differ, is undecided.
 The strobe with the largest d closes the up ramp; the rest form the down ramp. On each ramp d must
 move one way only (strictly), and the decision must change exactly once, the right way
 (up: from 0 to 1, down: from 1 to 0). The threshold of a ramp is the mean of d at the last strobe
@@ -18,8 +19,8 @@ before the change and the first after it; its resolution is one step of the ramp
     offset_down_mv = threshold on the down ramp
     hyst_mv        = up - down             positive when the amplifier leans to its last decision
 A sample whose decision never changes, changes at the first strobe of a ramp, changes more than
-once, or whose Q sits between the logic levels is invalid: nothing is printed and the exit status is 1,
-so the whole row fails. So does a missing, short or garbled file.
+once, or has an undecided strobe is invalid: nothing is printed and the exit status is 1, so the
+whole row fails. So does a missing, short or garbled file.
 
 Usage (a bench's post script, run in the project root with $SIGNOFF_DIR set):
     python3 -m revmeas.offset [FILE]
@@ -34,7 +35,7 @@ COLUMNS = ("time", "v(dl)", "v(dlb)", "v(sae)", "v(q)", "v(vdd)")
 DATA_FILE = "sa_offset.dat"
 Q_HIGH = 0.8           # fraction of VDD above which Q reads 1
 Q_LOW = 0.2            # fraction of VDD below which Q reads 0
-Q_AT = 0.9            # where Q is read, as a fraction of the time from SAE's fall to the next rise
+Q_AT = 0.9             # second reading of Q, as a fraction of the time from SAE's fall to the next rise
 MIN_STROBES = 3        # per ramp: a change needs a strobe on each side and a start
 
 
@@ -86,6 +87,17 @@ def crossings(t, v, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def level(cols, vdd, ts, k, tr, when):
+    """Logic level of Q at time ts (0 or 1); a voltage between the levels is an undecided strobe."""
+    vq = float(np.interp(ts, cols["time"], cols["v(q)"]))
+    if vq > Q_HIGH * vdd:
+        return 1
+    if vq < Q_LOW * vdd:
+        return 0
+    raise OffsetError(f"strobe {k + 1} at {tr * 1e9:.3f} ns: Q = {vq:.3f} V {when} is no logic "
+                      "level (undecided)")
+
+
 def strobes(cols):
     """Return (d, q) per strobe: input difference at SAE's rise (V) and the decision (0 or 1)."""
     t = cols["time"]
@@ -106,15 +118,13 @@ def strobes(cols):
         if len(after) != 1:
             raise OffsetError(f"strobe {k + 1} at {tr * 1e9:.3f} ns: SAE does not fall once before "
                               "the next strobe (or the end of the data)")
+        readings = [level(cols, vdd, after[0], k, tr, "at the end of the slot")]
         ts = after[0] + Q_AT * (nxt - after[0])
-        vq = float(np.interp(ts, t, cols["v(q)"]))
-        if vq > Q_HIGH * vdd:
-            q.append(1)
-        elif vq < Q_LOW * vdd:
-            q.append(0)
-        else:
-            raise OffsetError(f"strobe {k + 1} at {tr * 1e9:.3f} ns: Q = {vq:.3f} V is no logic "
-                              "level (undecided)")
+        readings.append(level(cols, vdd, ts, k, tr, "before the next strobe"))
+        if readings[0] != readings[1]:
+            raise OffsetError(f"strobe {k + 1} at {tr * 1e9:.3f} ns: Q reads {readings[0]} at the end "
+                              f"of the slot and {readings[1]} before the next strobe (undecided)")
+        q.append(readings[0])
     return d, np.array(q)
 
 

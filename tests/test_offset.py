@@ -53,11 +53,22 @@ def test_dl_dlb_swap_flips_the_sign():
     ("first", "first strobe"),
     ("dither", "changes 3 times"),
     ("midlevel", "no logic level"),
+    ("late", "strobe 25 .* reads 0 at the end of the slot and 1 before the next strobe"),
+    ("drift", "strobe 31 .* reads 1 at the end of the slot and 0 before the next strobe"),
     ("noq", r"lacks v\(q\)"),
 ])
 def test_invalid_samples_raise(name, words):
     with pytest.raises(offset.OffsetError, match=words):
         figures(name)
+
+
+def test_late_decision_is_read_at_the_end_of_the_slot():
+    # the same ramp with the decision in time gives the known answer, so only the late Q fails
+    late = offset.read_waveforms(case("late"))
+    good = offset.read_waveforms(case("pos"))
+    assert offset.strobes(good)[1][24] == 1
+    with pytest.raises(offset.OffsetError, match="end of the slot"):
+        offset.strobes(late)
 
 
 def test_missing_file_raises(tmp_path):

@@ -2,9 +2,10 @@
 
 Run from the repository root: python3 tests/cases/offset_make_cases.py
 Each case is a wrdata-style file (header of names, then time and the five voltages) of an ideal
-ramp: d = V(DL) - V(DLB) is a staircase that steps between SAE's rise and its fall, and Q takes the
-strobe's decision between the rise and the fall and holds it until the next decision. A code that
-took d at SAE's fall, or Q at SAE's rise, would read the neighbouring strobe and miss the answer.
+ramp strobed as the bench does it (SAE high for one 5 ns slot, low for one): d = V(DL) - V(DLB) is a
+staircase that steps between SAE's rise and its fall, and Q takes the strobe's decision between the
+rise and the fall and holds it until the next decision. A code that took d at SAE's fall, or Q at
+SAE's rise, would read the neighbouring strobe and miss the answer.
 The up ramp steps 2 mV and the down ramp 3 mV, so that a shifted reading does not cancel in the mean.
 """
 import os
@@ -12,7 +13,8 @@ import os
 import numpy as np
 
 VDD = 0.9
-T = 2.5e-9           # strobe period
+T = 10e-9            # strobe period: one slot high, one low
+HIGH = 0.5           # SAE's high time, a fraction of the period
 EDGE = 0.1e-9        # SAE and Q edges
 
 
@@ -22,17 +24,24 @@ def ramp_values():
     return up, down
 
 
-def waveforms(decisions, qlevels=None):
-    """Breakpoints of SAE, d and Q for a list of (d, q) strobes; qlevels overrides Q's level."""
+def waveforms(decisions, qlevels=None, late=(), drift=()):
+    """Breakpoints of SAE, d and Q for a list of (d, q) strobes; qlevels overrides Q's level.
+
+    Strobes listed in late take their decision only after SAE's fall; those in drift take it in
+    the slot and flip to the other level before the next strobe.
+    """
     n = len(decisions)
     sae, dd, qq = [(0.0, 0.0)], [(0.0, decisions[0][0])], [(0.0, VDD)]   # Q starts high
     for k, (d, q) in enumerate(decisions):
         tr = 2e-9 + k * T + 0.25 * T                   # SAE rise (50 % point)
-        tf = tr + 0.6 * T                              # SAE fall (50 % point)
+        tf = tr + HIGH * T                             # SAE fall (50 % point)
         sae += [(tr - EDGE / 2, 0.0), (tr + EDGE / 2, VDD), (tf - EDGE / 2, VDD), (tf + EDGE / 2, 0.0)]
-        tq = tr + 0.2 * T                              # Q settles between rise and fall
+        tq = tf + 0.1 * T if k in late else tr + 0.2 * T     # Q settles between rise and fall
         level = VDD * q if qlevels is None or qlevels[k] is None else qlevels[k]
         qq += [(tq - EDGE / 2, qq[-1][1]), (tq + EDGE / 2, level)]
+        if k in drift:
+            tback = tf + 0.2 * T
+            qq += [(tback - EDGE / 2, level), (tback + EDGE / 2, VDD - level)]
         if k + 1 < n:
             td = tr + 0.3 * T                          # d steps between rise and fall
             dd += [(td - 1e-12, d), (td + 1e-12, decisions[k + 1][0])]
@@ -47,8 +56,8 @@ def waveforms(decisions, qlevels=None):
     return times, VDD - np.maximum(0.0, -d), VDD - np.maximum(0.0, d), sample(sae), sample(qq)
 
 
-def write(name, decisions, qlevels=None, drop=None):
-    t, dl, dlb, sae, q = waveforms(decisions, qlevels)
+def write(name, decisions, qlevels=None, drop=None, late=(), drift=()):
+    t, dl, dlb, sae, q = waveforms(decisions, qlevels, late, drift)
     cols = [("time", t), ("v(dl)", dl), ("v(dlb)", dlb), ("v(sae)", sae), ("v(q)", q),
             ("v(vdd)", np.full_like(t, VDD))]
     if drop:
@@ -82,6 +91,10 @@ def main():
     levels = [None] * len(s)
     levels[30] = 0.5 * VDD
     write("offset_midlevel.dat", strobes(7e-3, 3e-3), qlevels=levels)
+    # the first decision of 1 on the up ramp (d = 8 mV) comes only after SAE has fallen
+    write("offset_late.dat", strobes(7e-3, 3e-3), late={24})
+    # a decision of 1 in the middle of the up ramp (d = 20 mV) flips to 0 before the next strobe
+    write("offset_drift.dat", strobes(7e-3, 3e-3), drift={30})
     # the header lacks v(q)
     write("offset_noq.dat", strobes(7e-3, 3e-3), drop="v(q)")
 
