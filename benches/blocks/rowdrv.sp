@@ -1,12 +1,19 @@
-* rowdrv block bench: WLE to WL delay on a real row, and PD held at VDD in every slot (D12)
+* rowdrv block bench: WLE to WL delay on a real row, PD held at VDD in every slot (D12), and the row tail under a four-cell write
 * The DUT drives the WL of a row of 16 cells (their 32 gates) plus 10 fF of wire; PD drives that row's tail.
 * WLE is shared with the 15 other row drivers (PB = 0 there), driven through a kit buffer.
 * Access 1 (0-20 ns): row selected, WLE in slot 1 (a read: CSL = 0, bitlines held at VDD).
 * Access 2 (20-40 ns): row deselected (PB = 0), WLE in slot 1 again: WL must stay low.
+* Access 3 (40-62 ns, slots of 5 ns from 40 ns): a write of 1 into the four cells of one word
+* (columns 0, 4, 8, 12, all holding 0), whose flip currents all return through VT. Their BL is pulled
+* low and VSSL raised in slots 1-3 by kit buffers, CSL rises with WLE in slot 2, BLB stays at VDD.
+* The ideal drive is stronger than colmux and wrdrv, so the flip and its VT bump are faster than in
+* the macro.
+.options klu
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
-Vwle wlein 0 pwl(0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0)
-Vpb pbin 0 pwl(0 {vdd} 20n {vdd} 20.15n 0)
+Vwle wlein 0 pwl(0 0 5n 0 5.15n {vdd} 10n {vdd} 10.15n 0 25n 0 25.15n {vdd} 30n {vdd} 30.15n 0
++ 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0)
+Vpb pbin 0 pwl(0 {vdd} 20n {vdd} 20.15n 0 40n 0 40.15n {vdd})
 xbw wle wlein vddd 0 sg13g2_buf_4
 xbpa pa vddd vddd 0 sg13g2_buf_2
 xbpb pb pbin vddd 0 sg13g2_buf_2
@@ -28,20 +35,38 @@ xo13 pa 0 wle wo13 pdo vdd 0 rowdrv
 xo14 pa 0 wle wo14 pdo vdd 0 rowdrv
 xo15 pa 0 wle wo15 pdo vdd 0 rowdrv
 cpdo pdo 0 200f
-* the row: 16 cells, alternating data, CSL = 0, lines grounded, bitlines at VDD (precharged)
-xc0 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+
+* WRITE OF ONE WORD (access 3)
+Vae aein 0 pwl(0 0 45n 0 45.15n {vdd} 60n {vdd} 60.15n 0)
+Vcs csin 0 pwl(0 0 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0)
+xbae aen aein vddd 0 sg13g2_inv_1
+xbcs csl csin vddd 0 sg13g2_buf_2
+xbvl vssl aein vddd 0 sg13g2_buf_2
+xbw0 bw0 aen vddd 0 sg13g2_buf_2
+xbw4 bw4 aen vddd 0 sg13g2_buf_2
+xbw8 bw8 aen vddd 0 sg13g2_buf_2
+xbw12 bw12 aen vddd 0 sg13g2_buf_2
+cbw0 bw0 0 25f
+cbw4 bw4 0 25f
+cbw8 bw8 0 25f
+cbw12 bw12 0 25f
+ccsl csl 0 10f
+cvssl vssl 0 10f
+
+* the row: 16 cells, alternating data; the other 12 keep CSL = 0, lines grounded and bitlines at VDD
+xc0 bw0 vdd wl csl vssl 0 vt vdd 0 bitcell
 xc1 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc2 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc3 vdd vdd wl 0 0 0 vt vdd 0 bitcell
-xc4 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc4 bw4 vdd wl csl vssl 0 vt vdd 0 bitcell
 xc5 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc6 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc7 vdd vdd wl 0 0 0 vt vdd 0 bitcell
-xc8 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc8 bw8 vdd wl csl vssl 0 vt vdd 0 bitcell
 xc9 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc10 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc11 vdd vdd wl 0 0 0 vt vdd 0 bitcell
-xc12 vdd vdd wl 0 0 0 vt vdd 0 bitcell
+xc12 bw12 vdd wl csl vssl 0 vt vdd 0 bitcell
 xc13 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc14 vdd vdd wl 0 0 0 vt vdd 0 bitcell
 xc15 vdd vdd wl 0 0 0 vt vdd 0 bitcell
@@ -49,7 +74,7 @@ xt vt pd 0 rowtail
 cwl wl 0 10f
 .ic v(xc0.l)=0 v(xc1.l)={vdd} v(xc2.l)=0 v(xc3.l)={vdd} v(xc4.l)=0 v(xc5.l)={vdd} v(xc6.l)=0 v(xc7.l)={vdd}
 + v(xc8.l)=0 v(xc9.l)={vdd} v(xc10.l)=0 v(xc11.l)={vdd} v(xc12.l)=0 v(xc13.l)={vdd} v(xc14.l)=0 v(xc15.l)={vdd}
-.tran 5p 40n
+.tran 5p 62n
 * WLE 50% (at the DUT pin) to WL 50%, rise and fall
 .meas tran twr trig v(wle) val='0.5*vdd' rise=1 targ v(wl) val='0.5*vdd' rise=1
 .meas tran twf trig v(wle) val='0.5*vdd' fall=1 targ v(wl) val='0.5*vdd' fall=1
@@ -58,9 +83,24 @@ cwl wl 0 10f
 .meas tran t_wle_wl_fall_ns param='twf*1e9'
 .meas tran t_wl_edge_ns param='twe*1e9'
 * deselected row: WL stays low through the second WLE pulse (mV)
-.meas tran wl_unsel_max_mv_raw max v(wl) from=21n to=40n
+.meas tran wl_unsel_max_mv_raw max v(wl) from=21n to=39n
 .meas tran wl_unsel_max_mv param='wl_unsel_max_mv_raw*1e3'
-* PD at VDD in every slot of both accesses
-.meas tran pd_min_v min v(pd) from=0.5n to=40n
+* PD at VDD in every slot of the three accesses
+.meas tran pd_min_v min v(pd) from=0.5n to=62n
 .meas tran pd_droop_mv param='(vdd-pd_min_v)*1e3'
+
+* ROW TAIL UNDER THE WRITE
+* VT's rise and PD's move either way while the four cells flip (slots 1-3 of access 3, mV)
+.meas tran vt_max_v max v(vt) from=45n to=62n
+.meas tran vt_write_mv param='vt_max_v*1e3'
+.meas tran pd_write_max_v max v(pd) from=45n to=62n
+.meas tran pd_write_min_v min v(pd) from=45n to=62n
+.meas tran pd_write_bump_mv param='max(pd_write_max_v-vdd,vdd-pd_write_min_v)*1e3'
+* the written cells that did not flip (L below 90% of VDD at the end of slot 3): a write that
+* never happens leaves VT quiet, so the VT figure counts only with this at 0
+.meas tran l0 find v(xc0.l) at=59.9n
+.meas tran l4 find v(xc4.l) at=59.9n
+.meas tran l8 find v(xc8.l) at=59.9n
+.meas tran l12 find v(xc12.l) at=59.9n
+.meas tran write_missed param='(l0<0.9*vdd)+(l4<0.9*vdd)+(l8<0.9*vdd)+(l12<0.9*vdd)'
 .end

@@ -1,16 +1,22 @@
-* wrdrv block bench: bitline pull-down through the colmux, the write it makes, and DL/DLB precharge (D8)
+* wrdrv block bench: bitline pull-down through the colmux, the write it makes, DL/DLB precharge (D8), and the driver in high impedance under a read
 * One bit slice's write path: wrdrv -> colmux (column 0 selected) -> column 0 of 16 cells with its colpre
 * and coldrv; columns 1-3 carry their colpre and wire only. Row 0 is written: 1 in access 1 (0-40 ns),
-* 0 in access 2 (40-80 ns). Slots: 0 PCH_N, 1 AE, 2 AE+WL+CSLE, 3 AE, 4-7 PCH_N (architecture).
+* 0 in access 2 (40-80 ns), and read in access 3 (80-100 ns) with AE = 0 and D = 0, so that a driver
+* that is not in high impedance would pull the high side (DLB) of the read. Slots: write 0 PCH_N,
+* 1 AE, 2 AE+WL+CSLE, 3 AE, 4-7 PCH_N; read 0 PCH_N, 1 WL, 2 SAE, 3 (architecture).
+.options klu
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
-Vpch pchin 0 pwl(0 0 5n 0 5.15n {vdd} 20n {vdd} 20.15n 0 45n 0 45.15n {vdd} 60n {vdd} 60.15n 0)
+Vpch pchin 0 pwl(0 0 5n 0 5.15n {vdd} 20n {vdd} 20.15n 0 45n 0 45.15n {vdd} 60n {vdd} 60.15n 0
++ 85n 0 85.15n {vdd})
 Vae aein 0 pwl(0 0 5n 0 5.15n {vdd} 20n {vdd} 20.15n 0 45n 0 45.15n {vdd} 60n {vdd} 60.15n 0)
-Vwl wlin 0 pwl(0 0 10n 0 10.15n {vdd} 15n {vdd} 15.15n 0 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0)
+Vwl wlin 0 pwl(0 0 10n 0 10.15n {vdd} 15n {vdd} 15.15n 0 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0
++ 85n 0 85.15n {vdd} 90n {vdd} 90.15n 0)
+Vcs csin 0 pwl(0 0 10n 0 10.15n {vdd} 15n {vdd} 15.15n 0 50n 0 50.15n {vdd} 55n {vdd} 55.15n 0)
 Vd din 0 pwl(0 {vdd} 40n {vdd} 40.15n 0)
 xbpch pch_n pchin vddd 0 sg13g2_buf_4
 xbae ae aein vddd 0 sg13g2_buf_2
-xbcs csle wlin vddd 0 sg13g2_buf_2
+xbcs csle csin vddd 0 sg13g2_buf_2
 xbwl wl0 wlin vddd 0 sg13g2_buf_4
 xbd d din vddd 0 sg13g2_buf_2
 * column selects: column 0 (predecoder output and its inverter)
@@ -18,7 +24,10 @@ xs0 s0 vddd vddd 0 sg13g2_buf_2
 xs0n s0_n s0 vddd 0 sg13g2_inv_1
 xs1 s1 0 vddd 0 sg13g2_buf_2
 xs1n s1_n s1 vddd 0 sg13g2_inv_1
-xdut d ae pch_n dl dlb vdd 0 wrdrv
+* the driver's DL/DLB pins through 0 V sources that measure its current
+xdut d ae pch_n dlw dlbw vdd 0 wrdrv
+Vidl dl dlw 0
+Vidlb dlb dlbw 0
 xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 s0 s1 s1 s1 s0_n s1_n s1_n s1_n dl dlb vdd 0 colmux
 * DL/DLB: sense amp input and wire, estimated
 cdl dl 0 10f
@@ -62,7 +71,7 @@ cl0 vssl0 0 10f
 cr0 vssr0 0 10f
 .ic v(xc0.l)=0 v(xc1.l)=0 v(xc2.l)=0 v(xc3.l)=0 v(xc4.l)=0 v(xc5.l)=0 v(xc6.l)=0 v(xc7.l)=0
 + v(xc8.l)=0 v(xc9.l)=0 v(xc10.l)=0 v(xc11.l)=0 v(xc12.l)=0 v(xc13.l)=0 v(xc14.l)=0 v(xc15.l)=0
-.tran 5p 80n
+.tran 5p 100n
 * AE 50% at the driver pin to the selected bitline at 10% of VDD: BL0 (write 1), then BLB0 (write 0)
 .meas tran tae1 when v(ae)='0.5*vdd' rise=1
 .meas tran tae2 when v(ae)='0.5*vdd' rise=2
@@ -84,4 +93,16 @@ cr0 vssr0 0 10f
 .meas tran tdlr when v(dl)='vdd-0.01' rise=1 from=20n
 .meas tran tblr when v(bl0)='vdd-0.01' rise=1 from=20n
 .meas tran t_dl_pre_ns param='(max(tdlr,tblr)-tpf)*1e9'
+
+* HIGH IMPEDANCE UNDER A READ
+* The read of 0 pulls BL0 and DL down in slot 1. Over slots 2 and 3 (the sense amplifier's), the
+* bitlines float, and any mean current that the driver sinks or sources there moves the split
+* (1 nA over a slot is 0.1 mV on the 45 fF of DL and bitline). The figure is the larger of the two
+* pins (nA); it reads 1e6 when the read did not move DL by 100 mV, since then it proves nothing.
+.meas tran dl_read find v(dl) at=90n
+.meas tran dlb_read find v(dlb) at=90n
+.meas tran read_split_mv param='(dlb_read-dl_read)*1e3'
+.meas tran idl_hiz avg i(vidl) from=90.5n to=100n
+.meas tran idlb_hiz avg i(vidlb) from=90.5n to=100n
+.meas tran hiz_current_na param='read_split_mv > 100 ? max(abs(idl_hiz),abs(idlb_hiz))*1e9 : 1e6'
 .end
