@@ -14,11 +14,9 @@ C {iopin.sym} -400 -600 0 0 {name=p3 lab=SAE}
 C {iopin.sym} -400 -580 0 0 {name=p4 lab=Q}
 C {iopin.sym} -400 -560 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -540 0 0 {name=p6 lab=VSS}
-T {MP1: latch PMOS, SN side. 4/0.25 um in 4 fingers: a 10 mV shift of its Vt moves the input offset by only
-2 mV, so it is sized for regeneration, not for matching. With 2 um, SN and RN sank together to 0.34 V at fs and ff
-0.9 V before they parted, below the trip of the SN/RN inverters, so SET and RST were high together near
-the threshold; 4 um holds them near 0.38 V there and 0.52 V at ss (where it also shortens a near-threshold decision)} 60 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.25u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: latch PMOS, SN side. 2/0.25 um: a 10 mV shift of its Vt moves the input offset by only 2 mV,
+so it is sized for regeneration strength against the 6 um latch NMOS, not for matching} 60 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.25u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=RN}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
@@ -40,7 +38,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l10 lab=XP}
 C {lab_pin.sym} 20 -100 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 -70 0 1 {name=l12 lab=TAIL}
 T {MP2: latch PMOS, RN side; mirror of MP1} 560 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.25u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.25u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l13 lab=SN}
 C {lab_pin.sym} 520 -430 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} 520 -400 0 1 {name=l15 lab=VDD}
@@ -109,26 +107,28 @@ decision from the same state (SN = RN = VDD in reset), so the StrongARM sees a l
 the data that the latch holds; driving the latch gates directly gave a memory of the last decision of a few
 mV (design notes). SET and RST drive an SR NOR latch: Q = NOR(RST, QB), QB = NOR(SET, Q).
 Q drives one kit gate and its wire (about 5 fF).} 1600 -760 0 0 0.2 0.2 {}
-T {MP11/MN11: SN inverter, SET = not SN. 0.5/0.13 um PMOS, 1/0.13 um NMOS: the wide NMOS puts the trip
-below the level where SN and RN part, so SET and RST are never high together (both forced Q and QB low and
-let Q dip to 0.51 V in a read of the held value at fs); about 2 fF on SN, so the regeneration is hardly slowed} 1760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP11/MN11: SN inverter, SET = not SN. 0.3/0.13 um PMOS, 1.5/0.13 um NMOS: the trip sits below the
+level (0.34 V at fs and ff 0.9 V) to which SN and RN sink together before they part. With 0.5/0.3 um, SET
+and RST were high together near the threshold, forcing Q and QB low, and Q dipped to 0.51 V in a read of
+the value it held (sa_offset, fs, sample 1). A wider latch PMOS also cures it but costs three times the
+switching energy. About 2 fF on SN} 1760 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -400 0 0 {name=l45 lab=SN}
 C {lab_pin.sym} 1720 -430 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1720 -400 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1720 -370 0 1 {name=l48 lab=SET}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MN11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MN11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -250 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 1720 -280 0 1 {name=l50 lab=SET}
 C {lab_pin.sym} 1720 -250 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1720 -220 0 1 {name=l52 lab=VSS}
 T {MP12/MN12: RN inverter, RST = not RN; mirror of MP11/MN11} 2060 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l53 lab=RN}
 C {lab_pin.sym} 2020 -430 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 2020 -400 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 -370 0 1 {name=l56 lab=RST}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MN12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MN12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -250 0 0 {name=l57 lab=RN}
 C {lab_pin.sym} 2020 -280 0 1 {name=l58 lab=RST}
 C {lab_pin.sym} 2020 -250 0 1 {name=l59 lab=VSS}
