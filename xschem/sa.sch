@@ -111,7 +111,7 @@ T {MP11/MN11: SN inverter, SET = not SN. 0.3/0.13 um PMOS, 1.5/0.13 um NMOS: the
 level (0.34 V at fs and ff 0.9 V) to which SN and RN sink together before they part. With 0.5/0.3 um, SET
 and RST were high together near the threshold, forcing Q and QB low, and Q dipped to 0.51 V in a read of
 the value it held (sa_offset, fs, sample 1). A wider latch PMOS also cures it but costs three times the
-switching energy. About 2 fF on SN} 1760 -470 0 0 0.2 0.2 {}
+switching energy. The 1.8 um of gate is a small part of the load on SN} 1760 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -400 0 0 {name=l45 lab=SN}
 C {lab_pin.sym} 1720 -430 0 1 {name=l46 lab=VDD}

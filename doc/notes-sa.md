@@ -98,9 +98,11 @@ the array is drawn. Row sa_q_value catches it at every corner with 6 wrong value
 
 ## Leakage of sa and wrdrv
 
-At ff 1.32 V 85 C, idle (SAE = 0, AE = 0, PCH_N = 0, DL and DLB at VDD), one sa draws 14.9 nA and
-one wrdrv 12.1 nA. The larger parts are the output latch's off pull-up pair (4.3 nA), the tail MN0
-(3.6 nA), the SN/RN inverter PMOS (2.5 nA each) and the wrdrv pull-downs MN7/MN8 (3.7 nA each).
+At ff 1.32 V 85 C, idle (SAE = 0, AE = 0, PCH_N = 0, DL and DLB at VDD), one first-release sa draws
+14.9 nA and one wrdrv 12.1 nA (a deck of the two blocks alone, nominal devices). The larger parts are
+the output latch's off pull-up pair (4.3 nA), the tail MN0 (3.6 nA), the SN/RN inverter PMOS (2.5 nA
+each) and the wrdrv pull-downs MN7/MN8 (3.7 nA each). The narrower inverter PMOS of this release
+bring the sa down to 14.0 nA.
 
 - **Longer channels leak more here.** MN0 at 2/0.2 um drew 21.5 nA for the whole sa against 14.9 nA
   at 0.13 um, and MN7/MN8 at 2/0.2 um 26 nA for the wrdrv against 12 nA. The kit's lv NMOS has its
