@@ -57,7 +57,22 @@ hazard that the bench does not score.
 - **Rejected.** A 4 um latch PMOS raises the level to 0.38 V and also cures it, with a faster
   decision at ss (1.17 ns SAE to Q), but each read then drew 12 fC more per amplifier at tt 1.2 V,
   about 0.7 uW in the power bench, where the macro has 1.6 uW left. The chosen sizes cost 4 fC a read.
-- **Cost.** SAE to Q at ss 0.9 V -40 C rose from 1.14 ns to 1.29 ns (limit 1.5 ns).
+- **Cost.** SAE to Q at ss 0.9 V -40 C rose from 1.14 ns to 1.29 ns (limit 1.5 ns). Read access
+  at ss 0.9 V became 5.66 ns at -40 C and 5.55 ns at 85 C (bench read, limit 8 ns), and the split at
+  SAE is unchanged at 833 mV. Macro power at tt 1.2 V is 98.58 uW (bench power, limit 100 uW).
+
+### Output latch at the operating point
+
+- **The leak bench read 845 nA a bit with the new sizes** (bench leak, ff 1.32 V 85 C). The
+  operating point put all four output latches at their metastable point (Q = QB = 0.68 V), and the
+  transient never leaves an exact equilibrium, so each latch drew 54 uA through its NOR gates. With
+  the first-release sizes the same bench happened to land on a stable state. A deck of the sa alone
+  lands on the metastable point with either sizes, so no sizing makes this robust.
+- **Fix, in the benches.** Decks that run before the first read must set the output latches with
+  .ic, for example `.ic v(xdut.xb0.xs.qb)={vdd} v(q0)=0` for each bit slice. With that line added
+  to a copy of the leak deck, the macro reads 6.52 nA a bit (6.54 before), since the narrower
+  inverter PMOS leak less. The power bench lands there too, which raises only its checkerboard
+  figure (68 uW against 65.4), because the latches resolve at the first read.
 
 ## Block benches (D19)
 
