@@ -71,8 +71,9 @@ hazard that the bench does not score.
 - **Fix, in the benches.** Decks that run before the first read must set the output latches with
   .ic, for example `.ic v(xdut.xb0.xs.qb)={vdd} v(q0)=0` for each bit slice. With that line added
   to a copy of the leak deck, the macro reads 6.52 nA a bit (6.54 before), since the narrower
-  inverter PMOS leak less. The power bench lands there too, which raises only its checkerboard
-  figure (68 uW against 65.4), because the latches resolve at the first read.
+  inverter PMOS leak less. The power bench's operating point has the latches there too (Q = 0.62 V).
+  Its checkerboard figure rose to 68 uW from 65.4 uW, most likely from their current until the first
+  read resolves them; that was not checked with .ic.
 
 ## Block benches (D19)
 
