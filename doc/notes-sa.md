@@ -59,7 +59,8 @@ hazard that the bench does not score.
   about 0.7 uW in the power bench, where the macro has 1.6 uW left. The chosen sizes cost 4 fC a read.
 - **Cost.** SAE to Q at ss 0.9 V -40 C rose from 1.14 ns to 1.29 ns (limit 1.5 ns). Read access
   at ss 0.9 V became 5.66 ns at -40 C and 5.55 ns at 85 C (bench read, limit 8 ns), and the split at
-  SAE is unchanged at 833 mV. Macro power at tt 1.2 V is 98.58 uW (bench power, limit 100 uW).
+  SAE is unchanged at 833 mV. Macro power at tt 1.2 V is 98.58 uW (bench power, limit 100 uW,
+  below).
 
 ### Output latch at the operating point
 
@@ -71,9 +72,11 @@ hazard that the bench does not score.
 - **Fix, in the benches.** Decks that run before the first read must set the output latches with
   .ic, for example `.ic v(xdut.xb0.xs.qb)={vdd} v(q0)=0` for each bit slice. With that line added
   to a copy of the leak deck, the macro reads 6.52 nA a bit (6.54 before), since the narrower
-  inverter PMOS leak less. The power bench's operating point has the latches there too (Q = 0.62 V).
-  Its checkerboard figure rose to 68 uW from 65.4 uW, most likely from their current until the first
-  read resolves them; that was not checked with .ic.
+  inverter PMOS leak less. The power bench's operating point has the latches there too (Q = 0.62 V),
+  which raised its checkerboard figure to 68 uW until the first read resolved them. With the same
+  .ic line in a copy of the power deck, the checkerboard figure is 65.38 uW (65.39 with the
+  first-release sizes) and the binding all-opposite figure 98.58 uW (98.36), so the new sizes cost
+  0.22 uW.
 
 ## Block benches (D19)
 
