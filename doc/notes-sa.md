@@ -75,8 +75,8 @@ hazard that the bench does not score.
   inverter PMOS leak less. The power bench's operating point has the latches there too (Q = 0.62 V),
   which raised its checkerboard figure to 68 uW until the first read resolved them. With the same
   .ic line in a copy of the power deck, the checkerboard figure is 65.38 uW (65.39 with the
-  first-release sizes) and the binding all-opposite figure 98.58 uW (98.36), so the new sizes cost
-  0.22 uW.
+  first-release sizes, whose operating point is a stable state) and the binding all-opposite figure
+  98.58 uW (98.36), so the new sizes cost 0.22 uW.
 
 ## Block benches (D19)
 
