@@ -1,7 +1,9 @@
 # Sense amplifier, write driver and block benches (second release)
 
-All figures are from schematic simulations in ngspice with the kit's sg13_lv models, run through
-`signoff sim signoff/revtencell.toml BENCH`. Nothing here is drawn or extracted.
+All figures are from schematic simulations in ngspice with the kit's sg13_lv models. The row
+figures come from `signoff sim signoff/revtencell.toml BENCH`; the probed nodes (SN, RN, SET, RST),
+the leakage of single blocks and the runs with an added .ic come from copies of those decks run in
+ngspice directly, on one thread. Nothing here is drawn or extracted.
 
 ## Sense offset (D16)
 
