@@ -135,7 +135,10 @@ def storage_node(r, p, side):
 
 
 def initial_conditions(state):
-    lines = ["* Initial array map, set by .ic on both storage nodes of every cell (checked before the"
+    lines = ["* Output latches start at Q = 0. Left alone, the operating point can put them at their",
+             "* metastable point (Q = QB = 0.68 V at ff), where they draw crowbar current until a read.",
+             ".ic " + " ".join(f"v(xdut.xb{b}.xs.qb)={{vdd}} v(q{b})=0" for b in range(BITS)),
+             "* Initial array map, set by .ic on both storage nodes of every cell (checked before the"
              " first access by the pattern scorer)."]
     for r in range(ROWS):
         parts = []
