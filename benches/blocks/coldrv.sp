@@ -89,7 +89,7 @@ x15 bl blb vss csl vssl vssr vt15 vdd vss bitcell
 + v(xcb.x0.l)={vdd} v(xcb.x1.l)={vdd} v(xcb.x2.l)={vdd} v(xcb.x3.l)={vdd} v(xcb.x4.l)={vdd} v(xcb.x5.l)={vdd}
 + v(xcb.x6.l)={vdd} v(xcb.x7.l)={vdd} v(xcb.x8.l)={vdd} v(xcb.x9.l)={vdd} v(xcb.x10.l)={vdd} v(xcb.x11.l)={vdd}
 + v(xcb.x12.l)={vdd} v(xcb.x13.l)={vdd} v(xcb.x14.l)={vdd} v(xcb.x15.l)={vdd}
-.tran 5p 25n
+.tran 5p 25n 0 25p
 
 * the written cells must flip (else the load was never applied): these measures feed chk_flip
 .meas tran tfa when v(xca.x0.l)='0.9*vdd' rise=1

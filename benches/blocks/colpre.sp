@@ -51,7 +51,7 @@ cwblb blb 0 10f
 .ic v(bl)=0 v(blb)={vdd} v(dl)={vdd} v(dlb)={vdd}
 + v(xc0.l)=0 v(xc1.l)={vdd} v(xc2.l)=0 v(xc3.l)={vdd} v(xc4.l)=0 v(xc5.l)={vdd} v(xc6.l)=0 v(xc7.l)={vdd}
 + v(xc8.l)=0 v(xc9.l)={vdd} v(xc10.l)=0 v(xc11.l)={vdd} v(xc12.l)=0 v(xc13.l)={vdd} v(xc14.l)=0 v(xc15.l)={vdd}
-.tran 5p 18n
+.tran 5p 18n 0 25p
 * PCH_N 50% fall to each line's last crossing of VDD - 10 mV
 .meas tran tpch when v(pch_n)='0.5*vdd' fall=1
 .meas tran tbl when v(bl)='vdd-0.01' rise=last

@@ -55,7 +55,7 @@ cw0 y0 0 20f
 cw1 y1 0 20f
 cw2 y2 0 20f
 cw3 y3 0 20f
-.tran 5p 32n
+.tran 5p 32n 0 25p
 * address to output: A0 rise at 4 ns (Y1 rises, Y0 falls), EN fall at 16 ns (Y3 falls), ns, worst
 .meas tran td1 trig v(a0) val='0.5*vdd' rise=1 targ v(y1) val='0.5*vdd' rise=1
 .meas tran td2 trig v(a0) val='0.5*vdd' rise=1 targ v(y0) val='0.5*vdd' fall=1

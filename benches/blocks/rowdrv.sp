@@ -74,7 +74,7 @@ xt vt pd 0 rowtail
 cwl wl 0 10f
 .ic v(xc0.l)=0 v(xc1.l)={vdd} v(xc2.l)=0 v(xc3.l)={vdd} v(xc4.l)=0 v(xc5.l)={vdd} v(xc6.l)=0 v(xc7.l)={vdd}
 + v(xc8.l)=0 v(xc9.l)={vdd} v(xc10.l)=0 v(xc11.l)={vdd} v(xc12.l)=0 v(xc13.l)={vdd} v(xc14.l)=0 v(xc15.l)={vdd}
-.tran 5p 62n
+.tran 5p 62n 0 25p
 * WLE 50% (at the DUT pin) to WL 50%, rise and fall
 .meas tran twr trig v(wle) val='0.5*vdd' rise=1 targ v(wl) val='0.5*vdd' rise=1
 .meas tran twf trig v(wle) val='0.5*vdd' fall=1 targ v(wl) val='0.5*vdd' fall=1

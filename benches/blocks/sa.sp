@@ -37,7 +37,7 @@ xdut dl dlb sae q vdd 0 sa
 xload qn q vddd 0 sg13g2_inv_1
 Cq q 0 3f
 .ic v(xdut.qb)=0 v(q)={vdd}
-.tran 5p 31n
+.tran 5p 31n 0 25p
 
 * DELAYS
 * SAE 50% at the sense amplifier's pin to Q crossing 50%. Crossings, not edges, so that a Q of the

@@ -71,7 +71,7 @@ cl0 vssl0 0 10f
 cr0 vssr0 0 10f
 .ic v(xc0.l)=0 v(xc1.l)=0 v(xc2.l)=0 v(xc3.l)=0 v(xc4.l)=0 v(xc5.l)=0 v(xc6.l)=0 v(xc7.l)=0
 + v(xc8.l)=0 v(xc9.l)=0 v(xc10.l)=0 v(xc11.l)=0 v(xc12.l)=0 v(xc13.l)=0 v(xc14.l)=0 v(xc15.l)=0
-.tran 5p 100n
+.tran 5p 100n 0 25p
 * AE 50% at the driver pin to the selected bitline at 10% of VDD: BL0 (write 1), then BLB0 (write 0)
 .meas tran tae1 when v(ae)='0.5*vdd' rise=1
 .meas tran tae2 when v(ae)='0.5*vdd' rise=2

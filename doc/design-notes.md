@@ -92,3 +92,10 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
   about 3.5 nA (2.2 from VDD, 1.3 from the precharged bitlines); the periphery about 3 nA a bit.
   Open: the design review's levers (longer MN3-MN6, or VSSL/VSSR parked at VDD when idle) and the
   periphery's wide devices are next.
+- **Block benches forced a 5 ps step (D14).** Each block deck ran `.tran 5p ...`, which in ngspice
+  caps the step at tstep, so the whole run took 5 ps steps; the six block benches took 94 s at ss
+  (-j 3). A 25 ps maximum step took 25.5 s. Figures at ss, old against new (schematic): t_pre 1.307
+  -> 1.306 ns, line rise 7.393 -> 7.392 mV, line up 2.027 -> 2.025 ns, WLE to WL 0.443 -> 0.444 ns,
+  t_dl 0.910 -> 0.915 ns, cell write 1.003 -> 1.007 ns, SAE to Q 1.290 -> 1.288 ns, driver current
+  at AE = 0 0.425 -> 0.376 nA, VT rise 3.48 -> 3.27 mV (a peak, so the coarser step reads it 0.2 mV
+  low against its 30 mV limit). Fix: `.tran 5p T 0 25p` in every block deck.
