@@ -3,18 +3,18 @@
 # $out (default build/layout).
 
 # DEVICE SIZES (um)
-set w_mp  0.15 ; set l_mp  0.20   ;# MP1 MP2 pull-up
+set w_mp  0.15 ; set l_mp  0.20    ;# MP1 MP2 pull-up
 set w_mn  0.30 ; set l_mn  0.13   ;# MN1 MN2 pull-down to VT
 set w_ax  0.40 ; set l_ax  0.13   ;# MN5 MN6 word-line access
 set w_cs  0.40 ; set l_cs  0.13   ;# MN3 MN4 column write access
 set w_rd  0.15 ; set l_rd  0.50   ;# MN7 MN8 read stack
 set w_tl  8.0  ; set l_tl  0.13 ; set ng_tl 8   ;# MN9 row tail
 
-# The drawing assumes MN3 no wider than MN5, MN2 no wider than MN5, MP and MN7 narrower than a
-# contact and MN7 at least 0.5 um long; other sizes need new geometry, so stop instead of drawing a
-# wrong cell. Longer gates are drawn (the cell grows), and a longer MN7 stands upright.
+# The drawing assumes MN3 no wider than MN5, MN2 no wider than MN5 and MP and MN7 narrower than a
+# contact; other sizes need new geometry, so stop instead of drawing a wrong cell. Longer gates are
+# drawn (the cell grows), and an MN7 longer than 0.5 um stands upright.
 if {$w_cs > $w_ax || $w_cs < 0.15 || $w_mn > $w_ax || $w_mp >= 0.30 || $w_rd >= 0.30 || $w_ax < 0.30
-        || $l_rd < 0.50} {
+        || $l_rd < 0.13 || $l_mp < 0.13} {
     error "layout/array.tcl: sizes outside what the cell geometry handles"
 }
 
@@ -135,9 +135,15 @@ if {$stand} {
     set y_rdc [expr {max($y_arm + $w_rd / 2 + $cpa + $cut / 2, $y_rd0 + $dogbone / 2)}]
 } else {
     set x_rd1 [expr {$x_ax0 - $cap - $pps}]        ;# MN7 gate, clear of the WL and CSL end caps
-    set x_rd0 [expr {$x_rd1 - $l_rd}]
+    set x_rd0 [expr {$x_rd1 - max($l_rd, 0.50)}]
     set x_ssr [expr {$x_rd0 - $pas - $dogbone / 2}]
     set x_h   [expr {($x_rd0 + $x_rd1) / 2}]       ;# H riser in Metal1, MP2 column, MN7 gate contact
+    # A shorter MN7 keeps the slot of a 0.5 um one and sits in its middle, so the VSSR contact and
+    # the H riser stay where the Metal1 spacing puts them.
+    if {$l_rd < 0.50} {
+        set x_rd0 [expr {$x_h - $l_rd / 2}]
+        set x_rd1 [expr {$x_h + $l_rd / 2}]
+    }
     set y_rd0 [expr {$y_arm - $w_rd / 2 - $cap}]
     set y_rd1 [expr {$y_arm + $w_rd / 2 + $cap}]
     set y_rdc [expr {$y_arm + $w_rd / 2 + $cpa + $cut / 2}]
@@ -201,7 +207,9 @@ proc bitcell_shapes {} {
     if {$stand} {
         pair poly $x_ssr [expr {$y_rdc - $hb}] [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
     } else {
-        pair poly [expr {$x_h - $hb}] [expr {$y_arm + $w_rd / 2}] [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
+        # A gate shorter than the pad meets it 0.07 clear of the arm, so the channel keeps its length.
+        set y_tab [expr {$l_rd < $dogbone ? $y_rdc - $hb : $y_arm + $w_rd / 2}]
+        pair poly [expr {$x_h - $hb}] $y_tab [expr {$x_h + $hb}] [expr {$y_rdc + $hb}]
     }
     pair pc [expr {$x_h - $hc}] [expr {$y_rdc - $hc}] [expr {$x_h + $hc}] [expr {$y_rdc + $hc}]
 
