@@ -3,7 +3,7 @@
 # $out (default build/layout).
 
 # DEVICE SIZES (um)
-set w_mp  0.15 ; set l_mp  0.20    ;# MP1 MP2 pull-up
+set w_mp  0.15 ; set l_mp  0.20   ;# MP1 MP2 pull-up
 set w_mn  0.30 ; set l_mn  0.13   ;# MN1 MN2 pull-down to VT
 set w_ax  0.40 ; set l_ax  0.13   ;# MN5 MN6 word-line access
 set w_cs  0.40 ; set l_cs  0.13   ;# MN3 MN4 column write access
