@@ -202,3 +202,51 @@ LU.b worst distance is 4.26 um.
   MN7 gate had to start 0.23 um above the bottom of the arm (Act.c), and set (c) came to 3.42 um
   and 15.05 um2. Fix: the arm drops past the end of the WL gate before it turns up, which saved
   0.05 um of row.
+
+## Short read stack and long pull-up
+
+The script now draws MN7/MN8 from 0.13 um long upwards and longer MP1/MP2 (checked to 1 um).
+
+- **Short MN7.** Below 0.5 um the gate keeps the slot of a 0.5 um gate in the arm and sits in its
+  middle, under the H riser. The VSSR contact, the riser and the MN7 gate contact stay where they
+  are at 0.5 um, because moving the contact right would bring its Metal1 pad within 0.18 um of the
+  riser. Where the gate is shorter than the contact pad (0.30 um), the pad starts 0.07 um above the
+  arm and the gate line runs up into it, so the poly over the diffusion edge keeps the gate length.
+  The spare source diffusion only adds capacitance to VSSR.
+- **Long MP1/MP2.** The pull-up gates are horizontal, so the row grows by the extra length (0.2 um
+  at 0.4 um) and the column pitch stays 4.40 um.
+
+At the present sizes the GDS of the bit cell, the row tail and the array are identical to those of
+the previous script (XOR of every layer, KLayout). The guard still stops for the widths listed above
+and now also for MN7/MN8 or MP1/MP2 shorter than 0.13 um.
+
+### Results at the candidate sizes
+
+From `signoff run signoff/array.toml` on the extracted array, with the sizes set at the top of
+`layout/array.tcl` and in `xschem/bitcell.sch`. MN5/MN6 stay 0.4/0.13 um and MN1/MN2 0.3/0.13 um.
+The schematic column is `signoff sim signoff/array.toml array_leak --corner ff --schematic`.
+
+| set | MP1/MP2 (um) | MN3/MN4 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|---|
+| d | 0.15/0.4 | 0.15/0.13 | 0.15/0.13 | 4.40 x 3.39 | 14.92 |
+| e | 0.15/0.4 | 0.15/0.13 | 0.15/0.2 | 4.40 x 3.39 | 14.92 |
+
+| set | DRC | LVS, array | array_hold_leakage, extracted | schematic | verdict |
+|---|---|---|---|---|---|
+| d | no violation | 2,576 devices, 114 ports match | 2.25 nA | 2.26 nA | SIGNOFF PASS |
+| e | no violation | 2,576 devices, 114 ports match | 2.47 nA | 2.48 nA | SIGNOFF PASS |
+
+The leakage is per bit at ff, 1.32 V, 85 C, against 3.51 nA for the present set. Both sets make the
+array 4,315 um2 (4,067 um2 now) and the bit cell's wiring 7.20 fF. The 0.2 um of extra row height
+is all MP1/MP2, which leaves 0.08 um2 of the 15 um2 budget.
+
+DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes, with MN5/MN6
+0.4/0.13 um and MN1/MN2 0.3/0.13 um:
+
+| MP1/MP2 (um) | MN3/MN4 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|
+| 0.15/0.2 | 0.4/0.13 | 0.15/0.13 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.2 | 0.4/0.13 | 0.15/0.25 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.4 | 0.4/0.13 | 0.15/0.13 | 4.40 x 3.39 | 14.92 |
+| 0.15/0.6 | 0.15/0.13 | 0.15/0.3 | 4.40 x 3.59 | 15.80 |
+| 0.15/1.0 | 0.15/0.13 | 0.15/0.45 | 4.40 x 3.99 | 17.56 |
