@@ -364,6 +364,145 @@ def write_deck():
     return deck, {"checks": checks, "samples": "write.dat", "figures": {"bit_errors": "write_bit_errors", "upsets": "write_upsets"}}
 
 
+# ---------------------------------------------------------------------------------------------------
+# supply split: each block's VDD through its own ammeter (leak and power benches)
+
+HAND_WRITTEN = ("revtencell.spice", "rowdec.spice", "bitslice.spice")
+# Block groups of the breakdown, by leaf subcircuit: the row decoder takes both kinds of predecoder
+# and the S_N inverters, the precharge takes the column mux (its VDD pin is only a PMOS well).
+BLOCK_GROUPS = {"rowdec": ("rowdrv", "predec", "sg13g2_inv_2"), "coldrv": ("coldrv",),
+                "colpre": ("colpre", "colmux"), "wrdrv": ("wrdrv",), "sa": ("sa",), "array": ("array",)}
+
+
+def read_subckts(texts):
+    """Hand-written netlist text -> {name: (ports, body lines)}, continuation lines joined."""
+    found = {}
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            line = raw.strip()
+            if not line or line.startswith("*"):
+                continue
+            if line.startswith("+"):
+                if not lines:
+                    raise ValueError(f"continuation with nothing to continue: {raw!r}")
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            head = words[0].lower()
+            if head == ".subckt":
+                if current is not None or len(words) < 2:
+                    raise ValueError(f"bad or nested .subckt: {line!r}")
+                current = words[1].lower()
+                found[current] = ([w.upper() for w in words[2:]], [])
+            elif head == ".ends":
+                if current is None:
+                    raise ValueError(".ends without .subckt")
+                current = None
+            elif current is not None:
+                found[current][1].append(line)
+        if current is not None:
+            raise ValueError(f".subckt {current} has no .ends")
+    return found
+
+
+def leaf_kinds(subckts, top):
+    """Leaf cells under top (cells the hand-written files do not define), in order of appearance."""
+    kinds = []
+    for line in subckts[top][1]:
+        if line[0].lower() != "x":
+            continue
+        cell = line.split()[-1].lower()
+        for kind in (leaf_kinds(subckts, cell) if cell in subckts else [cell]):
+            if kind not in kinds:
+                kinds.append(kind)
+    return kinds
+
+
+def split_supplies(subckts, top, suffix="_split"):
+    """Copies of top and the hand-written levels under it in which every leaf instance's VDD goes to
+    a net VDD_<leaf cell> of its own, brought out as ports in place of VDD. Returns (lines, kinds)."""
+    kinds = leaf_kinds(subckts, top)
+    if not kinds:
+        raise ValueError(f"{top} has no leaf instances")
+    rails = [f"VDD_{k.upper()}" for k in kinds]
+    out, done = [], set()
+
+    def copy(name):
+        if name in done:
+            return
+        done.add(name)
+        ports, body = subckts[name]
+        if "VDD" not in ports:
+            raise ValueError(f"{name} has no VDD port")
+        new_ports = [q for p in ports for q in (rails if p == "VDD" else [p])]
+        lines = [f".subckt {name}{suffix} " + " ".join(new_ports)]
+        for line in body:
+            words = line.split()
+            if words[0][0].lower() != "x":
+                if any(w.upper() == "VDD" for w in words):
+                    raise ValueError(f"a device on VDD outside the blocks: {line!r}")
+                lines.append(line)
+                continue
+            cell = words[-1].lower()
+            if cell in subckts:
+                copy(cell)
+                pins = [q for w in words[1:-1] for q in (rails if w.upper() == "VDD" else [w])]
+                lines.append(" ".join([words[0], *pins, cell + suffix]))
+            else:
+                rail = f"VDD_{cell.upper()}"
+                if not any(w.upper() == "VDD" for w in words[1:-1]):
+                    raise ValueError(f"leaf instance without a VDD pin: {line!r}")
+                lines.append(" ".join([words[0], *(rail if w.upper() == "VDD" else w for w in words[1:-1]), words[-1]]))
+        lines.append(f".ends {name}{suffix}")
+        out.extend(lines)
+
+    copy(top)
+    return [wrapped for line in out for wrapped in wrap(line)], kinds
+
+
+def wrap(line, width=100):
+    """One netlist line -> lines of at most about width characters, with + continuations."""
+    words, out = line.split(), []
+    for word in words:
+        if out and len(out[-1]) + len(word) + 1 > width:
+            out.append("+ " + word)
+        elif out:
+            out[-1] += " " + word
+        else:
+            out.append(word)
+    return out
+
+
+def metered_dut(lines):
+    """Header lines -> the same bench with the macro replaced by its supply-split copy (read from the
+    committed netlists now) and a 0 V ammeter Vam_<leaf> on every leaf kind's VDD. Returns (lines, kinds)."""
+    texts = [(ROOT / "spice" / f).read_text() for f in HAND_WRITTEN]
+    copies, kinds = split_supplies(read_subckts(texts), "revtencell")
+    dut = [i for i, line in enumerate(lines) if line.startswith("xdut vdd 0 ")]
+    if len(dut) != 1:
+        raise ValueError("no single xdut line in the header")
+    pins = lines[dut[0]].split()[1:-1]
+    meter = ["* Supply split: the macro as in spice/revtencell.spice, with every block's VDD pin on its own",
+             "* 0 V source, so the blocks' currents are measured directly and add up to i(Vsup)."]
+    meter += [f"Vam_{k} vdd vdd_{k} 0" for k in kinds]
+    meter += wrap(" ".join(["xdut", *(f"vdd_{k}" for k in kinds), *pins[1:], "revtencell_split"]))
+    return lines[:dut[0]] + copies + meter + lines[dut[0] + 1:], kinds
+
+
+def group_terms(kinds, template):
+    """{group: 'a+b'} over BLOCK_GROUPS, with template applied to each leaf kind; every kind counted once."""
+    seen = [k for members in BLOCK_GROUPS.values() for k in members]
+    missing = sorted(set(kinds) - set(seen))
+    if missing:
+        raise ValueError(f"leaf kinds in no block group: {missing}")
+    return {g: "+".join(template.format(k) for k in members if k in kinds)
+            for g, members in BLOCK_GROUPS.items() if any(k in kinds for k in members)}
+
+
 LEAK_DEVICES = ("mp1", "mp2", "mn1", "mn2", "mn3", "mn4", "mn5", "mn6", "mn7", "mn8")
 
 
@@ -371,34 +510,49 @@ def leak_deck():
     state = map_with({})
     idle = 200e-9
     t_end = idle
+    window = f"FROM={meas_ns(idle - 50e-9)} TO={meas_ns(idle)}"
+    lines, kinds = metered_dut(header("RevTenCell hold-leakage bench: whole macro idle.", [
+        "Background checkerboard. Figure leak_na_per_bit; all 256 bits are checked at the end",
+        "(revmeas.pattern with leak.expect.json: hold_upsets)."]))
     m = ["* Idle: precharge on, every enable low (the state between accesses). Average macro supply current",
          "* over the last 50 ns of a 200 ns idle transient (an operating point alone can leave latches",
          "* unsettled, signoff notes), per bit.",
-         f".meas tran ivdd AVG i(Vsup) FROM={meas_ns(idle - 50e-9)} TO={meas_ns(idle)}",
+         f".meas tran ivdd AVG i(Vsup) {window}",
          ".meas tran leak_na_per_bit PARAM='-1e9*ivdd/256'",
-         "* Per-device parts (design review D5), in nA, of cell (0,0) holding 0 and cell (0,1) holding 1:",
-         "* drain currents of its ten devices. The bitline share is MN5 + MN6 (from the precharged",
-         "* bitlines), the supply share MP1 + MP2; the rest of the macro's current is the periphery's."]
+         ".meas tran leak_total_na PARAM='-1e9*ivdd'",
+         "* Blocks, in nA over all copies, from their own ammeters. colpre carries the bitline share of the",
+         "* cells' leakage (MN5/MN6) and array the core share (MP1/MP2); the residual is what reaches VDD",
+         "* around the ammeters and must stay near zero."]
+    for k in kinds:
+        m.append(f".meas tran i_{k} AVG i(Vam_{k}) {window}")
+    for g, terms in group_terms(kinds, "i_{}").items():
+        m.append(f".meas tran leak_{g}_na PARAM='1e9*({terms})'")
+    for k in ("rowdrv", "predec", "sg13g2_inv_2", "colmux"):
+        if k in kinds:
+            m.append(f".meas tran leak_{k}_na PARAM='1e9*i_{k}'")
+    parts = "+".join(f"i_{k}" for k in kinds)
+    m.append(f".meas tran leak_blocks_na PARAM='1e9*({parts})'")
+    m.append(".meas tran leak_residual_na PARAM='leak_total_na-leak_blocks_na'")
+    m += ["* Per-device parts (design review D5), in nA, of cell (0,0) holding 0 and cell (0,1) holding 1:",
+          "* drain currents of its ten devices. The bitline share is MN5 + MN6, the supply share MP1 + MP2."]
     saves = []
     for p, tag in ((0, "c0"), (1, "c1")):
         for d in LEAK_DEVICES:
             kind = "pmos" if d.startswith("mp") else "nmos"
             vec = f"@n.{storage(0, p)}.x{d}.nsg13_lv_{kind}[ids]"
             saves.append(vec)
-            m.append(f".meas tran {tag}_{d} AVG {vec} FROM={meas_ns(idle - 50e-9)} TO={meas_ns(idle)}")
+            m.append(f".meas tran {tag}_{d} AVG {vec} {window}")
             m.append(f".meas tran {tag}_{d}_na PARAM='1e9*abs({tag}_{d})'")
         m.append(f".meas tran {tag}_cell_na PARAM='{tag}_mp1_na+{tag}_mp2_na+{tag}_mn5_na+{tag}_mn6_na'")
-    m.append(".meas tran leak_array_est_na_per_bit PARAM='(c0_cell_na+c1_cell_na)/2'")
-    m.append(".meas tran leak_periphery_est_na PARAM='-1e9*ivdd-256*leak_array_est_na_per_bit'")
-    m.insert(0, ".save all " + " ".join(saves))
+    m.insert(0, ".save all " + " ".join(saves + [f"i(Vam_{k})" for k in kinds]))
     nodes = [f"v({storage(r, p)}.{n})" for r in range(ROWS) for p in range(COLS) for n in ("l", "h")]
     outs = [f"v(q{b})" for b in range(BITS)]
-    lines = header("RevTenCell hold-leakage bench: whole macro idle.", [
-        "Background checkerboard. Figure leak_na_per_bit; all 256 bits are checked at the end",
-        "(revmeas.pattern with leak.expect.json: hold_upsets)."])
     lines += drivers(waveforms([], t_end))
     lines += initial_conditions(state)
-    lines += ["", *m, "", ".options klu", f".tran 5n {t_end * 1e9:g}n 0 1n", ".control", "run",
+    lines += ["", *m, "",
+              "* No KLU here: with the ammeters in series with VDD its gmin stepping did not finish in",
+              "* 400 s, where the default solver runs the whole bench in about 75 s.",
+              f".tran 5n {t_end * 1e9:g}n 0 1n", ".control", "run",
               "linearize " + " ".join(outs + nodes), "set wr_singlescale", "set wr_vecnames",
               "wrdata leak.dat " + " ".join(outs + nodes), "quit", ".endc", ".end"]
     snapshot = ["".join(map(str, row)) for row in state]
@@ -415,6 +569,7 @@ def power_deck():
                 ("write", 0, 1, "1111"), ("read", 0, 1, None), ("write", 2, 1, "1111"), ("read", 2, 1, None)]
     t_end = T0 + len(accesses) * ACCESS
     t1, t2 = T0 + 4 * ACCESS, T0 + 8 * ACCESS
+    kinds = leaf_kinds(read_subckts([(ROOT / "spice" / f).read_text() for f in HAND_WRITTEN]), "revtencell")
     m = ["* Power = VDD x average macro supply current over four accesses (write, read, write, read: one",
          "* access every 40 ns). power_cb_uw: word (5,0) on the checkerboard background (about half the",
          "* cells of a written column hold the opposite data); power_opp_uw: writes into all-opposite",
@@ -424,12 +579,36 @@ def power_deck():
          f".meas tran iopp AVG i(Vsup) FROM={meas_ns(t1)} TO={meas_ns(t2)}",
          ".meas tran power_cb_uw PARAM='-1e6*vdd*icb'",
          ".meas tran power_opp_uw PARAM='-1e6*vdd*iopp'",
-         ".meas tran power_uw PARAM='max(power_cb_uw,power_opp_uw)'"]
+         ".meas tran power_uw PARAM='max(power_cb_uw,power_opp_uw)'",
+         "* Energy of each 40 ns access, in pJ, for the macro and for each block from its own ammeter:",
+         "* writes on the checkerboard (accesses 0, 2), writes into all-opposite columns (4, 6) and reads",
+         "* (1, 3, 5, 7, mean). A block's idle current in the access counts as its own."]
+    for k in range(len(accesses)):
+        span = f"FROM={meas_ns(T0 + k * ACCESS)} TO={meas_ns(T0 + (k + 1) * ACCESS)}"
+        m.append(f".meas tran q{k} INTEG i(Vsup) {span}")
+        for kind in kinds:
+            m.append(f".meas tran q{k}_{kind} INTEG i(Vam_{kind}) {span}")
+    sets = {"wcb": (0, 2), "wopp": (4, 6), "read": (1, 3, 5, 7)}
+    for name, ks in sets.items():
+        total = "+".join(f"q{k}" for k in ks)
+        m.append(f".meas tran e_{name}_pj PARAM='-1e12*vdd*({total})/{len(ks)}'")
+    for g, _ in group_terms(kinds, "{}").items():
+        for name, ks in sets.items():
+            terms = "+".join(f"q{k}_{kind}" for k in ks for kind in BLOCK_GROUPS[g] if kind in kinds)
+            m.append(f".meas tran e_{name}_{g}_pj PARAM='1e12*vdd*({terms})/{len(ks)}'")
+    whole = "+".join(f"q{k}" for k in range(len(accesses)))
+    parts = "+".join(f"q{k}_{kind}" for k in range(len(accesses)) for kind in kinds)
+    m.append("* Every access's blocks against the macro's supply: must stay near zero.")
+    m.append(f".meas tran e_residual_pj PARAM='-1e12*vdd*({whole})-1e12*vdd*({parts})'")
     deck, checks = sampled_deck("power", "RevTenCell power bench: whole macro, writes and reads alternating.", [
         "Background: checkerboard, with column address 1 of every bit at 0 in all rows.",
         "Figure power_uw (macro supply only; the bench drivers have their own supply)."],
         state, accesses, t_end, m)
-    return deck, {"checks": checks, "samples": "power.dat", "figures": {"bit_errors": "power_bit_errors", "upsets": "power_upsets"}}
+    lines, split_kinds = metered_dut(deck.splitlines())
+    assert split_kinds == kinds
+    klu = lines.index(".options klu")
+    lines[klu - 1:klu + 1] = ["* No KLU here: with the ammeters in series with VDD its gmin stepping stalls (leak bench)."]
+    return "\n".join(lines) + "\n", {"checks": checks, "samples": "power.dat", "figures": {"bit_errors": "power_bit_errors", "upsets": "power_upsets"}}
 
 
 def write_all(out_dir):
