@@ -527,9 +527,9 @@ def leak_deck():
         m.append(f".meas tran i_{k} AVG i(Vam_{k}) {window}")
     for g, terms in group_terms(kinds, "i_{}").items():
         m.append(f".meas tran leak_{g}_na PARAM='1e9*({terms})'")
-    for k in ("rowdrv", "predec", "sg13g2_inv_2", "colmux"):
+    for k, label in (("rowdrv", "rowdrv"), ("predec", "predec"), ("sg13g2_inv_2", "sninv"), ("colmux", "colmux")):
         if k in kinds:
-            m.append(f".meas tran leak_{k}_na PARAM='1e9*i_{k}'")
+            m.append(f".meas tran leak_{label}_na PARAM='1e9*i_{k}'")
     parts = "+".join(f"i_{k}" for k in kinds)
     m.append(f".meas tran leak_blocks_na PARAM='1e9*({parts})'")
     m.append(".meas tran leak_residual_na PARAM='leak_total_na-leak_blocks_na'")

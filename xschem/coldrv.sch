@@ -38,8 +38,8 @@ C {lab_pin.sym} 20 -210 0 1 {name=l14 lab=NC1}
 C {lab_pin.sym} 20 -180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -150 0 1 {name=l16 lab=VSS}
 T {CSL inverter. Load: 32 cell gates (MN3/MN4, 0.4/0.13 um) plus ~10 fF wire, about 40 fF.
-MP3 1 um gives a CSL rise of a few hundred ps at ss 0.9 V; MN3 0.6 um, since the fall is a slot before AE falls (D2)} 600 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+MP3 1.5/0.2 um gives a CSL rise of a few hundred ps at ss 0.9 V and leaks 1.5 nA in hold at ff 1.32 V 85 C (4.2 at 1/0.13 um); MN3 0.6 um, since the fall is a slot before AE falls (D2)} 600 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l17 lab=CN}
 C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
@@ -92,12 +92,13 @@ C {lab_pin.sym} -20 320 0 0 {name=l53 lab=D}
 C {lab_pin.sym} 20 290 0 1 {name=l54 lab=NL2}
 C {lab_pin.sym} 20 320 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l56 lab=VSS}
-T {VSSL output inverter. MP8 1 um: raises ~15 fF of line (16 MN8 sources + ~10 fF wire) to VDD in well under a slot;
+T {VSSL output inverter. MP8 1/0.25 um: raises ~15 fF of line (16 MN8 sources + ~10 fF wire) to VDD well inside a slot,
+and the long channel cuts its hold leakage from 4.2 to 0.7 nA at ff 1.32 V 85 C (leak bench);
 the raised line carries only the assist current of the written cell.
 MN8 16 um in 16 fingers: the grounded line sinks the written cell plus 15 column-half-selected cells
 (about 30 uA each through MN4-MN8 at ff 1.32 V 85 C, ~0.47 mA). 12 um gave 23.5 mV there, too close
 to the 30 mV budget (D7) with line resistance and mismatch still to come; 16 um gives ~18 mV} 900 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l57 lab=LN}
 C {lab_pin.sym} 920 -30 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 920 0 0 1 {name=l59 lab=VDD}
@@ -139,7 +140,7 @@ C {lab_pin.sym} 20 790 0 1 {name=l86 lab=NR2}
 C {lab_pin.sym} 20 820 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 20 850 0 1 {name=l88 lab=VSS}
 T {VSSR output inverter, mirror of MP8/MN8 (the VSSR line sinks the disturb current when D = 1)} 900 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MP12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MP12 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 500 0 0 {name=l89 lab=RN}
 C {lab_pin.sym} 920 470 0 1 {name=l90 lab=VDD}
 C {lab_pin.sym} 920 500 0 1 {name=l91 lab=VDD}

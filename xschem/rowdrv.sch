@@ -46,9 +46,10 @@ C {lab_pin.sym} -20 -80 0 0 {name=l21 lab=PB}
 C {lab_pin.sym} 20 -110 0 1 {name=l22 lab=NW2}
 C {lab_pin.sym} 20 -80 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l24 lab=VSS}
-T {WL inverter. MP4 2 um: ~45 fF of WL rises in a few hundred ps at ss 0.9 V -40 C, a quarter of the 1 ns budget,
-so one stage after the NAND3 is enough. MN4 0.8 um: holds WL low against the bitline and CSL coupling} 900 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP4 l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {WL inverter. MP4 2.5/0.2 um: ~45 fF of WL rises in a few hundred ps at ss 0.9 V -40 C, well inside the 1 ns budget,
+so one stage after the NAND3 is enough. MP4 is off in hold: at 0.2 um it leaks a quarter of the 0.13 um device
+(8.5 -> 2.5 nA a row at ff 1.32 V 85 C, leak bench) for the same drive at ss. MN4 0.8 um: holds WL low against the bitline and CSL coupling} 900 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP4 l=0.2u w=2.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -400 0 0 {name=l25 lab=WN}
 C {lab_pin.sym} 920 -430 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 920 -400 0 1 {name=l27 lab=VDD}
