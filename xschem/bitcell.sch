@@ -16,9 +16,10 @@ C {iopin.sym} -400 -340 0 0 {name=p6 lab=VSSR}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=VT}
 C {iopin.sym} -400 -300 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=VSS}
-T {MP1: minimum width, 0.2 um long: weaker than at 0.13 um, so MN3/MN5 (and MN4/MN6) overpower it in a write
-at sf -40 C (nominal wm 153 -> 206 mV: wm bench, sf, schematic), and 1.5x the gate area for matching (design notes)} 60 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: minimum width, 0.4 um long. The PMOS limits the disturb current of column-half-selected cells during a
+write (D3): at 0.4 um macro power fell 112 -> 78 uW (power bench, tt 1.2 V 27 C, schematic). It also eases the
+write at sf -40 C and leaks less in hold; the fs half-select margin pays about 16 mV (notes-leak)} 60 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=H}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
@@ -29,8 +30,8 @@ C {lab_pin.sym} -20 -250 0 0 {name=l5 lab=H}
 C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=L}
 C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=VT}
-T {MP2: mirror of MP1 (0.15/0.2 um)} 560 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: mirror of MP1 (0.15/0.4 um)} 560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l9 lab=L}
 C {lab_pin.sym} 520 -430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 520 -400 0 1 {name=l11 lab=VDD}
@@ -47,17 +48,19 @@ C {lab_pin.sym} -20 -50 0 0 {name=l17 lab=WL}
 C {lab_pin.sym} 20 -80 0 1 {name=l18 lab=BL}
 C {lab_pin.sym} 20 -50 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 20 -20 0 1 {name=l20 lab=Y1}
-T {MN3: CSL column write access Y1-H; strong as MN5; off in reads (read decoupling)} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN3: CSL column write access Y1-H, 0.2/0.13 um. Narrow, since it is also the path of the disturb current of
+column-half-selected cells (D3): at 0.2 um that current falls and the fs half-select margin rises, for a few mV
+of write margin (MN5 in parallel with MN7 still pulls H down in the written cell). Off in reads} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN3 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l21 lab=CSL}
 C {lab_pin.sym} 20 70 0 1 {name=l22 lab=Y1}
 C {lab_pin.sym} 20 100 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l24 lab=H}
-T {MN7: read stack Y1-VSSR, gate H. Weak and long (0.15/0.5 um): the read needs only 1-2 uA at ss -40 C and
-this gives more (bitline split over 800 mV at SAE, read bench, ss, schematic); its length sets the disturb current
-of column-half-selected cells against MP2 (D3, D1). At 1 um power fell to 80 uW but the fs half-select margin
-fell 214 -> 190 mV (design notes)} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7: read stack Y1-VSSR, gate H, 0.15/0.13 um. Minimum length, not long: the kit's lv NMOS has a reverse
+short-channel effect, so a longer device has a lower threshold, leaks more (off and through its gate) and
+pushes the other node up sooner in a column half-select. At 0.5 and 1 um the cell leaked 0.7-1.2 nA more at
+ff 1.32 V 85 C (leak bench, schematic; notes-leak)} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=H}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=Y1}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VSS}
@@ -68,14 +71,14 @@ C {lab_pin.sym} 480 -50 0 0 {name=l29 lab=WL}
 C {lab_pin.sym} 520 -80 0 1 {name=l30 lab=BLB}
 C {lab_pin.sym} 520 -50 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 520 -20 0 1 {name=l32 lab=Y2}
-T {MN4: CSL column write access Y2-L; mirror of MN3} 560 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN4 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN4: CSL column write access Y2-L; mirror of MN3 (0.2/0.13 um)} 560 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN4 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l33 lab=CSL}
 C {lab_pin.sym} 520 70 0 1 {name=l34 lab=Y2}
 C {lab_pin.sym} 520 100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 130 0 1 {name=l36 lab=L}
-T {MN8: read stack Y2-VSSL, gate L; mirror of MN7} 560 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN8 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN8: read stack Y2-VSSL, gate L; mirror of MN7 (0.15/0.13 um)} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 260 0 0 {name=l37 lab=L}
 C {lab_pin.sym} 520 230 0 1 {name=l38 lab=Y2}
 C {lab_pin.sym} 520 260 0 1 {name=l39 lab=VSS}
