@@ -57,6 +57,14 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
   1,260 -> 673 s, ff 1.32 V 1,393 -> 732 s. Bit errors and upsets stayed 0 and 0. The hold margin
   (tt 699.3, ss 746.5, fs 637.3, ff 969.7 mV) and the Q margin (450 mV, 660 mV at 1.32 V) moved by
   at most 0.14 mV, and no sampled node moved by more than 7.9 mV (ss).
+- **The looser pattern tolerances failed on the second-release cell (D14).** With the cell of
+  this release (MP1/MP2 0.15/0.4 um, MN3/MN4 0.2/0.13 um, MN7/MN8 0.15/0.13 um) and the extracted
+  array, chgtol 1e-13 with trtol 10 stopped the pattern run with 'timestep too small' on node
+  xdut.bl3: at fs 0.9 V at 178 ns, the rise of WL0 in the first write, while the unselected bitline
+  floated 16 mV above VDD. Adding a 1 ns maximum step moved the stop to 1,288 ns at tt, 629 ns at ss
+  and 308 ns at fs, always on xdut.bl3; gmin 1e-11 did not help. The same deck cut to 207.5 ns ran
+  clean with every setting, so short runs cannot qualify a tolerance. Fix: the pattern deck runs at
+  the sign-off's own tolerances again, and the pattern runs cost about twice as much as with the cut.
 - **ngspice measures.** FIND of an expression or of v(a,b) at a time from another measure is not
   accepted in a netlist .meas (AT= cannot name a measure); fixed with FIND ... WHEN and a PARAM
   difference.
