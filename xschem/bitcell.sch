@@ -16,10 +16,9 @@ C {iopin.sym} -400 -340 0 0 {name=p6 lab=VSSR}
 C {iopin.sym} -400 -320 0 0 {name=p7 lab=VT}
 C {iopin.sym} -400 -300 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=VSS}
-T {MP1: minimum width, 0.4 um long. The PMOS limits the disturb current of column-half-selected cells during a
-write (D3): at 0.4 um macro power fell 112 -> 78 uW (power bench, tt 1.2 V 27 C, schematic). It also eases the
-write at sf -40 C and leaks less in hold; the fs half-select margin pays about 16 mV (notes-leak)} 60 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: minimum width, 0.2 um long: weaker than at 0.13 um, so MN3/MN5 (and MN4/MN6) overpower it in a write
+at sf -40 C (nominal wm 153 -> 206 mV: wm bench, sf, schematic), and 1.5x the gate area for matching (design notes)} 60 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=H}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
@@ -30,8 +29,8 @@ C {lab_pin.sym} -20 -250 0 0 {name=l5 lab=H}
 C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=L}
 C {lab_pin.sym} 20 -250 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -220 0 1 {name=l8 lab=VT}
-T {MP2: mirror of MP1 (0.15/0.4 um)} 560 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: mirror of MP1 (0.15/0.2 um)} 560 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l9 lab=L}
 C {lab_pin.sym} 520 -430 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} 520 -400 0 1 {name=l11 lab=VDD}
@@ -56,11 +55,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l21 lab=CSL}
 C {lab_pin.sym} 20 70 0 1 {name=l22 lab=Y1}
 C {lab_pin.sym} 20 100 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 130 0 1 {name=l24 lab=H}
-T {MN7: read stack Y1-VSSR, gate H, 0.15/0.13 um. Minimum length, not long: the kit's lv NMOS has a reverse
-short-channel effect, so a longer device has a lower threshold, leaks more (off and through its gate) and
-pushes the other node up sooner in a column half-select. At 0.5 and 1 um the cell leaked 0.7-1.2 nA more at
-ff 1.32 V 85 C (leak bench, schematic; notes-leak)} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7: read stack Y1-VSSR, gate H, 0.15/1 um. Long, so that in strong inversion it limits the disturb current of
+column-half-selected cells (D3): power 98.4 -> 77.7 uW with MN3 at 0.2 um (power bench, tt 1.2 V 27 C, schematic).
+The cost is hold leakage. The kit's lv NMOS has a reverse short-channel effect, and this device draws about
+1.2 nA of gate current with H high at ff 1.32 V 85 C (leak bench; notes-leak). A short MN7 met the leakage row
+but then only a weak PMOS kept the power down, and the half-selected node at 1 sagged below VDD/2 (hsel bench)} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=H}
 C {lab_pin.sym} 20 230 0 1 {name=l26 lab=Y1}
 C {lab_pin.sym} 20 260 0 1 {name=l27 lab=VSS}
@@ -77,8 +77,8 @@ C {lab_pin.sym} 480 100 0 0 {name=l33 lab=CSL}
 C {lab_pin.sym} 520 70 0 1 {name=l34 lab=Y2}
 C {lab_pin.sym} 520 100 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 130 0 1 {name=l36 lab=L}
-T {MN8: read stack Y2-VSSL, gate L; mirror of MN7 (0.15/0.13 um)} 560 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN8: read stack Y2-VSSL, gate L; mirror of MN7 (0.15/1 um)} 560 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=MN8 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 260 0 0 {name=l37 lab=L}
 C {lab_pin.sym} 520 230 0 1 {name=l38 lab=Y2}
 C {lab_pin.sym} 520 260 0 1 {name=l39 lab=VSS}
