@@ -168,7 +168,8 @@ Final cell: MP1/MP2 0.15/0.2, MN1/MN2 0.3/0.13, MN5/MN6 0.4/0.13, MN3/MN4 0.2/0.
 | assist line rise | <= 30 mV | 19.6 | blk_coldrv, ff, final drivers, short-stack cell (the larger disturb current) |
 | write time | <= 4 ns | 0.585 | write bench, ss 0.9 V, final drivers, short-stack cell |
 | read access | <= 8 ns | 5.42 (-40 C), 5.29 (85 C) | read bench, ss 0.9 V, final drivers, short-stack cell |
-| hsel, mean - 4 sigma | >= 100 mV | FILLHSEL | hsel bench, fs and ff, 40 samples, final cell |
+| hsel, mean - 4 sigma | >= 100 mV | 143.7 (fs: mean 212.4, sigma 17.2), 188.1 (ff: mean 288.3, sigma 25.1) | hsel bench, 40 samples, final cell |
+| hsel flips | 0 | 0 at fs and ff (smallest \|L - H\| 717 mV at fs) | hsel bench, 40 samples, final cell |
 
 The short-stack cell is MP1/MP2 0.15/0.2, MN3/MN4 0.2/0.13, MN7/MN8 0.15/0.13 um. The block, write
 and read benches were not repeated on the final cell, nor were the pattern, rsnm and 40-sample wm
