@@ -3,11 +3,11 @@
 # $out (default build/layout).
 
 # DEVICE SIZES (um)
-set w_mp  0.15 ; set l_mp  0.40   ;# MP1 MP2 pull-up
+set w_mp  0.15 ; set l_mp  0.20   ;# MP1 MP2 pull-up
 set w_mn  0.30 ; set l_mn  0.13   ;# MN1 MN2 pull-down to VT
 set w_ax  0.40 ; set l_ax  0.13   ;# MN5 MN6 word-line access
 set w_cs  0.20 ; set l_cs  0.13   ;# MN3 MN4 column write access
-set w_rd  0.15 ; set l_rd  0.13   ;# MN7 MN8 read stack
+set w_rd  0.15 ; set l_rd  1.0    ;# MN7 MN8 read stack
 set w_tl  8.0  ; set l_tl  0.13 ; set ng_tl 8   ;# MN9 row tail
 
 # The drawing assumes MN3 no wider than MN5, MN2 no wider than MN5 and MP and MN7 narrower than a
