@@ -29,7 +29,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
        transient); wm fails a sample that flips before WL leaves ground
      - rows hsel_mean, hsel_sigma, hsel_flips at fs and ff, 40 samples; goal mean - 4 sigma >= 100 mV;
        tests/test_wm.py
-     - STATUS_D1
+     - met: hsel mean - 4 sigma 112 mV, no flip in 80 samples (CI-2, schematic cell)
    * - D2
      - After a read, the floating Y nodes kick column-half-selected cells when CSL rises in a later
        write
@@ -37,84 +37,84 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - AE and the bitlines settle a slot before CSL and WL rise, CSL and WL fall a slot before AE;
        the pattern reads the background rows before writing their columns
      - hsel transient from preconditioned Y nodes; pattern bench
-     - STATUS_D2
+     - met: hsel_flips 0 after a preconditioning read; patterns 0 upsets at every corner (CI-2, extracted array)
    * - D3
      - Power left out the disturb current of column-half-selected cells (45-113 uW at one write
        every 80 ns with CSL high for 10 ns)
      - high
      - CSL high for one slot, MN7/MN8 long, the power bench writes into all-opposite columns
      - power bench (power_cb_uw, power_opp_uw)
-     - STATUS_D3
+     - met: 80.7 uW all-opposite, 56.9 uW checkerboard (CI-2, extracted array); the 50 uW budget is open
    * - D4
      - 128 accesses of the whole macro make 20-50 minutes a pattern run, 11 runs overrun CI
      - medium
      - at most 40 accesses (36 used); run times recorded
      - README: per-run and whole CI times
-     - STATUS_D4
+     - recorded: pattern runs 1,049-1,358 s each, CI 3,271 s on 8 cores (CI-2)
    * - D5
      - With VSSL/VSSR grounded in hold, MN6, MN4, a core NMOS and a PMOS leak at full drain voltage
      - high
      - per-device and per-block leakage tables; levers tried in order (doc/design-notes.md)
      - leak bench at ff 1.32 V 85 C, row hold_leakage
-     - STATUS_D5
+     - open: 5.92 nA a bit at ff after three attempts (CI-2, extracted array; pending)
    * - D6
      - A write margin by bitline sweep has a hard ceiling and does not see the assist
      - medium
      - wm by word-line sweep with the assist on
      - wm bench, rows wm_mean and wm_sigma, goal wm_mean_minus_4sigma_mv
-     - STATUS_D6
+     - met: wm mean - 4 sigma 105 mV, nominal wm at sf 187.5 mV (schematic cell)
    * - D7
      - A column ground sized for one read current rises 0.15-0.3 V under 15 disturbed cells
      - high
      - line pull-down for the written cell and 15 opposite cells at <= 30 mV rise
      - blk_coldrv_line_rise at every corner; write bench prints line_rise_mv and vt_rise_mv
-     - STATUS_D7
+     - met: line rise 9.9 mV, VT rise in a four-cell write 6.5 mV (ff, CI-2)
    * - D8
      - Without precharge control, a read in another column can start from the wrong DL/DLB level
      - high
      - wrdrv ports D, AE, PCH_N; address and column selects held through the access
      - pattern: a read of column 0 follows the write of column 3 of the same bits
-     - STATUS_D8
+     - met: patterns 0 bit errors at every corner (CI-2)
    * - D9
      - Storage nodes compared only at the end; checkerboard undefined under interleaving
      - high
      - all 256 nodes compared before the first access and after each; physical checkerboard
        (r + p) mod 2; background rows read first
      - pattern bench, tests/test_pattern.py
-     - STATUS_D9
+     - met: scorer with its tests; patterns clean at every corner (CI-2)
    * - D10
      - A failed measure keeps its old value; a read returning the held Q has no edge
      - high
      - complement read before each timed read, signed split, no crossing prints a failing value,
        offset ramp both ways
      - tests/test_*.py; failed measures void the run
-     - STATUS_D10
+     - met: tests of each measurement; failed measures void the run
    * - D11
      - A failed operating point falls back to a transient one and scrambles the initial state
      - high
      - the scorer refuses a run whose initial map differs from the .ic map or whose operating
        point fell back
      - pattern, read, write, leak and power benches
-     - STATUS_D11
+     - met: every whole-macro run passed the initial-map check on the extracted array (CI-2)
    * - D12
      - A tail-enable port at 0 or undriven turns off all 16 tails
      - medium
      - no tail-enable port; the row drivers hold PD at VDD
      - blk_rowdrv_pd at every corner
-     - STATUS_D12
+     - met: PD droop at most 1.13 mV (ff, CI-2)
    * - D13
      - The specification's tail "under the read stacks" does not match the published cell
      - low
      - the published cell is kept; the datasheet states the change and why
      - datasheet, section "What changed from the published cell, and why"
-     - STATUS_D13
+     - met: datasheet section present
    * - R1
      - An invalid sample is averaged away in a mean and sigma row (39 samples at 400 mV and one
        failing value at 0 give mean - 4 sigma = 137 mV)
      - high
      - every sampled bench treats an invalid sample as a failed run and prints no figure
      - tests/test_wm.py, tests/test_offset.py, tests/test_snm.py
-     - STATUS_R1
+     - fixed: an invalid sample fails its row (tests)
    * - R2
      - The plan gave the sequencer no start or ready, so a user could change the address in slot 2
        of a write
@@ -126,47 +126,47 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - The pattern bench's cost was set by a reltol that was never applied; two waves of 20-minute
        pattern runs made CI 2,990 s
      - high
-     - STATUS_D14_FIX
-     - STATUS_D14_TEST
-     - STATUS_D14
+     - the pattern scorer prints the hold and Q margins; block benches take a 25 ps step in place of the 5 ps that tstep forced; KLU in the slice decks; the array's configuration runs beside the models one. A looser pattern tolerance (chgtol 1e-13, trtol 10) halved the runs and moved the margins by at most 0.14 mV on the first-release cell, but stopped the present cell with 'timestep too small' and was taken out
+     - per-run times, CI wall and CPU time in the README (CI-2)
+     - open in part: CI 3,271 s on 8 cores, under 60 minutes; 352 CPU-minutes against the 200 a 2-core machine needs
    * - D15
      - 98.4 uW of 100 uW leaves no room for the extracted array's line capacitance
      - high
-     - STATUS_D15_FIX
+     - MN3/MN4 0.2 um wide and MN7/MN8 1 um long cut the disturb current of column-half-selected cells; the power bench prints energy per write and read by block
      - power bench at tt 1.2 V 27 C, energy per access and per-block breakdown
-     - STATUS_D15
+     - met: 77.7 uW on the schematic before extraction, 80.7 uW on the extracted array (CI-2)
    * - D16
      - sa_offset strobed every 2.5 ns with SAE high for 1.5 ns; 7 of 200 samples ended undecided
      - high
-     - STATUS_D16_FIX
+     - sa_offset strobes for a whole 5 ns slot and reads Q twice; the SN/RN inverters are skewed so that SET and RST are never high together
      - sa_offset, 40 samples at five corners; goal read_split_sigmas
-     - STATUS_D16
+     - met: 200 valid samples, sigma 6.71-8.38 mV; read_split_sigmas 68 (CI-2)
    * - D17
      - 112 estimated wire loads sat inside the array subcircuit that LVS compares
      - high
-     - STATUS_D17_FIX
+     - spice/array.spice holds transistors only; the estimates left the top once the extraction took their place
      - array LVS (signoff/array.toml)
-     - STATUS_D17
+     - met: LVS match, 2,576 devices and 114 ports (CI-2)
    * - D18
      - The periphery's leakage was known only as a remainder (777 nA)
      - medium
-     - STATUS_D18_FIX
+     - each block's VDD through its own 0 V source in a bench copy of the top netlist, read from the hand-written files
      - leak bench at ff 1.32 V 85 C
-     - STATUS_D18
+     - met: parts recorded for three attempts; residual 0 nA (CI-2)
    * - D19
      - The write driver in high impedance, the PD bump during a four-cell write and the sense
        amplifier behind the real colmux were never simulated
      - medium
-     - STATUS_D19_FIX
+     - blk_wrdrv reads with AE = 0, blk_rowdrv writes four cells of its row, blk_sa sits behind the real colmux
      - blk_wrdrv, blk_rowdrv, blk_sa at every corner
-     - STATUS_D19
+     - met at every corner (CI-2)
    * - D20
      - The benches set .ic on 512 storage nodes by schematic names, which may not reach the
        extracted array
      - medium
-     - STATUS_D20_FIX
-     - STATUS_D20_TEST
-     - STATUS_D20
+     - signoff maps schematic names one level deep only (a tool row in signoff/pending), so the decks use the extracted names (xdut.xarr.xr0c0_l)
+     - the initial-map check of every whole-macro bench on the extracted array
+     - met: 512 nodes set and checked in every run (CI-2)
    * - D21
      - Two folders of documents held two review tables
      - low
@@ -191,4 +191,4 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - medium
      - circuit faults are planted in leaves that stay schematic; array slips go into the layout fault
      - the fault entries of signoff/revtencell.toml and signoff/array.toml
-     - STATUS_D24
+     - met: sa_set_reset_swapped caught by sa_q_value at every corner; layout_bl_swap by LVS; layout_taps_removed by the LU.b script (CI-2)

@@ -58,7 +58,7 @@ C {lab_pin.sym} 20 130 0 1 {name=l24 lab=H}
 T {MN7: read stack Y1-VSSR, gate H, 0.15/1 um. Long, so that in strong inversion it limits the disturb current of
 column-half-selected cells (D3): power 98.4 -> 77.7 uW with MN3 at 0.2 um (power bench, tt 1.2 V 27 C, schematic).
 The cost is hold leakage. The kit's lv NMOS has a reverse short-channel effect, and this device draws about
-1.2 nA of gate current with H high at ff 1.32 V 85 C (leak bench; notes-leak). A short MN7 met the leakage row
+1.2 nA of gate current with H high at ff 1.32 V 85 C (leak bench; doc/design-notes.md). A short MN7 met the leakage row
 but then only a weak PMOS kept the power down, and the half-selected node at 1 sagged below VDD/2 (hsel bench)} 60 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN7 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 260 0 0 {name=l25 lab=H}

@@ -1,10 +1,10 @@
-# RevTenCell datasheet (first-release draft)
+# RevTenCell datasheet (second-release draft)
 
 256 bits as 64 words of 4 bits, four-way bit-interleaved; IHP SG13G2, sg13_lv devices; one supply
-VDD = 0.9 to 1.32 V; -40 to 85 C. This draft covers the first release: every figure comes from a
-schematic simulation in ngspice (xschem leaf cells, generated array with estimated wire loads,
-hand-written SPICE above them), never from a drawn or extracted layout. The release that closes the
-datasheet is the third.
+VDD = 0.9 to 1.32 V; -40 to 85 C. The array with its row tails is drawn (4,291 um2, bit cell 4.40 by
+3.37 um, CI-2); the periphery is still a schematic. The whole-macro figures come from ngspice runs of the
+extracted array inside the schematic periphery, the margins from the schematic cell with mismatch.
+The release that closes the datasheet is the third.
 
 ## Interface
 
@@ -44,10 +44,12 @@ its device names.
 - **No standby mode (D12).** The tail gate PD is held at VDD by each row driver in every mode; a
   standby mode with its interlock is later work.
 - **Sizes.** MP1/MP2 0.15/0.2 um (minimum width, a little long: weak, so that the write wins at
-  sf -40 C, and better matched); MN3-MN6
-  0.4/0.13 um (strong); MN7/MN8 weak and long (0.15/0.5 um), since they carry only the read current
-  and they set the disturb current of column-half-selected cells; MN1/MN2 0.3/0.13 um. Reasons are
-  beside each device in xschem/bitcell.sch.
+  sf -40 C, and better matched); MN5/MN6 0.4/0.13 um (strong); MN3/MN4 0.2/0.13 um, narrow because
+  they carry the disturb current of column-half-selected cells; MN7/MN8 0.15/1 um, long so that in
+  strong inversion they limit that disturb current (power), although on this kit a longer NMOS leaks
+  more and draws gate current in hold; MN1/MN2 0.3/0.13 um. Reasons are beside each device in
+  xschem/bitcell.sch, and the attempts behind them are in doc/design-notes.md.
+- **Q after power-up.** The output latch has no reset, so Q is undefined until the first read.
 
 ## Figures
 

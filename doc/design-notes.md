@@ -1,7 +1,8 @@
 # Design notes: failures met on the way, with cause and fix
 
-Each note says what was run (bench, corner, schematic or model). All figures here are from
-schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn yet.
+Each note says what was run (bench, corner, schematic, extracted or model). The first-release notes
+come from schematic simulations in ngspice with the kit's sg13_lv models and estimated wire loads.
+The second-release notes say for each figure whether the array was the schematic or its extraction.
 
 ## Column driver (coldrv)
 - **Pull-down too small for the column ground budget (D7).** With 12 um of line pull-down NMOS the
@@ -107,3 +108,573 @@ schematic simulations in ngspice with the kit's sg13_lv models; nothing is drawn
   t_dl 0.910 -> 0.915 ns, cell write 1.003 -> 1.007 ns, SAE to Q 1.290 -> 1.288 ns, driver current
   at AE = 0 0.425 -> 0.376 nA, VT rise 3.48 -> 3.27 mV (a peak, so the coarser step reads it 0.2 mV
   low against its 30 mV limit). Fix: `.tran 5p T 0 25p` in every block deck.
+
+- **A real picoamp taken for a lost unit prefix.** At the crossing ss 1.32 V -40 C (make crossings)
+  blk_wrdrv_hiz read 0.0016 nA (1.6 pA of driver current at AE = 0), and signoff refused it as
+  probably not printed in nA. Fix: the blk_wrdrv bench lists hiz_current_na in as_printed, as
+  blk_rowdrv does for its PD droop of tens of uV. The crossing was not run again after the fix.
+- **Passive crossings change nothing.** The macro has no kit resistor or capacitor left once the
+  estimated wire loads went (the extracted array carries its wiring as plain capacitors), so ss with
+  best-case passives gave exactly the ss figures (read access 5.5726 ns at -40 C in both).
+
+## Second release: sense amplifier, write driver and block benches
+
+All figures are from schematic simulations in ngspice with the kit's sg13_lv models. The row
+figures come from `signoff sim signoff/revtencell.toml BENCH`; the probed nodes (SN, RN, SET, RST),
+the leakage of single blocks and the runs with an added .ic come from copies of those decks run in
+ngspice directly, on one thread. Nothing here is drawn or extracted.
+
+### Sense offset (D16)
+
+The sa_offset bench now strobes the amplifier as a read does. SAE is high for one whole 5 ns slot
+and low for one slot, and the input difference ramps from -40 mV to +40 mV and back in 2 mV steps.
+The macro gives at least seven slots of reset between reads, so one slot of reset is the harder case
+for the reset and equalizing devices, and it keeps a sample to about 15 s on one thread (with KLU).
+revmeas.offset reads Q twice per strobe, at SAE's fall (the end of the slot) and just before the
+next rise. Both readings must be logic levels and must agree, otherwise the sample is invalid.
+Every other rule is unchanged.
+
+Results with the second-release sizes, 40 samples at each corner, 0.9 V:
+
+| corner | sigma (mV) | mean (mV) | worst sample (mV) | largest hysteresis (mV) |
+|---|---|---|---|---|
+| tt 27 C | 7.55 | +0.26 | +16.01 | 1.04 |
+| ss -40 C | 6.71 | +0.14 | +15.00 | 1.05 |
+| ff 85 C | 8.38 | +0.44 | +17.01 | 1.04 |
+| sf -40 C | 7.08 | +0.34 | +16.01 | 1.05 |
+| fs 85 C | 8.10 | +0.31 | +17.01 | 1.03 |
+
+Sigma is signoff's (sample sigma of 40), as the row sense_offset_sigma takes it. Hysteresis is the
+largest |up - down| of any sample. The worst sample is seed 17 at every corner. Every sample of the
+200 was valid, and the stretch row sense_offset_sigma (10 mV at most) is met at every corner, with
+8.38 mV at ff as its worst.
+
+#### Why the first bench left samples undecided
+
+- **SAE fell before the latch had decided.** In sample 5 at ss, strobe 61 (d = -0.6 mV), SN and RN
+  had parted by only 0.44 V when SAE fell after 1.5 ns. The partial RST pulse left the output latch
+  between levels (Q = 0.23 V). The bench strobed faster than the macro, so this was not a circuit
+  failure. With the 5 ns slot, the same sample is valid.
+- **Slow regeneration at ss.** At ss 0.9 V -40 C, SN and RN first sink together to about 0.40 V,
+  where the latch devices are barely on, and their difference then doubles every 0.2 ns (a time
+  constant of about 0.29 ns). A strobe 1 mV from the threshold took 2.2 ns to reach half swing, so a
+  slot leaves more than 9 time constants in hand.
+
+#### SET and RST high together (fixed)
+
+With the first-release sizes, the 5 ns bench gave 200 valid samples (sigma 7.79, 7.26, 8.68, 7.64
+and 8.31 mV at tt, ss, ff, sf and fs). Probing SN, RN, SET and RST in single samples showed a
+hazard that the bench does not score.
+
+- **Cause.** At fs and ff 0.9 V, SN and RN sink together to about 0.34 V before they part, below the
+  trip of the 0.5/0.3 um inverters that drive SET and RST. Near the threshold both SET and RST went
+  high, for up to 0.47 ns (ff, sample 17), which forces Q and QB low at once. In fs sample 1, Q dipped
+  to 0.51 V in a read of the value it already held. Had the amplifier stayed balanced to the end of
+  the slot, both inputs of the output latch would have fallen together.
+- **Fix.** The inverters are skewed to 0.3 um PMOS and 1.5 um NMOS, so that their trip lies below
+  that level. The largest min(SET, RST) over a strobe fell from 0.85 V to 0.27 V in ff sample 17
+  and from 0.63 V to 0.20 V in fs sample 1. Over samples 2, 17 and 30 at ff and fs it is at most
+  0.39 V (ff, sample 2), below VDD/2, and Q holds within 7 mV of its level.
+- **Rejected.** A 4 um latch PMOS raises the level to 0.38 V and also cures it, with a faster
+  decision at ss (1.17 ns SAE to Q), but each read then drew 12 fC more per amplifier at tt 1.2 V,
+  about 0.7 uW in the power bench, where the macro has 1.6 uW left. The chosen sizes cost 4 fC a read.
+- **Cost.** SAE to Q at ss 0.9 V -40 C rose from 1.14 ns to 1.29 ns (limit 1.5 ns). Read access
+  at ss 0.9 V became 5.66 ns at -40 C and 5.55 ns at 85 C (bench read, limit 8 ns), and the split at
+  SAE is unchanged at 833 mV. Macro power at tt 1.2 V is 98.58 uW (bench power, limit 100 uW,
+  below).
+
+#### Output latch at the operating point
+
+- **The leak bench read 845 nA a bit with the new sizes** (bench leak, ff 1.32 V 85 C). The
+  operating point put all four output latches at their metastable point (Q = QB = 0.68 V), and the
+  transient never leaves an exact equilibrium, so each latch drew 54 uA through its NOR gates. With
+  the first-release sizes the same bench happened to land on a stable state. A deck of the sa alone
+  lands on the metastable point with either sizes, so no sizing makes this robust.
+- **Fix, in the benches.** Decks that run before the first read must set the output latches with
+  .ic, for example `.ic v(xdut.xb0.xs.qb)={vdd} v(q0)=0` for each bit slice. With that line added
+  to a copy of the leak deck, the macro reads 6.52 nA a bit (6.54 before), since the narrower
+  inverter PMOS leak less. The power bench's operating point has the latches there too (Q = 0.62 V),
+  which raised its checkerboard figure to 68 uW until the first read resolved them. With the same
+  .ic line in a copy of the power deck, the checkerboard figure is 65.38 uW (65.39 with the
+  first-release sizes, whose operating point is a stable state) and the binding all-opposite figure
+  98.58 uW (98.36), so the new sizes cost 0.22 uW.
+
+### Block benches (D19)
+
+Every block bench row runs at all five corners. The sa bench now loads the amplifier with the real
+colmux and 25 fF bitlines (in place of a 2 kohm resistor) and strobes it for one whole slot. Its
+delay measures take Q's crossing, not its edge, so a Q of the wrong sign still gives a time and the
+run stands, and q_wrong judges the sign.
+
+The wrdrv bench adds a read of row 0 (access 3) with AE = 0, PCH_N high and D = 0, so a driver that
+is not in high impedance would pull the high side of the read. The figure is the mean current into
+DL or DLB over slots 2 and 3, when the bitlines float and the split is sensed. Its limit is 90 nA,
+which moves the split by 10 mV (one offset sigma) over a slot on about 45 fF. The figure reads
+1e6 unless the read moved DL by 100 mV.
+
+The rowdrv bench adds a write of 1 into the four cells of one word in its row (columns 0, 4, 8 and
+12), with bitlines and VSSL driven by kit buffers, which are stronger than colmux and wrdrv. It
+prints VT's rise and PD's move during the write, and counts written cells that did not flip. The
+PD droop row now spans the write too.
+
+| figure | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| sa_delay, SAE to Q (ns, 0.9 V) | 0.84 | 1.29 | 0.60 | 0.89 | 0.83 | 1.5 |
+| sa_q_value, wrong Q values | 0 | 0 | 0 | 0 | 0 | 0 |
+| blk_wrdrv_hiz, driver current at AE = 0 (nA) | 0.19 | 0.43 | 3.37 | 0.06 | 0.57 | 90 |
+| blk_rowdrv_vt, VT rise in a four-cell write (mV) | 4.8 | 3.5 | 10.3 | 4.3 | 5.0 | 30 |
+| PD move in the write (mV, printed only) | 1.3 | 0.9 | 3.3 | 1.0 | 1.5 | |
+| blk_rowdrv_write, cells not flipped | 0 | 0 | 0 | 0 | 0 | 0 |
+
+Each corner runs at its own supply (ff at 1.32 V) except sa_delay, which is at 0.9 V everywhere.
+The sa figures are for the second-release sizes, and the wrdrv and rowdrv figures for the
+first-release schematics of those blocks.
+
+### Planted fault
+
+The fault sa_set_reset_swapped (signoff/faults/) swaps the SET and RST labels at the outputs of the
+SN and RN inverters, so Q takes the complement of every decision. The sa leaf stays a schematic when
+the array is drawn. Row sa_q_value catches it at every corner with 6 wrong values of 6.
+
+### Leakage of sa and wrdrv
+
+At ff 1.32 V 85 C, idle (SAE = 0, AE = 0, PCH_N = 0, DL and DLB at VDD), one first-release sa draws
+14.9 nA and one wrdrv 12.1 nA (a deck of the two blocks alone, nominal devices). The larger parts are
+the output latch's off pull-up pair (4.3 nA), the tail MN0 (3.6 nA), the SN/RN inverter PMOS (2.5 nA
+each) and the wrdrv pull-downs MN7/MN8 (3.7 nA each). The narrower inverter PMOS of this release
+bring the sa down to 14.0 nA.
+
+- **Longer channels leak more here.** MN0 at 2/0.2 um drew 21.5 nA for the whole sa against 14.9 nA
+  at 0.13 um, and MN7/MN8 at 2/0.2 um 26 nA for the wrdrv against 12 nA. The kit's lv NMOS has its
+  highest threshold at minimum length, so a longer channel is no leakage lever for these devices.
+  They stay at minimum length.
+
+## Second release: hold leakage and macro power
+
+The leak and power benches now measure every block's supply current directly. At generation time,
+scripts/gen_benches.py reads spice/revtencell.spice, spice/rowdec.spice and spice/bitslice.spice and
+writes a copy of the top netlist into the bench in which each leaf instance's VDD pin is on a net of
+its own kind (VDD_ROWDRV, VDD_COLDRV and so on). Each of those nets is fed by a 0 V source from the
+macro's supply. The blocks' currents add up to i(Vsup) by construction, and both benches print the
+residual (0 nA and 0 pJ in every run below). The hand-written netlists are not retyped, so a change
+there reaches the benches at the next `make`.
+
+Note that colpre's share is mostly the cells' bitline leakage (through MN5 and MN6), because the
+precharge devices deliver it. The array's share is the cells' core current from VDD.
+
+Both benches run without KLU. With the ammeters in series with VDD, KLU's gmin stepping did not
+finish the leak bench's operating point in 400 s and stopped the power bench with "timestep too
+small". The default solver runs the leak bench in about 75 s. The original power deck gave the same
+98.36 uW with and without KLU (tt 1.2 V 27 C, schematic), so the solver does not move the figure.
+
+### Leakage by block
+
+All figures are from the leak bench at ff 1.32 V 85 C on the schematic, in nA for the whole macro.
+
+| block | first release | attempt 2 | attempt 3 |
+|---|---|---|---|
+| rowdec (rowdrv, predecoders, S_N inverters) | 271 | 173 | 173 |
+| coldrv | 391 | 231 | 231 |
+| colpre with colmux | 309 | 312 | 232 |
+| wrdrv | 68 | 69 | 60 |
+| sa | 60 | 60 | 60 |
+| array | 573 | 677 | 305 |
+| macro | 1,674 (6.54 nA a bit) | 1,523 (5.95 nA a bit) | 1,062 (4.15 nA a bit) |
+
+In the first release the row decoder split into rowdrv 184 nA, predecoders 69 nA and S_N inverters
+18 nA. Inside one column driver (operating point of the same bench) the three 1 um PMOS that are off
+in hold (MP3, MP8, MP12) leaked 4.2 nA each, and the NAND gates' PMOS fed about 10 nA more, mostly
+into the gates of the 16 um line pull-downs MN8 and MN12. The row driver's MP4 leaked 8.5 nA a row.
+
+### Device facts that set the levers
+
+Single devices of the kit at ff 1.32 V 85 C (off current, Vds = 1.32 V) and ss 0.9 V -40 C (on
+current), schematic:
+
+| device | off current | on current |
+|---|---|---|
+| lv PMOS 1 um wide, L = 0.13 / 0.2 / 0.25 um | 4.26 / 1.01 / 0.69 nA | 59 / 43 / 37 uA |
+| lv NMOS 1 um wide, L = 0.13 / 0.2 / 0.5 um | 1.88 / 5.41 / 13.1 nA | 105 / 127 / 105 uA |
+| lv NMOS gate current, 0.15 um wide, L = 0.13 / 0.3 / 0.5 / 1 um | 0.01 / 0.24 / 0.54 / 1.2 nA | - |
+
+The lv NMOS has a strong reverse short-channel effect. A longer NMOS has a lower threshold, so it
+leaks more, draws more gate current with its gate high, and is no weaker at ss -40 C. Only in strong
+inversion at tt 1.2 V is it weaker (82 uA at 0.13 um against 35 uA at 0.5 um for 0.15 um wide). A
+longer PMOS leaks much less for a modest loss of drive. The NMOS off current per um is lowest near
+0.2 to 0.4 um wide (0.43 nA for a 0.2 um device, 0.53 nA at 0.15 um and 0.69 nA at 0.4 um).
+
+So longer MN3-MN6 is not a leakage lever on this kit, and the long read stack of the first release
+(MN7/MN8 0.15/0.5 um) cost leakage.
+
+### Attempts of hold_leakage
+
+- **Attempt 2: 5.95 nA a bit (missed, taken).** Periphery: rowdrv MP4 2/0.13 -> 2.5/0.2 um, coldrv
+  MP3 1/0.13 -> 1.5/0.2 um, MP8 and MP12 1/0.13 -> 1/0.25 um. Cell: MN3/MN4 0.4 -> 0.2 um wide,
+  MN7/MN8 0.5 -> 1 um long (for power). Leak bench, ff 1.32 V 85 C, schematic. The periphery lost
+  258 nA, but the array gained 104 nA: the 1 um MN7 (gate at H) draws about 1.2 nA of gate current in
+  every cell. This is the state committed at the end, because it keeps the half-select rows and cuts
+  power to 77.7 uW.
+- **Attempt 3: 4.15-4.41 nA a bit (met, not taken).** The drivers of attempt 2 with a short read stack,
+  MN7/MN8 0.15/0.13 um. Leak bench, ff 1.32 V 85 C, schematic: 4.41 nA a bit with MP1/MP2 0.15/0.2
+  um and 4.15 nA with 0.15/0.4 um. The short MN8, off, keeps Y2 up, so MN6 leaks 0.25 nA from BLB
+  (0.59 before), and MN7's gate current falls to 0.01 nA. But the short MN7 lets the disturb current
+  grow: 111.9 uW with the 0.2 um PMOS. Only a 0.4 um PMOS brought it to 78.0 uW, and then the
+  half-selected node sagged (design failure below). With 0.3 um, 90.0 uW and 12 of 24 samples failed
+  hsel_flips at ff; with 0.25 um, 99.0 uW and 2 of 24 failed.
+
+### Macro power
+
+The power bench prints the energy of each 40 ns access for the macro and for every block, from the
+same run as power_uw. Sizes of attempt 2 (final cell, first-release drivers), tt 1.2 V 27 C,
+schematic, in pJ (means over the two or four accesses of each kind):
+
+| block | write, checkerboard | write, all-opposite column | read |
+|---|---|---|---|
+| rowdec | 0.089 | 0.136 | 0.069 |
+| coldrv | 0.590 | 0.501 | 0.001 |
+| colpre with colmux | 0.460 | 0.463 | 0.398 |
+| wrdrv | 0.231 | 0.231 | 0.083 |
+| sa | 0.003 | 0.002 | 0.294 |
+| array | 2.124 | 4.056 | 0.002 |
+| macro | 3.498 | 5.389 | 0.848 |
+
+power_uw is 77.7 uW (writes into all-opposite columns; 54.6 uW on the checkerboard). The drivers of
+attempt 2 move the periphery's share by under 0.02 pJ an access (short-stack runs with both
+drivers). The array's
+share of a write is almost all the disturb current of column-half-selected cells while CSL is high
+for the 5 ns slot: MP2 against MN3 and MN7 into the grounded VSSR (or the mirror). A read costs
+little. Its largest part is colpre restoring the 16 bitlines that the row's cells discharge while
+WL is high for the whole slot, though the split reaches 50 mV 0.35-0.40 ns after WL rises (read
+bench, ss 0.9 V, -40 and 85 C).
+
+The attempts, all power bench at tt 1.2 V 27 C, schematic:
+
+| cell (MP1/MP2, MN3/MN4, MN7/MN8, W/L in um) | drivers | power_uw | checkerboard |
+|---|---|---|---|
+| 0.15/0.2, 0.4/0.13, 0.15/0.5 (first release) | first release | 98.4 | 65.4 |
+| 0.15/0.25, 0.2/0.13, 0.15/0.5 | first release | 88.8 | 60.0 |
+| 0.15/0.2, 0.2/0.13, 0.15/1 (taken) | first release | 77.7 | 54.6 |
+| 0.15/0.2, 0.2/0.13, 0.15/0.13 | attempt 2 | 111.9 | 74.4 |
+| 0.15/0.25, 0.2/0.13, 0.15/0.13 | attempt 2 | 99.0 | 67.6 |
+| 0.15/0.3, 0.2/0.13, 0.15/0.13 | attempt 2 | 90.0 | 62.8 |
+| 0.15/0.4, 0.15/0.13, 0.15/0.13 | attempt 2 | 78.0 | - |
+| 0.15/0.4, 0.2/0.13, 0.15/0.13 | attempt 2 | 78.0 | 56.7 |
+
+With the short read stack the disturb current is limited by the PMOS, so MP1/MP2 set the power,
+and MN3/MN4 at 0.15 or 0.2 um make no difference to it. A PMOS weak enough for the power lets the
+half-selected node sag. The long MN7/MN8 limit the same current in strong inversion with the PMOS
+untouched, and the node holds, at 0.9 nA a bit of hold leakage.
+
+Nominal margins of the candidates (wm at sf 0.9 V -40 C, hsel at fs 0.9 V 85 C and ff 1.32 V 85 C,
+no mismatch, schematic), first release 206.5, 214.2 and 265.5 mV:
+
+| change from the first release | wm | hsel fs | hsel ff |
+|---|---|---|---|
+| MN5/MN6 0.3 um wide | 183.7 | 203.5 | 302.3 |
+| MN3/MN4 0.3 um wide | 203.2 | 225.9 | 290.9 |
+| MN3/MN4 0.2 um wide | 198.9 | 219.1 | 290.9 |
+| MN7/MN8 1 um long | 197.7 | 189.7 | 262.4 |
+| MP1/MP2 0.25 um long | 221.2 | 199.9 | 263.2 |
+| MN3/MN4 0.2, MN7/MN8 1 um (taken) | 187.5 | 240.7 | 287.9 |
+| MN3/MN4 0.2, MN7/MN8 0.13 um | 184.8 | 225.0 | 266.3 |
+| MN3/MN4 0.2, MN7/MN8 0.2 um | 195.3 | 204.1 | 284.4 |
+| MN3/MN4 0.2, MN7/MN8 0.13, MP1/MP2 0.3 um | 211.7 | 224.1 | 284.3 |
+| MN3/MN4 0.2, MN7/MN8 0.13, MP1/MP2 0.4 um | 226.7 | 208.8 | 238.7 |
+
+### Column half-select with a weak PMOS (design failure)
+
+The 0.15/0.4 um PMOS with the short read stack (committed first as the frozen sizes) failed hsel_flips. In the hsel bench's
+second part the column-half-selected cell holds through a 5 ns CSL pulse, and with the weak PMOS the
+node at 1 sank to the divider of MP2 against MN3 and MN7: |L - H| fell below VDD/2, which the check
+counts as a flip. Nominal, the smallest |L - H| was 619 mV at ff 1.32 V 85 C (660 needed) and 532 mV
+at fs. With 40 samples, 38 failed at ff (mean hsel 260.1 mV, sigma 22.8 mV) and 1 at fs (sample 20,
+443 mV; mean 203.1 mV, sigma 15.7 mV). The butterfly margin hsel_mv did not show it. Cause: the PMOS
+was weakened to cut the disturb current, which is the same current that holds the node. A shorter PMOS
+holds the node better (below) but costs power, and 0.25 um still failed 2 of 24 samples at ff. Fix:
+the PMOS back at 0.2 um and the long read stack (MN7/MN8 0.15/1 um), which holds the node at 739.6
+mV (fs) and 1,111 mV (ff) nominal, at the leakage cost of attempt 2.
+
+Smallest |L - H| in the hsel bench, nominal, schematic (MN3/MN4 0.2, MN7/MN8 0.15/0.13 um):
+
+| MP1/MP2 (W/L in um) | fs 0.9 V 85 C | ff 1.32 V 85 C |
+|---|---|---|
+| 0.15/0.2 | 606.9 | 787.8 |
+| 0.15/0.25 | 579.3 | 722.8 |
+| 0.15/0.3 | 559.8 | 678.3 |
+| 0.15/0.4 | 531.6 | 618.9 |
+
+The first release gave 641.9 mV at fs.
+
+### Checks on the final sizes
+
+Final cell: MP1/MP2 0.15/0.2, MN1/MN2 0.3/0.13, MN5/MN6 0.4/0.13, MN3/MN4 0.2/0.13, MN7/MN8 0.15/1
+(W/L in um). Final drivers as in attempt 2. All runs on the schematic.
+
+| check | limit | figure | run |
+|---|---|---|---|
+| hold leakage | <= 5 nA a bit | 5.95 (missed) | leak bench, ff 1.32 V 85 C, final cell and drivers |
+| macro power | <= 100 uW (D15: 90) | 77.7 | power bench, tt 1.2 V 27 C, final cell, first-release drivers |
+| WLE to WL | <= 1.0 ns | 0.515 | blk_rowdrv, ss, final drivers, short-stack cell |
+| assist line up | <= 5 ns | 2.34 | blk_coldrv, ss, final drivers, short-stack cell |
+| assist line rise | <= 30 mV | 19.6 | blk_coldrv, ff, final drivers, short-stack cell (the larger disturb current) |
+| write time | <= 4 ns | 0.585 | write bench, ss 0.9 V, final drivers, short-stack cell |
+| read access | <= 8 ns | 5.42 (-40 C), 5.29 (85 C) | read bench, ss 0.9 V, final drivers, short-stack cell |
+| hsel, mean - 4 sigma | >= 100 mV | 143.7 (fs: mean 212.4, sigma 17.2), 188.1 (ff: mean 288.3, sigma 25.1) | hsel bench, 40 samples, final cell |
+| hsel flips | 0 | 0 at fs and ff (smallest \|L - H\| 717 mV at fs) | hsel bench, 40 samples, final cell |
+
+The short-stack cell is MP1/MP2 0.15/0.2, MN3/MN4 0.2/0.13, MN7/MN8 0.15/0.13 um. The block, write
+and read benches were not repeated on the final cell, nor were the pattern, rsnm and 40-sample wm
+benches. The nominal write margin at sf is 187.5 mV (206.5 in the first release).
+
+## Second release: the drawn array
+
+The array is drawn by one Magic script, `layout/array.tcl`, which paints the bit cell, the row tail and
+the 16 x 16 array with a tail at the left end of every row. The array is painted flat from the same
+cell procedure under a mirror transform, so the structures that neighbours share (bitline contacts,
+taps, PMOS sources, the VDD rail) are drawn in full by each cell and merge where they overlap.
+`make layout` writes `build/layout/{bitcell,rowtail,array}.mag` and `.gds` and then runs the project's
+rule script on the array GDS. Device sizes sit at the top of the script and the cell's coordinates
+are computed from them and from the kit's logic rules.
+
+![Lower left corner of the array: row tails, four columns, four rows](array_corner.png)
+
+### Bit cell
+
+The cell pitch is 4.40 um (column) by 3.19 um (row), 14.04 um2 against the budget of 15 um2. The
+`bitcell.area_um2` that sign-off reports (20.51 um2) is the bounding box of the stand-alone cell,
+which includes the halves of the taps, contacts, rails and wells that belong to its neighbours.
+
+Each half holds one NMOS stack and one PMOS. The left stack runs from the bitline contact on the row
+edge through MN5 (WL), Y1, MN3 (CSL), H and MN2 to VT; MN7 branches off Y1 between the WL and CSL
+gates towards its VSSR contact. MP2 sits above in the n-well and shares the H riser in Metal1 with
+the MN7 gate contact. The right half is the mirror image (MN6, MN4, MN1, MN8, MP1).
+
+The halves are mirror images in every device and wire except the cross-coupling: the contact on the
+L gate poly sits left of centre and the one on the H gate poly right of centre, one Metal1 track
+higher, so that the two links (left gate to L, H to right gate) pass each other without crossing.
+
+| layer | carries |
+|---|---|
+| Poly | WL and CSL gates across the cell, the core gates, MN7/MN8 gates |
+| Metal1 | local wiring, VT across the cell, the VDD rail on the PMOS row edge |
+| Metal2 (vertical) | BL, BLB, CSL, VSSL, VSSR; VSS on every other column edge |
+| Metal3 (horizontal) | WL, VT |
+
+Rows are mirrored in y: the bitline contacts and substrate taps share one row edge, the PMOS sources,
+n-well taps and VDD rail the other. Columns are mirrored in x: VSS, the substrate tap and the n-well
+tap sit on every other column edge, including both outer edges of the array.
+
+### Row tail, supplies and ports
+
+MN9 is drawn as eight fingers of 1 um under a gate bar, left of column 0. Its drains reach the row's
+VT line in Metal3, its sources the substrate tap at the array corner and a tap of its own, and PD is a
+Metal1 pad at the tail. VDD runs in Metal1 rails along the n-well row edges, joined by a Metal2 strap
+beyond the right edge; VSS runs in Metal2 on the tap column edges, joined by a Metal3 strap below the
+array. Every port of `spice/array.spice` is labelled on metal in the top cell: BL, BLB, CSL, VSSL and
+VSSR on Metal2 inside row 0, WL on Metal3 and PD on Metal1 at the left end, VDD on the Metal2 strap and
+VSS on the Metal3 strap.
+
+### Array edge
+
+We chose dummy poly rather than a dummy ring. A poly line runs beyond the bitline contacts of the
+outer rows (rows 0 and 15), where the next row's word line would lie, 0.03 um further out to keep
+0.07 um from the contact diffusion. The left edge is bounded by the row tails; the right edge has no
+dummy column. A full ring of dummy cells would add about 900 um2 to the 4,067 um2 of the array. The
+outer columns are therefore the least matched ones, which the margin benches do not cover (they run
+on the schematic cell).
+
+### Latch-up and wide metal
+
+Substrate taps sit at every other column edge on every bitline row edge, so N+ is never far from a
+tie. `layout/rules.py` (the specification's own LU.b and wide-metal spacing check, on the GDS) gives
+a worst distance of 3.92 um against 20 um. The array has no Metal1 wider than 0.3 um and no
+Metal2-5 wider than 0.39 um, so no wide-metal rule applies. The script gates `make layout` rather
+than a sign-off row, because a command bench must read the extracted netlist.
+
+### Results
+
+From `signoff run signoff/array.toml` (extracted array, Magic capacitance only):
+
+| item | figure |
+|---|---|
+| DRC (kit deck), bitcell, rowtail, array | no violation |
+| LVS, array | 2,576 devices and 114 ports match |
+| array_hold_leakage, ff 1.32 V 85 C | 3.51 nA a bit (limit 5); schematic array 3.52 nA |
+| LU.b worst (own script) | 3.92 um (limit 20) |
+
+Extracted wiring capacitance per line, against the estimates used until now (array_wires):
+
+| line | extracted | estimate |
+|---|---|---|
+| BL, BLB | 13.4-13.5, 13.4 fF | 9.6 fF |
+| CSL | 14.8 fF | 9.6 fF |
+| VSSL, VSSR | 11.7, 19.4-19.8 fF | 9.6 fF |
+| WL | 21.5-26.5 fF | 16 fF |
+| VT | 21.6 fF | none (inside the array) |
+| PD | 1.2 fF | 16 fF |
+
+VSSR is heavier than VSSL because it runs beside the VSS line at minimum space; the column driver's
+budget should be rerun with the extracted loads. The storage nodes carry 1.4 to 1.5 fF of wiring.
+
+### Probing the extracted array (D20)
+
+Sign-off renames the extracted nets to the schematic's flattened names (xr0c0/l becomes xr0c0_l) and
+rewrites `v(xarr.xr0c0.l)` in `.ic`, B-sources and measures when the array is instanced at the top of
+the deck: array_leak sets all 512 storage nodes and counts lost bits, and with the expected map
+inverted it counts all 256. One level deeper, as in the whole-macro benches (`v(xdut.xarr.xr0c0.l)`),
+the names are left unchanged and the run stops (KLU: "the needed element doesn't exist"; without KLU
+a singular matrix on the new floating node). Written as `v(xdut.xarr.xr0c0_l)` they reach the
+extracted nodes. Both failures are loud, so no map goes silently unset.
+
+We tried the whole-macro leak deck on the extracted array (a copy of revtencell.toml with the array's
+layout key, storage nodes renamed, the per-device currents removed): ngspice ran at tt 85 C 1.32 V,
+gave 1.19 nA a bit (schematic 1.19), and all 256 cells held the checkerboard at 200 ns by the node
+values it wrote. Two parts of the benches do not survive extraction: the device-current probes of
+the leak deck (devices are renumbered) and the pattern scorer, which looks for the schematic names
+of the storage nodes in the written samples.
+
+### Failures met, cause and fix
+
+- **Cells named by their path.** `save build/layout/bitcell` named the cell "build/layout/bitcell" in
+  the GDS. Fix: the script changes into the output folder first.
+- **Old drawing kept.** `load` of an existing .mag painted the new cell over the old one (two VT
+  vias in the tail). Fix: the script deletes the .mag before loading, and make removes them.
+- **Act.c at the MN3-MN2 width step.** The stack narrows from 0.4 um (MN3) to 0.3 um (MN2); with the
+  step 0.19 um past the CSL gate the side strips of diffusion were short of 0.23 um. Fix: the step
+  sits at the H contact with 0.23 um to each gate (0.08 um of cell height).
+- **nFET to tap 0.33 um (pSD.j + pSD.c1).** The shared substrate tap was 0.32 um from MN7's gate.
+  Fix: tap 0.7 by 0.3 um (its pSD still 0.27 um2) and the MN7 branch 0.045 um higher.
+- **WL contact pad 0.16 um from the CSL poly.** Fix: the CSL gate 0.02 um higher.
+- **Via enclosure in the tail.** The VT via sat on the end of a 0.16 um drain strip. Fix: the via
+  moved onto the drain bar, which is 0.21 um tall.
+- **Bitline 18.9 fF.** BL ran 0.21 um from VSSR over the whole column (0.8 fF a cell). Fix: BL moved
+  to 0.44 um from VSSR: 13.6 fF.
+- **BL and BLB unequal (13.6 and 11.2 fF).** Only the left half had the WL and VT pads in Metal2
+  beside BL. Fix: a stack in each half; the bitlines now load alike, at 5 fF more on WL.
+- **Sizes the geometry did not follow.** Trying other sizes in the script showed the tap spacing
+  and the WL pad clearance were fixed offsets. Fix: the MN7 branch and the CSL gate are placed from
+  the rules (tap clearance, pad clearance), which also took 0.045 um off the row; a longer MN7 moves
+  the stack out and widens the cell (0.8 um: 5.0 by 3.19 um). Sizes the drawing does not handle
+  (MN3 unlike MN5, MN7 shorter than 0.5 um, PMOS or MN7 as wide as a contact) stop the script.
+- **Wide-metal check found nothing.** In the rule script the wide part lies on its own metal, which
+  shielded every edge from the neighbour. Fix: the separation check runs unshielded.
+
+### Other device sizes
+
+The script also draws MN3/MN4 narrower than MN5/MN6 (from 0.15 um up to the MN5 width), longer
+MN3-MN6 gates and MN7/MN8 longer than 0.5 um. It still stops for MN3 or MN2 wider than MN5, MN5
+narrower than 0.3 um, MN3 under 0.15 um, MP1/MP2 or MN7/MN8 as wide as a contact, and MN7/MN8
+shorter than 0.5 um.
+
+- **Narrow MN3.** The stack keeps the MN5 width up to the top edge of the MN7 arm and narrows there
+  to the MN3 width, centred on the stack. The step is at least 0.23 um past the WL gate (Act.c) and
+  0.07 um below the CSL gate, which the present row height already allows. Where MN3 is narrower
+  than a contact, the diffusion widens again at the H contact, 0.08 um above the CSL gate.
+- **Longer gates.** The WL and CSL gates are horizontal, so the row grows by the extra length of
+  both (0.04 um for 0.15 um gates). The column pitch does not change.
+- **Long MN7.** Lying in the arm, a 1 um MN7 pushed the stacks apart and made the cell 5.40 by
+  3.19 um (17.2 um2). Above 0.5 um it now stands in the corner above the substrate tap. The arm
+  leaves Y1 between the WL and CSL gates, drops past the end of the WL gate to 0.18 um from the
+  tap's pSD (pSD.d, with the 0.03 um that pSD grows in the GDS) and runs to a vertical strip near
+  the column edge. The gate crosses the strip with its contact on a tab towards the H riser, and
+  the VSSR contact sits on top. The column pitch stays 4.40 um, which the Metal2 tracks set, and the
+  n-well moves up once the strip reaches it (MN7 beyond about 0.8 um). A 0.5 um MN7 is drawn as
+  before, so the present cell is unchanged (its GDS is identical to the one signed off above).
+
+We also ran DRC and LVS alone (`signoff run signoff/array.toml --only drc,lvs`) on the final script
+at the sizes below, with the schematic to match. Every one was clean and matched.
+
+| MN3/MN4 (um) | MN5/MN6 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|
+| 0.15/0.13 | 0.4/0.13 | 0.15/0.5 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.2 | 0.4/0.2 | 0.15/0.5 | 4.40 x 3.33 | 14.65 |
+| 0.15/0.2 | 0.3/0.15 | 0.15/0.5 | 4.40 x 3.28 | 14.43 |
+| 0.15/0.2 | 0.4/0.2 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| 0.3/0.2 | 0.4/0.2 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| 0.4/0.13 | 0.4/0.13 | 0.15/0.6 | 4.40 x 3.19 | 14.04 |
+| 0.3/0.13 | 0.3/0.13 | 0.15/1.5 | 4.40 x 3.87 | 17.03 |
+| 0.4/0.13 | 0.6/0.13 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+
+#### Results at three size sets
+
+From `signoff run signoff/array.toml` on the extracted array, with the sizes set at the top of
+`layout/array.tcl` and in `xschem/bitcell.sch`. MN1/MN2 stay 0.3/0.13 um and MP1/MP2 0.15/0.2 um.
+The schematic column is `signoff sim signoff/array.toml array_leak --corner ff --schematic`.
+
+| set | MN3/MN4 (um) | MN5/MN6 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|---|
+| a, present | 0.4/0.13 | 0.4/0.13 | 0.15/0.5 | 4.40 x 3.19 | 14.04 |
+| b | 0.2/0.13 | 0.4/0.13 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+| c | 0.4/0.15 | 0.4/0.15 | 0.15/1.0 | 4.40 x 3.37 | 14.83 |
+
+| set | DRC | LVS, array | array_hold_leakage, extracted | schematic | verdict |
+|---|---|---|---|---|---|
+| a | no violation | 2,576 devices, 114 ports match | 3.51 nA | 3.52 nA | SIGNOFF PASS |
+| b | no violation | 2,576 devices, 114 ports match | 3.93 nA | 3.94 nA | SIGNOFF PASS |
+| c | no violation | 2,576 devices, 114 ports match | 5.08 nA | 5.09 nA | SIGNOFF FAIL (limit 5 nA) |
+
+The leakage is per bit at ff, 1.32 V, 85 C. Set (c) misses the limit on the schematic as well, so
+the devices cause it, not the drawing. Two more schematic runs split set (b): MN3/MN4 at 0.2 um
+alone give 3.26 nA and MN7/MN8 at 1 um alone 4.20 nA. The longer read stack therefore adds about
+0.7 nA a bit and the narrow MN3 takes 0.26 nA off, and in set (c) the 0.15 um gates on MN3-MN6 add
+another 0.9 nA. Sets (b) and (c) make the array 4,291 and 4,292 um2 instead of 4,067 um2 (sign-off's
+array.area_um2), the bit cell's wiring rises from 7.05 to 7.49 fF (b) and 7.45 fF (c), and the
+LU.b worst distance is 4.26 um.
+
+#### Failures met, cause and fix
+
+- **VSSR pad under the Metal1 area (M1.d).** With MN5 at 0.3 um the VSSR contact moved towards the
+  VSSR via and the Metal1 pad between them shrank to 0.084 um2. Fix: the pad reaches at least
+  0.21 um left of the centre of the VSSR line.
+- **Standing MN7 over the budget.** Drawn first with the strip rising straight from the arm, the
+  MN7 gate had to start 0.23 um above the bottom of the arm (Act.c), and set (c) came to 3.42 um
+  and 15.05 um2. Fix: the arm drops past the end of the WL gate before it turns up, which saved
+  0.05 um of row.
+
+### Short read stack and long pull-up
+
+The script now draws MN7/MN8 from 0.13 um long upwards and longer MP1/MP2 (checked to 1 um).
+
+- **Short MN7.** Below 0.5 um the gate keeps the slot of a 0.5 um gate in the arm and sits in its
+  middle, under the H riser. The VSSR contact, the riser and the MN7 gate contact stay where they
+  are at 0.5 um, because moving the contact right would bring its Metal1 pad within 0.18 um of the
+  riser. Where the gate is shorter than the contact pad (0.30 um), the pad starts 0.07 um above the
+  arm and the gate line runs up into it, so the poly over the diffusion edge keeps the gate length.
+  The spare source diffusion only adds capacitance to VSSR.
+- **Long MP1/MP2.** The pull-up gates are horizontal, so the row grows by the extra length (0.2 um
+  at 0.4 um) and the column pitch stays 4.40 um.
+
+At the present sizes the GDS of the bit cell, the row tail and the array are identical to those of
+the previous script (XOR of every layer, KLayout). The guard still stops for the widths listed above
+and now also for MN7/MN8 or MP1/MP2 shorter than 0.13 um.
+
+#### Results at the candidate sizes
+
+From `signoff run signoff/array.toml` on the extracted array, with the sizes set at the top of
+`layout/array.tcl` and in `xschem/bitcell.sch`. MN5/MN6 stay 0.4/0.13 um and MN1/MN2 0.3/0.13 um.
+The schematic column is `signoff sim signoff/array.toml array_leak --corner ff --schematic`.
+
+| set | MP1/MP2 (um) | MN3/MN4 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|---|
+| d | 0.15/0.4 | 0.15/0.13 | 0.15/0.13 | 4.40 x 3.39 | 14.92 |
+| e | 0.15/0.4 | 0.15/0.13 | 0.15/0.2 | 4.40 x 3.39 | 14.92 |
+
+| set | DRC | LVS, array | array_hold_leakage, extracted | schematic | verdict |
+|---|---|---|---|---|---|
+| d | no violation | 2,576 devices, 114 ports match | 2.25 nA | 2.26 nA | SIGNOFF PASS |
+| e | no violation | 2,576 devices, 114 ports match | 2.47 nA | 2.48 nA | SIGNOFF PASS |
+
+The leakage is per bit at ff, 1.32 V, 85 C, against 3.51 nA for the present set. Both sets make the
+array 4,315 um2 (4,067 um2 now) and the bit cell's wiring 7.20 fF. The 0.2 um of extra row height
+is all MP1/MP2, which leaves 0.08 um2 of the 15 um2 budget.
+
+DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes, with MN5/MN6
+0.4/0.13 um and MN1/MN2 0.3/0.13 um:
+
+| MP1/MP2 (um) | MN3/MN4 (um) | MN7/MN8 (um) | cell (um) | cell area (um2) |
+|---|---|---|---|---|
+| 0.15/0.2 | 0.4/0.13 | 0.15/0.13 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.2 | 0.4/0.13 | 0.15/0.25 | 4.40 x 3.19 | 14.04 |
+| 0.15/0.4 | 0.4/0.13 | 0.15/0.13 | 4.40 x 3.39 | 14.92 |
+| 0.15/0.6 | 0.15/0.13 | 0.15/0.3 | 4.40 x 3.59 | 15.80 |
+| 0.15/1.0 | 0.15/0.13 | 0.15/0.45 | 4.40 x 3.99 | 17.56 |
