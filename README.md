@@ -53,7 +53,9 @@ Address and data are held from slot 0 through slot 7; Q holds from SAE's rise un
 ## Results
 
 Unless a row says otherwise, every figure comes from the whole sign-off run of `bash .ci/run` on a
-clean clone of this release (run "CI-2", 2026-12-25, 8 cores). The whole-macro rows (patterns, read,
+clean clone of commit 688e552 (run "CI-2", 2026-12-25, 8 cores). The commits after it change only
+these records, device comments, descriptive text of the crossings script and one as_printed entry
+of the blk_wrdrv bench. The whole-macro rows (patterns, read,
 write, leak, power) simulate the extracted array (Magic, capacitance only) inside the schematic
 periphery. signoff labels these rows "on the schematic" because the periphery is not drawn. The
 margin, offset and block rows simulate the schematic cells. Margin rows are over 40 fixed-seed
