@@ -1,0 +1,104 @@
+// Access sequencer of the RevTenCell macro: one access is eight 5 ns slots of clk.
+`timescale 1ns / 1ps
+
+module revtencell_seq (
+  input  logic       clk,
+  input  logic       rst_n,   // asynchronous assert, synchronised release
+  input  logic       req,
+  input  logic       we,
+  input  logic [5:0] addr,
+  input  logic [3:0] wdata,
+  output logic       ready,
+  output logic       rvalid,
+  output logic [5:0] A,
+  output logic [3:0] D,
+  output logic       PCH_N,
+  output logic       WLE,
+  output logic       CSLE,
+  output logic       AE,
+  output logic       SAE
+);
+
+  // RESET SYNCHRONISER
+  logic [1:0] rst_sync;
+  logic       run_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+
+  assign run_n = rst_sync[1];
+
+  // SLOT COUNTER
+  logic       busy, write;
+  logic [2:0] slot;
+  logic       accept;
+  logic       busy_next, write_next;
+  logic [2:0] slot_next;
+
+  assign accept = ready && req;
+
+  always_comb begin
+    busy_next  = busy;
+    slot_next  = slot;
+    write_next = write;
+    if (accept) begin
+      busy_next  = 1'b1;
+      slot_next  = 3'd0;
+      write_next = we;
+    end else if (busy) begin
+      busy_next = (slot != 3'd7);
+      slot_next = slot + 3'd1;
+    end
+  end
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      busy  <= 1'b0;
+      slot  <= 3'd0;
+      write <= 1'b0;
+    end else begin
+      busy  <= busy_next;
+      slot  <= slot_next;
+      write <= write_next;
+    end
+
+  // ADDRESS AND DATA
+  // D loads on writes only, so a read leaves the write drivers' data lines still.
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      A <= 6'd0;
+      D <= 4'd0;
+    end else if (accept) begin
+      A <= addr;
+      if (we) D <= wdata;
+    end
+
+  // SLOT TABLE
+  // Each output is registered from the slot it enters, so every control edge leaves a flop.
+  logic in_access, rd_next, wr_next;
+
+  assign in_access = busy_next;
+  assign rd_next   = in_access && !write_next;
+  assign wr_next   = in_access &&  write_next;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      PCH_N  <= 1'b0;
+      WLE    <= 1'b0;
+      CSLE   <= 1'b0;
+      AE     <= 1'b0;
+      SAE    <= 1'b0;
+      rvalid <= 1'b0;
+      ready  <= 1'b0;
+    end else begin
+      PCH_N  <= in_access && slot_next >= 3'd1 && slot_next <= 3'd3;
+      WLE    <= (rd_next && slot_next == 3'd1) || (wr_next && slot_next == 3'd2);
+      CSLE   <= wr_next && slot_next == 3'd2;
+      AE     <= wr_next && slot_next >= 3'd1 && slot_next <= 3'd3;
+      SAE    <= rd_next && slot_next == 3'd2;
+      rvalid <= rd_next && slot_next == 3'd3;
+      ready  <= !in_access || slot_next == 3'd7;
+    end
+
+endmodule
