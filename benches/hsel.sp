@@ -1,18 +1,6 @@
-* RevTenCell hsel bench (the project's own, design review D1, D2): the cell under test column-half-
-* selected while another row of its column is written with the opposite data: WL = 0, CSL = 1, AE = 1,
-* D = dat, so coldrv raises the line of the written data and grounds the other; the cell holds not dat,
-* and its 1-node is pulled through MN3-MN7 (dat = 1: H toward VSSR) or MN4-MN8 (dat = 0: L toward VSSL)
-* against its PMOS alone. The 15 other cells of the column hold not dat too (all-opposite column, D7).
-* Part 1, hsel_mv: the butterfly under that bias. The loop of the cell is broken at L (then at H) by a
-* source through 1 ohm, the other side left through 1e15 ohm; the forced node is ramped 0 to VDD in
-* 30 ns (30 mV/ns, about 0.1 of the half-cell's settling per step), slow enough to be static, in a
-* transient so that the .ic states of the other cells hold (a DC operating point loses them).
-* revmeas.snm takes the largest square in each lobe of both butterflies (dat = 1 and 0).
-* Part 2, hsel_flips: 7 ns from a read of the cell's row, with both storage nodes free: the read (WL
-* = 1, bitlines precharged) leaves the Y node on the 0 side near VDD - Vtn and the one on the 1 side at
-* 0 V (D2); WL falls at 0.2 ns, AE rises at 0.5 ns, CSLE at 1.5 ns (CSL at coldrv's edge rate), and the
-* cell must still hold not dat 5 ns after CSL rose. Both data are run (alterparam and reset keep the
-* sample's mismatch); revmeas.snm checks the start states and prints hsel_flips.
+* RevTenCell hsel bench: column half-select margin and hold after a read
+* The butterfly is ramped in a transient, not a DC sweep, because an operating point loses the .ic
+* states of the other cells of the column.
 .include slice.inc
 .param dat=1 rl=1 rh=1e15 force=0 ramp=0 tread=0
 

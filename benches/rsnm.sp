@@ -1,10 +1,5 @@
-* RevTenCell rsnm bench: read static noise margin of one cell in its real column and row.
-* Read bias: WL = 1, CSL = 0 (CSLE = 0), bitlines held precharged (PCH_N = 0: the read stacks draw their
-* full current), VSSL/VSSR at ground through coldrv (AE = 0), tail on (PD = 1). The loop of xdut is broken
-* in turn at L and at H by a forcing source through a 1 ohm resistor; the other side is left to the
-* cell through 1e15 ohm (a few fA of load). Each DC sweep writes the measured V(L), V(H) with wrdata;
-* revmeas.snm takes the largest square in each lobe and prints rsnm_mv (the smaller lobe, 0 if a lobe
-* vanishes). The other cells' states do not enter a read (CSL = 0): they hold 0, set by .nodeset.
+* RevTenCell rsnm bench: read static noise margin of one cell in its real column and row
+* The loop is broken at L, then at H, through 1 ohm; the free side sees 1e15 ohm (a few fA).
 .include slice.inc
 
 Vsup vdd 0 {vdd}

@@ -1,19 +1,7 @@
-* sa_offset bench: input-referred offset of one sense amplifier behind its column load, one sample
-* The input difference d = V(DL) - V(DLB) ramps from -40 mV to +40 mV and back over 80 strobes
-* (2 mV a strobe). revmeas.offset (post script) takes the d at which the decision changes on each
-* ramp and prints their mean (offset_mv, signed) and their difference (hyst_mv).
-*
-* Every strobe is a read's: SAE high for one whole 5 ns slot, then low for one slot. The macro gives
-* at least seven slots of reset between reads, so one slot is the harder case for the reset and
-* equalizers, and it keeps the run short. Q must hold a logic level at the end of the slot and again
-* before the next strobe, so a decision still open after a slot fails the sample.
-*
-* Inputs as in a read: the higher line stays at VDD, the other sits |d| below it. Load: the colmux
-* (column 0 selected, the other three pairs parked at VDD as when precharged), 25 fF on each
-* selected bitline and 8 fF on DL/DLB. Each bitline is fed from its ramp source through 1 kohm,
-* because the input pair draws its channel charge from the lines at every strobe and through 5 kohm
-* that kick-back broke the ramp's monotonic order. d is read at the sense amplifier's pins at SAE's
-* rise.
+* RevTenCell sa_offset bench: input-referred offset of one sense amplifier behind its column load
+* SAE is high for one slot and low for one slot, the shortest reset that the macro gives.
+* Each bitline is fed through 1 kohm, because through 5 kohm the kick-back of the input pair broke
+* the ramp's monotonic order.
 .options klu
 .param tslot=5n nstr=40 dmax=40m t0=2n tstr='2*tslot'
 .param t1='t0+nstr*tstr' t2='t0+2*nstr*tstr' tm1='(t0+t1)/2' tm2='(t1+t2)/2'

@@ -1,22 +1,5 @@
-* Margin slice of RevTenCell: the cell under test (xdut) in its real column and its real row.
-* Included by benches/rsnm.sp, benches/wm.sp and benches/hsel.sp; the cells come from signoff.
-*
-* Column of the DUT: 15 more cells on BL/BLB/CSL/VSSL/VSSR (each in its own unselected row: WL at
-* ground, as a row driver holds it, and its own row tail), colpre and coldrv. This is the column that
-* the column line drivers really carry: in wm and hsel the decks give these 15 cells the data opposite
-* to the one written, so the grounded line sinks the full disturb current (design review D7).
-* Row of the DUT: 15 more cells on WL and VT and the row tail. Three of them are the other bits of the
-* DUT's word (four-way interleave): their columns (one shared bitline pair MBL/MBLB, colpre, coldrv)
-* get the same S, D, AE and CSLE, so a write flips four cells on one tail at once. The twelve others
-* sit in unselected columns (S = 0: CSL = 0, lines grounded), sharing one precharged pair.
-* Wire loads are estimates until the array is drawn (architecture: 16 cells at about 2.5 um pitch):
-* bitline 10 fF, CSL 10 fF, VSSL/VSSR 10 fF, WL 10 fF, VT 5 fF.
-*
-* Ports: BL BLB      DUT's bitlines (precharged by colpre; driven by the bench in a write)
-*        WL PD       DUT's row: word line, tail gate
-*        PCH_N S D AE CSLE   column controls (colpre, coldrv), shared with the word-mate columns
-*        MBL MBLB    bitlines of the three word-mate columns
-*        CSL VSSL VSSR VT    probes (driven inside: coldrv, rowtail)
+* Margin slice of RevTenCell: the cell under test in its real column and row
+* Wire loads are estimates at 16 cells of about 2.5 um pitch (bitline, CSL, VSSL, VSSR, WL 10 fF, VT 5 fF).
 .subckt mslice BL BLB WL PD PCH_N S D AE CSLE MBL MBLB CSL VSSL VSSR VT VDD VSS
 * ---- the cell under test and its column's periphery
 xdut BL BLB WL CSL VSSL VSSR VT VDD VSS bitcell

@@ -1,17 +1,7 @@
-* RevTenCell wm bench: write margin with the column assist on, by a slow word-line sweep (D6).
-* Write of data dat into the cell under test, which holds the opposite; the 15 other cells of its
-* column hold the opposite too (all-opposite column, D7), and so do its three word-mates, which are
-* written with it (four flips on one tail). Order as in a write (D2): the data and AE settle first
-* (coldrv raises VSSL for dat = 1, VSSR for dat = 0), CSL rises at 1 ns with WL still at ground and
-* stays so for a whole 5 ns slot (a cell that the assist and CSL alone flip is a half-select failure,
-* D1), then WL is swept from 0 to VDD over 50 ns (18 mV/ns at 0.9 V), at most 200 ps a step. The flip
-* lags the static fold: at tt the margin reads 235 mV with a 20 ns sweep, 250 with 50 ns; a 100 ps
-* step moves it by 1.5 mV. The lag makes the figure smaller (conservative). WL is the swept bias, so it
-* comes straight from its source; every other port comes through a kit buffer.
-* Both data are run (alterparam dat and reset keep the sample's mismatch); each run writes time,
-* V(WL), V(L), V(H), V(VDD) with wrdata, and revmeas.wm prints wm_mv = VDD - V(WL) at the flip, the
-* smaller of the two writes. A flip before WL leaves ground, a missing flip or a wrong starting
-* state is an invalid sample: revmeas.wm then prints no figure and fails the run.
+* RevTenCell wm bench: write margin with the column assist on, by a slow word-line sweep
+* WL is swept over 50 ns because the flip lags the static fold: at tt the margin reads 235 mV with a
+* 20 ns sweep and 250 mV with 50 ns. The lag makes the figure smaller.
+* CSL rises 5 ns before WL leaves ground, so a cell flipped by CSL and the assist alone fails the sample.
 .include slice.inc
 .param dat=1
 

@@ -1,7 +1,3 @@
-"""Render a corner of the drawn array (row tails and the first columns) to a PNG.
-
-Run by KLayout: klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
-"""
 import os
 
 import pya

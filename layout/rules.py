@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""Two kit rules that the specification asks the project to measure itself, on a built GDS.
-
-LU.b: every part of an N+ area outside an NWell lies within 20 um of a substrate tie (P+ Activ with a
-contact, outside an NWell). Wide-metal spacing: 0.22 um beside Metal1 wider than 0.3 um and 0.24 um
-beside Metal2-5 wider than 0.39 um over a run above 1 um; 0.6 um on Metal1-5 where width and run
-pass 10 um; 5 um on TopMetal2 wider than 5 um with a run above 50 um.
-
-Usage: rules.py GDS [--cell NAME]. Prints the worst figure of each rule, then the two figures that
-sign-off reads (lu_b_worst_um, wide_space_failures), and exits 1 if a rule fails, 2 if the layout
-can't be read or holds nothing to check.
-"""
 import argparse
 import math
 import sys
@@ -141,7 +130,7 @@ def check(path, cell_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell")
     args = parser.parse_args(argv)

@@ -1,36 +1,11 @@
-"""Input-referred offset of the sense amplifier from a ramp over repeated SAE strobes.
-
-The sa_offset deck ramps the input difference d = V(DL) - V(DLB) up, then down, while SAE strobes
-the sense amplifier once per step, and writes with wrdata (`set wr_singlescale`, `set wr_vecnames`)
-one file, sa_offset.dat, whose header names the columns
-    time  v(dl)  v(dlb)  v(sae)  v(q)  v(vdd)
-For strobe k (SAE rising through VDD/2 at t_k, linear interpolation between the written points):
-    d_k   = V(DL) - V(DLB) at t_k, at the sense amplifier's own pins, before its kick-back,
-    q_k   = V(Q) at SAE's fall after t_k (the end of the read's slot), and again at 90% of the way
-            from that fall to the next rise (or the end of the data): what the output latch holds
-            when the next strobe comes. 1 above 0.8 VDD, 0 below 0.2 VDD. A strobe whose Q is no
-            logic level at either time, or whose two readings differ, is undecided.
-The strobe with the largest d closes the up ramp; the rest form the down ramp. On each ramp d must
-move one way only (strictly), and the decision must change exactly once, the right way
-(up: from 0 to 1, down: from 1 to 0). The threshold of a ramp is the mean of d at the last strobe
-before the change and the first after it; its resolution is one step of the ramp.
-    offset_mv      = (up + down) / 2       signed: Q = 1 needs DL - DLB above it
-    offset_up_mv   = threshold on the up ramp
-    offset_down_mv = threshold on the down ramp
-    hyst_mv        = up - down             positive when the amplifier leans to its last decision
-A sample whose decision never changes, changes at the first strobe of a ramp, changes more than
-once, or has an undecided strobe is invalid: nothing is printed and the exit status is 1, so the
-whole row fails. So does a missing, short or garbled file.
-
-Usage (a bench's post script, run in the project root with $SIGNOFF_DIR set):
-    python3 -m revmeas.offset [FILE]
-FILE defaults to $SIGNOFF_DIR/sa_offset.dat.
-"""
 import os
 import sys
 
 import numpy as np
 
+# Each strobe's Q is read at SAE's fall and again just before the next rise, so a decision that the
+# output latch does not hold counts as undecided. A sample whose decision never changes, changes at
+# the first strobe or changes twice prints nothing and fails.
 COLUMNS = ("time", "v(dl)", "v(dlb)", "v(sae)", "v(q)", "v(vdd)")
 DATA_FILE = "sa_offset.dat"
 Q_HIGH = 0.8           # fraction of VDD above which Q reads 1

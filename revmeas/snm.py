@@ -1,35 +1,3 @@
-"""Static noise margin of a cell by the largest square in each lobe of its butterfly.
-
-The deck breaks the cell's loop twice and writes each half's transfer curve with wrdata (one column
-of the sweep, then the measured voltages, `set wr_singlescale`; a header line is allowed):
-    FILE_L  forcing node L:  columns  sweep, V(L), V(H)    -> curve A, H = f(L)
-    FILE_H  forcing node H:  columns  sweep, V(H), V(L)    -> curve B, L = g(H)
-The measured node voltages are used, not the sweep value, so the forcing source's drop does not count.
-
-Both curves are drawn in the plane x = V(L), y = V(H) and turned by 45 degrees:
-    c = x - y (along the butterfly's diagonal), w = x + y.
-A square with sides along the axes that sits in a lobe touches one curve with one corner and the other
-curve with the opposite corner, on a line of slope +1 (c constant), and those corners differ in w by
-twice its side. With d(c) = w_A(c) - w_B(c):
-  - lobe 1 (the state L = 0, H = 1, corner (0, VDD)): A bounds it from above right, d > 0;
-  - lobe 2 (the state L = 1, H = 0, corner (VDD, 0)): B bounds it from above right, d < 0.
-The lobes meet at the cell's unstable point, where d falls through zero (+ to -); the stable points are
-the crossings where d rises. The largest square in lobe 1 has side max(d)/2 over the positive run
-just before that crossing, in lobe 2 max(-d)/2 over the negative run just after it. SNM is the
-smaller of the two. Where d never falls through zero there is one stable point only: a lobe has
-vanished and the SNM is 0. Where several falling crossings exist (noise near the rails), the one
-that gives the largest SNM is the cell's unstable point. Each VTC must be a single-valued function of
-c, which holds for the monotone falling curves of a DC sweep.
-
-Usage (a bench's post script, run in the project root with $SIGNOFF_DIR set; files relative to it):
-    python3 -m revmeas.snm NAME [FILE_L FILE_H]...
-prints `NAME = <mV>`, the smallest margin over the butterflies given (default vtc_l.dat vtc_h.dat),
-with the two lobes of a single butterfly as `NAME_l0` (state L = 0) and `NAME_l1`, or each
-butterfly's margin as `NAME_0`, `NAME_1`... A missing, short, garbled or out-of-range file prints no
-figure and exits with status 1.
-    python3 -m revmeas.snm --flips NAME FILE_D1 FILE_D0
-reads the hsel transients (see flips()) and prints NAME = 1 if the cell flipped in either, else 0.
-"""
 import math
 import os
 import sys
@@ -66,6 +34,10 @@ def _as_function_of_c(x, y):
     return c[keep], w[keep]
 
 
+# The butterfly is turned by 45 degrees (c = L - H, w = L + H). A square in a lobe touches the two
+# curves with opposite corners at equal c, and their w differs by twice its side. The lobes meet
+# where d = w_A - w_B falls through zero; with several such points (noise near the rails) the one
+# that gives the largest margin is the unstable point, and with none a lobe has vanished.
 def lobes(l_a, h_a, l_b, h_b, grid=GRID_V):
     """Largest-square sides (volts) of lobe 1 (L=0 state) and lobe 2 (L=1 state).
 

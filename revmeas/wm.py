@@ -1,21 +1,3 @@
-"""Write margin by word-line sweep: wm_mv = VDD - V(WL) where the written cell flips.
-
-The deck (benches/wm.sp) writes each data value once into a cell holding the opposite, with the
-column assist on and WL swept slowly up from ground, and writes one wrdata file a write
-(`set wr_singlescale`, a header line allowed), columns:
-    time, V(WL), V(L), V(H), V(VDD)
-    wm_d1.dat  writing 1: the cell starts at L = 0 and flips when V(L) - V(H) rises through 0
-    wm_d0.dat  writing 0: the cell starts at L = 1 and flips when V(L) - V(H) falls through 0
-For each write the flip is the first such crossing; V(WL) and V(VDD) there are interpolated.
-wm_mv is the smaller margin of the two writes (the sample's weaker side).
-
-An invalid sample prints no figure and exits 1 (design review D1, D10): a file missing, short or
-garbled; a start not in the opposite state (|V(L) - V(H)| < VDD/2 or the wrong sign at the first
-point); no flip at all; or a flip with WL still at ground (V(WL) below WL_GROUND_V), which is the cell
-flipped by CSL and the assist alone, a column half-select failure, not a good write margin.
-
-Usage: python3 -m revmeas.wm [FILE_D1 FILE_D0]   (default: wm_d1.dat, wm_d0.dat in $SIGNOFF_DIR)
-"""
 import os
 import sys
 
@@ -23,7 +5,8 @@ import numpy as np
 
 from .wrdata import read_rows
 
-WL_GROUND_V = 0.010    # WL below 10 mV has not left ground: both access devices are off
+# A flip with WL still at ground is a half-select failure (CSL and the assist alone), not a margin.
+WL_GROUND_V = 0.010
 MIN_POINTS = 20
 
 

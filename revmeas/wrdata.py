@@ -1,11 +1,3 @@
-"""Reader of ngspice wrdata files, shared by the measurement modules.
-
-A file is rows of numbers; only its first line may be a header of names (wr_vecnames). A row that is
-not all numbers past the first line, a row with too few columns or too few rows raise the caller's
-error class, so a garbled file never gives a figure.
-"""
-
-
 def read_rows(path, error, columns, min_rows, what):
     """Rows of floats from a wrdata file. columns: exact count (int) or a minimum given as (n, None)."""
     try:

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Run the block benches and the read and write benches at the corner crossings and write
-doc/crossings.md from signoff's own tables (the output says it is generated)."""
 import argparse
 import subprocess
 import sys

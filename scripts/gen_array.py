@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""Write the RevTenCell array netlist (16 x 16 FDWA10T bit cells and 16 row tails, transistors only)
-and the hold-leakage deck of the drawn array (signoff/array.toml, bench array_leak).
-
-The array is regular, so this script types it out. Its output is committed as spice/array.spice and
-benches/array_leak.sp, and `make array` checks that the committed copies equal fresh ones. Usage:
-gen_array.py [SPICE_DIR [BENCH_DIR]] (default spice benches).
-
-The array is the cell that LVS compares with the layout, so it holds no wire loads (design review
-D17). The whole-macro benches simulate its extraction, which carries the wires.
-"""
 import os
 import sys
 

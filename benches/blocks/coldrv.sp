@@ -1,10 +1,4 @@
-* coldrv block bench: CSL drive, line pull-up time and grounded-line rise under the D7 load
-* Two selected columns (S = 1) written in one row: column A writes 1 (VSSL raised, VSSR grounded),
-* column B writes 0 (VSSR raised, VSSL grounded). Rows 1-15 of each column hold the opposite data,
-* so all 15 column-half-selected cells of each column pull their 1-node into the grounded line
-* (MN3-MN7 into VSSR in A, MN4-MN8 into VSSL in B) while CSL is high: the D7 worst case.
-* A third coldrv (S = 0) must keep CSL and both lines at ground.
-* Slots of 5 ns: slot 1 AE, slot 2 AE+WL+CSLE, slot 3 AE (architecture, write).
+* coldrv block bench: CSL drive, line pull-up and grounded-line rise under the column's disturb load
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
 Vae aein 0 pwl(0 0 5n 0 5.15n {vdd} 20n {vdd} 20.15n 0)

@@ -1,7 +1,4 @@
-* colpre block bench: bitline recovery after a full-swing write (budget: VDD - 10 mV within 15 ns at ss)
-* Load per bitline: 16 cells (WL = 0, their MN5/MN6 drains), 10 fF of wire, the colmux's gate on it.
-* The write left BL at 0 and BLB at VDD (set by .ic: the write driver is released as PCH_N falls).
-* PCH_N comes from a PWL through a kit buffer, loaded by the other 15 colpre of the bit slice.
+* colpre block bench: bitline recovery after a full-swing write
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
 Vpch pchin 0 pwl(0 {vdd} 1n {vdd} 1.15n 0)

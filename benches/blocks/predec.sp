@@ -1,7 +1,5 @@
-* predec block bench: decode check of all 8 input states, and address-to-output delay
-* Load: the column copy, the heavier one: Yk is the select Sk of 4 bit slices, i.e. 4 colmux (2 NMOS gates each),
-* 4 S_N inverters (kit inv_1) and 4 coldrv S inputs, plus 20 fF of wire. Inputs through kit buffers.
-* State s applied from 4s ns: EN = 1 for s < 4, (A1,A0) = s mod 4 (the checks below are typed out by scripts/gen_predec_bench.sh: generated).
+* predec block bench: decode of all input states and address-to-output delay
+* The checks below are typed out by scripts/gen_predec_bench.sh (generated).
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
 Va0 a0in 0 pwl(0 0 4n 0 4.15n {vdd} 8n {vdd} 8.15n 0 12n 0 12.15n {vdd} 16n {vdd} 16.15n 0 20n 0 20.15n {vdd} 24n {vdd} 24.15n 0 28n 0 28.15n {vdd})

@@ -1,13 +1,6 @@
-* rowdrv block bench: WLE to WL delay on a real row, PD held at VDD in every slot (D12), and the row tail under a four-cell write
-* The DUT drives the WL of a row of 16 cells (their 32 gates) plus 10 fF of wire; PD drives that row's tail.
-* WLE is shared with the 15 other row drivers (PB = 0 there), driven through a kit buffer.
-* Access 1 (0-20 ns): row selected, WLE in slot 1 (a read: CSL = 0, bitlines held at VDD).
-* Access 2 (20-40 ns): row deselected (PB = 0), WLE in slot 1 again: WL must stay low.
-* Access 3 (40-62 ns, slots of 5 ns from 40 ns): a write of 1 into the four cells of one word
-* (columns 0, 4, 8, 12, all holding 0), whose flip currents all return through VT. Their BL is pulled
-* low and VSSL raised in slots 1-3 by kit buffers, CSL rises with WLE in slot 2, BLB stays at VDD.
-* The ideal drive is stronger than colmux and wrdrv, so the flip and its VT bump are faster than in
-* the macro.
+* rowdrv block bench: WLE to WL on a real row, PD held in every slot and the row tail under a write
+* The write is driven by ideal sources through kit buffers, stronger than colmux and wrdrv, so the
+* flip and its VT bump are faster than in the macro.
 .options klu
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}

@@ -1,13 +1,4 @@
-* sa block bench: SAE to Q delay with a 50 mV split both ways, and the value Q takes each way
-* DL/DLB sit behind the real colmux (column 0 selected, the other three pairs parked at VDD as when
-* precharged) with 25 fF on each selected bitline and 8 fF on DL/DLB (four gates' junctions, the
-* write driver and wire). Each bitline is fed from a PWL source through 5 kohm. The lines idle at VDD;
-* before each strobe one bitline falls by 50 mV in 0.5 ns.
-* SAE is high for one 5 ns slot, as in a read, with 150 ps edges through a kit buffer and 5 fF of wire.
-* Q drives one kit inverter and 3 fF of wire.
-* Three reads: A (DL low, Q = 0; Q is set to 1 by .ic so it must fall), B (DLB low, Q rises: timed),
-* C (DL low, Q falls: timed). Q is checked at the end of each strobe and again just before the next
-* one (held by the output latch while SAE = 0).
+* sa block bench: SAE to Q with a 50 mV split both ways, and the value Q holds
 .options klu
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}

@@ -1,9 +1,4 @@
-* wrdrv block bench: bitline pull-down through the colmux, the write it makes, DL/DLB precharge (D8), and the driver in high impedance under a read
-* One bit slice's write path: wrdrv -> colmux (column 0 selected) -> column 0 of 16 cells with its colpre
-* and coldrv; columns 1-3 carry their colpre and wire only. Row 0 is written: 1 in access 1 (0-40 ns),
-* 0 in access 2 (40-80 ns), and read in access 3 (80-100 ns) with AE = 0 and D = 0, so that a driver
-* that is not in high impedance would pull the high side (DLB) of the read. Slots: write 0 PCH_N,
-* 1 AE, 2 AE+WL+CSLE, 3 AE, 4-7 PCH_N; read 0 PCH_N, 1 WL, 2 SAE, 3 (architecture).
+* wrdrv block bench: bitline pull-down through the colmux, the write it makes, precharge and high impedance under a read
 .options klu
 Vdd vdd 0 {vdd}
 Vdrv vddd 0 {vdd}
