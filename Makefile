@@ -1,5 +1,3 @@
-# RevTenCell build: netlists from the xschem leaf cells, the generated array, tests, sign-off.
-# `make` builds everything that simulation needs; `make test` runs the project's own tests.
 
 XSCHEMRC  ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON    ?= python3

@@ -1,7 +1,3 @@
-# RevTenCell drawn array for Magic: the FDWA10T bit cell, the row tail, and the 16 x 16 array with a
-# tail at the left end of every row. Run from the project root (make layout); cells land in
-# $out (default build/layout).
-
 # DEVICE SIZES (um)
 set w_mp  0.15 ; set l_mp  0.20   ;# MP1 MP2 pull-up
 set w_mn  0.30 ; set l_mn  0.13   ;# MN1 MN2 pull-down to VT

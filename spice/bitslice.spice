@@ -1,8 +1,4 @@
-* RevTenCell bit slice (hand-written): the periphery of one word bit. It serves the four physical
-* columns 4*b + c (c = 0..3) of word bit b: a precharge-equalizer and a column driver (CSL and the
-* data-driven VSSL/VSSR write assist) per column, the 4:1 column mux, the write driver and the sense
-* amplifier. Column c's assist line is raised only when that column is selected (S_c), AE is high, and
-* by the data: VSSL for D = 1, VSSR for D = 0; half-selected columns keep both lines at ground.
+* RevTenCell bit slice: the periphery of one word bit and its four columns
 .subckt bitslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 CSL0 CSL1 CSL2 CSL3
 + VSSL0 VSSL1 VSSL2 VSSL3 VSSR0 VSSR1 VSSR2 VSSR3 S0 S1 S2 S3 S0_N S1_N S2_N S3_N
 + D Q PCH_N AE CSLE SAE VDD VSS

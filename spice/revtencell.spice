@@ -1,9 +1,4 @@
-* RevTenCell top (hand-written): 256 bits as 64 words of 4 bits, four-way bit-interleaved.
-* Physical column p = 4*b + c: word bit b (0..3) owns four adjacent columns and the column address
-* c = A[1:0] picks one, so the bits of a word sit four columns apart. Rows: A[5:2].
-* Control ports follow the slot table of the architecture: PCH_N (precharge, active low), WLE (word
-* line enable), CSLE (column write select enable), AE (assist and write-driver enable), SAE (sense
-* enable). Address and data are held from slot 0 through slot 7 of an access.
+* RevTenCell top: 64 words of 4 bits, four-way bit-interleaved (column p = 4*b + A[1:0], row A[5:2])
 .include rowdec.spice
 .include bitslice.spice
 .subckt revtencell VDD VSS A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 PCH_N WLE CSLE AE SAE

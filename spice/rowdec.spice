@@ -1,8 +1,5 @@
-* RevTenCell row decoder (hand-written). Two static 2-to-4 predecoders (A5:A4 and A3:A2) and sixteen
-* row drivers. Row r = 4*A[5:4] + A[3:2] takes PA = predecoded A[5:4], PB = predecoded A[3:2];
-* WL(r) = PA * PB * WLE. The predecoders are always enabled (EN = VDD): WLE alone times the word line.
-* Each rowdrv also holds its row's tail gate PD at VDD in every mode (no tail-enable port, design
-* review D12).
+* RevTenCell row decoder: two 2-to-4 predecoders and sixteen row drivers
+* The predecoders are always enabled, so WLE alone times the word line.
 .subckt rowdec A5 A4 A3 A2 WLE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 VDD VSS

@@ -1,6 +1,3 @@
-"""Tests of revmeas.offset on synthetic ramps (tests/cases/offset_*.dat, written by
-tests/cases/offset_make_cases.py): known thresholds, both signs of offset and hysteresis,
-and every invalid sample that must print nothing and fail."""
 import os
 import subprocess
 import sys
@@ -8,6 +5,8 @@ import sys
 import pytest
 
 from revmeas import offset
+
+# Ramps in tests/cases/offset_*.dat are written by tests/cases/offset_make_cases.py.
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

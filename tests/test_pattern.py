@@ -1,4 +1,3 @@
-"""Tests of the pattern scorer (revmeas.pattern) on synthetic samples built from the real expectations."""
 import json
 from pathlib import Path
 

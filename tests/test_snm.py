@@ -1,10 +1,3 @@
-"""Tests of revmeas.snm, the largest-square noise margin of a butterfly.
-
-tests/cases/snm_steep_l.dat / snm_steep_h.dat: two near-ideal inverters at 0.9 V (2 mV wide steps),
-thresholds 0.35 V (H = f(L)) and 0.45 V (L = g(H)), in ngspice's wrdata layout with a header. The
-butterfly's lobes are then rectangles: lobe L=0 is [0, 0.35] x [0.45, 0.9] (largest square 350 mV), lobe
-L=1 is [0.35, 0.9] x [0, 0.45] (450 mV). snm_garbled_l.dat is the first file with a corrupted line.
-"""
 import math
 import os
 import subprocess
@@ -15,6 +8,9 @@ import numpy as np
 import pytest
 
 from revmeas import snm
+
+# snm_steep_*.dat: two near-ideal inverters at 0.9 V with thresholds 0.35 V (H = f(L)) and 0.45 V
+# (L = g(H)), so the lobes are rectangles with largest squares of 350 mV (L = 0) and 450 mV (L = 1).
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent

@@ -1,8 +1,3 @@
-"""Tests of revmeas.wm (write margin by word-line sweep) and of the hsel flip check in revmeas.snm.
-
-The sweeps are made here: WL ramps 0 to 0.9 V from 6 ns to 56 ns (18 mV/ns) and the cell flips
-sharply at a chosen WL, so VDD - V(WL) at the flip is known.
-"""
 import os
 import subprocess
 import sys
@@ -12,6 +7,8 @@ import numpy as np
 import pytest
 
 from revmeas import snm, wm
+
+# WL ramps 0 to 0.9 V from 6 ns to 56 ns and the cell flips sharply at a chosen WL, so the margin is known.
 
 ROOT = Path(__file__).parent.parent
 VDD = 0.9

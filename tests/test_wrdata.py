@@ -1,4 +1,3 @@
-"""Tests of the shared wrdata reader (revmeas.wrdata)."""
 import pytest
 
 from revmeas.wrdata import read_rows
