@@ -4,7 +4,7 @@ PYTHON    ?= python3
 LEAVES    := bitcell rowtail predec rowdrv colpre colmux wrdrv coldrv sa
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array benches layout test signoff clean crossings
+.PHONY: all netlists array benches layout test signoff clean crossings plots
 all: netlists array benches layout
 
 netlists: $(NETLISTS)
@@ -70,3 +70,13 @@ build/benches/.stamp: scripts/gen_benches.py
 # Block, read and write benches at the corner crossings (outside CI); writes doc/crossings.md.
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# Datasheet plots and the per-corner results table, from the sign-off run in build/signoff (outside
+# CI: run after `bash .ci/run` or `make signoff`). RUN names that run in the generated table.
+SPEC := build/signoff/revtencell/spec
+RUN  ?= the last whole sign-off run
+plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) scripts/plots.py margins $(SPEC)
+	$(PYTHON) scripts/results_table.py $(SPEC) --run "$(RUN)"
+	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
