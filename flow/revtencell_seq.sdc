@@ -1,0 +1,40 @@
+current_design revtencell_seq
+
+# CLOCK
+set clk_period 5.0
+create_clock -name clk -period $clk_period [get_ports clk]
+
+# PORT GROUPS
+set from_user  [get_ports {req we addr[*] wdata[*]}]
+set to_user    [get_ports {ready rvalid}]
+set to_macro   [get_ports {A[*] D[*] PCH_N WLE CSLE AE SAE}]
+
+# DRIVE AND LOAD
+# The macro's control and address ports each fan out to gates in all four bit slices, so they are
+# loaded with 50 fF; the user's logic sees a 10 fF input.
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
+set_load 0.05 $to_macro
+set_load 0.01 $to_user
+
+# USER SIDE
+# Requests come from the user's registers on the same clock with 40% of the slot spent outside;
+# ready and rvalid leave 40% of the slot to the user's logic.
+set_input_delay -max 2.0 -clock clk $from_user
+set_input_delay -min 0.1 -clock clk $from_user
+set_output_delay -max 2.0 -clock clk $to_user
+set_output_delay -min 0.0 -clock clk $to_user
+
+# MACRO SIDE
+# The macro is untimed, so its slots are only as exact as the edges: every control, address and data
+# edge must reach the macro's pin within 1.5 ns of the clock edge at the slow corner.
+set_output_delay -max 3.5 -clock clk $to_macro
+set_output_delay -min 0.0 -clock clk $to_macro
+
+# RESET
+# rst_n asserts asynchronously and is released through the two-register synchroniser, whose first
+# stage may go metastable by design.
+set_false_path -from [get_ports rst_n]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
