@@ -17,6 +17,8 @@ DESIGN = "revtencell_seq"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 CORES = 2
+PERIOD_NS = 5.0
+DERATES = {"early": 0.95, "late": 1.05}
 
 # The corner report prints three decimals.
 ROUNDING_NS = 0.0006
@@ -89,6 +91,17 @@ def metric(metrics, key):
     return value
 
 
+def constraints(text):
+    """The timed period and derates, as the flow wrote them back into 6_final.sdc."""
+    periods = re.findall(rf"^create_clock -name clk -period ({NUMBER}) ", text, re.M)
+    if len(periods) != 1 or abs(float(periods[0]) - PERIOD_NS) > 1e-6:
+        raise FlowError(f"6_final.sdc: clock clk has periods {periods}, not {PERIOD_NS} ns")
+    for edge, factor in DERATES.items():
+        found = re.findall(rf"^set_timing_derate -{edge} ({NUMBER})\s*$", text, re.M)
+        if [float(value) for value in found] != [factor]:
+            raise FlowError(f"6_final.sdc: {edge} derate {found}, not {factor}")
+
+
 # ROUTING
 def drc_markers(text):
     """Violations in the detailed router's report (5_route_drc.rpt, empty when clean)."""
@@ -118,7 +131,8 @@ def read_text(path):
     return path.read_text(errors="replace")
 
 
-def figures(reports, logs):
+def figures(reports, logs, results):
+    constraints(read_text(results / "6_final.sdc"))
     slacks = corner_slacks(read_text(reports / "6_finish_corners.rpt"))
     try:
         metrics = json.loads(read_text(logs / "6_report.json"))
@@ -196,7 +210,7 @@ def main():
             print(f"flow_wall_s = {wall:.1f}")
             print(f"flow_cpu_s = {cpu:.1f}")
         stage = Path(PLATFORM, DESIGN, "base")
-        result = figures(work / "reports" / stage, work / "logs" / stage)
+        result = figures(work / "reports" / stage, work / "logs" / stage, work / "results" / stage)
     except FlowError as error:
         print(f"seq_flow: {error}", file=sys.stderr)
         return 1

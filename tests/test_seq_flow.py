@@ -13,11 +13,11 @@ sys.path.insert(0, str(ROOT / "flow"))
 import seq_flow  # noqa: E402
 
 STAGE = Path("ihp-sg13g2", "revtencell_seq", "base")
-REPORTS = ("6_finish_corners.rpt", "6_report.json", "5_route_drc.rpt", "5_2_route.log")
+REPORTS = ("6_finish_corners.rpt", "6_report.json", "5_route_drc.rpt", "5_2_route.log", "6_final.sdc")
 
 
 def figures(folder):
-    return seq_flow.figures(folder, folder)
+    return seq_flow.figures(folder, folder, folder)
 
 
 def copy_case(name, tmp_path):
@@ -58,8 +58,8 @@ def test_other_order_fast_setup_slow_hold_negative():
 
 def test_command_line_prints_figures(tmp_path):
     work = tmp_path / "work"
-    shutil.copytree(CASES / "flow_known", work / "reports" / STAGE)
-    shutil.copytree(CASES / "flow_known", work / "logs" / STAGE)
+    for kind in ("reports", "logs", "results"):
+        shutil.copytree(CASES / "flow_known", work / kind / STAGE)
     run = subprocess.run([sys.executable, str(SCRIPT), "--read", str(work)],
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
@@ -141,4 +141,18 @@ def test_garbled_drc_report_fails(tmp_path):
     folder = copy_case("fast_setup", tmp_path)
     edit(folder / "5_route_drc.rpt", "violation type: Short", "violaton type: Short")
     with pytest.raises(seq_flow.FlowError, match="garbled line"):
+        figures(folder)
+
+
+def test_missing_derate_fails(tmp_path):
+    folder = copy_case("known", tmp_path)
+    edit(folder / "6_final.sdc", "set_timing_derate -late 1.0500\n", "")
+    with pytest.raises(seq_flow.FlowError, match="late derate"):
+        figures(folder)
+
+
+def test_other_period_fails(tmp_path):
+    folder = copy_case("known", tmp_path)
+    edit(folder / "6_final.sdc", "-period 5.0000", "-period 10.0000")
+    with pytest.raises(seq_flow.FlowError, match="periods"):
         figures(folder)
