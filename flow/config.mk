@@ -13,6 +13,7 @@ export SDC_FILE      = $(FLOW_SOURCE)/revtencell_seq.sdc
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+# Hold is repaired 50 ps past zero, so that the extraction after routing keeps it positive.
 export HOLD_SLACK_MARGIN = 0.05
 
 # FLOORPLAN
@@ -31,10 +32,13 @@ export CTS_BUF_DISTANCE = 100
 
 # ROUTE
 export FASTROUTE_TCL = $(FLOW_SOURCE)/fastroute.tcl
-export OR_SEED       = 42
+
+# The detailed router holds the flow's only seed, fixed so that runs repeat.
+export OR_SEED = 42
 
 # Decap cells break the kit's rule M1.b, so the gaps get plain fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # REPORTS
+# The final report gives the worst slack over both corners only; this adds each corner alone.
 export POST_FINAL_REPORT_TCL = $(FLOW_SOURCE)/corner_slack.tcl
