@@ -678,3 +678,12 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
 | 0.15/0.4 | 0.4/0.13 | 0.15/0.13 | 4.40 x 3.39 | 14.92 |
 | 0.15/0.6 | 0.15/0.13 | 0.15/0.3 | 4.40 x 3.59 | 15.80 |
 | 0.15/1.0 | 0.15/0.13 | 0.15/0.45 | 4.40 x 3.99 | 17.56 |
+
+## Third release
+
+### Corner crossings
+- The one figure of `make crossings` that signoff refused, blk_wrdrv_hiz at ss 1.32 V -40 C (1.6 pA,
+  taken for a lost unit prefix), was rerun after `as_printed` was added to blk_wrdrv:
+  `signoff sim crossings/crossings.toml blk_wrdrv --corner ss --at vdd=1.32` gave 0.0016 nA, met,
+  with t_dl 0.289 ns and the cell written in 0.327 ns (schematic). doc/crossings.md is generated
+  and still shows the first run.
