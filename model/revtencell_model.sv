@@ -1,0 +1,149 @@
+// Real-number model of the RevTenCell macro, timed from block runs at one corner.
+`timescale 1ns / 1ps
+
+module revtencell_model #(
+  parameter real VDD       = 0.9,    // V, supply of the corner
+  parameter real T_WL      = 0.43,   // ns, WLE 50% to WL 50%, row driver run (tt)
+  parameter real T_WL_EDGE = 0.30,   // ns, WL 10-90% rise, row driver run (tt)
+  parameter real I_READ    = 5.8,    // uA, read-stack current with WL up, column read run (tt)
+  parameter real C_BL      = 29.0,   // fF, charge per volt of split at DL/DLB, column read run (tt)
+  parameter real V_KNEE    = 0.25,   // V, low bitline where the stack leaves saturation, column read run (tt)
+  parameter real T_SA      = 0.65,   // ns, SAE 50% to Q 50% at the model's split, sense amplifier run (tt)
+  parameter real T_CSL     = 0.35,   // ns, CSLE 50% to CSL 50%, cell write run (tt)
+  parameter real T_WRITE   = 0.55    // ns, later of WL and CSL 50% to the node at 90%, cell write run (tt)
+) (
+  input  logic [5:0] A,
+  input  logic [3:0] D,
+  input  logic       PCH_N,
+  input  logic       WLE,
+  input  logic       CSLE,
+  input  logic       AE,
+  input  logic       SAE,
+  output logic [3:0] Q
+);
+
+  // Five sigmas of the 10 mV sense offset of the specification; never a corner figure.
+  localparam real SENSE_BOUND = 0.050;  // V
+  localparam real STEP        = 0.005;  // ns, bitline integration step
+
+  // ARRAY
+  // Physical cell (row, 4 * bit + col), as drawn.
+  logic [15:0] storage [16];
+  logic [3:0]  row;
+  logic [1:0]  col;
+
+  assign row = A[5:2];
+  assign col = A[1:0];
+
+  initial for (int r = 0; r < 16; r++) storage[r] = 'x;
+
+  function automatic logic [3:0] word(input logic [3:0] r, input logic [1:0] c);
+    for (int b = 0; b < 4; b++) word[b] = storage[r][4 * b + c];
+  endfunction
+
+  // WORD LINE AND COLUMN SELECT
+  // wl_on and csl_on are the lines above 50%; wl_level is the word line as a linear edge.
+  logic    wl_on, csl_on;
+  realtime wl_50_rise, wl_50_fall;
+  real     wl_level;
+
+  initial begin
+    wl_on      = 1'b0;
+    csl_on     = 1'b0;
+    wl_50_rise = -1.0e9;
+    wl_50_fall = -1.0e9;
+    wl_level   = 0.0;
+  end
+
+  always @(WLE) wl_on <= #(T_WL) WLE;
+  always @(CSLE) csl_on <= #(T_CSL) CSLE;
+  always @(posedge wl_on) wl_50_rise = $realtime;
+  always @(negedge wl_on) wl_50_fall = $realtime;
+
+  function automatic real ramp(input real since_50);
+    real level;
+    level = VDD * (0.5 + 0.8 * since_50 / T_WL_EDGE);
+    return level < 0.0 ? 0.0 : (level > VDD ? VDD : level);
+  endfunction
+
+  function automatic real word_line(input real now);
+    if (wl_50_rise >= wl_50_fall) return ramp(now - wl_50_rise);
+    return VDD - ramp(now - wl_50_fall);
+  endfunction
+
+  // BITLINE
+  // The low side of the read pair (DLB for a 1, DL for a 0) falls at I_READ / C_BL (uA / fF = V/ns)
+  // while precharge is off. MN6 adds its drive from WL 50% to 90%, and below V_KNEE the stack is
+  // in its linear region, so the current falls in proportion to the bitline.
+  real v_low;
+  real split;
+
+  initial begin
+    v_low = VDD;
+    split = 0.0;
+  end
+
+  task automatic advance();
+    real drive, current;
+    wl_level = word_line($realtime);
+    drive    = (wl_level - 0.5 * VDD) / (0.4 * VDD);
+    drive    = drive < 0.0 ? 0.0 : (drive > 1.0 ? 1.0 : drive);
+    current  = I_READ * drive * (v_low < V_KNEE ? v_low / V_KNEE : 1.0);
+    if (PCH_N !== 1'b1) v_low = VDD;
+    else                v_low = v_low - STEP * current / C_BL;
+    if (v_low < 0.0) v_low = 0.0;
+    split = VDD - v_low;
+  endtask
+
+  always @(PCH_N) if (PCH_N !== 1'b1) begin
+    v_low = VDD;
+    split = 0.0;
+  end
+
+  always begin
+    wait (WLE === 1'b1);
+    while (WLE === 1'b1 || wl_on === 1'b1 || wl_level > 0.0) begin
+      #(STEP);
+      advance();
+    end
+  end
+
+  // SENSE AMPLIFIER
+  // The latch decides T_SA after SAE; a split under the bound gives no data.
+  real        split_at_sense;
+  logic [3:0] decision;
+
+  initial begin
+    Q              = 'x;
+    split_at_sense = 0.0;
+  end
+
+  always @(posedge SAE) begin
+    split_at_sense = split;
+    decision       = split_at_sense >= SENSE_BOUND ? word(row, col) : 4'bx;
+    Q <= #(T_SA) decision;
+  end
+
+  // WRITE
+  // The selected cells of a word flip once WL and CSL have both been high for T_WRITE.
+  // Column-half-selected cells (CSL high, WL low) and row-half-selected cells (WL high, CSL low)
+  // keep their data.
+  logic        written;
+  int unsigned pulse;
+
+  assign written = wl_on && csl_on;
+
+  initial pulse = 0;
+
+  task automatic flip(input int unsigned mine);
+    #(T_WRITE);
+    if (pulse == mine)
+      for (int b = 0; b < 4; b++) storage[row][4 * b + col] = AE === 1'b1 ? D[b] : 1'bx;
+  endtask
+
+  always @(written) begin
+    pulse = pulse + 1;
+    if (written === 1'b1) fork flip(pulse); join_none
+  end
+
+endmodule
