@@ -1,0 +1,117 @@
+"""Figures of the model bench: block parameters from ngspice runs, the model's own figures from
+Icarus runs, and their agreement with the extracted macro.
+
+Printed values are read as `name = number` lines; a name that is missing, printed twice or not a
+finite number is an error (ngspice leaves a failed measure out or prints `failed`).
+
+Column read (the wrdata file of the column deck: time, v(split), v(low), i(vread)): split is
+DL - DLB signed by the data, low the falling data line, vread the ammeter of the read stack, in
+seconds, volts and amperes. Over the window where the split grows from 0.1 to 0.3 V (first
+crossings, linear interpolation):
+    i_read_ua = charge / duration
+    c_bl_ff   = charge / 0.2 V
+so I_READ / C_BL is the split's mean slope there. Later, once the current has fallen to half of
+i_read, the stack is in its linear region: v_knee_v = 2 * low at that time, the knee of a
+current that falls in proportion to the line below it.
+
+Agreement: error_pct = 100 * |model - macro| / |macro|, against the macro's figure.
+"""
+import math
+import re
+
+import numpy as np
+
+WINDOW_V = (0.1, 0.3)
+COLUMN_NAMES = ("time", "v(split)", "v(low)", "i(vread)")
+
+
+class ModelBenchError(Exception):
+    """A run or a measure that can't give its figure."""
+
+
+def printed(text, names):
+    """{name: value} for each name printed as `name = number` in text."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        if name in found:
+            raise ModelBenchError(f"{name} printed twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise ModelBenchError(f"{name} = {word}: not a number") from None
+        if not math.isfinite(value):
+            raise ModelBenchError(f"{name} = {word}: not finite")
+        found[name] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ModelBenchError(f"not printed: {', '.join(missing)}")
+    return found
+
+
+def error_pct(model, macro):
+    if not (math.isfinite(model) and math.isfinite(macro)) or macro == 0:
+        raise ModelBenchError(f"no agreement between model {model} and macro {macro}")
+    return 100.0 * abs(model - macro) / abs(macro)
+
+
+def read_columns(path, names=COLUMN_NAMES):
+    """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line for line in handle.read().splitlines() if line.strip()]
+    except OSError as err:
+        raise ModelBenchError(f"{path}: can't read ({err.strerror})") from err
+    if len(lines) < 3:
+        raise ModelBenchError(f"{path}: too short")
+    header = [word.lower() for word in lines[0].split()]
+    if header != list(names):
+        raise ModelBenchError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as err:
+        raise ModelBenchError(f"{path}: garbled ({err})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise ModelBenchError(f"{path}: garbled rows")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelBenchError(f"{path}: time does not increase")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def crossing(t, v, level, start=0):
+    """First time at or after index start where v rises through level."""
+    for k in range(max(start, 1), len(t)):
+        if v[k - 1] < level <= v[k]:
+            return t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]), k
+    raise ModelBenchError(f"never rises through {level}")
+
+
+def integral(t, y, t_from, t_to):
+    """Trapezoid integral of y over [t_from, t_to], ends interpolated."""
+    grid = np.concatenate(([t_from], t[(t > t_from) & (t < t_to)], [t_to]))
+    return float(np.trapezoid(np.interp(grid, t, y), grid))
+
+
+def column_figures(wave):
+    t, split, low, current = wave["time"], wave["v(split)"], wave["v(low)"], wave["i(vread)"]
+    t_start, k_start = crossing(t, split, WINDOW_V[0])
+    t_end, k_end = crossing(t, split, WINDOW_V[1], k_start)
+    charge = integral(t, current, t_start, t_end)
+    if charge <= 0:
+        raise ModelBenchError("the read stack carried no charge over the window")
+    i_read = charge / (t_end - t_start)
+    c_bl = charge / (WINDOW_V[1] - WINDOW_V[0])
+
+    # knee: the current at half of i_read, after the window
+    below = np.nonzero(current[k_end:] < 0.5 * i_read)[0]
+    if len(below) == 0:
+        raise ModelBenchError("the read current never fell to half: no knee")
+    k = k_end + below[0]
+    share = (0.5 * i_read - current[k - 1]) / (current[k] - current[k - 1])
+    v_half = low[k - 1] + share * (low[k] - low[k - 1])
+    if not 0 < v_half < 1.5:
+        raise ModelBenchError(f"knee at {v_half} V: the low line is not where a knee can be")
+    return {"i_read_ua": i_read * 1e6, "c_bl_ff": c_bl * 1e15, "v_knee_v": 2 * v_half}

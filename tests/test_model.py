@@ -1,0 +1,128 @@
+"""Tests of the model bench's measurements (revmeas.model) and of the model itself in Icarus:
+known answers, the march at default parameters, and the cases that must read unknown."""
+import os
+import subprocess
+
+import pytest
+
+from revmeas import model
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+RTL = [os.path.join(ROOT, "model", "revtencell_model.sv"), os.path.join(ROOT, "rtl", "revtencell_seq.sv")]
+
+
+def column(name):
+    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")))
+
+
+# ---- PRINTED FIGURES ----
+
+def test_printed_reads_each_name():
+    text = "t_wl_ns             =  4.30000e-01\nnoise = 3\nt_sa_ns = 6.5e-01\n"
+    assert model.printed(text, ["t_wl_ns", "t_sa_ns"]) == {"t_wl_ns": 0.43, "t_sa_ns": 0.65}
+
+
+@pytest.mark.parametrize("text", ["t_wl_ns = failed\n", "t_sa_ns = 1\n", "t_wl_ns = 1\nt_wl_ns = 2\n",
+                                  "t_wl_ns = nan\n", ""])
+def test_printed_fails_on_failed_missing_or_repeated(text):
+    with pytest.raises(model.ModelBenchError):
+        model.printed(text, ["t_wl_ns"])
+
+
+# ---- AGREEMENT ----
+
+def test_error_is_against_the_macro():
+    assert model.error_pct(5.5, 5.0) == pytest.approx(10.0)
+    assert model.error_pct(5.0, 5.5) == pytest.approx(9.0909, abs=1e-3)
+    assert model.error_pct(4.5, 5.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("pair", [(5.0, 0.0), (float("nan"), 5.0), (5.0, float("inf"))])
+def test_error_fails_without_a_figure(pair):
+    with pytest.raises(model.ModelBenchError):
+        model.error_pct(*pair)
+
+
+# ---- COLUMN READ ----
+
+def test_column_known_answer():
+    # 6 uA into 30 fF, knee at 0.25 V (tests/cases/model_make_cases.py)
+    figures = column("known")
+    assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
+    assert figures["v_knee_v"] == pytest.approx(0.25, rel=0.02)
+
+
+def test_column_twice_the_capacitance():
+    figures = column("double")
+    assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["c_bl_ff"] == pytest.approx(60.0, rel=0.01)
+
+
+@pytest.mark.parametrize("name", ["reversed", "noknee", "garbled", "unnamed", "missing"])
+def test_column_fails(name):
+    with pytest.raises(model.ModelBenchError):
+        column(name)
+
+
+# ---- THE MODEL IN ICARUS ----
+
+def run_model(tmp_path, bench, **params):
+    top = os.path.splitext(os.path.basename(bench))[0]
+    defs = tmp_path / "params.sv"
+    defs.write_text("module corner;\n" + "".join(f"  defparam {top}.dut.{k} = {v};\n" for k, v in params.items())
+                    + "endmodule\n")
+    image = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), os.path.join(ROOT, "model", bench), *RTL, str(defs)],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    return done.stdout
+
+
+def march(tmp_path, **params):
+    names = ["march_errors", "march_reads", "q_unknown_before_read", "unwritten_defined_bits"]
+    return model.printed(run_model(tmp_path, "march_tb.sv", **params), names)
+
+
+def timed(tmp_path, **params):
+    return model.printed(run_model(tmp_path, "read_tb.sv", **params),
+                         ["model_access_ns", "model_split_mv", "model_t50_ns"])
+
+
+def test_march_at_default_parameters(tmp_path):
+    figures = march(tmp_path)
+    assert figures["march_errors"] == 0
+    assert figures["march_reads"] == 448
+    assert figures["q_unknown_before_read"] == 1
+    assert figures["unwritten_defined_bits"] == 0
+
+
+def test_ten_times_the_bitline_reads_unknown(tmp_path):
+    # ss 0.9 V -40 C parameters (model bench), with C_BL ten times too large: the split stays under
+    # the 50 mV bound, every read is X and every bit counts
+    figures = march(tmp_path, T_WL=0.52, T_WL_EDGE=0.37, I_READ=3.6, C_BL=10 * 27.0)
+    assert figures["march_errors"] == 4 * figures["march_reads"]
+
+
+def test_write_shorter_than_t_write_keeps_the_data(tmp_path):
+    # WL and CSL overlap for one slot (5 ns); a cell that needs 6 ns never takes the data, so every
+    # word stays unwritten and reads X
+    figures = march(tmp_path, T_WRITE=6.0)
+    assert figures["march_errors"] == 4 * figures["march_reads"]
+
+
+def test_t50_known_answer(tmp_path):
+    # 50 mV at 6 uA into 30 fF is 0.25 ns, and the WL edge adds a quarter of its 10-90% time
+    figures = timed(tmp_path, I_READ=6.0, C_BL=30.0, T_WL_EDGE=0.2)
+    assert figures["model_t50_ns"] == pytest.approx(0.25 + 0.05, abs=0.01)
+    doubled = timed(tmp_path, I_READ=6.0, C_BL=60.0, T_WL_EDGE=0.2)
+    assert doubled["model_t50_ns"] == pytest.approx(0.5 + 0.05, abs=0.01)
+
+
+def test_split_and_access_known_answer(tmp_path):
+    # SAE is 5 ns after WLE, so the split has 5 - T_WL - T_WL_EDGE / 4 = 4.5 ns at 0.2 V/ns:
+    # 0.65 V to the knee at 0.25 V (3.25 ns), then 1.25 ns at a time constant of 1.25 ns
+    figures = timed(tmp_path, T_WL=0.45, T_WL_EDGE=0.2, I_READ=6.0, C_BL=30.0, V_KNEE=0.25, T_SA=0.7)
+    assert figures["model_split_mv"] == pytest.approx(900 - 250 * 0.3679, abs=3)
+    assert figures["model_access_ns"] == pytest.approx(5 - 0.45 + 0.7, abs=0.01)
