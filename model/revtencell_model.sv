@@ -4,7 +4,7 @@
 module revtencell_model #(
   parameter real VDD       = 0.9,    // V, supply of the corner
   parameter real T_WL      = 0.43,   // ns, WLE 50% to WL 50%, row driver run (tt)
-  parameter real T_WL_EDGE = 0.30,   // ns, WL 10-90% rise, row driver run (tt)
+  parameter real T_ON      = 0.10,   // ns, WL 50% to half the read current, column read run (tt)
   parameter real I_READ    = 5.8,    // uA, read-stack current with WL up, column read run (tt)
   parameter real C_BL      = 29.0,   // fF, charge per volt of split at DL/DLB, column read run (tt)
   parameter real V_KNEE    = 0.25,   // V, low bitline where the stack leaves saturation, column read run (tt)
@@ -42,39 +42,25 @@ module revtencell_model #(
   endfunction
 
   // WORD LINE AND COLUMN SELECT
-  // wl_on and csl_on are the lines above 50%; wl_level is the word line as a linear edge.
+  // wl_on and csl_on are the lines above 50%.
   logic    wl_on, csl_on;
-  realtime wl_50_rise, wl_50_fall;
-  real     wl_level;
+  realtime wl_50_rise;
 
   initial begin
     wl_on      = 1'b0;
     csl_on     = 1'b0;
-    wl_50_rise = -1.0e9;
-    wl_50_fall = -1.0e9;
-    wl_level   = 0.0;
+    wl_50_rise = 0.0;
   end
 
   always @(WLE) wl_on <= #(T_WL) WLE;
   always @(CSLE) csl_on <= #(T_CSL) CSLE;
   always @(posedge wl_on) wl_50_rise = $realtime;
-  always @(negedge wl_on) wl_50_fall = $realtime;
-
-  function automatic real ramp(input real since_50);
-    real level;
-    level = VDD * (0.5 + 0.8 * since_50 / T_WL_EDGE);
-    return level < 0.0 ? 0.0 : (level > VDD ? VDD : level);
-  endfunction
-
-  function automatic real word_line(input real now);
-    if (wl_50_rise >= wl_50_fall) return ramp(now - wl_50_rise);
-    return VDD - ramp(now - wl_50_fall);
-  endfunction
 
   // BITLINE
   // The low side of the read pair (DLB for a 1, DL for a 0) falls at I_READ / C_BL (uA / fF = V/ns)
-  // while precharge is off. MN6 adds its drive from WL 50% to 90%, and below V_KNEE the stack is
-  // in its linear region, so the current falls in proportion to the bitline.
+  // while precharge is off. The stack conducts from T_ON after WL 50% (MN6 turns on late in the WL
+  // edge) until WL falls, and below V_KNEE it is in its linear region, so its current falls in
+  // proportion to the line.
   real v_low;
   real split;
 
@@ -84,11 +70,10 @@ module revtencell_model #(
   end
 
   task automatic advance();
-    real drive, current;
-    wl_level = word_line($realtime);
-    drive    = (wl_level - 0.5 * VDD) / (0.4 * VDD);
-    drive    = drive < 0.0 ? 0.0 : (drive > 1.0 ? 1.0 : drive);
-    current  = I_READ * drive * (v_low < V_KNEE ? v_low / V_KNEE : 1.0);
+    real current;
+    current = 0.0;
+    if (wl_on === 1'b1 && $realtime >= wl_50_rise + T_ON)
+      current = I_READ * (v_low < V_KNEE ? v_low / V_KNEE : 1.0);
     if (PCH_N !== 1'b1) v_low = VDD;
     else                v_low = v_low - STEP * current / C_BL;
     if (v_low < 0.0) v_low = 0.0;
@@ -102,7 +87,7 @@ module revtencell_model #(
 
   always begin
     wait (WLE === 1'b1);
-    while (WLE === 1'b1 || wl_on === 1'b1 || wl_level > 0.0) begin
+    while (WLE === 1'b1 || wl_on === 1'b1) begin
       #(STEP);
       advance();
     end

@@ -4,15 +4,16 @@ Icarus runs, and their agreement with the extracted macro.
 Printed values are read as `name = number` lines; a name that is missing, printed twice or not a
 finite number is an error (ngspice leaves a failed measure out or prints `failed`).
 
-Column read (the wrdata file of the column deck: time, v(split), v(low), i(vread)): split is
-DL - DLB signed by the data, low the falling data line, vread the ammeter of the read stack, in
-seconds, volts and amperes. Over the window where the split grows from 0.1 to 0.3 V (first
-crossings, linear interpolation):
+Column read (the wrdata file of the column deck: time, v(wl0), v(split), v(low), i(vread)):
+split is DL - DLB signed by the data, low the falling data line, vread the ammeter of the read
+stack, in seconds, volts and amperes. Over the window where the split grows from 50 to 150 mV
+(first crossings, linear interpolation), before the column mux slows down near mid-rail:
     i_read_ua = charge / duration
-    c_bl_ff   = charge / 0.2 V
-so I_READ / C_BL is the split's mean slope there. Later, once the current has fallen to half of
-i_read, the stack is in its linear region: v_knee_v = 2 * low at that time, the knee of a
-current that falls in proportion to the line below it.
+    c_bl_ff   = charge / 0.1 V
+so I_READ / C_BL is the split's mean slope there.
+    t_on_ns   = from WL's 50% rise to the read current's first crossing of i_read / 2
+Later, once the current has fallen back to half of i_read, the stack is in its linear region:
+v_knee_v = 2 * low at that time, the knee of a current that falls in proportion to the line.
 
 Agreement: error_pct = 100 * |model - macro| / |macro|, against the macro's figure.
 """
@@ -21,8 +22,8 @@ import re
 
 import numpy as np
 
-WINDOW_V = (0.1, 0.3)
-COLUMN_NAMES = ("time", "v(split)", "v(low)", "i(vread)")
+WINDOW_V = (0.05, 0.15)
+COLUMN_NAMES = ("time", "v(wl0)", "v(split)", "v(low)", "i(vread)")
 
 
 class ModelBenchError(Exception):
@@ -95,8 +96,9 @@ def integral(t, y, t_from, t_to):
     return float(np.trapezoid(np.interp(grid, t, y), grid))
 
 
-def column_figures(wave):
-    t, split, low, current = wave["time"], wave["v(split)"], wave["v(low)"], wave["i(vread)"]
+def column_figures(wave, vdd):
+    t, wl, split = wave["time"], wave["v(wl0)"], wave["v(split)"]
+    low, current = wave["v(low)"], wave["i(vread)"]
     t_start, k_start = crossing(t, split, WINDOW_V[0])
     t_end, k_end = crossing(t, split, WINDOW_V[1], k_start)
     charge = integral(t, current, t_start, t_end)
@@ -105,13 +107,20 @@ def column_figures(wave):
     i_read = charge / (t_end - t_start)
     c_bl = charge / (WINDOW_V[1] - WINDOW_V[0])
 
-    # knee: the current at half of i_read, after the window
+    # onset: WL 50% to half the read current
+    t_wl, k_wl = crossing(t, wl, 0.5 * vdd)
+    t_half, _ = crossing(t, current, 0.5 * i_read, k_wl)
+    if t_half > t_end:
+        raise ModelBenchError("the read current reached half of its mean only after the window")
+
+    # knee: the current back at half of i_read, after the window
     below = np.nonzero(current[k_end:] < 0.5 * i_read)[0]
     if len(below) == 0:
         raise ModelBenchError("the read current never fell to half: no knee")
     k = k_end + below[0]
     share = (0.5 * i_read - current[k - 1]) / (current[k] - current[k - 1])
     v_half = low[k - 1] + share * (low[k] - low[k - 1])
-    if not 0 < v_half < 1.5:
+    if not 0 < v_half < vdd:
         raise ModelBenchError(f"knee at {v_half} V: the low line is not where a knee can be")
-    return {"i_read_ua": i_read * 1e6, "c_bl_ff": c_bl * 1e15, "v_knee_v": 2 * v_half}
+    return {"i_read_ua": float(i_read * 1e6), "c_bl_ff": float(c_bl * 1e15),
+            "t_on_ns": float((t_half - t_wl) * 1e9), "v_knee_v": float(2 * v_half)}

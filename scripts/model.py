@@ -150,9 +150,9 @@ def column_body():
              ".meas tran t_wl_ns PARAM='1e9*twl'",
              ".meas tran t_wl_edge_ns PARAM='1e9*tedge'",
              ".control", "set num_threads=1", "run",
-             "linearize v(split) v(low) i(vread)",
+             "linearize v(wl0) v(split) v(low) i(vread)",
              "set wr_singlescale", "set wr_vecnames",
-             "wrdata column.dat v(split) v(low) i(vread)",
+             "wrdata column.dat v(wl0) v(split) v(low) i(vread)",
              "quit", ".endc", ".end"]
     return body
 
@@ -279,10 +279,10 @@ def main():
     # blocks
     row = run.spice("column", "RevTenCell model block: row driver and one extracted column's read",
                     column_body(), ["t_wl_ns", "t_wl_edge_ns"])
-    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"))
+    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"), run.vdd)
     write = run.spice("write", "RevTenCell model block: one cell's write", write_body(),
                       ["t_write_ns", "t_csl_ns"])
-    params = {"VDD": run.vdd, "T_WL": row["t_wl_ns"], "T_WL_EDGE": row["t_wl_edge_ns"],
+    params = {"VDD": run.vdd, "T_WL": row["t_wl_ns"], "T_ON": column["t_on_ns"],
               "I_READ": column["i_read_ua"], "C_BL": column["c_bl_ff"], "V_KNEE": column["v_knee_v"],
               "T_CSL": write["t_csl_ns"], "T_WRITE": write["t_write_ns"]}
 
@@ -308,7 +308,7 @@ def main():
     figures["march_reads"] = march["march_reads"]
     figures.update(model)
     figures.update(extracted)
-    figures.update({"t_wl_ns": params["T_WL"], "t_wl_edge_ns": params["T_WL_EDGE"],
+    figures.update({"t_wl_ns": params["T_WL"], "t_wl_edge_ns": row["t_wl_edge_ns"], "t_on_ns": params["T_ON"],
                     "i_read_ua": params["I_READ"], "c_bl_ff": params["C_BL"],
                     "v_knee_mv": 1e3 * params["V_KNEE"], "t_sa_ns": params["T_SA"],
                     "t_csl_ns": params["T_CSL"], "t_write_ns": params["T_WRITE"]})

@@ -13,7 +13,7 @@ RTL = [os.path.join(ROOT, "model", "revtencell_model.sv"), os.path.join(ROOT, "r
 
 
 def column(name):
-    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")))
+    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")), 0.9)
 
 
 # ---- PRINTED FIGURES ----
@@ -47,10 +47,12 @@ def test_error_fails_without_a_figure(pair):
 # ---- COLUMN READ ----
 
 def test_column_known_answer():
-    # 6 uA into 30 fF, knee at 0.25 V (tests/cases/model_make_cases.py)
+    # 6 uA into 30 fF, half the current 0.1 ns after WL 50%, knee at 0.25 V
+    # (tests/cases/model_make_cases.py)
     figures = column("known")
     assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
     assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
+    assert figures["t_on_ns"] == pytest.approx(0.1, abs=0.005)
     assert figures["v_knee_v"] == pytest.approx(0.25, rel=0.02)
 
 
@@ -98,10 +100,21 @@ def test_march_at_default_parameters(tmp_path):
     assert figures["unwritten_defined_bits"] == 0
 
 
-def test_ten_times_the_bitline_reads_unknown(tmp_path):
-    # ss 0.9 V -40 C parameters (model bench), with C_BL ten times too large: the split stays under
-    # the 50 mV bound, every read is X and every bit counts
-    figures = march(tmp_path, T_WL=0.52, T_WL_EDGE=0.37, I_READ=3.6, C_BL=10 * 27.0)
+# ss 0.9 V -40 C parameters of the model bench (the corner with the least split)
+SLOW = {"T_WL": 0.5623, "T_ON": 0.1618, "I_READ": 4.823, "C_BL": 29.23, "V_KNEE": 0.197, "T_SA": 1.133}
+
+
+def test_ten_times_the_bitline_keeps_a_tenth_of_the_split(tmp_path):
+    # 4.276 ns of a 10 x C_BL slope (0.0165 V/ns) leave 70.5 mV, still above the 50 mV bound, so
+    # the reads return data: at 0.9 V the slots leave room for a bitline ten times too large
+    slow = dict(SLOW, C_BL=10 * SLOW["C_BL"])
+    assert timed(tmp_path, **slow)["model_split_mv"] == pytest.approx(70.5, abs=1.0)
+    assert march(tmp_path, **slow)["march_errors"] == 0
+
+
+def test_twenty_times_the_bitline_reads_unknown(tmp_path):
+    # 35 mV at SAE is under the bound: every read is X and every bit counts
+    figures = march(tmp_path, **dict(SLOW, C_BL=20 * SLOW["C_BL"]))
     assert figures["march_errors"] == 4 * figures["march_reads"]
 
 
@@ -113,16 +126,16 @@ def test_write_shorter_than_t_write_keeps_the_data(tmp_path):
 
 
 def test_t50_known_answer(tmp_path):
-    # 50 mV at 6 uA into 30 fF is 0.25 ns, and the WL edge adds a quarter of its 10-90% time
-    figures = timed(tmp_path, I_READ=6.0, C_BL=30.0, T_WL_EDGE=0.2)
-    assert figures["model_t50_ns"] == pytest.approx(0.25 + 0.05, abs=0.01)
-    doubled = timed(tmp_path, I_READ=6.0, C_BL=60.0, T_WL_EDGE=0.2)
-    assert doubled["model_t50_ns"] == pytest.approx(0.5 + 0.05, abs=0.01)
+    # 50 mV at 6 uA into 30 fF is 0.25 ns, after the stack's onset of 0.1 ns
+    figures = timed(tmp_path, I_READ=6.0, C_BL=30.0, T_ON=0.1)
+    assert figures["model_t50_ns"] == pytest.approx(0.1 + 0.25, abs=0.01)
+    doubled = timed(tmp_path, I_READ=6.0, C_BL=60.0, T_ON=0.1)
+    assert doubled["model_t50_ns"] == pytest.approx(0.1 + 0.5, abs=0.01)
 
 
 def test_split_and_access_known_answer(tmp_path):
-    # SAE is 5 ns after WLE, so the split has 5 - T_WL - T_WL_EDGE / 4 = 4.5 ns at 0.2 V/ns:
-    # 0.65 V to the knee at 0.25 V (3.25 ns), then 1.25 ns at a time constant of 1.25 ns
-    figures = timed(tmp_path, T_WL=0.45, T_WL_EDGE=0.2, I_READ=6.0, C_BL=30.0, V_KNEE=0.25, T_SA=0.7)
-    assert figures["model_split_mv"] == pytest.approx(900 - 250 * 0.3679, abs=3)
+    # SAE is 5 ns after WLE, so the split has 5 - T_WL - T_ON = 4.45 ns at 0.2 V/ns:
+    # 0.65 V to the knee at 0.25 V (3.25 ns), then 1.2 ns at a time constant of 1.25 ns
+    figures = timed(tmp_path, T_WL=0.45, T_ON=0.1, I_READ=6.0, C_BL=30.0, V_KNEE=0.25, T_SA=0.7)
+    assert figures["model_split_mv"] == pytest.approx(900 - 250 * 0.3829, abs=3)
     assert figures["model_access_ns"] == pytest.approx(5 - 0.45 + 0.7, abs=0.01)

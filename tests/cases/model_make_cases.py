@@ -2,8 +2,10 @@
 
 Run from the repository root: python3 tests/cases/model_make_cases.py
 A read stack of 6 uA discharges 30 fF from 0.9 V, at constant current while the low line is above
-a knee of 0.25 V and in proportion to the line below it. The high line stays at 0.9 V, so the
-split is 0.9 V less the low line. WL rises at 1 ns; the file runs to 12 ns in 20 ps steps.
+a knee of 0.25 V and in proportion to the line below it. WL rises through 50% at 1 ns, and the
+current ramps from 0 at 1 ns to its full value at 1.2 ns (half at 1.1 ns). The high line stays
+at 0.9 V, so the split is 0.9 V less the low line. The file runs to 12 ns in 20 ps steps,
+integrated in 1 ps steps.
 """
 import os
 
@@ -14,24 +16,25 @@ CURRENT = 6e-6
 CAPACITANCE = 30e-15
 KNEE = 0.25
 STEP = 20e-12
-NAMES = ("time", "v(split)", "v(low)", "i(vread)")
+NAMES = ("time", "v(wl0)", "v(split)", "v(low)", "i(vread)")
+WL_50 = 1e-9
+RAMP = 0.2e-9
 
 
 def column(current=CURRENT, capacitance=CAPACITANCE, knee=KNEE, sign=1.0):
-    t = np.arange(0, 12e-9 + STEP / 2, STEP)
+    fine = 1e-12
+    t = np.arange(0, 12e-9 + fine / 2, fine)
+    wl = np.clip(VDD * (0.5 + (t - WL_50) / RAMP), 0, VDD)
     low = np.empty_like(t)
     read = np.empty_like(t)
-    t_knee = 1e-9 + (VDD - knee) * capacitance / current
-    tau = knee * capacitance / current
+    level = VDD
     for k, time in enumerate(t):
-        if time < 1e-9:
-            low[k], read[k] = VDD, 0.0
-        elif time < t_knee:
-            low[k], read[k] = VDD - current * (time - 1e-9) / capacitance, current
-        else:
-            low[k] = knee * np.exp(-(time - t_knee) / tau)
-            read[k] = current * low[k] / knee
-    return t, VDD - low, low, sign * read
+        drive = min(max((time - WL_50) / RAMP, 0.0), 1.0)
+        read[k] = current * drive * min(1.0, level / knee)
+        low[k] = level
+        level -= fine * read[k] / capacitance
+    keep = slice(0, len(t), round(STEP / fine))
+    return t[keep], wl[keep], VDD - low[keep], low[keep], sign * read[keep]
 
 
 def write(name, columns, names=NAMES, garble=False):
@@ -51,4 +54,4 @@ if __name__ == "__main__":
     write("reversed", column(sign=-1.0))
     write("noknee", column(capacitance=5 * CAPACITANCE))
     write("garbled", column(), garble=True)
-    write("unnamed", column(), names=("time", "v(split)", "v(low)", "i(vam)"))
+    write("unnamed", column(), names=("time", "v(split)", "v(low)", "i(vam)", "v(wl0)"))
