@@ -72,3 +72,14 @@ build/benches/.stamp: scripts/gen_benches.py
 # Block, read and write benches at the corner crossings (outside CI); writes doc/crossings.md.
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# The real-number model and its testbenches must compile in Icarus; the model bench
+# (scripts/model.py) runs them at each corner with that corner's parameters.
+MODEL_RTL := model/revtencell_model.sv rtl/revtencell_seq.sv
+.PHONY: model
+all: model
+model: build/model/march_tb.vvp build/model/read_tb.vvp
+
+build/model/%.vvp: model/%.sv $(MODEL_RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^

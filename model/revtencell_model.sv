@@ -2,15 +2,15 @@
 `timescale 1ns / 1ps
 
 module revtencell_model #(
-  parameter real VDD       = 0.9,    // V, supply of the corner
-  parameter real T_WL      = 0.43,   // ns, WLE 50% to WL 50%, row driver run (tt)
-  parameter real T_ON      = 0.10,   // ns, WL 50% to half the read current, column read run (tt)
-  parameter real I_READ    = 5.8,    // uA, read-stack current with WL up, column read run (tt)
-  parameter real C_BL      = 29.0,   // fF, charge per volt of split at DL/DLB, column read run (tt)
-  parameter real V_KNEE    = 0.25,   // V, low bitline where the stack leaves saturation, column read run (tt)
-  parameter real T_SA      = 0.65,   // ns, SAE 50% to Q 50% at the model's split, sense amplifier run (tt)
-  parameter real T_CSL     = 0.35,   // ns, CSLE 50% to CSL 50%, cell write run (tt)
-  parameter real T_WRITE   = 0.55    // ns, later of WL and CSL 50% to the node at 90%, cell write run (tt)
+  parameter real VDD     = 0.9,    // V, supply of the corner
+  parameter real T_WL    = 0.409,  // ns, WLE 50% to WL 50%, column run (tt)
+  parameter real T_ON    = 0.113,  // ns, WL 50% to half the read current, column run (tt)
+  parameter real I_READ  = 5.87,   // uA, read-stack current, column run (tt)
+  parameter real C_BL    = 28.5,   // fF, charge per volt of split at DL/DLB, column run (tt)
+  parameter real V_KNEE  = 0.251,  // V, low line where the stack leaves saturation, column run (tt)
+  parameter real T_SA    = 0.726,  // ns, SAE 50% to Q 50% at the model's split, sense run (tt)
+  parameter real T_CSL   = 0.320,  // ns, CSLE 50% to CSL 50%, write run (tt)
+  parameter real T_WRITE = 0.499   // ns, later of WL and CSL 50% to the node at 90%, write run (tt)
 ) (
   input  logic [5:0] A,
   input  logic [3:0] D,
