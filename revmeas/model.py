@@ -1,7 +1,8 @@
 """Figures of the model bench: block parameters from ngspice runs, the model's own figures from
 Icarus runs, and their agreement with the extracted macro.
 
-Printed values are read as `name = number` lines; a name that is missing, printed twice or not a
+An ngspice log fails on the operating point's transient fallback or a stopped analysis. Printed
+values are read as `name = number` lines; a name that is missing, printed twice or not a
 finite number is an error (ngspice leaves a failed measure out or prints `failed`).
 
 Column read (the wrdata file of the column deck: time, v(wl0), v(split), v(low), i(vread)):
@@ -51,6 +52,18 @@ def printed(text, names):
     if missing:
         raise ModelBenchError(f"not printed: {', '.join(missing)}")
     return found
+
+
+def check_log(text):
+    """An ngspice log must show an operating point reached without the transient fallback, and no
+    stopped analysis."""
+    text = text.lower()
+    if "transient op" in text:
+        raise ModelBenchError("the operating point fell back to a transient one")
+    for sign in ("timestep too small", "simulation(s) aborted", "no simulations run",
+                 "transient solution failed"):
+        if sign in text:
+            raise ModelBenchError(f"the simulation stopped ('{sign}')")
 
 
 def error_pct(model, macro):

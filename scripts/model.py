@@ -49,10 +49,8 @@ class Run:
         text = log.read_text(errors="replace")
         if done.returncode != 0:
             raise meas.ModelBenchError(f"{name}: ngspice exit {done.returncode} (see {log})")
-        for bad in ("timestep too small", "simulation(s) aborted", "Transient solution failed"):
-            if bad in text:
-                raise meas.ModelBenchError(f"{name}: {bad} (see {log})")
         try:
+            meas.check_log(text)
             return meas.printed(text, names)
         except meas.ModelBenchError as err:
             raise meas.ModelBenchError(f"{name}: {err} (see {log})") from None

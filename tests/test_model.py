@@ -30,6 +30,17 @@ def test_printed_fails_on_failed_missing_or_repeated(text):
         model.printed(text, ["t_wl_ns"])
 
 
+def test_log_passes_a_converged_run():
+    model.check_log("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "doAnalyses: TRAN:  Timestep too small",
+                                  "ERROR: simulation(s) aborted"])
+def test_log_fails_on_fallback_or_stop(line):
+    with pytest.raises(model.ModelBenchError):
+        model.check_log("Circuit: column\n" + line + "\n")
+
+
 # ---- AGREEMENT ----
 
 def test_error_is_against_the_macro():
