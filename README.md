@@ -133,7 +133,7 @@ parameters that block runs give at each corner (doc/notes-model.md). The command
 (scripts/model.py) measures them, runs the model in Icarus through the sequencer (a timed read and
 the march patterns, model/read_tb.sv and model/march_tb.sv) and simulates the extracted macro's
 read to compare. It serves the rows model_access_agreement and model_march and the project's own
-model_split_agreement and model_t50_agreement, about 4.5 minutes a corner on one core. `make model`
+model_split_agreement and model_t50_agreement, 4 to 5 minutes a corner on one core. `make model`
 compiles the model and its testbenches, and tests/test_model.py runs them.
 
 ## Repository

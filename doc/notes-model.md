@@ -70,9 +70,9 @@ rows.
 
 Read access agrees within 0.3% at every corner because it is mostly slot timing (5 ns less
 T_WL plus T_SA), as design review D23 says. The split and the 50 mV time are the figures that
-test the bitline. One run takes 4.0 to 4.7 minutes on one core (tt, ff, sf and fs runs: column
-52-70 s, write 10-13 s, sense 1-3 s, the macro and Icarus 171-193 s), measured with other
-simulations on the machine.
+test the bitline. One run takes 4.0 to 5.1 minutes on one core, measured with other simulations
+on the machine: 5.1 minutes at ss (signoff sim, wall time), and at tt, ff, sf and fs column
+52-70 s, write 10-13 s, sense 1-3 s, the macro and Icarus 171-193 s.
 
 ## Design failures
 
