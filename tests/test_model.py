@@ -123,6 +123,16 @@ def test_ten_times_the_bitline_keeps_a_tenth_of_the_split(tmp_path):
     assert march(tmp_path, **slow)["march_errors"] == 0
 
 
+@pytest.mark.parametrize("factor, split_mv, errors", [(12.8, 55.1, False), (15.7, 44.9, True)])
+def test_sense_bound_is_50_mv(tmp_path, factor, split_mv, errors):
+    # the split scales as 1 / C_BL here: 55 mV reads data, 45 mV reads X
+    slow = dict(SLOW, C_BL=factor * SLOW["C_BL"])
+    figures = march(tmp_path, **slow)
+    assert figures["march_errors"] == (4 * figures["march_reads"] if errors else 0)
+    if not errors:
+        assert timed(tmp_path, **slow)["model_split_mv"] == pytest.approx(split_mv, abs=1.0)
+
+
 def test_twenty_times_the_bitline_reads_unknown(tmp_path):
     # 35 mV at SAE is under the bound: every read is X and every bit counts
     figures = march(tmp_path, **dict(SLOW, C_BL=20 * SLOW["C_BL"]))
