@@ -80,3 +80,14 @@ plots:
 	$(PYTHON) scripts/plots.py margins $(SPEC)
 	$(PYTHON) scripts/results_table.py $(SPEC) --run "$(RUN)"
 	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
+
+# The real-number model and its testbenches must compile in Icarus; the model bench
+# (scripts/model.py) runs them at each corner with that corner's parameters.
+MODEL_RTL := model/revtencell_model.sv rtl/revtencell_seq.sv
+.PHONY: model
+all: model
+model: build/model/march_tb.vvp build/model/read_tb.vvp
+
+build/model/%.vvp: model/%.sv $(MODEL_RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
