@@ -123,6 +123,14 @@ def test_ten_times_the_bitline_keeps_a_tenth_of_the_split(tmp_path):
     assert march(tmp_path, **slow)["march_errors"] == 0
 
 
+# The case. It fails on this macro and is kept as a listed miss (signoff/pending,
+# model_cbl_tenfold): the slots leave room for a bitline ten times too large.
+@pytest.mark.xfail(strict=True, reason="listed miss model_cbl_tenfold: 10 x C_BL still leaves 70.5 mV at SAE at ss")
+def test_ten_times_the_bitline_reads_unknown(tmp_path):
+    figures = march(tmp_path, **dict(SLOW, C_BL=10 * SLOW["C_BL"]))
+    assert figures["march_errors"] == 4 * figures["march_reads"]
+
+
 @pytest.mark.parametrize("factor, split_mv, errors", [(12.8, 55.1, False), (15.7, 44.9, True)])
 def test_sense_bound_is_50_mv(tmp_path, factor, split_mv, errors):
     # the split scales as 1 / C_BL here: 55 mV reads data, 45 mV reads X
