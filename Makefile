@@ -6,8 +6,8 @@ PYTHON    ?= python3
 LEAVES    := bitcell rowtail predec rowdrv colpre colmux wrdrv coldrv sa
 NETLISTS  := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists array benches layout test signoff clean crossings
-all: netlists array benches layout
+.PHONY: all netlists array benches layout cosim test signoff clean crossings
+all: netlists array benches layout cosim
 
 netlists: $(NETLISTS)
 
@@ -59,15 +59,24 @@ signoff: all
 clean:
 	rm -rf build
 
-# The whole-macro bench decks are generated; the committed copies must equal fresh ones.
-BENCHES := pattern read write leak power
+# The whole-macro decks are hand-written and include generated parts (drivers, initial conditions,
+# sampled nodes); the committed generated files must equal fresh ones.
+BENCHES   := pattern read write leak power
+GENERATED := $(patsubst %,generated/%.inc,$(BENCHES)) generated/pattern.vec $(patsubst %,%.expect.json,$(BENCHES))
 benches: build/benches/.stamp
-	for b in $(BENCHES); do cmp build/benches/$$b.sp benches/$$b.sp && cmp build/benches/$$b.expect.json benches/$$b.expect.json \
-	  || { echo "benches/$$b.* are stale: run scripts/gen_benches.py"; exit 1; }; done
+	for f in $(GENERATED); do cmp build/benches/$$f benches/$$f \
+	  || { echo "benches/$$f is stale: run scripts/gen_benches.py"; exit 1; }; done
 
-build/benches/.stamp: scripts/gen_benches.py
+build/benches/.stamp: scripts/gen_benches.py spice/revtencell.spice spice/rowdec.spice spice/bitslice.spice
 	$(PYTHON) scripts/gen_benches.py build/benches
 	touch $@
+
+# The access sequencer for d_cosim in the pattern bench: Icarus, one input and one output vector.
+cosim: build/cosim/seq_vec.vvp
+
+build/cosim/seq_vec.vvp: benches/cosim/seq_vec.sv rtl/revtencell_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s seq_vec -o $@ benches/cosim/seq_vec.sv rtl/revtencell_seq.sv
 
 # Block, read and write benches at the corner crossings (outside CI); writes doc/crossings.md.
 crossings: all

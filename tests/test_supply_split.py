@@ -68,16 +68,26 @@ def test_unknown_leaf_kind_fails():
         gb.group_terms(["array", "mystery"], "i_{}")
 
 
-def test_header_without_dut_fails():
-    with pytest.raises(ValueError, match="xdut"):
-        gb.metered_dut(["* title", "Vsup vdd 0 {vdd}"])
+def test_top_without_leaves_fails():
+    with pytest.raises(ValueError, match="no leaf instances"):
+        gb.split_supplies(gb.read_subckts([".subckt top VDD VSS A\nC1 A VSS 1f\n.ends top\n"]), "top")
 
 
-def test_metered_dut_ammeters():
-    lines, kinds = gb.metered_dut(gb.header("t", []))
+def test_split_dut_ammeters():
+    lines, kinds = gb.split_dut()
     assert [f"Vam_{k} vdd vdd_{k} 0" for k in kinds] == [l for l in lines if l.startswith("Vam_")]
     start = next(i for i, l in enumerate(lines) if l.startswith("xdut "))
     dut = [lines[start]] + [l for l in lines[start + 1:start + 4] if l.startswith("+ ")]
     words = " ".join(dut).replace("+ ", "").split()
     assert words[1:len(kinds) + 2] == [f"vdd_{k}" for k in kinds] + ["0"]
     assert words[-1] == "revtencell_split"
+
+
+def test_hand_written_breakdowns_meter_every_kind():
+    """The leak and power decks measure each block kind's ammeter by name."""
+    _, kinds = gb.split_dut()
+    leak = (gb.ROOT / "benches" / "leak.sp").read_text()
+    power = (gb.ROOT / "benches" / "power.sp").read_text()
+    for k in kinds:
+        assert f"i(Vam_{k})" in leak
+        assert f"i(Vam_{k})" in power
