@@ -33,6 +33,9 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .tran 5n {t_stop} 0 2.5n
 
 .control
+* With any XSPICE device ngspice lowers trtol from its default 7 to 1, which doubled the time points
+* of this deck. xtrtol keeps the default, as in the PWL decks.
+set xtrtol=7
 save $samples
 run
 rusage tranpoints traniter trantime
