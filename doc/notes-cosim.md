@@ -83,3 +83,29 @@ The clock's 107 edges in that deck add no time points of their own. The committe
 time points than the PWL deck with the same maximum step and 3% more than the PWL deck before. Both
 trial6.short_cosim and trial3.short_pwl scored 0 bit errors and 0 upsets, hold margin 773.81 and
 773.80 mV, Q margin 450 mV, and their sampled storage nodes agree within 0.01 uV at every check.
+
+## Whole pattern bench
+
+Both runs simulate the extracted array inside the schematic periphery, one thread, no mismatch
+samples, with the other helpers' runs on the machine:
+
+| run | corner | bit_errors | half_select_upsets | hold_margin_mv | q_margin_mv | time points | analysis time | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| revtencell.sim.pattern | tt 0.9 V 27 C | 0 | 0 | 773.4 | 450 | 11,050 | 1,336 s | 1,390 s |
+| pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,584 s |
+
+The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all (15 ns of reset and handshake
+before the first access, 20 ns more than the PWL deck).
+
+## Deck split: figures before and after
+
+The read and write benches were rerun at tt after the split (runs split.read and split.write, the
+same command as the runs before it). Every measure printed, the scorer's figures and the sampled
+files are identical to the runs of the generated decks before the split (revtencell.sim.read and
+revtencell.sim.write):
+
+| bench | point | figure | before and after |
+|---|---|---|---|
+| read | tt 0.9 V -40 C | t_access_ns, split_mv, t_split50_ns | 5.36453 ns, 840.264 mV, 0.45468 ns |
+| read | tt 0.9 V 85 C | t_access_ns, split_mv, t_split50_ns | 5.29839 ns, 740.889 mV, 0.504533 ns |
+| write | tt 0.9 V 27 C | t_write_ns, line_rise_mv, vt_rise_mv | 0.737976 ns, 3.1744 mV, 3.97253 mV |
