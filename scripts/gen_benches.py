@@ -14,8 +14,8 @@ Timing (architecture, slots): an access is eight 5 ns slots. Access k starts at 
   write: slot 0 PCH_N = 0 | slot 1 AE | slot 2 AE, WLE, CSLE | slot 3 AE | slots 4-7 PCH_N = 0
 Address and data change at the start of slot 0 and are held through slot 7.
 T0 = 7.5 ns puts every slot's middle on the 5 ns grid (t = 10 ns + 5 ns * n), where the benches
-sample the array and the outputs. The sequencer's reset and handshake move the pattern bench's T0 to
-22.5 ns, still on that grid.
+sample the array and the outputs. The sequencer's reset, handshake and output lag move the pattern
+bench's T0 to 27.5 ns, still on that grid.
 """
 import json
 import sys

@@ -92,7 +92,7 @@ samples, with the other helpers' runs on the machine:
 | run | corner | bit_errors | half_select_upsets | hold_margin_mv | q_margin_mv | time points | analysis time | CPU time |
 |---|---|---|---|---|---|---|---|---|
 | revtencell.sim.pattern | tt 0.9 V 27 C | 0 | 0 | 773.4 | 450 | 11,050 | 1,336 s | 1,390 s |
-| pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,584 s |
+| pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,585 s |
 
 The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all (15 ns of reset and handshake
 before the first access, 20 ns more than the PWL deck).
