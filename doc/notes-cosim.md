@@ -69,7 +69,10 @@ unchanged.
 ## Step counts
 
 Short deck: the first six accesses of the pattern (four background reads, two writes), tt 0.9 V
-27 C, extracted array, one thread, ngspice `rusage`:
+27 C, extracted array, one thread, ngspice `rusage`. `python3 scripts/gen_benches.py --trial
+build/cosim-trial 6` writes the short deck in both versions (short_cosim.sp, short_pwl.sp); they ran
+through `signoff sim` from a scratch configuration under build/ that lists them as benches, so CI
+does not run them.
 
 | run | drivers | max step | time points | iterations | analysis time |
 |---|---|---|---|---|---|
@@ -109,3 +112,10 @@ revtencell.sim.write):
 | read | tt 0.9 V -40 C | t_access_ns, split_mv, t_split50_ns | 5.36453 ns, 840.264 mV, 0.45468 ns |
 | read | tt 0.9 V 85 C | t_access_ns, split_mv, t_split50_ns | 5.29839 ns, 740.889 mV, 0.504533 ns |
 | write | tt 0.9 V 27 C | t_write_ns, line_rise_mv, vt_rise_mv | 0.737976 ns, 3.1744 mV, 3.97253 mV |
+
+The leak bench was rerun at its row's point, ff 1.32 V 85 C, after the split (split.leak) and with
+the generated deck from before it (old.leak, run from a scratch copy). In leak and power the output
+loads now come before the macro in the deck, so the matrix is ordered differently. Every figure
+printed agrees to its six digits (leak_na_per_bit 5.91518, array 675.607 nA, colpre 311.375 nA),
+except leak_residual_na, which is 0 before and 9.1e-13 nA after. The sampled nodes agree within
+2.2e-15 V, and hold_upsets is 0 in both.
