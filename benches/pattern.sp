@@ -36,13 +36,18 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 * With any XSPICE device ngspice lowers trtol from its default 7 to 1, which doubled the time points
 * of this deck. xtrtol keeps the default, as in the PWL decks.
 set xtrtol=7
-save $samples
+save $samples v(pch_n) v(wle) v(csle) v(ae) v(sae) v(a0) v(d0)
 run
 rusage tranpoints traniter trantime
-* Resample on the 5 ns grid (every slot's middle) and write the samples for the scorer.
-linearize $samples
 set wr_singlescale
 set wr_vecnames
+
+* WAVEFORMS FOR THE DATASHEET
+wrdata pattern_wave.dat v(pch_n) v(wle) v(csle) v(ae) v(sae) v(a0) v(d0) v(q0)
+
+* SAMPLES FOR THE SCORER
+* Resampled on the 5 ns grid, every slot's middle.
+linearize $samples
 wrdata pattern.dat $samples
 quit
 .endc

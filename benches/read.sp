@@ -57,9 +57,10 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran sp2_3 PARAM='dlb2_3-dl2_3'
 .meas tran t_access_ns PARAM='1e9*max(max(max(max(max(max(max(ta1_0,ta1_1),ta1_2),ta1_3),ta2_0),ta2_1),ta2_2),ta2_3)'
 .meas tran split_mv PARAM='1e3*min(min(min(min(min(min(min(sp1_0,sp1_1),sp1_2),sp1_3),sp2_0),sp2_1),sp2_2),sp2_3)'
-* When DLB of bit 0 in the read-1 has fallen 50 mV below DL's precharge level (five times the
-* 10 mV offset-sigma target): the split is then 50 mV, as DL stays at VDD.
-.meas tran t_split50 TRIG v(xdut.wl0) VAL='0.5*vdd' RISE=1 TD={t_acc1} TARG v(xdut.xb0.dlb) VAL='vdd-0.05' FALL=1 TD={t_acc1}
+* WL 50% to a 50 mV split of bit 0 in the read-1 (five times the 10 mV offset-sigma target).
+* The split is taken between the lines, because DL sits about 20 mV above VDD after the precharge.
+Bsplit split0 0 V=v(xdut.xb0.dl)-v(xdut.xb0.dlb)
+.meas tran t_split50 TRIG v(xdut.wl0) VAL='0.5*vdd' RISE=1 TD={t_acc1} TARG v(split0) VAL=0.05 RISE=1 TD={t_acc1}
 .meas tran t_split50_ns PARAM='1e9*t_split50'
 
 * ANALYSIS
@@ -69,9 +70,14 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 
 .control
 run
-linearize $samples
 set wr_singlescale
 set wr_vecnames
+
+* WAVEFORMS FOR THE DATASHEET
+wrdata read_wave.dat v(wle) v(xdut.wl0) v(xdut.xb0.dl) v(xdut.xb0.dlb) v(sae) v(q0)
+
+* SAMPLES FOR THE SCORER
+linearize $samples
 wrdata read.dat $samples
 quit
 .endc

@@ -76,15 +76,23 @@ def read_columns(path, names):
     return out
 
 
-def waves_plot(path, traces, out, title):
+def waves_plot(path, traces, out, title, window=None, vdd=0.9):
     columns = read_columns(path, ["time"] + [t for t, _ in traces])
     t = columns["time"] * 1e9
+    if window:
+        keep = (t >= window[0]) & (t <= window[1])
+        if keep.sum() < 10:
+            raise PlotError(f"{path}: fewer than 10 points between {window[0]} and {window[1]} ns")
+        t = t[keep]
+        columns = {name: values[keep] for name, values in columns.items()}
     fig, axes = plt.subplots(len(traces), 1, sharex=True, figsize=(6, 0.65 * len(traces) + 0.9), dpi=100)
+    top = vdd
     for ax, (name, label) in zip(axes, traces):
         ax.plot(t, columns[name], linewidth=1)
         ax.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        ax.set_ylim(-0.1 * top, 1.1 * top)
+        ax.set_yticks([0, top])
         ax.tick_params(labelsize=7)
-        ax.set_yticks([])
         for side in ("top", "right"):
             ax.spines[side].set_visible(False)
     axes[0].set_title(title, fontsize=9)
@@ -100,6 +108,8 @@ def main(argv=None):
     parser.add_argument("source", help="signoff spec folder (margins) or a wrdata file")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--title", default="")
+    parser.add_argument("--vdd", type=float, default=0.9)
+    parser.add_argument("--window", nargs=2, type=float, metavar=("FROM_NS", "TO_NS"))
     args = parser.parse_args(argv)
     out = Path(args.out)
     try:
@@ -110,12 +120,12 @@ def main(argv=None):
         elif args.what == "read":
             waves_plot(args.source, [("v(wle)", "WLE"), ("v(xdut.wl0)", "WL0"), ("v(xdut.xb0.dl)", "DL"),
                                      ("v(xdut.xb0.dlb)", "DLB"), ("v(sae)", "SAE"), ("v(q0)", "Q0")],
-                       out / "read_ss.png", args.title)
+                       out / "read_ss.png", args.title, args.window, args.vdd)
         else:
             waves_plot(args.source, [("v(pch_n)", "PCH_N"), ("v(wle)", "WLE"), ("v(ae)", "AE"),
                                      ("v(csle)", "CSLE"), ("v(sae)", "SAE"), ("v(a0)", "A0"),
                                      ("v(d0)", "D0"), ("v(q0)", "Q0")],
-                       out / "timing.png", args.title)
+                       out / "timing.png", args.title, args.window, args.vdd)
     except PlotError as err:
         print(f"plots: {err}", file=sys.stderr)
         return 1
