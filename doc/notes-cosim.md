@@ -96,9 +96,17 @@ samples, with the other helpers' runs on the machine:
 |---|---|---|---|---|---|---|---|---|
 | revtencell.sim.pattern | tt 0.9 V 27 C | 0 | 0 | 773.4 | 450 | 11,050 | 1,336 s | 1,390 s |
 | pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,585 s |
+| pattern_old (PWL deck before this change) | tt 0.9 V 27 C | 0 | 0 | 773.39 | 450 | 10,826 | 1,399 s | 1,468 s |
 
-The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all (15 ns of reset and handshake
-before the first access, 20 ns more than the PWL deck).
+pattern_old is the generated PWL deck of commit 01169b8, run from a scratch copy beside the tt run
+under the same load. Through the sequencer the tt run has 2% more time points and 5% more Newton
+iterations, and took 5% less CPU time, which is within the spread of runs on this shared machine.
+So the pattern bench costs about what it did: about 23 minutes a run here with the machine busy
+(CI-2 gave 1,245 s at tt). The hold and Q margins at tt moved by 0.01 mV and 0 mV against the PWL
+deck. ss and fs were not run.
+
+The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all: 20 ns more than the PWL deck,
+for the reset, the handshake and the sequencer's one-period output lag.
 
 ## Deck split: figures before and after
 
