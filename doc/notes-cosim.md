@@ -89,7 +89,7 @@ trial6.short_cosim and trial3.short_pwl scored 0 bit errors and 0 upsets, hold m
 
 ## Whole pattern bench
 
-Both runs simulate the extracted array inside the schematic periphery, one thread, no mismatch
+Every run simulates the extracted array inside the schematic periphery, one thread, no mismatch
 samples, with the other helpers' runs on the machine:
 
 | run | corner | bit_errors | half_select_upsets | hold_margin_mv | q_margin_mv | time points | analysis time | CPU time |
@@ -111,7 +111,7 @@ for the reset, the handshake and the sequencer's one-period output lag.
 ## Deck split: figures before and after
 
 The read and write benches were rerun at tt after the split (runs split.read and split.write, the
-same command as the runs before it). Every measure printed, the scorer's figures and the sampled
+same command as the runs before it, on one core). Every measure printed, the scorer's figures and the sampled
 files are identical to the runs of the generated decks before the split (revtencell.sim.read and
 revtencell.sim.write):
 
