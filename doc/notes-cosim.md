@@ -111,9 +111,9 @@ for the reset, the handshake and the sequencer's one-period output lag.
 ## Deck split: figures before and after
 
 The read and write benches were rerun at tt after the split (runs split.read and split.write, the
-same command as the runs before it, on one core). Every measure printed, the scorer's figures and the sampled
-files are identical to the runs of the generated decks before the split (revtencell.sim.read and
-revtencell.sim.write):
+same command as the runs before it, on one core). Every measure printed, the scorer's figures and
+the sampled files are identical to the runs of the generated decks before the split
+(revtencell.sim.read and revtencell.sim.write):
 
 | bench | point | figure | before and after |
 |---|---|---|---|
