@@ -127,3 +127,10 @@ loads now come before the macro in the deck, so the matrix is ordered differentl
 printed agrees to its six digits (leak_na_per_bit 5.91518, array 675.607 nA, colpre 311.375 nA),
 except leak_residual_na, which is 0 before and 9.1e-13 nA after. The sampled nodes agree within
 2.2e-15 V, and hold_upsets is 0 in both.
+
+The power bench was rerun the same way at its row's point, tt 1.2 V 27 C (split.power against
+old.power). power_uw is 80.6563 uW after the split and 80.6568 uW before, power_cb_uw 57.772 against
+57.746 uW, and the energies of a checkerboard write, an all-opposite write and a read are 3.6707,
+5.5358 and 0.9330 pJ in both. The largest change of any block's energy is 0.2% (sa in the
+all-opposite writes). The change comes from the new order of the deck, as in leak. Both runs score 0
+bit errors and 0 upsets.
