@@ -89,23 +89,31 @@ trial6.short_cosim and trial3.short_pwl scored 0 bit errors and 0 upsets, hold m
 
 ## Whole pattern bench
 
-Both runs simulate the extracted array inside the schematic periphery, one thread, no mismatch
+Every run simulates the extracted array inside the schematic periphery, one thread, no mismatch
 samples, with the other helpers' runs on the machine:
 
 | run | corner | bit_errors | half_select_upsets | hold_margin_mv | q_margin_mv | time points | analysis time | CPU time |
 |---|---|---|---|---|---|---|---|---|
 | revtencell.sim.pattern | tt 0.9 V 27 C | 0 | 0 | 773.4 | 450 | 11,050 | 1,336 s | 1,390 s |
 | pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,585 s |
+| pattern_old (PWL deck before this change) | tt 0.9 V 27 C | 0 | 0 | 773.39 | 450 | 10,826 | 1,399 s | 1,468 s |
 
-The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all (15 ns of reset and handshake
-before the first access, 20 ns more than the PWL deck).
+pattern_old is the generated PWL deck of commit 01169b8, run from a scratch copy beside the tt run
+under the same load. Through the sequencer the tt run has 2% more time points and 5% more Newton
+iterations, and took 5% less CPU time, which is within the spread of runs on this shared machine.
+So the pattern bench costs about what it did: about 23 minutes a run here with the machine busy
+(CI-2 gave 1,245 s at tt). The hold and Q margins at tt moved by 0.01 mV and 0 mV against the PWL
+deck. ss and fs were not run.
+
+The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all: 20 ns more than the PWL deck,
+for the reset, the handshake and the sequencer's one-period output lag.
 
 ## Deck split: figures before and after
 
 The read and write benches were rerun at tt after the split (runs split.read and split.write, the
-same command as the runs before it). Every measure printed, the scorer's figures and the sampled
-files are identical to the runs of the generated decks before the split (revtencell.sim.read and
-revtencell.sim.write):
+same command as the runs before it, on one core). Every measure printed, the scorer's figures and
+the sampled files are identical to the runs of the generated decks before the split
+(revtencell.sim.read and revtencell.sim.write):
 
 | bench | point | figure | before and after |
 |---|---|---|---|
@@ -119,3 +127,10 @@ loads now come before the macro in the deck, so the matrix is ordered differentl
 printed agrees to its six digits (leak_na_per_bit 5.91518, array 675.607 nA, colpre 311.375 nA),
 except leak_residual_na, which is 0 before and 9.1e-13 nA after. The sampled nodes agree within
 2.2e-15 V, and hold_upsets is 0 in both.
+
+The power bench was rerun the same way at its row's point, tt 1.2 V 27 C (split.power against
+old.power). power_uw is 80.6563 uW after the split and 80.6568 uW before, power_cb_uw 57.772 against
+57.746 uW, and the energies of a checkerboard write, an all-opposite write and a read are 3.6707,
+5.5358 and 0.9330 pJ in both. The largest change of any block's energy is 0.2% (sa in the
+all-opposite writes). The change comes from the new order of the deck, as in leak. Both runs score 0
+bit errors and 0 upsets.
