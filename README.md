@@ -130,7 +130,7 @@ The corner crossings outside CI: `make crossings` (writes doc/crossings.md).
 ## Real-number model
 
 model/revtencell_model.sv models the macro with real values, with the macro's ports and nine
-parameters that block runs give at each corner (doc/notes-model.md). The command bench `model`
+parameters that block runs give at each corner (doc/design-notes.md, third release). The command bench `model`
 (scripts/model.py) measures them, runs the model in Icarus through the sequencer (a timed read and
 the march patterns, model/read_tb.sv and model/march_tb.sv) and simulates the extracted macro's
 read to compare. It serves the rows model_access_agreement and model_march and the project's own

@@ -687,3 +687,366 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
   `signoff sim crossings/crossings.toml blk_wrdrv --corner ss --at vdd=1.32` gave 0.0016 nA, met,
   with t_dl 0.289 ns and the cell written in 0.327 ns (schematic). doc/crossings.md is generated
   and still shows the first run.
+
+### Real-number model and its bench
+
+The model (model/revtencell_model.sv) is SystemVerilog with real values and the macro's ports. It
+keeps the 16 by 16 cells in their physical places (row A[5:2], column 4 b + A[1:0]) and times an
+access from nine parameters, which the model bench measures at the corner of its run.
+
+- WL rises T_WL after WLE (50% to 50%) and CSL rises T_CSL after CSLE.
+- The read stack starts to conduct T_ON after WL 50%, because MN6 turns on late in the WL edge.
+- The low data line then falls at I_READ / C_BL. Below V_KNEE the stack is in its linear region,
+  so its current falls in proportion to the line. Precharge (PCH_N = 0) puts both lines at VDD.
+- At the rise of SAE the split is sampled. The sense amplifier returns the stored word T_SA later
+  if the split is at least 50 mV (five sigmas of the specification's 10 mV offset, the same at
+  every corner), else X.
+- A selected cell flips to D once WL and CSL have both been high for T_WRITE, and to X if AE is
+  low. Column-half-selected cells (CSL high, WL low) and row-half-selected cells (WL high, CSL
+  low) keep their data.
+- Q is X until the first read, and a word never written reads X.
+
+The defaults are the tt figures below, so the model reads back what the sequencer writes.
+
+#### The model bench
+
+`model` is a command bench (scripts/model.py). At the run's corner it writes its own decks into
+$SIGNOFF_DIR, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted array, the schematic
+leaves and the kit cells that it lists in `cell`) and runs each deck on one thread.
+
+| deck | circuit | parameters |
+|---|---|---|
+| column | the extracted array, 16 row drivers on one WLE (row 0 selected), bit slice 0 with column 3 selected, a read of 1 with WL high for 10 ns | T_WL (WLE to WL 50%), I_READ, C_BL, T_ON, V_KNEE (revmeas.model) |
+| write | the write driver's block circuit: wrdrv, colmux, colpre, coldrv and a schematic column of 16 cells, writes of 1 and 0 | T_WRITE (later of WL and CSL 50% to the node at 90%, worse write), T_CSL |
+| sense | the sense amplifier behind the colmux, three strobes with the model's own split | T_SA (SAE to Q 50%, worse of the two timed reads), wrong Q values must be 0 |
+| macro | the whole macro as benches/read.sp types it: complement read, timed read-1 of (0, 3), read-0 of (15, 3) | read access (WL 50% to Q 50%), split at SAE 50%, WL 50% to a 50 mV split at DL/DLB, worst of four bits and two reads |
+
+I_READ and C_BL come from the window in which the split at DL/DLB grows from 50 to 150 mV:
+I_READ is the stack's charge over the window's duration and C_BL the charge over 100 mV. T_ON is
+the time from WL 50% to half of I_READ, and V_KNEE twice the low line once the current has fallen
+back to half. The model first runs with a provisional T_SA to find its split, the sense deck is
+run at that split, and the model runs again (model/read_tb.sv, the same three reads through the
+sequencer) and then marches (model/march_tb.sv). The march is March C- with words 0000 and 1111
+and then a checkerboard march (physical (row + column) mod 2 through the interleaved mapping, and
+its inverse) over all 64 words, every access through rtl/revtencell_seq.sv at 200 MHz with a
+request whenever ready is high. Every read bit that is not the expected one, X included, counts
+in march_errors.
+
+The bench prints access_error_pct, split_error_pct and t50_error_pct (|model - macro| / macro),
+march_errors, both sides' figures and the parameters. A deck that stops, a measure that fails,
+a missing printed figure or a read that returns the wrong word ends the command with exit 1.
+
+#### Results
+
+Model bench, one run at each corner with VDD = 0.9 V (the rows' `at`), extracted array inside the
+schematic periphery. signoff labels these rows "on the schematic", as for the other whole-macro
+rows.
+
+| corner | read access, model / macro (ns) | error | split at SAE, model / macro (mV) | error | WL 50% to 50 mV split, model / macro (ns) | error | march_errors |
+|---|---|---|---|---|---|---|---|
+| tt 27 C | 5.317 / 5.326 | 0.17% | 815.7 / 795.0 | 2.60% | 0.356 / 0.371 | 4.12% | 0 |
+| ss -40 C | 5.571 / 5.573 | 0.03% | 706.3 / 694.1 | 1.77% | 0.463 / 0.483 | 4.07% | 0 |
+| ff 85 C | 5.199 / 5.205 | 0.11% | 839.1 / 812.2 | 3.32% | 0.291 / 0.297 | 1.86% | 0 |
+| sf -40 C | 5.333 / 5.346 | 0.24% | 820.1 / 795.1 | 3.14% | 0.368 / 0.381 | 3.47% | 0 |
+| fs 85 C | 5.317 / 5.321 | 0.08% | 803.4 / 782.7 | 2.64% | 0.342 / 0.364 | 5.99% | 0 |
+
+| corner | T_WL (ns) | T_ON (ns) | I_READ (uA) | C_BL (fF) | V_KNEE (mV) | T_SA (ns) | T_CSL (ns) | T_WRITE (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.409 | 0.113 | 5.87 | 28.5 | 251 | 0.726 | 0.320 | 0.499 |
+| ss | 0.562 | 0.162 | 4.82 | 29.2 | 197 | 1.133 | 0.437 | 0.686 |
+| ff | 0.314 | 0.078 | 6.68 | 28.3 | 307 | 0.513 | 0.249 | 0.382 |
+| sf | 0.447 | 0.121 | 5.73 | 28.4 | 212 | 0.780 | 0.345 | 0.568 |
+| fs | 0.393 | 0.102 | 5.91 | 28.7 | 289 | 0.710 | 0.313 | 0.478 |
+
+Read access agrees within 0.3% at every corner because it is mostly slot timing (5 ns less
+T_WL plus T_SA), as design review D23 says. The split and the 50 mV time are the figures that
+test the bitline. One run takes 4.0 to 5.1 minutes on one core, measured with other simulations
+on the machine: 5.1 minutes at ss (signoff sim, wall time), and at tt, ff, sf and fs column
+52-70 s, write 10-13 s, sense 1-3 s, the macro and Icarus 171-193 s.
+
+#### Design failures
+
+- **A bitline falling at one slope to ground.** The first read bench run of this strand (read,
+  tt at -40 and 85 C, extracted array) left the low line at 57 to 153 mV at SAE (split 840 and
+  741 mV). A line that falls at I_READ / C_BL until it reaches ground would give 900 mV, 7% and
+  21% high. Cause: below about 0.25 V MN6 leaves saturation and the stack current falls with
+  the line (a first, hand-written form of the column deck at tt: 5.8 uA with the line above
+  0.6 V, 4.6 uA at 0.22 V, 2.6 uA at 0.1 V). Fix: the knee V_KNEE, measured where the current has
+  fallen to half.
+- **C_BL taken where the column mux is slow.** The first bench measured C_BL over a split of
+  100 to 300 mV. At ss it gave 39.9 fF against 30.6 at tt, and the model's split at SAE was
+  495 mV against the macro's 694 mV, 28.7% (model bench, ss, row model_split_agreement missed;
+  t50 10.4%). Cause: at ss -40 C the colmux transmission gate weakens while DLB passes mid-rail,
+  so DLB lags the bitline. The split at DL/DLB grew at 0.16 V/ns from 4.5 to 5.0 ns, at 0.05 to
+  0.09 V/ns from 5.5 to 6.5 ns with the stack current still 4.2 to 4.6 uA, and at 0.3 V/ns from 7
+  to 8 ns. Fix: the window is now 50 to 150 mV, before the slow stretch, which gives 29.2 fF at
+  ss and 28.3 to 29.2 fF at every corner.
+- **Onset from the WL edge.** The first model ramped the stack current from WL 50% to WL 90% of
+  a linear edge of the row driver's 10-90% time, a delay of a quarter of that time (0.094 ns at
+  ss). The column deck shows half the current 0.162 ns after WL 50% at ss and 0.078 ns at ff, so
+  MN6 needs more of the WL edge at the slow corner. Fix: T_ON is measured in the column deck, and
+  the edge time is only printed.
+- **C_BL ten times too large still reads.** D23 asks for a test in which a C_BL ten times too
+  large gives X. It does not at 0.9 V: with the ss parameters (the smallest split) a tenth of
+  the slope leaves 70.5 mV at SAE, above the 50 mV bound, and the other corners leave more. The
+  macro agrees, because its 50 mV split comes 0.48 ns after WL 50% at ss and SAE comes 4.4 ns
+  after it. tests/test_model.py keeps that known answer (70.5 mV, march_errors 0) and shows X
+  at twenty times (35 mV, every read bit an error). Against the macro, a C_BL ten times too
+  large would give a split error near 90% at ss (70.5 against 694 mV), so the agreement rows
+  catch it where the bound does not.
+
+Icarus 13 notes: it takes no `iff` in event controls and no `automatic` variable inside a fork
+(an automatic task started with fork ... join_none serves), and `cell` and `edge` are keywords.
+
+#### Planted fault rowdrv_wl_pmos_long
+
+The patch draws the row driver's WL PMOS MP4 2 um long in place of 0.2 um. blk_rowdrv (signoff
+sim on a patched copy, schematic, all five corners) then gives WLE to WL 1.045 ns (ff) to
+2.615 ns (ss) against the 1.0 ns budget, and the clean leaf gives 0.136 to 0.515 ns (same
+command): row blk_rowdrv_wle_wl fails at every corner. signoff's own fault run of the patched
+copy found the same 2.61469 ns at ss.
+
+The model bench on the patched copy at tt:
+
+| figure | clean | patched |
+|---|---|---|
+| T_WL | 0.409 ns | 2.494 ns |
+| WL 10-90% | 0.313 ns | 2.455 ns |
+| T_ON | 0.113 ns | 0.413 ns |
+| I_READ (WL still rising in the window) | 5.87 uA | 4.00 uA |
+| split at SAE, model / macro | 815.7 / 795.0 mV | 295.2 / 305.0 mV |
+| read access (WL 50% to Q), model / macro | 5.317 / 5.326 ns | 3.230 / 3.233 ns |
+| WL 50% to 50 mV split, model / macro | 0.356 / 0.371 ns | 0.765 / 0.741 ns |
+| march_errors | 0 | 0 |
+
+The model follows the macro with the fault (errors 0.08%, 3.2% and 3.3%). Read access is taken
+from WL 50%, so a late WL shortens it, and the loss shows in the split, which is 295 mV and
+still far above the bound.
+
+### The sequencer in the pattern bench (d_cosim)
+
+#### Design
+
+The pattern bench no longer drives the macro from PWL sources. The access sequencer
+(rtl/revtencell_seq.sv) runs inside ngspice: Icarus compiles it with a thin wrapper
+(benches/cosim/seq_vec.sv, one 14-bit input and one 17-bit output vector) into
+build/cosim/seq_vec.vvp, and a d_cosim instance with simulation="ivlng" runs it. Each control,
+address and data output of the sequencer goes through a DAC bridge into the same kit buffer as in
+the PWL decks (buf_8 on PCH_N, buf_4 on the enables, buf_2 on A and D).
+
+The bench feeds the sequencer from a d_source vector file (benches/generated/pattern.vec): clk,
+rst_n, req, we, addr and wdata, one line each half period. The clock is digital only, so its edges
+set no analog time points. scripts/gen_benches.py writes the vectors, the expectations and the
+sample times from the same timing:
+
+| item | value |
+|---|---|
+| clk | rising edges at 2.5 ns + 5 ns n, one slot a period |
+| rst_n | low from time 0 with every other input low, released at 5 ns |
+| latency after release | 2 edges (synchroniser) + 1 edge (ready rises), so the first request is taken at edge 4 (22.5 ns) |
+| requests | access k is offered only for the half periods around edge 4 + 8k, so a request that is not taken is lost and the pattern fails |
+| d_cosim output delay | 4.8 ns |
+| DAC bridge edges | 500 ps, so the middle of each ramp falls where the PWL decks have theirs (slot start + 50 ps) |
+| slot 0 of access 0, as the macro sees it | 27.5 ns (one period after the edge that takes the request) |
+| sample times | 25 ns (before the first access) and 37.5 ns into every access, on the 5 ns grid |
+
+tests/test_stimulus.py runs the committed vectors through the sequencer in Icarus alone and checks
+every access's eight slots against the slot table that the expectations assume (controls, A, D).
+The same check fails when the requests are moved one edge earlier, because the first request then
+meets ready still low.
+
+The scorer's checks are unchanged: the initial map before the first access, every access scored,
+and Q not scored before the first read.
+
+#### Deck split
+
+Every whole-macro deck (pattern, read, write, leak, power) is now a hand-written deck with title,
+includes, supplies, loads, measures, options and analysis. It includes benches/generated/BENCH.inc,
+whose first line says it is generated by scripts/gen_benches.py. The generated part holds the timing
+parameters (t_stop, slot, t_acc0 ... for the measures), the drivers, the 512 initial conditions and
+the sampled nodes as the control variable $samples. In leak and power it also holds the macro with
+its supply split into ammeters, since that copy is derived from the committed netlists. `make
+benches` compares every generated file and the expectations with fresh ones.
+
+signoff inlines the included part into its run deck and replaces $ROOT in the d_source and d_cosim
+paths (it links the vvp file into the run folder), so the decks run from their run folders
+unchanged.
+
+#### Design failures
+
+- d_cosim with a 10 ps output delay (first try, 100 ps bridges). The sequencer's outputs nearly
+  always fell behind the accepted analog step, so d_cosim cut the step back with a breakpoint in the
+  past. Icarus had by then advanced past a clock edge, and the Icarus shim printed "Error: time
+  reversal" 16 times in the short deck. signoff voids a run on any ngspice error. The cut-backs also
+  doubled the time points (3,670 against 1,793). Fix: an output delay longer than the deck's
+  largest step (4.8 ns against a 2.5 ns maximum step), so an output is always in the future of the
+  step that produced it. Delays of 100 and 300 ps still gave time reversals.
+- With the longer delay the first change of the sequencer's outputs stopped the macro with
+  'timestep too small' (trouble at a read-stack node, xr3c5_y2) when the bridges ramped in 100 ps or
+  250 ps. The same run with 500 ps and 1 ns bridges went through, and a small circuit of the same
+  bridges and kit buffers ran at 100 ps. The cause inside the DAC bridge was not found. Fix: 500 ps
+  bridge ramps, centred by the output delay where the PWL ramps are. The kit buffers sharpen the
+  edges in both cases. This departs from the 100 ps edges asked for.
+- With any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for
+  xspice 'A' devices"), which doubled the time points (3,581 against 1,809). Fix: `set xtrtol=7` in
+  the pattern deck, which keeps the PWL decks' time-step control.
+
+#### Step counts
+
+Short deck: the first six accesses of the pattern (four background reads, two writes), tt 0.9 V
+27 C, extracted array, one thread, ngspice `rusage`. `python3 scripts/gen_benches.py --trial
+build/cosim-trial 6` writes the short deck in both versions (short_cosim.sp, short_pwl.sp); they ran
+through `signoff sim` from a scratch configuration under build/ that lists them as benches, so CI
+does not run them.
+
+| run | drivers | max step | time points | iterations | analysis time |
+|---|---|---|---|---|---|
+| trial.short_pwl | PWL, 100 ps | none | 1,793 | 6,751 | 177.5 s |
+| trial3.short_pwl | PWL, 100 ps | 2.5 ns | 1,809 | 6,794 | 199.8 s |
+| trial.short_cosim | d_cosim, 10 ps delay, 100 ps bridges | none | 3,670 | 12,424 | 334.2 s (time reversals) |
+| trial4.short_cosim | d_cosim, 4.8 ns delay, 500 ps bridges, trtol 1 | 2.5 ns | 3,581 | 12,399 | 410.5 s |
+| trial6.short_cosim | the same with xtrtol 7 (the committed deck) | 2.5 ns | 1,848 | 7,190 | 206.3 s |
+
+The clock's 107 edges in that deck add no time points of their own. The committed deck has 2% more
+time points than the PWL deck with the same maximum step and 3% more than the PWL deck before. Both
+trial6.short_cosim and trial3.short_pwl scored 0 bit errors and 0 upsets, hold margin 773.81 and
+773.80 mV, Q margin 450 mV, and their sampled storage nodes agree within 0.01 uV at every check.
+
+#### Whole pattern bench
+
+Every run simulates the extracted array inside the schematic periphery, one thread, no mismatch
+samples, with the other helpers' runs on the machine:
+
+| run | corner | bit_errors | half_select_upsets | hold_margin_mv | q_margin_mv | time points | analysis time | CPU time |
+|---|---|---|---|---|---|---|---|---|
+| revtencell.sim.pattern | tt 0.9 V 27 C | 0 | 0 | 773.4 | 450 | 11,050 | 1,336 s | 1,390 s |
+| pattern_ff | ff 1.32 V 85 C | 0 | 0 | 1,108.8 | 660.0 | 12,209 | 1,533 s | 1,585 s |
+| pattern_old (PWL deck before this change) | tt 0.9 V 27 C | 0 | 0 | 773.39 | 450 | 10,826 | 1,399 s | 1,468 s |
+
+pattern_old is the generated PWL deck of commit 01169b8, run from a scratch copy beside the tt run
+under the same load. Through the sequencer the tt run has 2% more time points and 5% more Newton
+iterations, and took 5% less CPU time, which is within the spread of runs on this shared machine.
+So the pattern bench costs about what it did: about 23 minutes a run here with the machine busy
+(CI-2 gave 1,245 s at tt). The hold and Q margins at tt moved by 0.01 mV and 0 mV against the PWL
+deck. ss and fs were not run.
+
+The pattern bench is now 36 accesses from 27.5 ns, 1,467.5 ns in all: 20 ns more than the PWL deck,
+for the reset, the handshake and the sequencer's one-period output lag.
+
+#### Deck split: figures before and after
+
+The read and write benches were rerun at tt after the split (runs split.read and split.write, the
+same command as the runs before it, on one core). Every measure printed, the scorer's figures and
+the sampled files are identical to the runs of the generated decks before the split
+(revtencell.sim.read and revtencell.sim.write):
+
+| bench | point | figure | before and after |
+|---|---|---|---|
+| read | tt 0.9 V -40 C | t_access_ns, split_mv, t_split50_ns | 5.36453 ns, 840.264 mV, 0.45468 ns |
+| read | tt 0.9 V 85 C | t_access_ns, split_mv, t_split50_ns | 5.29839 ns, 740.889 mV, 0.504533 ns |
+| write | tt 0.9 V 27 C | t_write_ns, line_rise_mv, vt_rise_mv | 0.737976 ns, 3.1744 mV, 3.97253 mV |
+
+The leak bench was rerun at its row's point, ff 1.32 V 85 C, after the split (split.leak) and with
+the generated deck from before it (old.leak, run from a scratch copy). In leak and power the output
+loads now come before the macro in the deck, so the matrix is ordered differently. Every figure
+printed agrees to its six digits (leak_na_per_bit 5.91518, array 675.607 nA, colpre 311.375 nA),
+except leak_residual_na, which is 0 before and 9.1e-13 nA after. The sampled nodes agree within
+2.2e-15 V, and hold_upsets is 0 in both.
+
+The power bench was rerun the same way at its row's point, tt 1.2 V 27 C (split.power against
+old.power). power_uw is 80.6563 uW after the split and 80.6568 uW before, power_cb_uw 57.772 against
+57.746 uW, and the energies of a checkerboard write, an all-opposite write and a read are 3.6707,
+5.5358 and 0.9330 pJ in both. The largest change of any block's energy is 0.2% (sa in the
+all-opposite writes). The change comes from the new order of the deck, as in leak. Both runs score 0
+bit errors and 0 upsets.
+
+### The sequencer through the OpenROAD flow
+
+The access sequencer (rtl/revtencell_seq.sv) is placed and routed with sg13g2_stdcell by the kit's
+stock OpenROAD flow (ORFS, platform ihp-sg13g2). One script, flow/seq_flow.py, runs the flow from
+Verilog to the routed GDS in a work folder outside the sources (build/flow by hand, the run's own
+folder under signoff) and prints the figures of the bench seq_flow. The flow's `make lvs` is not
+used, because it fails as installed.
+
+#### Datasheet paragraph
+
+The sequencer is 111 cells (24 registers) and 2,126 um2 of standard cells, routed in a 140 by
+140 um block whose 100 um core is set by the platform's power ring. At a 5 ns clock with a 5%
+derate (early and late), its worst setup slack is 0.445 ns at the slow corner (1.069 ns at fast)
+and its worst hold slack 0.103 ns at the fast corner (0.120 ns at slow), with no routing
+violation. Every control, address and data edge reaches its pin at most 1.05 ns after the clock
+edge at the slow corner (A[5] is the latest), inside the 1.5 ns that the macro's slots allow. The
+figures are the flow's own timing after its OpenRCX extraction of the routed layout (bench
+seq_flow, no corners, `signoff sim signoff/revtencell.toml seq_flow --corner tt`).
+
+#### Constraints
+
+The clock is 200 MHz on clk (flow/revtencell_seq.sdc). Budgets count from the clock at the
+block's clk port, since the macro itself is not clocked and a control edge is only as exact as its
+arrival at the macro's pin.
+
+| ports | direction | delay max / min | drive or load | reason |
+|---|---|---|---|---|
+| req, we, addr[5:0], wdata[3:0] | in | 2.0 / 0.1 ns | sg13g2_buf_2 | the user's registers on the same clock, 40% of the slot outside |
+| ready, rvalid | out | 2.0 / 0.0 ns | 10 fF | 40% of the slot left to the user's logic |
+| A[5:0], D[3:0], PCH_N, WLE, CSLE, AE, SAE | out | 3.5 / 0.0 ns | 50 fF | every edge at the macro's pin within 1.5 ns of the clock edge |
+| rst_n | in | false path | sg13g2_buf_2 | asynchronous assertion, release through the two-register synchroniser |
+
+The 50 fF is our estimate of a macro control port (gates in all four bit slices and their wire),
+not an extracted figure. The derates are set_timing_derate -early 0.95 and -late 1.05 on cell and
+net delays alike.
+
+#### Flow settings
+
+- Corners: CORNERS = slow fast, with the platform's sg13g2_stdcell_slow_1p08V_125C and
+  sg13g2_stdcell_fast_1p32V_m40C Liberty, and HOLD_SLACK_MARGIN = 0.05 ns.
+- Clock tree: CTS_CLUSTER_SIZE = 8 and CTS_BUF_DISTANCE = 100, because the Liberty fanout limit
+  of 8 holds on the tree too. The tree is one root buffer and four leaf buffers for 24 registers.
+- Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 (flow/make_tracks.tcl), and a
+  global-route layer adjustment of 0.3 (flow/fastroute.tcl).
+- FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2, without decap cells.
+- OR_SEED = 42 and NUM_CORES = 2, so that CI can run the flow beside the simulations.
+- A hook after the final report (flow/corner_slack.tcl) writes reports/6_finish_corners.rpt, the
+  worst slack of each corner alone, because the final report gives only the worst of both. The
+  script requires the worse of the two corners to equal the flow's own metric
+  (finish__timing__setup__ws and __hold__ws in 6_report.json) to within 0.6 ps.
+
+The script fails if the flow stops, if any of its reports is missing or garbled, if the period
+or the derates that the flow wrote back into 6_final.sdc differ from 5 ns and 5%, or if the
+router's DRC report (5_route_drc.rpt) and its last iteration in 5_2_route.log disagree.
+
+#### Results
+
+| figure | slow (1.08 V 125 C) | fast (1.32 V -40 C) | worst |
+|---|---|---|---|
+| setup slack | 0.445 ns | 1.069 ns | 0.445 ns |
+| hold slack | 0.120 ns | 0.103 ns | 0.103 ns |
+| routing violations | - | - | 0 |
+
+| record | value |
+|---|---|
+| cells (no fill) | 111: 24 registers, 37 logic cells (one the tie-high of the synchroniser's first stage), 2 inverters, 5 clock buffers, 43 repair cells (13 input and 17 output buffers, 3 fanout buffers, 10 hold delay cells) |
+| standard-cell area | 2,126 um2 (23% of the core) |
+| block | 140 by 140 um, core 100 um |
+| flow run on 2 cores | 46 to 55 s wall, 56 to 65 s CPU (three runs, with the machine shared) |
+
+The figures are identical in every run (bench seq_flow through signoff, and by hand).
+
+The routed GDS was also run once through the kit's KLayout deck (run_drc.py --mp=2 --antenna
+--no_density, 72 s): no violation. The flow's own minimal deck (make drc) gave 15 markers, all of
+them density and fill rules over the whole block, which apply to a chip. The block gets no metal
+fill, because it is placed inside the macro.
+
+![Routed sequencer](seq_flow.png)
+
+The picture (doc/seq_flow.png) shows Activ, poly and Metal1 to Metal5 with the fill cells removed
+and the top-metal power ring hidden. It is drawn by `klayout -zz -r flow/plot.py` from
+build/flow after `python3 flow/seq_flow.py`.
+
+#### Notes on the flow
+
+- The first run met every row as it stands, so there was no design failure to record. The flow
+  found no problem in rtl/revtencell_seq.sv: all 24 registers of the RTL survive synthesis.
+- The trap of port budgets that follow the clock tree (SKIP_CTS_REPAIR_TIMING with the SDC read
+  again after the tree) does not bear here. The SDC has no budgets taken from the mean clock
+  arrival, and signoff does not time this block.
