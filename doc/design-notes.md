@@ -688,6 +688,33 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
   with t_dl 0.289 ns and the cell written in 0.327 ns (schematic). doc/crossings.md is generated
   and still shows the first run.
 
+### Access sequencer and its testbench
+
+The sequencer (rtl/revtencell_seq.sv) counts eight slots and registers every output from the slot
+it enters, so each control edge leaves a flop. rst_n clears a two-register synchroniser at once,
+and the synchroniser's output clears every other register. ready is registered as "idle, or slot 7
+next", so it is 1 in slot 7 and back-to-back accesses take eight cycles (D22). D loads on writes
+only, so reads leave the write drivers' data lines still.
+
+The testbench (benches/seq/seq_tb.sv) keeps its own account of the access in flight and of the
+memory, checks every output after every edge against the slot table, and scores Q through the
+real-number model at the edge that ends slot 3. Its directed cases are a request on the first edge
+after release, a write and a read of every word, sixteen back-to-back accesses with req held high
+(spacing checked at eight cycles), a one-cycle request during an access (never taken later) and a
+reset in the middle of a write. A seeded random sequence of 4,000 cycles follows. The reset test
+(benches/seq/reset_tb.sv) holds the data inputs unknown and counts unknown outputs before the first
+edge, in reset and after release.
+
+- Icarus 13 does not take unpacked array parameters ("sorry: unpacked array parameters are not
+  supported yet"). The slot table is a function with a case statement instead.
+- The failure messages first printed "name = value" pairs, which signoff would read as figures.
+  They now print values without an equals sign, and benches/seq/run.sh passes only the summary
+  figures through, failing when one is missing or not a number.
+- Planted bugs in tests/cases/seq show the counter's reach: ready only in idle (D22) gives
+  failures, an address register without reset gives exactly 60 unknowns (6 bits in 10 checks), and
+  a garbled summary fails the runner. The logic fault seq_csle_early (CSLE a slot early, with AE)
+  fails at least once for each of the 64 directed writes.
+
 ### Real-number model and its bench
 
 The model (model/revtencell_model.sv) is SystemVerilog with real values and the macro's ports. It
