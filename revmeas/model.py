@@ -1,28 +1,10 @@
-"""Figures of the model bench: block parameters from ngspice runs, the model's own figures from
-Icarus runs, and their agreement with the extracted macro.
-
-An ngspice log fails on the operating point's transient fallback or a stopped analysis. Printed
-values are read as `name = number` lines; a name that is missing, printed twice or not a
-finite number is an error (ngspice leaves a failed measure out or prints `failed`).
-
-Column read (the wrdata file of the column deck: time, v(wl0), v(split), v(low), i(vread)):
-split is DL - DLB signed by the data, low the falling data line, vread the ammeter of the read
-stack, in seconds, volts and amperes. Over the window where the split grows from 50 to 150 mV
-(first crossings, linear interpolation), before the column mux slows down near mid-rail:
-    i_read_ua = charge / duration
-    c_bl_ff   = charge / 0.1 V
-so I_READ / C_BL is the split's mean slope there.
-    t_on_ns   = from WL's 50% rise to the read current's first crossing of i_read / 2
-Later, once the current has fallen back to half of i_read, the stack is in its linear region:
-v_knee_v = 2 * low at that time, the knee of a current that falls in proportion to the line.
-
-Agreement: error_pct = 100 * |model - macro| / |macro|, against the macro's figure.
-"""
 import math
 import re
 
 import numpy as np
 
+# I_READ and C_BL come from the window in which the split grows from 50 to 150 mV, before the column
+# mux slows down near mid-rail: I_READ = charge / duration and C_BL = charge / 0.1 V.
 WINDOW_V = (0.05, 0.15)
 COLUMN_NAMES = ("time", "v(wl0)", "v(split)", "v(low)", "i(vread)")
 

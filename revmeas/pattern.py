@@ -1,34 +1,11 @@
-"""Scorer of the pattern bench: bit errors and half-select upsets from the sampled array map.
-
-The deck (benches/pattern.sp, written by scripts/gen_benches.py) samples both storage nodes of all 256
-cells and the four outputs Q on a 5 ns grid and writes them with wrdata to pattern.dat in its run folder.
-benches/pattern.expect.json lists the checks: the initial map (before the first access), then, for
-every access, the expected map after it, the written cells (writes) or the expected Q (reads), and the
-time to sample (the middle of slot 7).
-
-A cell reads 1 where v(L) - v(H) > +VDD/2, 0 where it is below -VDD/2, and is unsettled in between
-(an unsettled cell is never right). Q reads 1 above 0.8 VDD, 0 below 0.2 VDD, undecided in between.
-
-bit_errors: read-back bits of Q that are not the expected word, plus written cells that do not hold
-    the written bit right after their write.
-half_select_upsets: cells not written by an access that are wrong after it although they were right
-    before it (each upset counted once, when it happens).
-The initial map must be exactly the one set by .ic (design review D11), and the operating point must
-not have fallen back to a transient one; otherwise the run is invalid and no figure is printed.
-
-Two continuous figures stand beside the counts, so that a change of simulator settings can be judged
-by how far they move (design review D14):
-hold_margin_mv: the smallest |v(L) - v(H)| of any cell over every sample of the file, leaving out the
-    four cells of the word being accessed while its access runs (a check's span_ns).
-q_margin_mv: the smallest distance of Q from VDD/2 towards the expected bit over every read check;
-    negative for a wrong bit.
-"""
 import json
 import math
 import os
 import sys
 from pathlib import Path
 
+# A cell reads 1 where V(L) - V(H) > VDD/2 and 0 below -VDD/2; Q reads 1 above 0.8 VDD and 0 below
+# 0.2 VDD. Anything between is never right. hold_margin_mv leaves out the word being accessed.
 ROWS, COLS, BITS = 16, 16, 4
 
 

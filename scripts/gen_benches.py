@@ -1,26 +1,10 @@
 #!/usr/bin/env python3
-"""Type out the generated parts of the whole-macro benches of RevTenCell: pattern, read, write, leak, power.
-
-Each bench is a hand-written ngspice deck (benches/<bench>.sp: supplies, macro, measures, analysis) that
-includes its generated part, benches/generated/<bench>.inc: timing parameters, port drivers, 512
-initial conditions and the sampled nodes ($samples), with the macro itself where its supply is split
-into ammeters. The drivers are kit buffers on their own supply (VIO at {vdd}, so that VDD carries the
-macro alone). In the pattern bench the access sequencer (rtl/revtencell_seq.sv) drives them through
-d_cosim, from the requests in benches/generated/pattern.vec; elsewhere PWL sources with 100 ps edges do.
-The outputs are committed, and `make benches` checks that they equal fresh ones.
-
-Timing (architecture, slots): an access is eight 5 ns slots. Access k starts at T0 + 40 ns * k.
-  read : slot 0 PCH_N = 0 | slot 1 WLE | slot 2 SAE | slot 3 - | slots 4-7 PCH_N = 0
-  write: slot 0 PCH_N = 0 | slot 1 AE | slot 2 AE, WLE, CSLE | slot 3 AE | slots 4-7 PCH_N = 0
-Address and data change at the start of slot 0 and are held through slot 7.
-T0 = 7.5 ns puts every slot's middle on the 5 ns grid (t = 10 ns + 5 ns * n), where the benches
-sample the array and the outputs. The sequencer's reset, handshake and output lag move the pattern
-bench's T0 to 27.5 ns, still on that grid.
-"""
 import json
 import sys
 from pathlib import Path
 
+# Access k starts at T0 + 40 ns * k. T0 = 7.5 ns puts every slot's middle on the 5 ns grid where
+# the benches sample; the sequencer's reset and handshake move the pattern bench's T0 to 27.5 ns.
 ROWS, COLS, BITS = 16, 16, 4
 SLOT = 5e-9
 ACCESS = 8 * SLOT

@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""The model bench: block runs at the corner give the parameters of model/revtencell_model.sv,
-Icarus runs the model, and the extracted macro's own read is simulated to compare.
-
-Run by signoff as a command bench, in the project's root with SIGNOFF_DIR, SIGNOFF_HEADER,
-SIGNOFF_NETLIST and SIGNOFF_VDD set. Every deck and run file goes into SIGNOFF_DIR; nothing is
-read from another bench. Exits non-zero when a simulation or a measure fails.
-
-    python3 scripts/model.py
-"""
 import os
 import subprocess
 import sys

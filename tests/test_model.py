@@ -1,5 +1,3 @@
-"""Tests of the model bench's measurements (revmeas.model) and of the model itself in Icarus:
-known answers, the march at default parameters, and the cases that must read unknown."""
 import os
 import subprocess
 

@@ -1,5 +1,3 @@
-"""The pattern bench's requests, run through the sequencer in Icarus alone, give the slot table that the
-bench's expectations and sample times assume (design review D22)."""
 import importlib.util
 import subprocess
 from pathlib import Path
