@@ -3,11 +3,11 @@ import json
 import sys
 from pathlib import Path
 
-# Access k starts at T0 + 40 ns * k. T0 = 7.5 ns puts every slot's middle on the 5 ns grid where
-# the benches sample; the sequencer's reset and handshake move the pattern bench's T0 to 27.5 ns.
 ROWS, COLS, BITS = 16, 16, 4
 SLOT = 5e-9
 ACCESS = 8 * SLOT
+# Access k starts at T0 + 40 ns * k. T0 = 7.5 ns puts every slot's middle on the 5 ns grid where
+# the benches sample; the sequencer's reset and handshake move the pattern bench's T0 to 27.5 ns.
 T0 = 7.5e-9
 EDGE = 100e-12
 ROOT = Path(__file__).resolve().parent.parent
