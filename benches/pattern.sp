@@ -1,11 +1,6 @@
 * RevTenCell pattern bench: whole macro driven by the access sequencer, rows 0, 7, 8, 15
-* Row 0 is written with the physical checkerboard (cell r,p = (r+p) mod 2), row 7 with its inverse,
-* row 8 with words 1010 and row 15 with 0101, over a background set by .ic opposite to the writes
-* (other rows: checkerboard). Background rows are read first, then each row's four words are written
-* and read back. The requests go to rtl/revtencell_seq.sv, run by Icarus inside ngspice (d_cosim),
-* and the sequencer drives the macro's controls, address and data. All 256 cells and Q are sampled
-* before the first access and in slot 7 of every access, and revmeas.pattern scores them against
-* benches/pattern.expect.json (bit_errors, half_select_upsets, hold_margin_mv, q_margin_mv).
+* Background rows are read before their columns are written, so the Y nodes left by a read meet the
+* later writes (design review D2).
 .include ../spice/revtencell.spice
 
 * SUPPLIES
