@@ -1,6 +1,6 @@
 * RevTenCell pattern bench: whole macro driven by the access sequencer, rows 0, 7, 8, 15
 * Background rows are read before their columns are written, so the Y nodes left by a read meet the
-* later writes (design review D2).
+* later writes.
 .include ../spice/revtencell.spice
 
 * SUPPLIES
