@@ -222,16 +222,24 @@ def write_body():
 
 # ---- THE EXTRACTED MACRO'S READ -------------------------------------------------------------------
 
+def nested(op, terms):
+    out = terms[0]
+    for term in terms[1:]:
+        out = f"{op}({out},{term})"
+    return out
+
+
 def macro_body():
     """The whole macro as benches/read.sp types it (complement read, timed read-1 of (0, 3), timed
     read-0 of (15, 3)), with the split's 50 mV crossing at every bit's DL/DLB."""
     state = macro.map_with({(15, 3): "0000", (0, 3): "1111"})
     accesses = [("read", 15, 3, None), ("read", 0, 3, None), ("read", 15, 3, None)]
     t_end = macro.T0 + len(accesses) * macro.ACCESS
-    lines = macro.header("unused", [])
-    lines = [line for line in lines[1:] if not line.startswith("* ")
-             and not line.startswith(".include")]
-    body = [".include " + str(ROOT / "spice" / "revtencell.spice"), *lines]
+    body = [".include " + str(ROOT / "spice" / "revtencell.spice"),
+            "Vsup vdd 0 {vdd}",
+            "Vio vio 0 {vdd}",
+            "xdut vdd 0 " + " ".join(n.lower() for n in macro.PORT_ORDER) + " revtencell",
+            *(f"xql{b} qb{b} q{b} vio 0 sg13g2_inv_1" for b in range(4))]
     body += macro.drivers(macro.waveforms(accesses, t_end))
     body += [line for line in macro.initial_conditions(state) if not line.startswith("* ")]
     body.append("* SPLIT AT EACH BIT, SIGNED BY THE DATA OF THE READ")
@@ -250,9 +258,9 @@ def macro_body():
             access_terms.append(f"ta{k}{b}")
             split_terms.append(f"{'' if sign > 0 else '-'}sp{k}{b}")
             t50_terms.append(f"t5{k}{b}")
-    body += [f".meas tran macro_access_ns PARAM='1e9*{macro.nested('max', access_terms)}'",
-             f".meas tran macro_split_mv PARAM='1e3*{macro.nested('min', split_terms)}'",
-             f".meas tran macro_t50_ns PARAM='1e9*{macro.nested('max', t50_terms)}'",
+    body += [f".meas tran macro_access_ns PARAM='1e9*{nested('max', access_terms)}'",
+             f".meas tran macro_split_mv PARAM='1e3*{nested('min', split_terms)}'",
+             f".meas tran macro_t50_ns PARAM='1e9*{nested('max', t50_terms)}'",
              ".options klu",
              f".tran 5n {t_end * 1e9:g}n 0 0.2n",
              ".control", "set num_threads=1", "run", "quit", ".endc", ".end"]

@@ -1,5 +1,6 @@
 import os
 import subprocess
+import sys
 
 import pytest
 
@@ -166,3 +167,16 @@ def test_split_and_access_known_answer(tmp_path):
     figures = timed(tmp_path, T_WL=0.45, T_ON=0.1, I_READ=6.0, C_BL=30.0, V_KNEE=0.25, T_SA=0.7)
     assert figures["model_split_mv"] == pytest.approx(900 - 250 * 0.3829, abs=3)
     assert figures["model_access_ns"] == pytest.approx(5 - 0.45 + 0.7, abs=0.01)
+
+
+def test_macro_read_deck_is_typed_out():
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import model as bench
+
+    body = bench.macro_body()
+    assert body[0].startswith(".include ") and body[0].endswith("spice/revtencell.spice")
+    assert sum(line.startswith("xdut vdd 0 a5 a4 a3 a2 a1 a0 ") for line in body) == 1
+    assert sum(line.startswith(".ic ") for line in body) >= 64
+    for name in ("macro_access_ns", "macro_split_mv", "macro_t50_ns"):
+        assert sum(line.startswith(f".meas tran {name} ") for line in body) == 1
+    assert body[-1] == ".end"
