@@ -688,6 +688,19 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
   with t_dl 0.289 ns and the cell written in 0.327 ns (schematic). doc/crossings.md is generated
   and still shows the first run.
 
+### Whole CI of the third release (CI-4)
+
+- The model bench stopped at every corner in CI-4 (commit 1cb7c35) with "module 'gen_benches' has
+  no attribute 'header'". The model strand typed the macro's read deck with functions of the bench
+  generator that the deck split, merged after it, had removed, and no test typed that deck. Fix:
+  scripts/model.py writes the supplies, the macro and its loads itself and keeps its own `nested`,
+  and tests/test_model.py now types the deck (it fails on the old script). The model bench was then
+  run at all five corners with `signoff sim signoff/revtencell.toml model --corner X` (separate
+  --out folders): every model row met, with the figures of the model strand.
+- The pattern runs took 1,381 to 1,900 s each in CI-4 with eight of them side by side, against
+  1,050 to 1,360 s in the second release's CI. The stretch run at 0.8 V and the power bench
+  started only after the first wave of eight, so they set the end of the run.
+
 ### Access sequencer and its testbench
 
 The sequencer (rtl/revtencell_seq.sv) counts eight slots and registers every output from the slot
