@@ -2,11 +2,11 @@ Design review
 =============
 
 Every finding of the reviews of RevTenCell is kept here: the architecture's review (D1-D13), the
-second review of the plan (R1, R2), and the review of the first release and of the plans for the
-second and third (D14-D24). Each row gives the failing case, its severity, the fix or the reason for
-none, the test or run that covers it, and its status in this release. Figures name the run that
-made them. CI-1 is the whole sign-off run of the first release; CI-2 is the run of this release
-recorded in the README.
+second review of the plan (R1, R2), the review of the first release and of the plans for the second
+and third (D14-D24), and the findings of the third release's own work (D25-D28). Each row gives the
+failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
+status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
+first, second and third releases, and CI-4 is recorded in the README.
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
 not built (the part does not exist yet, and signoff/pending lists it).
@@ -95,7 +95,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - the scorer refuses a run whose initial map differs from the .ic map or whose operating
        point fell back
      - pattern, read, write, leak and power benches
-     - met: every whole-macro run passed the initial-map check on the extracted array (CI-2)
+     - met: every whole-macro run passed the initial-map check on the extracted array, and the pattern
+       bench holds the sequencer in reset from time 0 with its inputs low (CI-4)
    * - D12
      - A tail-enable port at 0 or undriven turns off all 16 tails
      - medium
@@ -128,7 +129,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - high
      - the pattern scorer prints the hold and Q margins; block benches take a 25 ps step in place of the 5 ps that tstep forced; KLU in the slice decks; the array's configuration runs beside the models one. A looser pattern tolerance (chgtol 1e-13, trtol 10) halved the runs and moved the margins by at most 0.14 mV on the first-release cell, but stopped the present cell with 'timestep too small' and was taken out
      - per-run times, CI wall and CPU time in the README (CI-2)
-     - open in part: CI 3,271 s on 8 cores, under 60 minutes; 352 CPU-minutes against the 200 a 2-core machine needs
+     - open: CI-4 took 4,335 s on 8 cores (over 60 minutes) and 498 CPU-minutes against the 200 a 2-core
+       machine needs; the pattern runs are about 310 of them (signoff/pending: ci_time)
    * - D15
      - 98.4 uW of 100 uW leaves no room for the extracted array's line capacitance
      - high
@@ -177,18 +179,57 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - A registered ready that is 1 only in idle stretches an access to nine slots
      - high
      - ready is 1 in idle and in slot 7; 0 from reset until one edge after release
-     - seq_bench and the pattern bench through d_cosim (third release)
-     - not built (signoff/pending: sequencer)
+     - seq_bench: back-to-back accesses at eight cycles, a request on the first edge after release,
+       a request at the slot-7 edge; tests/test_stimulus.py; the pattern bench through d_cosim
+     - met: seq_bench 0 failures in 628 accesses, the pattern's requests taken at the edges the
+       generator expects, patterns 0 errors at every corner through the sequencer (CI-4)
    * - D23
      - A model with no physics passes the 15% access agreement, because read access is slot-timed
      - medium
      - the model command also compares the split at SAE and the time to a 50 mV split; the sense
        bound is 50 mV
-     - model rows (third release)
-     - not built (signoff/pending: model)
+     - model rows model_access_agreement, model_split_agreement, model_t50_agreement, model_march;
+       tests/test_model.py
+     - met: worst errors 0.24% (access), 3.3% (split), 6.0% (50 mV time) over five
+       corners, march 0 errors (model bench in signoff sim after CI-4, where it had stopped on a merge fault); the tenfold C_bl case is D28
    * - D24
      - A bitcell fault goes blind once the whole-macro benches simulate the extracted array
      - medium
      - circuit faults are planted in leaves that stay schematic; array slips go into the layout fault
      - the fault entries of signoff/revtencell.toml and signoff/array.toml
-     - met: sa_set_reset_swapped caught by sa_q_value at every corner; layout_bl_swap by LVS; layout_taps_removed by the LU.b script (CI-2)
+     - met: sa_set_reset_swapped caught by sa_q_value and rowdrv_wl_pmos_long (the model's T_WL from
+       0.41 to 2.49 ns) by blk_rowdrv_wle_wl at every corner; seq_csle_early by seq_bench_failures;
+       layout_bl_swap by LVS; layout_taps_removed by the LU.b script (CI-4)
+   * - D25
+     - The kit gives the standard cells' timing at 1.08 to 1.32 V only, so a sequencer on the
+       macro's 0.9 V supply would be untimed
+     - medium
+     - the sequencer belongs on the chip's 1.2 V logic supply and drives the macro's gate inputs
+       at 0.9 V; the flow times it at slow 1.08 V 125 C and fast 1.32 V -40 C
+     - seq_flow; datasheet, access sequencer
+     - met: setup slack 0.445 ns, hold slack 0.103 ns, 0 routing violations (CI-4)
+   * - D26
+     - The read bench timed the 50 mV split on DLB alone, while DL sits about 20 mV above VDD after
+       the precharge, so the figure was that of a 70 mV split
+     - low
+     - t_split50_ns is timed on DL - DLB (a behavioural source in the bench)
+     - read bench; model bench, which times the same split on the macro
+     - met: 0.483 ns at ss 0.9 V -40 C, equal to the model bench's macro figure
+   * - D27
+     - d_cosim with an output delay shorter than the analog step put the sequencer's outputs
+       behind accepted steps; Icarus saw time reversals and ngspice voided the run. Any XSPICE
+       device also lowers trtol from 7 to 1 and doubles the time points
+     - high
+     - d_cosim output delay 4.8 ns under a 2.5 ns maximum step, 500 ps bridge ramps into the kit
+       buffers, `set xtrtol=7` in the pattern deck
+     - pattern bench through d_cosim at every corner; step counts in doc/design-notes.md
+     - met: 1,848 time points against 1,793 with PWL sources on the short deck; 0 errors and 0 upsets at every corner (CI-4)
+   * - D28
+     - The issue's test "C_bl ten times too large gives X" fails on this macro: at 0.9 V a tenth of
+       the bitline slope still leaves 70.5 mV at SAE (ss), above the 50 mV bound
+     - low
+     - none in the design, which is right to return data; the test is kept as an expected failure
+       and listed in signoff/pending (model_cbl_tenfold); X appears from 15.7 times, and the split
+       agreement row fails a wrong C_bl long before
+     - tests/test_model.py
+     - listed miss
