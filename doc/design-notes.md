@@ -698,8 +698,13 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
   run at all five corners with `signoff sim signoff/revtencell.toml model --corner X` (separate
   --out folders): every model row met, with the figures of the model strand.
 - The pattern runs took 1,381 to 1,900 s each in CI-4 with eight of them side by side, against
-  1,050 to 1,360 s in the second release's CI. The stretch run at 0.8 V and the power bench
-  started only after the first wave of eight, so they set the end of the run.
+  1,050 to 1,360 s in the second release's CI. signoff starts the runs in the order of the rows:
+  eight pattern runs at 0 min, the last two 0.9/1.32 V pattern runs with read at 30 min, rsnm,
+  wm and sa_offset from 33 to 54 min, leak and power (21 min) and the stretch pattern run at
+  0.8 V at 44 min, the model, sequencer and hsel runs from 54 min and the block benches at 62 min
+  (start and end times of the run folders of CI-4). The 0.8 V pattern run, started at 44 min and
+  ended at 70 min, set the end of the run. The pattern bench's own cost is the lever: the other
+  benches fill the cores beside it.
 
 ### Access sequencer and its testbench
 
