@@ -62,3 +62,9 @@ def test_garbled_summary_fails(tmp_path):
 def test_missing_model_fails(tmp_path):
     result, _ = run_bench(tmp_path, drop="model/revtencell_model.sv")
     assert result.returncode != 0
+
+
+def test_every_scored_read_of_a_wrong_word_fails(tmp_path):
+    result, figures = run_bench(tmp_path, "model_q_inverted.patch")
+    assert result.returncode == 0
+    assert figures["failures"] == figures["reads_checked"] > 0

@@ -81,9 +81,10 @@ module seq_tb;
   always @(posedge clk) begin
     logic take;
     cycle++;
-    if (exp_busy && !exp_write && exp_slot == 3) begin
+    // A word whose write was cut short by reset is not scored, and not counted.
+    if (exp_busy && !exp_write && exp_slot == 3 && known[exp_addr]) begin
       reads_checked++;
-      if (known[exp_addr] && Q !== memory[exp_addr])
+      if (Q !== memory[exp_addr])
         fail($sformatf("read of word %0d gave Q %b, expected %b", exp_addr, Q, memory[exp_addr]));
     end
     take = exp_ready() && req === 1'b1;
