@@ -104,11 +104,12 @@ commit in this session.
 - CI-4 wall time: 4,335 s (72 minutes) on 8 cores, 498 CPU-minutes, against the aim of 60 minutes
   and 200 CPU-minutes (listed in signoff/pending). The eleven pattern runs took 1,381 to 1,900 s
   each with eight side by side, the model bench 4 to 5 minutes a corner, the flow about a minute.
-- Energy of a 40 ns access at tt 1.2 V: write 3.67 pJ (checkerboard) or 5.54 pJ (all-opposite
-  column), read 0.93 pJ. Hold leakage by block at ff 1.32 V 85 C: array 676, colpre 311, coldrv
+- Energy of a 40 ns access at tt 1.2 V (power bench, CI-4, extracted array): write 3.67 pJ (checkerboard) or 5.54 pJ (all-opposite
+  column), read 0.93 pJ. Hold leakage by block at ff 1.32 V 85 C (leak bench, CI-4, extracted array): array 676, colpre 311, coldrv
   231, row decoder 172, wrdrv 69, sa 56 nA.
-- Drawn array: bit cell 4.40 by 3.37 um (14.83 um2), array with its row tails 4,291 um2; LU.b worst
-  distance 4.26 um (limit 20), no wide-metal case. Sequencer: 111 cells, 2,126 um2 of cells.
+- Drawn array (layout, CI-4): bit cell 4.40 by 3.37 um (14.83 um2), array with its row tails
+  4,291 um2; LU.b worst distance 4.26 um (limit 20), no wide-metal case. Sequencer (routed block,
+  seq_flow in CI-4): 111 cells, 2,126 um2 of cells.
 
 ## Set up and run
 

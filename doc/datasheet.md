@@ -86,9 +86,10 @@ through kit buffers. It shows a write of 1111 to word 3 (row 0) and reads of wor
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-4, extracted array). WL rises
-0.56 ns after WLE, and DLB falls at about 165 mV/ns until the stack leaves saturation. SAE rises
-5 ns after WLE with a split near 700 mV, and Q settles about 1.1 ns later.
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-4, extracted array), where the
+split at SAE is 694 mV and read access 5.57 ns. The model bench's block runs at ss (extracted
+column, schematic row driver and sense amplifier, `signoff sim` after CI-4) give WL 0.56 ns after
+WLE, a data-line slope of 165 mV/ns (4.82 uA over 29.2 fF) and Q 1.13 ns after SAE.
 
 ## Operating conditions
 
@@ -134,7 +135,7 @@ Binding rows of the specification, worst over their corners (CI-4 unless stated)
 
 Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
 offset sigma is at most 8.38 mV (ff) against 10 mV (schematic). Every block budget of the
-architecture is met at every corner (schematic), for example WLE to WL 0.52 ns at ss against 1 ns
+architecture is met at every corner (CI-4, schematic), for example WLE to WL 0.52 ns at ss against 1 ns
 and SAE to Q 1.29 ns at ss against 1.5 ns.
 
 The figure of every row at every corner is in doc/results.md, generated from the same run.
@@ -162,7 +163,8 @@ the macro's area is that of the array plus an undrawn periphery.
 ## Margins
 
 The margins are measured on the schematic cell in its real column and row (15 more cells on each,
-colpre, coldrv and the row tail), with 40 fixed-seed mismatch samples at each corner and 0.9 V.
+colpre, coldrv and the row tail), with 40 fixed-seed mismatch samples at each corner and 0.9 V
+(CI-4, schematic).
 
 ![Read static noise margin, 40 samples at each corner](rsnm.png)
 
