@@ -21,16 +21,18 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 * ANALYSIS
 * KLU solves the 10,000-node matrix about twice as fast as the default solver. tstep 5 ns sets the
 * grid of linearize below. The 2.5 ns maximum step stays below d_cosim's output delay (4.8 ns), so
-* that no sequencer output falls behind an accepted step. The sign-off's own tolerances stay:
-* looser charge and truncation tolerances halved the time points on the first-release cell but
-* stopped the second-release cell with 'timestep too small' at a word-line rise (doc/design-notes.md).
+* that no sequencer output falls behind an accepted step.
+* This deck alone loosens the sign-off's step control: Newton's reltol 3e-4 (1e-4 elsewhere) and
+* trtol 14 (7). The pattern's rows are counts; its continuous figures, the hold and Q margins,
+* moved by at most 0.6 mV against CI-5's runs at the sign-off's tolerances, with 44-46% fewer time
+* points (design review D14 and D29, doc/design-notes.md).
 .options klu
+.options reltol=3e-4
 .tran 5n {t_stop} 0 2.5n
 
 .control
-* With any XSPICE device ngspice lowers trtol from its default 7 to 1, which doubled the time points
-* of this deck. xtrtol keeps the default, as in the PWL decks.
-set xtrtol=7
+* With any XSPICE device ngspice sets trtol to xtrtol, 1 unless set: that doubled the time points.
+set xtrtol=14
 save $samples v(pch_n) v(wle) v(csle) v(ae) v(sae) v(a0) v(d0)
 run
 rusage tranpoints traniter trantime

@@ -3,7 +3,7 @@ Design review
 
 Every finding of the reviews of RevTenCell is kept here: the architecture's review (D1-D13), the
 second review of the plan (R1, R2), the review of the first release and of the plans for the second
-and third (D14-D24), and the findings of the third release's own work (D25-D28). Each row gives the
+and third (D14-D24), and the findings of the third release's own work (D25-D29). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
 first, second and third releases, and CI-4 is recorded in the README.
@@ -233,3 +233,15 @@ not built (the part does not exist yet, and signoff/pending lists it).
        agreement row fails a wrong C_bl long before
      - tests/test_model.py
      - listed miss
+   * - D29
+     - Through the sequencer's DAC bridges the pattern deck stops with 'timestep too small' at an
+       access's first edge as soon as its step control is loosened (trtol 14 alone stopped it at
+       747.6 ns at tt), where the same accesses from PWL sources run to the end; the cut of D14 was
+       blocked by the bench's interface, not by the macro
+     - medium
+     - each bridge drives its kit buffer through 2 kOhm and 20 fF (40 ps against the 500 ps ramp);
+       the pattern deck then runs at reltol 3e-4 and trtol 14 with 44 to 46% fewer time points; why
+       the bridge's ramp stopped the step was not found (doc/design-notes.md)
+     - the pattern deck at all ten corner points and ss 0.8 V -40 C: counts 0, hold margins within
+       0.6 mV of CI-5 where CI-5 has the point
+     - met (runs of this session; the whole CI is recorded in the README)

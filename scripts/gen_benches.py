@@ -250,6 +250,8 @@ CLOCK_RISE = 2.5e-9      # first rising edge of clk; one 5 ns slot a clock perio
 RESET_RELEASE = 5e-9     # rst_n low from time 0 with every other input low (design review D11)
 LAG = SLOT               # the macro sees a sequencer edge one clock period after it
 BRIDGE_EDGE = 500e-12    # DAC bridge ramp; 100 and 250 ps stopped the macro with 'timestep too small'
+SMOOTH_R = 2e3           # bridge to buffer: 40 ps, small beside the 500 ps ramp
+SMOOTH_C = 20e-15
 COSIM_DELAY = LAG - (BRIDGE_EDGE - EDGE) / 2   # d_cosim output delay: ramps centred where the PWL decks' are
 SYNC_EDGES = 2           # rst_n's two-flop synchroniser
 READY_EDGES = 1          # ready rises one edge after the synchronised release
@@ -314,7 +316,7 @@ def sequencer_drivers(vectors):
     kit buffer as the PWL decks."""
     ports = " ".join(SEQ_INPUTS)
     digital = " ".join(f"seq_{n}" for n in SEQ_OUTPUTS if n not in ("rvalid", "ready"))
-    analog = " ".join(f"s_{n}" for n in SEQ_OUTPUTS if n not in ("rvalid", "ready"))
+    ramps = " ".join(f"r_{n}" for n in SEQ_OUTPUTS if n not in ("rvalid", "ready"))
     lines = ["* SEQUENCER",
              "* clk and the requests come from a digital source, so their edges set no analog time points.",
              f"* d_cosim's output delay ({COSIM_DELAY / PS:g} ps) exceeds the deck's largest step, so an output is never",
@@ -329,13 +331,18 @@ def sequencer_drivers(vectors):
              "* PORT DRIVERS",
              f"* Bridge edges of {BRIDGE_EDGE / PS:g} ps: at 100 and 250 ps the first change of the sequencer's outputs",
              "* stopped the macro with 'timestep too small'. d_cosim's delay puts the middle of each ramp where",
-             "* the PWL decks have theirs.",
+             "* the PWL decks have theirs. Each bridge drives its buffer through an RC of "
+             f"{SMOOTH_R * SMOOTH_C / PS:g} ps, which rounds",
+             "* the corners of the bridge's ramp: without it the pattern deck stopped with 'timestep too small'",
+             "* at a column's first edge once the step tolerances were loosened (doc/design-notes.md).",
              f".model bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
              f" t_rise={BRIDGE_EDGE / PS:g}p t_fall={BRIDGE_EDGE / PS:g}p",
-             f"abridge [{digital}] [{analog}] bridge"]
+             f"abridge [{digital}] [{ramps}] bridge"]
     for name in SEQ_OUTPUTS:
         if name in ("rvalid", "ready"):
             continue
+        lines.append(f"rsm_{name} r_{name} s_{name} {SMOOTH_R:g}")
+        lines.append(f"csm_{name} s_{name} 0 {SMOOTH_C * 1e15:g}f")
         lines.append(f"xdr_{name} {name} s_{name} vio 0 {DRIVER.get(name.upper(), 'sg13g2_buf_2')}")
     return lines
 

@@ -706,6 +706,63 @@ DRC and LVS alone (`--only drc,lvs`) were also clean and matched at these sizes,
   ended at 70 min, set the end of the run. The pattern bench's own cost is the lever: the other
   benches fill the cores beside it.
 
+### Pattern bench cost through the sequencer (D14, D29)
+
+Runs made here on the CI-5 run folders' decks (pattern at each corner through the sequencer,
+extracted array), `ngspice -b` on one thread with signoff's start-up file, several side by side:
+
+- First 407.5 ns of the deck, fs 0.9 V (sign-off's tolerances: 2,982 time points, 418 s): trap
+  integration 2,228 points, reltol 3e-4 1,985, trtol 14 2,266; at tt, trap with reltol 3e-4 1,492.
+  The largest difference of any sampled node from the sign-off's tolerances was 6.9 mV.
+- **Design failure: the loosened decks stopped at the sequencer's edges.** On the whole deck,
+  every loosened setting tried through the DAC bridges stopped with 'timestep too small' (the
+  node named, xdut.xarr.xr3c5_y2, is the first node of the extracted array's netlist):
+  trap with reltol 3e-4 at 27.6 ns (tt; 907.6 ns with rshunt 1e12, 307.7 ns with xmu 0.3),
+  gear with reltol 3e-4 and trtol 14 at 27.5 ns (tt), gear with trtol 14 alone at 747.6 ns (tt),
+  trap with trtol 14 at 267.6 ns (tt); on the 407.5 ns deck at ss, trap with reltol 3e-4 and trtol
+  14 at 242.7 ns (202.7 ns with rshunt 1e12) and trap with reltol 5e-4 at 268.6 ns. Eight of the
+  eleven stops lay 0.2 to 1.4 ns after the edge that starts an access (address, data and
+  precharge change), the others 0.4 to 0.5 ns after the edge of slot 3 or 4; once the step was
+  cut, no step down to 3e-21 s converged. At 27.5 ns the stop time stayed the same to six digits
+  with itl4 50, vntol 1e-5, abstol 1e-11, gmin 1e-11 or rshunt 1e12, so Newton's own limits were
+  not the cause.
+  Moving the ramps between the clock edges (d_cosim delay 4.1 ns) or 1 ns ramps only moved the stop
+  (306.8 and 207.5 ns).
+- The same accesses from PWL sources (no XSPICE device) ran the whole deck with gear, reltol 3e-4
+  and trtol 14: 5,738 time points and 705 rejected, against 11,050 and 3,019 for the committed
+  deck through the sequencer. So the stops came with the XSPICE drivers. The DAC bridge drives an ideal
+  source whose ramp it works out from its value at the last accepted point and whose corners it
+  posts as breakpoints; why a cut step then never converges was not found.
+- **Fix:** each bridge drives its kit buffer through 2 kOhm and 20 fF (40 ps, against the 500 ps
+  ramp), so the buffer's input is a node the simulator integrates; the pattern deck alone runs at
+  reltol 3e-4 and trtol 14. With the RC the whole deck ran at all ten corner points and at ss 0.8 V
+  -40 C (runs R_<point>, eight side by side, then two; run folders outside the repository): 0 bit
+  errors and 0 upsets at every point, and 5,788 to 7,064 time points; at the eight points where
+  CI-5 has a finished run, 44 to 46% fewer than its 10,663 to 12,734.
+  Hold margin against CI-5 (sign-off's tolerances, the committed deck before this change):
+
+  | point | CI-5 | RC, reltol 3e-4, trtol 14 |
+  |---|---|---|
+  | tt 0.9 V | 773.40 mV | 773.41 mV |
+  | ss 0.9 V | 798.27 mV | 797.69 mV |
+  | sf 0.9 V | 808.84 mV | 808.97 mV |
+  | ff 0.9 V | 762.11 mV | 762.27 mV |
+  | tt 1.32 V | 1,118.85 mV | 1,118.85 mV |
+  | ss 1.32 V | 1,144.33 mV | 1,144.32 mV |
+  | sf 1.32 V | 1,146.13 mV | 1,146.13 mV |
+  | ff 1.32 V | 1,108.84 mV | 1,108.85 mV |
+
+  fs 0.9 V, fs 1.32 V and ss 0.8 V -40 C had no finished CI-5 run: 737.18, 1,094.24 and
+  716.56 mV, against 737.37, (not run) and 715.40 mV from trap integration at the sign-off's
+  tolerances (runs T_<point>). The Q margin stayed 450, 660 and 400 mV (449.99 at ff 0.9 V in both).
+  Every move is under the 10 mV that design review D14 allows; the largest difference of any
+  sampled node was 13.7 mV (sf 0.9 V, a node of the word being written at 1,200 ns).
+- The committed deck through `signoff sim signoff/revtencell.toml pattern --corner tt` gave the
+  same 6,064 time points and 773.41 mV at 0.9 V, and 0 errors at 0.8 V -40 C (695.17 mV).
+- Trap integration at the sign-off's tolerances also ran every point tried (tt, ss, fs 0.9 V,
+  ff 1.32 V, ss 0.8 V), with 23 to 26% fewer time points where CI-5 has the point; it was not
+  taken, because the RC setting nearly halves them.
+
 ### Access sequencer and its testbench
 
 The sequencer (rtl/revtencell_seq.sv) counts eight slots and registers every output from the slot
