@@ -91,7 +91,7 @@ plots:
 	$(PYTHON) scripts/plots.py read $(SPEC)/read/ss_temp_-40_vdd_0.9/read_wave.dat --window 45 80 \
 	  --title "Read of 1 at ss 0.9 V -40 C, extracted array ($(RUN))"
 	$(PYTHON) scripts/plots.py timing $(SPEC)/pattern/tt_vdd_0.9/pattern_wave.dat --window $(TIMING_WINDOW) \
-	  --title "Write of 1111 to word 3, reads of words 0 (0000) and 1 (1111), tt 0.9 V ($(RUN))"
+	  --title "Write 1111 to word 3, read words 0 and 1, tt 0.9 V ($(RUN))"
 	$(PYTHON) scripts/results_table.py $(SPEC) --run "$(RUN)"
 	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
 

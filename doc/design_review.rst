@@ -6,7 +6,8 @@ second review of the plan (R1, R2), the review of the first release and of the p
 and third (D14-D24), and the findings of the third release's own work (D25-D29). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
-first, second and third releases, and CI-4 is recorded in the README.
+first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
+README; every row of doc/results.md that CI-4 measured has the same figure in CI-6.
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
 not built (the part does not exist yet, and signoff/pending lists it).
@@ -129,8 +130,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - high
      - the pattern scorer prints the hold and Q margins; block benches take a 25 ps step in place of the 5 ps that tstep forced; KLU in the slice decks; the array's configuration runs beside the models one. A looser pattern tolerance (chgtol 1e-13, trtol 10) halved the runs and moved the margins by at most 0.14 mV on the first-release cell, but stopped the present cell with 'timestep too small' and was taken out
      - per-run times, CI wall and CPU time in the README (CI-2)
-     - open: CI-4 took 4,335 s on 8 cores (over 60 minutes) and 498 CPU-minutes against the 200 a 2-core
-       machine needs; the pattern runs are about 310 of them (signoff/pending: ci_time)
+     - met for 8 cores: CI-6 took 2,712 s (45 minutes; CI-4 4,335 s) after the pattern deck's cut
+       of D29; open for 2 cores: 341 CPU-minutes against the 200 aimed at (signoff/pending: ci_time)
    * - D15
      - 98.4 uW of 100 uW leaves no room for the extracted array's line capacitance
      - high
@@ -221,9 +222,9 @@ not built (the part does not exist yet, and signoff/pending lists it).
        device also lowers trtol from 7 to 1 and doubles the time points
      - high
      - d_cosim output delay 4.8 ns under a 2.5 ns maximum step, 500 ps bridge ramps into the kit
-       buffers, `set xtrtol=7` in the pattern deck
+       buffers, `set xtrtol=7` in the pattern deck (14 since D29, with an RC behind each bridge)
      - pattern bench through d_cosim at every corner; step counts in doc/design-notes.md
-     - met: 1,848 time points against 1,793 with PWL sources on the short deck; 0 errors and 0 upsets at every corner (CI-4)
+     - met: 1,848 time points against 1,793 with PWL sources on the short deck; 0 errors and 0 upsets at every corner (CI-4, and CI-6 with the deck of D29)
    * - D28
      - The issue's test "C_bl ten times too large gives X" fails on this macro: at 0.9 V a tenth of
        the bitline slope still leaves 70.5 mV at SAE (ss), above the 50 mV bound
@@ -244,4 +245,4 @@ not built (the part does not exist yet, and signoff/pending lists it).
        the bridge's ramp stopped the step was not found (doc/design-notes.md)
      - the pattern deck at all ten corner points and ss 0.8 V -40 C: counts 0, hold margins within
        0.6 mV of CI-5 where CI-5 has the point
-     - met (runs of this session; the whole CI is recorded in the README)
+     - met: CI-6, patterns 0 errors and 0 upsets at every corner point and 0.8 V, 2,712 s on 8 cores

@@ -60,8 +60,8 @@ from slot 0 through slot 7, and Q holds from SAE's rise until the next read.
 
 ## Results
 
-Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit 1cb7c35
-(run "CI-4", 2026-12-25, 8 cores) unless a row says otherwise. The whole-macro rows simulate the
+Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit 6f8668e
+(run "CI-6", 2026-12-25, 8 cores, empty HOME). The whole-macro rows simulate the
 extracted array (Magic, capacitance only) inside the schematic periphery, and signoff labels them
 "on the schematic" because the periphery is not drawn. The margin, offset and block rows simulate
 the schematic cells, with 40 fixed-seed mismatch samples at each listed corner. Corners: tt 0.9 V
@@ -78,8 +78,8 @@ at every corner.
 | write margin mean - 4 sigma (goal) | >= 80 mV | 105 mV | sf | schematic cell | met |
 | hold leakage | <= 5 nA/bit | 5.92 nA/bit | ff 1.32 V 85 C | extracted array | **missed** (pending, attempt 3 of 3) |
 | macro power | <= 100 uW | 80.7 uW | tt 1.2 V 27 C | extracted array | met |
-| model: read access error; march errors | <= 15%; 0 | 0.24%; 0 | every corner at 0.9 V | model against extracted array | met in `signoff sim` runs after CI-4 (below) |
-| own: model split and 50 mV time errors | <= 15% | 3.3%; 6.0% | ff; fs | model against extracted array | met in the same runs |
+| model: read access error; march errors | <= 15%; 0 | 0.24%; 0 | every corner at 0.9 V | model against extracted array | met |
+| own: model split and 50 mV time errors | <= 15% | 3.3%; 6.0% | ff; fs | model against extracted array | met |
 | sequencer bench failures; unknowns after reset | 0; 0 | 0; 0 | Icarus | RTL and model | met |
 | sequencer setup; hold slack | >= 0 ns | 0.445; 0.103 ns | slow; fast, 5% derate | routed block | met |
 | sequencer routing violations | 0 | 0 | | routed block | met |
@@ -89,27 +89,29 @@ at every corner.
 | own: block budgets | architecture | all met | every corner | schematic | met |
 | array (signoff/array.toml): DRC, LVS, array hold leakage | 0, match, <= 5 nA/bit | 0, match, 3.93 nA/bit | ff 1.32 V 85 C | layout | SIGNOFF PASS |
 
-Planted faults, all caught in CI-4: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
+Planted faults, all caught in CI-6: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
 (blk_rowdrv_wle_wl at every corner; it moves the model's T_WL from 0.41 to 2.49 ns),
 seq_csle_early (seq_bench_failures), and in the array's configuration layout_bl_swap (LVS) and
 layout_taps_removed (the project's LU.b script).
 
-CI-4 ended in SIGNOFF PASS for signoff/array.toml and in SIGNOFF FAIL for signoff/revtencell.toml:
-every row was met or pending except the four model rows, whose bench stopped on a merge fault
-(scripts/model.py called two functions that the deck split had removed). The fix and a test came
-after CI-4, and the model bench then met every model row at all five corners in
-`signoff sim signoff/revtencell.toml model --corner X`. The whole CI was not run again on the fixed
-commit in this session.
+CI-6 ended in SIGNOFF PASS for signoff/array.toml and in SIGNOFF OPEN for signoff/revtencell.toml:
+every row was met except hold leakage, which is on the pending list. Every row of doc/results.md that CI-4
+(commit 1cb7c35, the run before the pattern bench's cut) also measured has the same figure in CI-6;
+the pattern bench's own hold margins moved by at most 0.6 mV (doc/design-notes.md).
 
-- CI-4 wall time: 4,335 s (72 minutes) on 8 cores, 498 CPU-minutes, against the aim of 60 minutes
-  and 200 CPU-minutes (listed in signoff/pending). The eleven pattern runs took 1,381 to 1,900 s
-  each with eight side by side, the model bench 4 to 5 minutes a corner, the flow about a minute.
-- Energy of a 40 ns access at tt 1.2 V (power bench, CI-4, extracted array): write 3.67 pJ (checkerboard) or 5.54 pJ (all-opposite
-  column), read 0.93 pJ. Hold leakage by block at ff 1.32 V 85 C (leak bench, CI-4, extracted array): array 676, colpre 311, coldrv
+- CI-6 wall time: 2,712 s (45 minutes) on 8 cores, 341 CPU-minutes (user and system time of every
+  process .ci/run started). The aim of 60 minutes is met; the aim of 200 CPU-minutes, which a
+  2-core machine needs to stay under two hours, is not: on 2 cores this run would take about three
+  hours (listed in signoff/pending). The eleven
+  pattern runs took 12 to 17 minutes each with eight side by side (CI-4: 23 to 32); the 0.8 V
+  pattern run and the power bench started at 29 minutes and ended by 44, the model bench took 4
+  minutes a corner, and the block benches and fault runs came last.
+- Energy of a 40 ns access at tt 1.2 V (power bench, CI-6, extracted array): write 3.67 pJ (checkerboard) or 5.54 pJ (all-opposite
+  column), read 0.93 pJ. Hold leakage by block at ff 1.32 V 85 C (leak bench, CI-6, extracted array): array 676, colpre 311, coldrv
   231, row decoder 172, wrdrv 69, sa 56 nA.
-- Drawn array (layout, CI-4): bit cell 4.40 by 3.37 um (14.83 um2), array with its row tails
+- Drawn array (layout, CI-6): bit cell 4.40 by 3.37 um (14.83 um2), array with its row tails
   4,291 um2; LU.b worst distance 4.26 um (limit 20), no wide-metal case. Sequencer (routed block,
-  seq_flow in CI-4): 111 cells, 2,126 um2 of cells.
+  seq_flow in CI-6): 111 cells, 2,126 um2 of cells.
 
 ## Set up and run
 

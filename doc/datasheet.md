@@ -12,8 +12,8 @@ timed from block simulations at each corner, runs march tests and longer system 
 
 Every figure below names its netlist and the run that made it. "Extracted" means the drawn array,
 extracted by Magic (capacitance only), inside the schematic periphery; "schematic" means the
-xschem cells; "model" means the real-number model. CI-4 is the whole sign-off run of this release
-(`bash .ci/run` on a clean clone of commit 1cb7c35, 2026-12-25, see README).
+xschem cells; "model" means the real-number model. CI-6 is the whole sign-off run of this release
+(`bash .ci/run` on a clean clone of commit 6f8668e, 2026-12-25, see README).
 
 ## Macro pins
 
@@ -63,7 +63,7 @@ supply, from which it drives the macro's gate inputs at 0.9 V. At a 5 ns clock w
 | routing violations | 0 (one routed block) | |
 
 The figures are the flow's own timing after its extraction of the routed block (bench seq_flow,
-CI-4). Inputs from the user's registers may arrive up to 2 ns after the clock edge, ready and
+CI-6). Inputs from the user's registers may arrive up to 2 ns after the clock edge, ready and
 rvalid leave 2 ns of the cycle to the user's logic, and every macro-side output reaches its pin
 within 1.5 ns of the clock edge at the slow corner (50 fF assumed on each).
 
@@ -80,15 +80,16 @@ to Q's 50% swing.
 
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
-The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-4): the sequencer runs in
+The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-6): the sequencer runs in
 Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery
-through kit buffers. It shows a write of 1111 to word 3 (row 0) and reads of words 0 (0000) and 1 (1111).
+through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of
+1111 to word 3 (row 0) and reads of words 0 (0000) and 1 (1111).
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-4, extracted array), where the
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-6, extracted array), where the
 split at SAE is 694 mV and read access 5.57 ns. The model bench's block runs at ss (extracted
-column, schematic row driver and sense amplifier, `signoff sim` after CI-4) give WL 0.56 ns after
+column, schematic row driver and sense amplifier, model bench in CI-6) give WL 0.56 ns after
 WLE, a data-line slope of 165 mV/ns (4.82 uA over 29.2 fF) and Q 1.13 ns after SAE.
 
 ## Operating conditions
@@ -112,7 +113,7 @@ Rows that name their own supply or temperature run there at each of their corner
 
 ## Results
 
-Binding rows of the specification, worst over their corners (CI-4 unless stated):
+Binding rows of the specification, worst over their corners (CI-6):
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
@@ -126,7 +127,7 @@ Binding rows of the specification, worst over their corners (CI-4 unless stated)
 | write margin mean - 4 sigma (goal) | >= 80 mV | 105 mV | worst mean and sigma at sf | schematic |
 | hold leakage | <= 5 nA a bit | **5.92 nA a bit (missed)** | ff 1.32 V 85 C | extracted |
 | macro power, writes and reads alternating | <= 100 uW | 80.7 uW | tt 1.2 V 27 C | extracted |
-| model against transistors, read access error | <= 15% | 0.24% | sf 0.9 V | model, extracted (model bench runs after CI-4) |
+| model against transistors, read access error | <= 15% | 0.24% | sf 0.9 V | model, extracted |
 | model, march errors | 0 | 0 | every corner at 0.9 V | model |
 | sequencer testbench failures | 0 | 0 (628 accesses, 330 reads scored) | Icarus | RTL |
 | sequencer outputs unknown after reset | 0 | 0 (10 checks) | Icarus | RTL |
@@ -135,7 +136,7 @@ Binding rows of the specification, worst over their corners (CI-4 unless stated)
 
 Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
 offset sigma is at most 8.38 mV (ff) against 10 mV (schematic). Every block budget of the
-architecture is met at every corner (CI-4, schematic), for example WLE to WL 0.52 ns at ss against 1 ns
+architecture is met at every corner (CI-6, schematic), for example WLE to WL 0.52 ns at ss against 1 ns
 and SAE to Q 1.29 ns at ss against 1.5 ns.
 
 The figure of every row at every corner is in doc/results.md, generated from the same run.
@@ -144,15 +145,15 @@ The figure of every row at every corner is in doc/results.md, generated from the
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| energy of a write, checkerboard | 3.67 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-4 |
-| energy of a write into an all-opposite column | 5.54 pJ | the same; 4.06 pJ of it in the array | extracted, CI-4 |
-| energy of a read | 0.93 pJ | the same; colpre 0.45 pJ, sa 0.30 pJ | extracted, CI-4 |
-| power, writes and reads alternating every 40 ns | 80.7 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-4 |
-| hold leakage | 5.92 nA a bit (1,514 nA in all) | ff 1.32 V 85 C | extracted, CI-4 |
-| hold leakage of the array alone | 3.93 nA a bit | ff 1.32 V 85 C | extracted, CI-4 (array configuration) |
+| energy of a write, checkerboard | 3.67 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-6 |
+| energy of a write into an all-opposite column | 5.54 pJ | the same; 4.06 pJ of it in the array | extracted, CI-6 |
+| energy of a read | 0.93 pJ | the same; colpre 0.45 pJ, sa 0.30 pJ | extracted, CI-6 |
+| power, writes and reads alternating every 40 ns | 80.7 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-6 |
+| hold leakage | 5.92 nA a bit (1,514 nA in all) | ff 1.32 V 85 C | extracted, CI-6 |
+| hold leakage of the array alone | 3.93 nA a bit | ff 1.32 V 85 C | extracted, CI-6 (array configuration) |
 | bit cell | 4.40 by 3.37 um (14.83 um2) | drawn | layout |
-| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-4 |
-| sequencer | 2,126 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-4 |
+| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-6 |
+| sequencer | 2,126 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-6 |
 
 The hold leakage splits into the array 676 nA, colpre with the cells' bitline leakage 311 nA,
 coldrv 231 nA, the row decoder 172 nA, wrdrv 69 nA and sa 56 nA. The periphery is not drawn, so
@@ -164,7 +165,7 @@ the macro's area is that of the array plus an undrawn periphery.
 
 The margins are measured on the schematic cell in its real column and row (15 more cells on each,
 colpre, coldrv and the row tail), with 40 fixed-seed mismatch samples at each corner and 0.9 V
-(CI-4, schematic).
+(CI-6, schematic).
 
 ![Read static noise margin, 40 samples at each corner](rsnm.png)
 
@@ -202,9 +203,7 @@ extracted macro's read at that corner and compares.
 | sf -40 C | 5.333 / 5.346 ns (0.24%) | 820.1 / 795.1 mV (3.1%) | 0.368 / 0.381 ns (3.5%) | 0 |
 | fs 85 C | 5.317 / 5.321 ns (0.08%) | 803.4 / 782.7 mV (2.6%) | 0.342 / 0.364 ns (6.0%) | 0 |
 
-All at 0.9 V. These come from `signoff sim signoff/revtencell.toml model --corner X` on the commit
-after CI-4, because the model bench stopped in CI-4 on a merge fault that was fixed after it
-(doc/design-notes.md). The macro side is the extracted array in the schematic periphery.
+All at 0.9 V. These come from the model bench in CI-6. The macro side is the extracted array in the schematic periphery.
 
 The model runs March C- and a checkerboard march over all 64 words through the sequencer with
 each corner's parameters, with no error at any corner. Read access agrees closely because it is

@@ -763,6 +763,19 @@ extracted array), `ngspice -b` on one thread with signoff's start-up file, sever
   ff 1.32 V, ss 0.8 V), with 23 to 26% fewer time points where CI-5 has the point; it was not
   taken, because the RC setting nearly halves them.
 
+### Whole CI after the pattern bench's cut (CI-6)
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 6f8668e: 142 tests passed and 1
+xfailed, signoff/array.toml SIGNOFF PASS, signoff/revtencell.toml SIGNOFF OPEN (hold leakage
+alone, pending), every planted fault caught, 2,712 s on 8 cores and 341 CPU-minutes. Start and
+end times of the run folders: the first eight pattern runs from 0 to 14-17 min (826 to 1,031 s
+each), fs at 0.9 and 1.32 V from 14 and 15 min, the 0.8 V pattern run (744 s) and the power bench
+(912 s) from 29 min, the model bench from 35 min (212 to 245 s a corner), the block benches at
+43 min. The pattern runs sum to 169 CPU-minutes (CI-4: about 310). Every row of doc/results.md
+that CI-4 measured has the same figure in CI-6; the pattern hold margins are those of the
+qualification runs above. The model rows, which stopped in CI-4, gave the figures of the model
+bench's runs after CI-4.
+
 ### Access sequencer and its testbench
 
 The sequencer (rtl/revtencell_seq.sv) counts eight slots and registers every output from the slot
