@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -250,8 +251,8 @@ CLOCK_RISE = 2.5e-9      # first rising edge of clk; one 5 ns slot a clock perio
 RESET_RELEASE = 5e-9     # rst_n low from time 0 with every other input low (design review D11)
 LAG = SLOT               # the macro sees a sequencer edge one clock period after it
 BRIDGE_EDGE = 500e-12    # DAC bridge ramp; 100 and 250 ps stopped the macro with 'timestep too small'
-SMOOTH_R = 2e3           # bridge to buffer: 40 ps, small beside the 500 ps ramp
-SMOOTH_C = 20e-15
+SMOOTH_R = 2e3           # bridge to buffer through SMOOTH_R and SMOOTH_C: 40 ps, small beside the
+SMOOTH_C = 20e-15        # 500 ps ramp and the 5 ns slot
 COSIM_DELAY = LAG - (BRIDGE_EDGE - EDGE) / 2   # d_cosim output delay: ramps centred where the PWL decks' are
 SYNC_EDGES = 2           # rst_n's two-flop synchroniser
 READY_EDGES = 1          # ready rises one edge after the synchronised release
@@ -334,7 +335,7 @@ def sequencer_drivers(vectors):
              "* the PWL decks have theirs. Each bridge drives its buffer through an RC of "
              f"{SMOOTH_R * SMOOTH_C / PS:g} ps, which rounds",
              "* the corners of the bridge's ramp: without it the pattern deck stopped with 'timestep too small'",
-             "* at a column's first edge once the step tolerances were loosened (doc/design-notes.md).",
+             "* soon after an access's edges once its step control was loosened (doc/design-notes.md).",
              f".model bridge dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
              f" t_rise={BRIDGE_EDGE / PS:g}p t_fall={BRIDGE_EDGE / PS:g}p",
              f"abridge [{digital}] [{ramps}] bridge"]
@@ -586,13 +587,21 @@ def write_trial(out_dir, limit):
     out = Path(out_dir)
     (out / "generated").mkdir(parents=True, exist_ok=True)
     deck = (ROOT / "benches" / "pattern.sp").read_text().replace("../spice/", "../../spice/")
+    # ngspice takes trtol from xtrtol only when an XSPICE device is in the deck; the PWL deck gets
+    # the same trtol as an option, so that both step counts are taken at one truncation tolerance.
+    xtrtol = re.search(r"^set xtrtol=(\S+)$", deck, re.M)
+    if not xtrtol:
+        raise SystemExit("benches/pattern.sp sets no xtrtol")
     for name, sequencer in (("short_cosim", True), ("short_pwl", False)):
         files, expect = pattern_files(name, limit, sequencer)
         for file, text in files.items():
             text = text.replace("$ROOT/benches/generated/", f"$ROOT/{out.as_posix()}/generated/")
             (out / "generated" / file).write_text(text)
         (out / f"{name}.expect.json").write_text(expect)
-        (out / f"{name}.sp").write_text(deck.replace("generated/pattern.inc", f"generated/{name}.inc"))
+        text = deck.replace("generated/pattern.inc", f"generated/{name}.inc")
+        if not sequencer:
+            text = text.replace(".options klu\n", f".options klu\n.options trtol={xtrtol[1]}\n", 1)
+        (out / f"{name}.sp").write_text(text)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import subprocess
 from pathlib import Path
 
@@ -139,3 +140,28 @@ def test_requests_one_edge_early_miss_the_table(tmp_path):
 def test_garbled_vectors_fail():
     with pytest.raises(ValueError):
         vectors("0 0s 1s\n")
+
+
+def test_each_bridge_reaches_its_buffer_through_the_rc():
+    lines = gen.sequencer_drivers("generated/pattern.vec")
+    bridge = next(l for l in lines if l.startswith("abridge"))
+    outputs = bridge.split("[")[2].split("]")[0].split()
+    ports = [n for n in gen.SEQ_OUTPUTS if n not in ("rvalid", "ready")]
+    assert outputs == [f"r_{n}" for n in ports]
+    for n in ports:
+        assert f"rsm_{n} r_{n} s_{n} 2000" in lines
+        assert f"csm_{n} s_{n} 0 20f" in lines
+        buffer = next(l for l in lines if l.startswith(f"xdr_{n} "))
+        assert buffer.split()[2] == f"s_{n}"        # the buffer's input is the RC's node, not the bridge's
+    assert round(gen.SMOOTH_R * gen.SMOOTH_C / PS) == 40
+
+
+def test_trial_decks_share_one_truncation_tolerance(tmp_path):
+    gen.write_trial(tmp_path, 2)
+    cosim = (tmp_path / "short_cosim.sp").read_text()
+    pwl = (tmp_path / "short_pwl.sp").read_text()
+    xtrtol = re.search(r"^set xtrtol=(\S+)$", cosim, re.M)[1]
+    assert "d_cosim" in (tmp_path / "generated" / "short_cosim.inc").read_text()
+    assert "d_cosim" not in (tmp_path / "generated" / "short_pwl.inc").read_text()
+    assert f".options trtol={xtrtol}\n" in pwl
+    assert ".options trtol=" not in cosim

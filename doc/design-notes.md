@@ -732,7 +732,8 @@ extracted array), `ngspice -b` on one thread with signoff's start-up file, sever
   and trtol 14: 5,738 time points and 705 rejected, against 11,050 and 3,019 for the committed
   deck through the sequencer. So the stops came with the XSPICE drivers. The DAC bridge drives an ideal
   source whose ramp it works out from its value at the last accepted point and whose corners it
-  posts as breakpoints; why a cut step then never converges was not found.
+  posts as breakpoints (read in the code model's source in a public copy of ngspice, not checked
+  against the installed ngspice 45); why a cut step then never converges was not found.
 - **Fix:** each bridge drives its kit buffer through 2 kOhm and 20 fF (40 ps, against the 500 ps
   ramp), so the buffer's input is a node the simulator integrates; the pattern deck alone runs at
   reltol 3e-4 and trtol 14. With the RC the whole deck ran at all ten corner points and at ss 0.8 V
@@ -757,6 +758,9 @@ extracted array), `ngspice -b` on one thread with signoff's start-up file, sever
   tolerances (runs T_<point>). The Q margin stayed 450, 660 and 400 mV (449.99 at ff 0.9 V in both).
   Every move is under the 10 mV that design review D14 allows; the largest difference of any
   sampled node was 13.7 mV (sf 0.9 V, a node of the word being written at 1,200 ns).
+- `python3 scripts/gen_benches.py --trial DIR N` writes the short PWL deck with `.options trtol`
+  equal to the pattern deck's xtrtol, because without an XSPICE device ngspice ignores xtrtol and
+  the two step counts would be taken at different truncation tolerances.
 - The committed deck through `signoff sim signoff/revtencell.toml pattern --corner tt` gave the
   same 6,064 time points and 773.41 mV at 0.9 V, and 0 errors at 0.8 V -40 C (695.17 mV).
 - Trap integration at the sign-off's tolerances also ran every point tried (tt, ss, fs 0.9 V,
