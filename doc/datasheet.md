@@ -243,8 +243,8 @@ every access.
 
 ## Open items
 
-- Hold leakage is 5.92 nA a bit at ff 1.32 V 85 C against the limit of 5 nA, after three
-  attempts (doc/design-notes.md). The remaining levers are the gate current of the long
+- Hold leakage is 5.92 nA a bit at ff 1.32 V 85 C (extracted, CI-6) against the limit of 5 nA,
+  after three attempts (doc/design-notes.md). The remaining levers are the gate current of the long
   MN7/MN8 (1.2 nA a cell) and lines parked at VDD in hold, which need a standby mode.
 - The periphery is schematic. Its wire loads are estimates, and the macro's area is not yet
   known.
