@@ -16,7 +16,8 @@ module revtencell_seq (
   output logic       WLE,
   output logic       CSLE,
   output logic       AE,
-  output logic       SAE
+  output logic       SAE,
+  output logic       RET
 );
 
   // RESET SYNCHRONISER
@@ -76,6 +77,8 @@ module revtencell_seq (
 
   // SLOT TABLE
   // Each output is registered from the slot it enters, so every control edge leaves a flop.
+  // Idle is the retention state: precharge off and RET high. RET falls on the accepting edge and
+  // stays low through back-to-back accesses, so slot 0 restores what it switched off.
   logic in_access, rd_next, wr_next;
 
   assign in_access = busy_next;
@@ -84,21 +87,23 @@ module revtencell_seq (
 
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
-      PCH_N  <= 1'b0;
+      PCH_N  <= 1'b1;
       WLE    <= 1'b0;
       CSLE   <= 1'b0;
       AE     <= 1'b0;
       SAE    <= 1'b0;
       rvalid <= 1'b0;
       ready  <= 1'b0;
+      RET    <= 1'b1;
     end else begin
-      PCH_N  <= in_access && slot_next >= 3'd1 && slot_next <= 3'd3;
+      PCH_N  <= !in_access || (slot_next >= 3'd1 && slot_next <= 3'd3);
       WLE    <= (rd_next && slot_next == 3'd1) || (wr_next && slot_next == 3'd2);
       CSLE   <= wr_next && slot_next == 3'd2;
       AE     <= wr_next && slot_next >= 3'd1 && slot_next <= 3'd3;
       SAE    <= rd_next && slot_next == 3'd2;
       rvalid <= rd_next && slot_next == 3'd3;
       ready  <= !in_access || slot_next == 3'd7;
+      RET    <= !in_access;
     end
 
 endmodule

@@ -11,7 +11,7 @@ module reset_tb;
   logic       ready, rvalid;
   logic [5:0] A;
   logic [3:0] D;
-  logic       PCH_N, WLE, CSLE, AE, SAE;
+  logic       PCH_N, WLE, CSLE, AE, SAE, RET;
 
   revtencell_seq dut (.*);
 
@@ -21,12 +21,12 @@ module reset_tb;
   int checks = 0;
 
   task automatic count(input string when);
-    logic [18:0] outputs;
+    logic [19:0] outputs;
     int n;
-    outputs = {ready, rvalid, A, D, PCH_N, WLE, CSLE, AE, SAE};
+    outputs = {ready, rvalid, A, D, PCH_N, WLE, CSLE, AE, SAE, RET};
     n = 0;
-    for (int i = 0; i < 19; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
-    if (n != 0) $display("%0d unknown outputs %s: ready rvalid A D PCH_N WLE CSLE AE SAE %b", n, when, outputs);
+    for (int i = 0; i < 20; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) n++;
+    if (n != 0) $display("%0d unknown outputs %s: ready rvalid A D PCH_N WLE CSLE AE SAE RET %b", n, when, outputs);
     unknowns += n;
     checks++;
   endtask

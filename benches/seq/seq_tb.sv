@@ -15,7 +15,7 @@ module seq_tb;
   logic       ready, rvalid;
   logic [5:0] A;
   logic [3:0] D;
-  logic       PCH_N, WLE, CSLE, AE, SAE;
+  logic       PCH_N, WLE, CSLE, AE, SAE, RET;
   logic [3:0] Q;
 
   revtencell_seq dut (.*);
@@ -24,7 +24,7 @@ module seq_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // SLOT TABLE
-  // Levels of PCH_N, WLE, CSLE, AE, SAE and rvalid in slots 0-7; idle equals slots 4-7.
+  // Levels of PCH_N, WLE, CSLE, AE, SAE and rvalid in slots 0-7; idle is the retention state.
   function automatic logic [5:0] slot_levels(input logic write, input int slot);
     if (write)
       case (slot)
@@ -116,11 +116,13 @@ module seq_tb;
   always @(posedge clk) begin
     logic [5:0] levels;
     #0.5;
-    levels = exp_busy ? slot_levels(exp_write, exp_slot) : 6'b000000;
+    levels = exp_busy ? slot_levels(exp_write, exp_slot) : 6'b100000;
     if ({PCH_N, WLE, CSLE, AE, SAE, rvalid} !== levels)
       fail($sformatf("slot %0d %s: PCH_N WLE CSLE AE SAE rvalid %b, expected %b", exp_slot,
                      exp_busy ? (exp_write ? "write" : "read") : "idle",
                      {PCH_N, WLE, CSLE, AE, SAE, rvalid}, levels));
+    if (RET !== !exp_busy)
+      fail($sformatf("RET %b in %s", RET, exp_busy ? "an access" : "idle"));
     if (ready !== exp_ready())
       fail($sformatf("ready %b, expected %b", ready, exp_ready()));
     if (exp_busy && A !== exp_addr)
@@ -200,9 +202,9 @@ module seq_tb;
     idle_cycles(1);
     #1 rst_n = 1'b0;
     #0.5;
-    if ({PCH_N, WLE, CSLE, AE, SAE, rvalid, ready} !== 7'b0)
-      fail($sformatf("reset asserted mid-write: PCH_N WLE CSLE AE SAE rvalid ready %b",
-                     {PCH_N, WLE, CSLE, AE, SAE, rvalid, ready}));
+    if ({PCH_N, WLE, CSLE, AE, SAE, rvalid, ready, RET} !== 8'b10000001)
+      fail($sformatf("reset asserted mid-write: PCH_N WLE CSLE AE SAE rvalid ready RET %b",
+                     {PCH_N, WLE, CSLE, AE, SAE, rvalid, ready, RET}));
     idle_cycles(3);
     reset_release();
     access(1'b1, 6'd33, 4'ha);
