@@ -30,28 +30,43 @@ module revtencell_seq (
 
   assign run_n = rst_sync[1];
 
+  // INPUT REGISTERS
+  // The user's inputs reach registers with no gate ahead, so their timing at 0.9 V is a register's
+  // setup and hold alone. A request is taken at the edge that samples req = 1 with ready = 1 and
+  // starts slot 0 one edge later.
+  logic       req_in, we_in, offered;
+  logic [5:0] addr_in;
+  logic [3:0] wdata_in;
+  logic       take;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) begin
+      req_in   <= 1'b0;
+      we_in    <= 1'b0;
+      addr_in  <= 6'd0;
+      wdata_in <= 4'd0;
+      offered  <= 1'b0;
+    end else begin
+      req_in   <= req;
+      we_in    <= we;
+      addr_in  <= addr;
+      wdata_in <= wdata;
+      offered  <= ready;
+    end
+
+  assign take = req_in & offered;
+
   // SLOT COUNTER
+  // Next state by operators, never by if, so an unknown req or we taken with ready = 1 makes the
+  // state unknown instead of reading as no request.
   logic       busy, write;
   logic [2:0] slot;
-  logic       accept;
   logic       busy_next, write_next;
   logic [2:0] slot_next;
 
-  assign accept = ready && req;
-
-  always_comb begin
-    busy_next  = busy;
-    slot_next  = slot;
-    write_next = write;
-    if (accept) begin
-      busy_next  = 1'b1;
-      slot_next  = 3'd0;
-      write_next = we;
-    end else if (busy) begin
-      busy_next = (slot != 3'd7);
-      slot_next = slot + 3'd1;
-    end
-  end
+  assign busy_next  = take ? 1'b1 : busy && slot != 3'd7;
+  assign slot_next  = take ? 3'd0 : busy ? slot + 3'd1 : slot;
+  assign write_next = take ? we_in : write;
 
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) begin
@@ -70,16 +85,16 @@ module revtencell_seq (
     if (!run_n) begin
       A <= 6'd0;
       D <= 4'd0;
-    end else if (accept) begin
-      A <= addr;
-      if (we) D <= wdata;
+    end else begin
+      A <= take ? addr_in : A;
+      D <= take && we_in ? wdata_in : D;
     end
 
   // SLOT TABLE
   // Each output is registered from the slot it enters, so every control edge leaves a flop.
-  // Idle is the retention state: precharge off and RET high. RET falls on the accepting edge and
-  // stays low through back-to-back accesses, so slot 0 restores what it switched off.
-  logic in_access, rd_next, wr_next;
+  // Idle is the retention state: precharge off and RET high. RET falls with slot 0 and stays low
+  // through back-to-back accesses, so slot 0 restores what it switched off.
+  logic in_access, rd_next, wr_next, window;
 
   assign in_access = busy_next;
   assign rd_next   = in_access && !write_next;
@@ -93,7 +108,7 @@ module revtencell_seq (
       AE     <= 1'b0;
       SAE    <= 1'b0;
       rvalid <= 1'b0;
-      ready  <= 1'b0;
+      window <= 1'b0;
       RET    <= 1'b1;
     end else begin
       PCH_N  <= !in_access || (slot_next >= 3'd1 && slot_next <= 3'd3);
@@ -102,8 +117,13 @@ module revtencell_seq (
       AE     <= wr_next && slot_next >= 3'd1 && slot_next <= 3'd3;
       SAE    <= rd_next && slot_next == 3'd2;
       rvalid <= rd_next && slot_next == 3'd3;
-      ready  <= !in_access || slot_next == 3'd7;
+      window <= !in_access || slot_next == 3'd6;
       RET    <= !in_access;
     end
+
+  // HANDSHAKE
+  // ready is 1 in idle and in slot 6, and drops for the cycle after a take: the window register
+  // cannot see the take until the following edge, and a request still held there is not a new one.
+  assign ready = window & !take;
 
 endmodule

@@ -256,6 +256,7 @@ SMOOTH_C = 20e-15        # 500 ps ramp and the 5 ns slot
 COSIM_DELAY = LAG - (BRIDGE_EDGE - EDGE) / 2   # d_cosim output delay: ramps centred where the PWL decks' are
 SYNC_EDGES = 2           # rst_n's two-flop synchroniser
 READY_EDGES = 1          # ready rises one edge after the synchronised release
+TAKE_EDGES = 1           # the input registers: slot 0 starts one edge after the edge that takes a request
 SEQ_INPUTS = [f"wdata{b}" for b in (3, 2, 1, 0)] + [f"addr{i}" for i in range(5, -1, -1)] + ["we", "req", "rst_n", "clk"]
 SEQ_OUTPUTS = ["sae", "ae", "csle", "wle", "pch_n"] + [f"d{b}" for b in (3, 2, 1, 0)] + \
               [f"a{i}" for i in range(5, -1, -1)] + ["rvalid", "ready"]
@@ -276,9 +277,9 @@ def first_accept_edge():
 
 
 def sequencer_start():
-    """Start of slot 0 of the first access as the macro sees it: the edge that takes the first request,
-    one clock period later."""
-    return rising_edge(first_accept_edge()) + LAG
+    """Start of slot 0 of the first access as the macro sees it: the edge that starts it, one clock
+    period later."""
+    return rising_edge(first_accept_edge() + TAKE_EDGES) + LAG
 
 
 def stimulus_vectors(accesses, t_end):

@@ -33,8 +33,8 @@ def test_sequencer_passes(tmp_path):
 
 
 def test_ready_in_idle_only_is_caught(tmp_path):
+    # The bench's reference and the sequencer part ways, and it may end on its time-out.
     result, figures = run_bench(tmp_path, "ready_idle_only.patch")
-    assert result.returncode == 0
     assert figures["failures"] > 0
     assert "ready 0, expected 1" in result.stdout
 
@@ -68,3 +68,38 @@ def test_every_scored_read_of_a_wrong_word_fails(tmp_path):
     result, figures = run_bench(tmp_path, "model_q_inverted.patch")
     assert result.returncode == 0
     assert figures["failures"] == figures["reads_checked"] > 0
+
+
+def test_write_cut_short_is_not_scored(tmp_path):
+    # The reset lands in write slot 2 before the cells flip, so word 33 keeps 1001, not 0101.
+    result, figures = run_bench(tmp_path, "reset_word_kept_known.patch")
+    assert result.returncode == 0
+    assert figures["failures"] >= 1
+    assert "read of word 33 gave Q 1001, expected 0101" in result.stdout
+
+
+def test_unknown_request_at_ready_is_caught(tmp_path):
+    # The state stays unknown until reset, so the bench ends on its time-out.
+    result, figures = run_bench(tmp_path, "req_unknown_at_ready.patch")
+    assert figures["failures"] > 0
+    assert "ready x, expected 1" in result.stdout
+
+
+def test_reset_outside_its_slot_is_caught(tmp_path):
+    result, figures = run_bench(tmp_path, "reset_write_slot1.patch")
+    assert result.returncode == 0
+    assert figures["failures"] >= 1
+    assert "write slot 1 before reset: WLE CSLE AE 001, expected 111" in result.stdout
+
+
+def test_outputs_cleared_late_by_reset_are_caught(tmp_path):
+    result, figures = run_bench(tmp_path, "outputs_reset_synchronous.patch")
+    assert result.returncode == 0
+    assert "reset in write slot 2: PCH_N WLE CSLE AE SAE rvalid ready RET 11110000" in result.stdout
+    assert "reset in read slot 1: PCH_N WLE CSLE AE SAE rvalid ready RET 11000000" in result.stdout
+
+
+def test_ready_in_reset_meets_the_unknown_request(tmp_path):
+    result, figures = run_bench(tmp_path, "ready_high_in_reset.patch")
+    assert figures["reset_checks"] == 10
+    assert figures["reset_unknowns"] > 0

@@ -31,10 +31,11 @@ module reset_tb;
     checks++;
   endtask
 
-  // Data inputs stay unknown throughout; reset must not depend on them.
+  // Data inputs stay unknown throughout, and req until the edge before ready first rises; reset
+  // must not depend on them.
   initial begin
     rst_n = 1'b0;
-    req = 1'b0;
+    req = 1'bx;
     we = 1'bx;
     addr = 6'bx;
     wdata = 4'bx;
@@ -44,7 +45,12 @@ module reset_tb;
       count("in reset");
     end
     @(negedge clk) rst_n = 1'b1;
-    repeat (6) begin
+    repeat (3) begin
+      @(posedge clk) #0.5;
+      count("after release");
+    end
+    @(negedge clk) req = 1'b0;
+    repeat (3) begin
       @(posedge clk) #0.5;
       count("after release");
     end

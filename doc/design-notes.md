@@ -1169,3 +1169,67 @@ build/flow after `python3 flow/seq_flow.py`.
 - The trap of port budgets that follow the clock tree (SKIP_CTS_REPAIR_TIMING with the SDC read
   again after the tree) does not bear here. The SDC has no budgets taken from the mean clock
   arrival, and signoff does not time this block.
+
+## Fourth release: sequencer at 0.9 V
+
+With one supply (D35) the sequencer runs at 0.9 V, where the kit's standard-cell Liberty gives no
+timing (it stops at 1.08 V). Before this release req went through accept = ready && req into
+every state register, A and D (22 of 24 registers), so a late req or addr at 0.9 V could reach
+some registers and not others (D36). We chose registered inputs over a smaller input budget: the
+budget would rest on a path through several gates that no Liberty times at 0.9 V, while a register
+straight behind the pin leaves only its own setup and hold to the user.
+
+### Handshake
+
+req, we, addr and wdata go into registers with no gate ahead (req_in, we_in, addr_in, wdata_in),
+and a fifth register, offered, holds the ready that the user saw at the same edge. A request is
+taken at the edge where req = 1 and ready = 1, and that edge loads req_in = 1 and offered = 1.
+The state registers see the take (req_in and offered) at the next edge, which starts slot 0.
+Slot 0 therefore comes one cycle later than before, and the whole access moves with it.
+
+A fully registered ready cannot fall at the edge that takes a request, because that would put
+logic between req and the ready register. In idle it would stay 1 for one more cycle, and a user
+who holds req high (or presents the next request at once) would see a second take there that the
+sequencer does not make. Making the sequencer ignore that edge would leave the user's logic to copy
+the rule. We drive ready instead from registers only, as window & !take: window is the registered
+"idle, or slot 6 next", and take = req_in & offered is 1 exactly in the cycle after a take. ready
+is thus 0 in the cycle after every take, and the rule for the user is the plain one: a request is
+taken at every edge where req = 1 and ready = 1.
+
+| case | what happens |
+|---|---|
+| request in idle, held high | taken at the first edge (ready 1), ready 0 from that edge; taken again at the slot 6 edge of its access, so a held request repeats every eight cycles |
+| back-to-back | ready is 1 in slot 6 only, so the next request is taken at the edge that ends slot 6 and its slot 0 follows slot 7: eight cycles an access, as before |
+| request at the edge ending slot 7 | ready is 0 in slot 7, so a one-cycle request there is dropped; idle starts at that edge with ready 1 |
+| first edge after release | ready is still 0 (the synchroniser's two edges, then the window register) |
+
+ready passes one AND gate after its registers, so its clock-to-pin time is one gate longer than
+that of the other outputs. RET falls with slot 0, as before, and so a cycle after the take.
+
+The pattern bench's requests keep their edges (the first at edge 4, then every eight edges), and
+its slot 0 comes 5 ns later: scripts/gen_benches.py has TAKE_EDGES = 1 in sequencer_start(), and
+benches/generated/pattern.inc, pattern.vec and benches/pattern.expect.json were regenerated (the
+bench is 36 accesses from 32.5 ns, 1,472.5 ns in all). tests/test_stimulus.py passes unchanged.
+
+### Unknowns and resets (D37)
+
+The next state is written with operators, never with if, so an unknown take merges both
+branches: req = X at an edge where ready = 1 makes busy, the slot table and ready unknown, and
+the testbench fails on every compare after it. The same holds for we = X with req = 1. An
+unknown req or we where ready = 0 is ANDed with offered = 0 and does nothing, which seq_tb now
+checks by holding every input unknown in slots 0-4 of a write.
+
+- reset_tb drives req = X through reset and the first three edges after release, until the edge
+  before ready first rises, and then 0.
+- seq_tb asserts reset 0.25 ns into write slot 2 (WLE, CSLE and AE up, checked before the
+  assertion) and into read slot 1 (WLE up), and checks PCH_N, WLE, CSLE, AE, SAE, rvalid, ready
+  and RET 0.5 ns later. The earlier bench reset in write slot 1, where WLE and CSLE are still low.
+- The reset handler of seq_tb cleared exp_busy before testing it, so it never marked a write cut
+  short as unknown. It now tests first. A reset 0.25 ns into slot 2 leaves WL and CSL together for
+  0.16 ns in the model (T_WRITE 0.499 ns at tt), so word 33 keeps its old data 1001; the bench
+  reads it next without scoring it, then writes and reads it again.
+- Planted bench bugs in tests/cases/seq: the handler in its old order (the read of word 33 fails
+  with Q 1001 against 0101), req left unknown into idle (ready x), the reset landing in write
+  slot 1 (the slot check fails), slot-table registers cleared only on the clock (both mid-access
+  checks fail) and a ready window that resets to 1 (reset_tb counts unknown outputs, because req
+  is unknown at the edges after release).
