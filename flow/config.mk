@@ -13,8 +13,9 @@ export SDC_FILE      = $(FLOW_SOURCE)/revtencell_seq.sdc
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-# Hold is repaired 50 ps past zero, so that the extraction after routing keeps it positive.
-export HOLD_SLACK_MARGIN = 0.05
+# Hold is repaired 0.3 ns past zero at the fast Liberty corner, so that the gate-level bench keeps
+# 5% of the period at every corner at 0.9 V and at ff 1.32 V (seq_gates).
+export HOLD_SLACK_MARGIN = 0.3
 
 # FLOORPLAN
 # The platform's power ring needs a core of about 100 um, 20 um inside the die, so the block is

@@ -7,7 +7,7 @@ create_clock -name clk -period $clk_period [get_ports clk]
 # PORT GROUPS
 set from_user  [get_ports {req we addr[*] wdata[*]}]
 set to_user    [get_ports {ready rvalid}]
-set to_macro   [get_ports {A[*] D[*] PCH_N WLE CSLE AE SAE}]
+set to_macro   [get_ports {A[*] D[*] PCH_N WLE CSLE AE SAE RET}]
 
 # DRIVE AND LOAD
 # The macro's control and address ports each fan out to gates in all four bit slices, so they are
@@ -17,9 +17,9 @@ set_load 0.05 $to_macro
 set_load 0.01 $to_user
 
 # USER SIDE
-# Requests come from the user's registers on the same clock with 40% of the slot spent outside;
-# ready and rvalid leave 40% of the slot to the user's logic.
-set_input_delay -max 2.0 -clock clk $from_user
+# The inputs go straight into registers, so the user's logic may take 70% of the slot; ready and
+# rvalid leave 40% of the slot to the user's logic.
+set_input_delay -max 3.5 -clock clk $from_user
 set_input_delay -min 0.1 -clock clk $from_user
 set_output_delay -max 2.0 -clock clk $to_user
 set_output_delay -min 0.0 -clock clk $to_user

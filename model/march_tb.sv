@@ -9,11 +9,11 @@ module march_tb;
   logic       ready, rvalid;
   logic [5:0] A;
   logic [3:0] D, Q;
-  logic       PCH_N, WLE, CSLE, AE, SAE;
+  logic       PCH_N, WLE, CSLE, AE, SAE, RET;
 
   revtencell_seq seq (.clk, .rst_n, .req, .we, .addr, .wdata, .ready, .rvalid,
-                      .A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE);
-  revtencell_model dut (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .Q);
+                      .A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .RET);
+  revtencell_model dut (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .RET, .Q);
 
   // 200 MHz: one 5 ns slot a cycle
   initial clk = 1'b0;
@@ -22,7 +22,8 @@ module march_tb;
   // REFERENCE MAP
   // expected (row, 4 * bit + col), the interleaved mapping of the macro
   logic [15:0] expected [16];
-  int          errors, reads, unwritten_defined;
+  int          errors, reads, unwritten_defined, retention_cycles;
+  logic [3:0]  last_read;
 
   function automatic logic [3:0] expected_word(input logic [5:0] address);
     for (int b = 0; b < 4; b++) expected_word[b] = expected[address[5:2]][4 * b + address[1:0]];
@@ -58,6 +59,20 @@ module march_tb;
     while (rvalid !== 1'b1) @(negedge clk);
     reads = reads + 1;
     for (int b = 0; b < 4; b++) if (Q[b] !== want[b]) errors = errors + 1;
+    last_read = want;
+  endtask
+
+  // RETENTION
+  // The sequencer's idle is the retention state: once the access in flight has ended, RET must
+  // stay 1 and Q must hold the last word read for every idle cycle.
+  task automatic retention(input int cycles);
+    repeat (10) if (RET !== 1'b1) @(negedge clk);
+    repeat (cycles) begin
+      @(negedge clk);
+      if (RET !== 1'b1) errors = errors + 1;
+      for (int b = 0; b < 4; b++) if (Q[b] !== last_read[b]) errors = errors + 1;
+      retention_cycles = retention_cycles + 1;
+    end
   endtask
 
   // MARCH C-
@@ -75,6 +90,7 @@ module march_tb;
   // physical checkerboard (row + column) mod 2 through the interleaved mapping, then its inverse
   task automatic march_checkerboard();
     for (int a = 0; a < 64; a++) write_word(a, checkerboard(a, 1'b0));
+    retention(40);
     for (int a = 0; a < 64; a++) read_word(a);
     for (int a = 63; a >= 0; a--) write_word(a, checkerboard(a, 1'b1));
     for (int a = 63; a >= 0; a--) read_word(a);
@@ -88,6 +104,7 @@ module march_tb;
     wdata = '0;
     errors = 0;
     reads  = 0;
+    retention_cycles = 0;
     for (int r = 0; r < 16; r++) expected[r] = 'x;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
@@ -102,9 +119,11 @@ module march_tb;
     $display("unwritten_defined_bits = %0d", unwritten_defined);
 
     march_c_minus();
+    retention(40);
     march_checkerboard();
 
     $display("march_reads = %0d", reads);
+    $display("retention_cycles = %0d", retention_cycles);
     $display("march_errors = %0d", errors);
     $finish;
   end

@@ -9,11 +9,11 @@ module read_tb;
   logic       ready, rvalid;
   logic [5:0] A;
   logic [3:0] D, Q;
-  logic       PCH_N, WLE, CSLE, AE, SAE;
+  logic       PCH_N, WLE, CSLE, AE, SAE, RET;
 
   revtencell_seq seq (.clk, .rst_n, .req, .we, .addr, .wdata, .ready, .rvalid,
-                      .A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE);
-  revtencell_model dut (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .Q);
+                      .A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .RET);
+  revtencell_model dut (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .RET, .Q);
 
   initial clk = 1'b0;
   always #2.5 clk = ~clk;

@@ -19,6 +19,7 @@ module revtencell_model #(
   input  logic       CSLE,
   input  logic       AE,
   input  logic       SAE,
+  input  logic       RET,
   output logic [3:0] Q
 );
 
@@ -93,6 +94,13 @@ module revtencell_model #(
     end
   end
 
+  // RETENTION
+  // RET = 1 switches the periphery off: the cells and Q hold. A sense or a write that happens while
+  // RET is not 0 finds the periphery off, so it reads no data and writes unknown.
+  logic awake;
+
+  assign awake = RET === 1'b0;
+
   // SENSE AMPLIFIER
   // The latch decides T_SA after SAE; a split under the bound gives no data.
   real        split_at_sense;
@@ -105,7 +113,7 @@ module revtencell_model #(
 
   always @(posedge SAE) begin
     split_at_sense = split;
-    decision       = split_at_sense >= SENSE_BOUND ? word(row, col) : 4'bx;
+    decision       = split_at_sense >= SENSE_BOUND && awake ? word(row, col) : 4'bx;
     Q <= #(T_SA) decision;
   end
 
@@ -123,7 +131,7 @@ module revtencell_model #(
   task automatic flip(input int unsigned mine);
     #(T_WRITE);
     if (pulse == mine)
-      for (int b = 0; b < 4; b++) storage[row][4 * b + col] = AE === 1'b1 ? D[b] : 1'bx;
+      for (int b = 0; b < 4; b++) storage[row][4 * b + col] = AE === 1'b1 && awake ? D[b] : 1'bx;
   endtask
 
   always @(written) begin

@@ -54,6 +54,17 @@ def error_pct(model, macro):
     return 100.0 * abs(model - macro) / abs(macro)
 
 
+def beyond_slot_error_pct(model_access, macro_access, slot):
+    """Error of the part of the read access that is not the slot (access - slot, ns), model against
+    macro, in %."""
+    if not all(math.isfinite(x) for x in (model_access, macro_access, slot)):
+        raise ModelBenchError(f"no access beyond the slot: model {model_access}, macro {macro_access}")
+    macro_part = macro_access - slot
+    if macro_part <= 0:
+        raise ModelBenchError(f"macro access {macro_access} ns is not longer than the {slot} ns slot")
+    return error_pct(model_access - slot, macro_part)
+
+
 def read_columns(path, names=COLUMN_NAMES):
     """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames."""
     try:

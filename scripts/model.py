@@ -301,6 +301,8 @@ def main():
     figures["access_error_pct"] = meas.error_pct(model["model_access_ns"], extracted["macro_access_ns"])
     figures["split_error_pct"] = meas.error_pct(model["model_split_mv"], extracted["macro_split_mv"])
     figures["t50_error_pct"] = meas.error_pct(model["model_t50_ns"], extracted["macro_t50_ns"])
+    figures["beyond_slot_error_pct"] = meas.beyond_slot_error_pct(model["model_access_ns"], extracted["macro_access_ns"],
+                                                                  macro.SLOT * 1e9)
     figures["march_errors"] = march["march_errors"]
     figures["march_reads"] = march["march_reads"]
     figures.update(model)

@@ -54,6 +54,19 @@ def test_error_fails_without_a_figure(pair):
         model.error_pct(*pair)
 
 
+def test_beyond_slot_error_is_of_the_part_after_the_slot():
+    # CI-6 tt: 5.317 against 5.326 ns is 0.17% of the access but 2.76% of the 0.326 ns after the slot
+    assert model.beyond_slot_error_pct(5.317, 5.326, 5.0) == pytest.approx(2.761, abs=1e-3)
+    assert model.beyond_slot_error_pct(5.326, 5.317, 5.0) == pytest.approx(2.839, abs=1e-3)
+    assert model.beyond_slot_error_pct(5.0, 5.5, 5.0) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("access", [(5.3, 5.0), (5.3, 4.9), (float("nan"), 5.3), (5.3, float("inf"))])
+def test_beyond_slot_error_fails_without_a_part(access):
+    with pytest.raises(model.ModelBenchError):
+        model.beyond_slot_error_pct(*access, 5.0)
+
+
 # ---- COLUMN READ ----
 
 def test_column_known_answer():
@@ -180,3 +193,38 @@ def test_macro_read_deck_is_typed_out():
     for name in ("macro_access_ns", "macro_split_mv", "macro_t50_ns"):
         assert sum(line.startswith(f".meas tran {name} ") for line in body) == 1
     assert body[-1] == ".end"
+
+
+# ---- RETENTION ----
+
+def patched_march(tmp_path, patch):
+    for folder in ("rtl", "model"):
+        subprocess.run(["cp", "-r", os.path.join(ROOT, folder), str(tmp_path)], check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", os.path.join(CASES, "seq", patch)], cwd=tmp_path, check=True)
+    image = tmp_path / "march.vvp"
+    sources = [str(tmp_path / "model" / "march_tb.sv"), str(tmp_path / "model" / "revtencell_model.sv"),
+               str(tmp_path / "rtl" / "revtencell_seq.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), *sources], check=True)
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    return model.printed(done.stdout, ["march_errors", "march_reads", "retention_cycles"])
+
+
+def test_march_runs_through_retention(tmp_path):
+    figures = model.printed(run_model(tmp_path, "march_tb.sv"), ["march_errors", "retention_cycles"])
+    assert figures == {"march_errors": 0, "retention_cycles": 80}
+
+
+def test_ret_low_in_idle_counts_every_retention_cycle(tmp_path):
+    figures = patched_march(tmp_path, "ret_low_in_idle.patch")
+    assert figures["march_errors"] == 80
+
+
+def test_q_lost_in_retention_counts_every_bit(tmp_path):
+    figures = patched_march(tmp_path, "model_q_lost_in_retention.patch")
+    assert figures["march_errors"] == 4 * 80
+
+
+def test_access_in_retention_reads_unknown(tmp_path):
+    # every read bit, plus the 80 retention checks, which still see RET = 1
+    figures = patched_march(tmp_path, "ret_high_always.patch")
+    assert figures["march_errors"] == 4 * figures["march_reads"] + 4 * 80

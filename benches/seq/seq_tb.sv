@@ -19,7 +19,7 @@ module seq_tb;
   logic [3:0] Q;
 
   revtencell_seq dut (.*);
-  revtencell_model macro (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .Q);
+  revtencell_model macro (.A, .D, .PCH_N, .WLE, .CSLE, .AE, .SAE, .RET, .Q);
 
   always #(PERIOD / 2) clk = ~clk;
 
