@@ -17,8 +17,9 @@ set_load 0.05 $to_macro
 set_load 0.01 $to_user
 
 # USER SIDE
-# The inputs go straight into registers, so the user's logic may take 70% of the slot; ready and
-# rvalid leave 40% of the slot to the user's logic.
+# The inputs go straight into registers, so at 1.08 V and above the user's logic may take 70% of
+# the slot. The datasheet's budget at 0.9 V is smaller and is held by the gate-level bench. ready
+# and rvalid leave 40% of the slot to the user's logic.
 set_input_delay -max 3.5 -clock clk $from_user
 set_input_delay -min 0.1 -clock clk $from_user
 set_output_delay -max 2.0 -clock clk $to_user

@@ -27,8 +27,9 @@ SOURCE_EDGE = 0.05     # ns, ramps of the ideal sources ahead of the port driver
 
 # Input budget of the datasheet: req, we, addr and wdata move between these times after the clock
 # edge at clk.
-INPUT_MAX = 3.5        # ns
+INPUT_MAX = 2.5        # ns
 INPUT_MIN = 0.1        # ns
+MARGIN = 0.25          # ns, the slack asked of every register: 5% of the period
 
 # Requests (edge: write, address, data): a read from idle, so that its slot 1 follows a retention
 # interval, then a write back to back. Every address and data bit moves.
@@ -114,7 +115,8 @@ class Run:
         self.ports = subcircuit_ports(Path(self.netlist))
 
     def spice(self, name, title, body):
-        deck = [f"* {title}", f".include {self.header}", f".include {self.netlist}", *body, ".end"]
+        # KLU: at ss -40 C the default sparse solver took ten times as long for each iteration.
+        deck = [f"* {title}", f".include {self.header}", f".include {self.netlist}", *body, ".options klu", ".end"]
         (self.dir / f"{name}.sp").write_text("\n".join(deck) + "\n")
         log = self.dir / f"{name}.log"
         with open(log, "w") as out:
@@ -259,10 +261,12 @@ MACRO_PORTS = [f"A{i}" for i in range(6)] + [f"D{b}" for b in range(4)] + ["PCH_
 
 def macro_load(run):
     """Switching capacitance (fF) of each macro input: the macro's own leaves (rowdec, column predec
-    and its S_N inverters, four bit slices) with the array's line loads, every port at its idle level
-    and moved alone, up and down; the larger charge of the two edges over VDD."""
+    and its S_N inverters, four bit slices) with the array's line loads, every port low and moved
+    alone, up and down; the larger charge of the two edges over VDD."""
     vdd = run.vdd
-    idle = {port: 1 if port == "PCH_N" else 0 for port in MACRO_PORTS}
+    # PCH_N starts low, so the operating point has the bitlines precharged. With PCH_N high they
+    # float, and at ss -40 C their level, and PCH_N's charge with it, depended on the solver.
+    idle = {port: 0 for port in MACRO_PORTS}
     body = [f"vdd vdd 0 {vdd}",
             f".include {ROOT / 'spice' / 'rowdec.spice'}", f".include {ROOT / 'spice' / 'bitslice.spice'}",
             "xrd a5 a4 a3 a2 wle " + " ".join(f"wl{r}" for r in range(16)) + " " +
@@ -410,7 +414,7 @@ def figures(run):
     clock_edges = gates.rising(t, at("clk"), level)
     if len(clock_edges) != EDGES:
         raise GatesError(f"{len(clock_edges)} clk edges, expected {EDGES}")
-    worst = {"setup": (math.inf, ""), "hold": (math.inf, "")}
+    worst = {"setup": (math.inf, ""), "hold": (math.inf, ""), "input": (math.inf, "")}
     scored = 0
     for name, pins in registers.items():
         need = needs[pins["cell"]]
@@ -420,6 +424,7 @@ def figures(run):
             port_times, _ = gates.crossings(t, at(inputs[name]), level)
             setup, hold, moves = gates.input_slacks(clock_edges, clk_pin, port_times, d_times, need["setup"],
                                                     need["hold"], INPUT_MAX, INPUT_MIN, PERIOD)
+            worst["input"] = min(worst["input"], (setup, name))
         else:
             setup, hold, moves = gates.register_slacks(clock_edges, clk_pin, d_times, need["setup"],
                                                        need["hold"], PERIOD)
@@ -454,6 +459,7 @@ def figures(run):
     return {
         "setup_slack_ns": worst["setup"][0],
         "hold_slack_ns": worst["hold"][0],
+        "input_delay_max_ns": INPUT_MAX + worst["input"][0] - MARGIN,
         "register_setup_ns": max(n["setup"] for n in needs.values()),
         "register_hold_ns": max(n["hold"] for n in needs.values()),
         "clock_to_pin_ns": max(clock_pin.values()),

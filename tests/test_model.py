@@ -105,6 +105,10 @@ def run_model(tmp_path, bench, **params):
     return done.stdout
 
 
+# Every read unknown also leaves Q unknown in the 80 retention cycles, four bits each.
+RETENTION_BITS = 4 * 80
+
+
 def march(tmp_path, **params):
     names = ["march_errors", "march_reads", "q_unknown_before_read", "unwritten_defined_bits"]
     return model.printed(run_model(tmp_path, "march_tb.sv", **params), names)
@@ -140,7 +144,7 @@ def test_ten_times_the_bitline_keeps_a_tenth_of_the_split(tmp_path):
 @pytest.mark.xfail(strict=True, reason="listed miss model_cbl_tenfold: 10 x C_BL still leaves 70.5 mV at SAE at ss")
 def test_ten_times_the_bitline_reads_unknown(tmp_path):
     figures = march(tmp_path, **dict(SLOW, C_BL=10 * SLOW["C_BL"]))
-    assert figures["march_errors"] == 4 * figures["march_reads"]
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS
 
 
 @pytest.mark.parametrize("factor, split_mv, errors", [(12.8, 55.1, False), (15.7, 44.9, True)])
@@ -148,7 +152,7 @@ def test_sense_bound_is_50_mv(tmp_path, factor, split_mv, errors):
     # the split scales as 1 / C_BL here: 55 mV reads data, 45 mV reads X
     slow = dict(SLOW, C_BL=factor * SLOW["C_BL"])
     figures = march(tmp_path, **slow)
-    assert figures["march_errors"] == (4 * figures["march_reads"] if errors else 0)
+    assert figures["march_errors"] == (4 * figures["march_reads"] + RETENTION_BITS if errors else 0)
     if not errors:
         assert timed(tmp_path, **slow)["model_split_mv"] == pytest.approx(split_mv, abs=1.0)
 
@@ -156,14 +160,14 @@ def test_sense_bound_is_50_mv(tmp_path, factor, split_mv, errors):
 def test_twenty_times_the_bitline_reads_unknown(tmp_path):
     # 35 mV at SAE is under the bound: every read is X and every bit counts
     figures = march(tmp_path, **dict(SLOW, C_BL=20 * SLOW["C_BL"]))
-    assert figures["march_errors"] == 4 * figures["march_reads"]
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS
 
 
 def test_write_shorter_than_t_write_keeps_the_data(tmp_path):
     # WL and CSL overlap for one slot (5 ns); a cell that needs 6 ns never takes the data, so every
     # word stays unwritten and reads X
     figures = march(tmp_path, T_WRITE=6.0)
-    assert figures["march_errors"] == 4 * figures["march_reads"]
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS
 
 
 def test_t50_known_answer(tmp_path):
@@ -221,10 +225,10 @@ def test_ret_low_in_idle_counts_every_retention_cycle(tmp_path):
 
 def test_q_lost_in_retention_counts_every_bit(tmp_path):
     figures = patched_march(tmp_path, "model_q_lost_in_retention.patch")
-    assert figures["march_errors"] == 4 * 80
+    assert figures["march_errors"] == RETENTION_BITS
 
 
 def test_access_in_retention_reads_unknown(tmp_path):
     # every read bit, plus the 80 retention checks, which still see RET = 1
     figures = patched_march(tmp_path, "ret_high_always.patch")
-    assert figures["march_errors"] == 4 * figures["march_reads"] + 4 * 80
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS

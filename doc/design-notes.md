@@ -1233,3 +1233,126 @@ checks by holding every input unknown in slots 0-4 of a write.
   slot 1 (the slot check fails), slot-table registers cleared only on the clock (both mid-access
   checks fail) and a ready window that resets to 1 (reset_tb counts unknown outputs, because req
   is unknown at the edges after release).
+
+### Flow changes
+
+- flow/revtencell_seq.sdc now puts RET with the macro outputs (3.5 ns output delay, 50 fF); it was
+  unconstrained since RET was added.
+- The inputs' maximum delay is 3.5 ns (70% of the period to the user's logic), since they meet
+  nothing but a register. The minimum stays 0.1 ns.
+- HOLD_SLACK_MARGIN is 0.3 ns. At 0.05 ns the flow's fast hold slack was 0.123 ns, under the 5% of
+  the period that seq_gates asks for. The repair puts delay cells (sg13g2_dlygate4sd3_1) between
+  the input pins and their registers and on a few register-to-register paths. Delay cells are
+  not logic, and seq_gates checks that every one of req, we, addr and wdata reaches its register
+  through buffers and delay cells alone.
+- flow/seq_flow.py --update writes the routed netlist (6_final.v) and the total capacitance of
+  every net from the flow's SPEF into flow/routed/. A plain run (the bench seq_flow) compares them
+  with its own result and fails if they differ, so the committed netlist is always the one the
+  flow makes from the committed RTL. The flow gives identical files run after run (OR_SEED).
+
+| figure (seq_flow) | before | now |
+|---|---|---|
+| cells (no fill) | 111 | 190 (38 registers, 62 delay cells) |
+| standard-cell area | 2,126 um2 | 3,776 um2 |
+| setup slack, slow / fast | 0.445 / 1.069 ns | 0.326 / 1.016 ns (PCH_N's path to its pin) |
+| hold slack, slow / fast | 0.120 / 0.103 ns | 0.714 / 0.286 ns |
+| routing violations | 0 | 0 |
+
+The figures are from `python3 flow/seq_flow.py` by hand (47 s wall, 58 s CPU).
+
+### Gate-level bench (seq_gates)
+
+The kit's Liberty stops at 1.08 V, so seq_gates simulates the routed netlist (flow/routed) with
+the kit's standard-cell SPICE at each corner's own supply (0.9 V, 1.32 V at ff). Every net carries
+its wire capacitance from the flow's extraction, coupling taken to ground. The bench runs three
+decks in its run folder:
+
+| deck | circuit | result |
+|---|---|---|
+| comb | sg13g2_dfrbpq_1 with a buf_4 clock (four registers on it) and buf_1 data, one test every 3.5 ns: a restore edge, then data moving at offsets in 40 ps steps, both ways | setup and hold requirement: the first offset at which the register takes the wrong value or its clock-to-Q grows by 10% |
+| macro_load | the macro's own leaves (rowdec, column predec and S_N inverters, four bit slices) with the drawn array's line loads in place of the array | switching capacitance of each macro input: the larger charge of its rise and fall over VDD, with every other port idle |
+| gates | the routed sequencer, each input driven by sg13g2_buf_2 (the SDC's driving cell), each macro port loaded by its measured capacitance, and one rowdrv selected on WLE with 22.5 fF on its WL | a read from idle, a write back to back, then idle: 22 clock edges |
+
+Every output is first compared with the slot table late in each cycle (tests/test_gates.py checks
+that the bench's reference equals the RTL in Icarus). A register's setup slack is its next clock
+edge less the setup requirement less the last move of its D, and its hold slack the first move of
+D less its clock edge less the hold requirement. For the twelve input registers the inputs move
+0.1 ns after clk in the run, and the slack is taken at the budget: the measured path from the pin
+to D is added to 3.5 ns (setup) or to 0.1 ns (hold). The hazard figure pch_wl_ns is the time from
+PCH_N at 90% of VDD at the precharge gates to WL at 10% in the read's slot 1, so that a positive
+value means the precharge is off before the cells open.
+
+- RET has no macro input on this branch, so its pin carries the flow's wire alone.
+- The macro-internal wiring of the ports is not drawn, so PCH_N at the precharge gates is the pin.
+- WL carries the lightest extracted WL wire (22.5 fF) without the cells' gates, so it rises
+  earliest, which makes pch_wl_ns the smallest it can be.
+- A register path that the run does not exercise is not scored. The run moves every address and
+  data bit both ways, every input and every register but the synchroniser's first stage.
+
+### Model in retention (B7, D38)
+
+The model (model/revtencell_model.sv) has the macro's new input RET. RET = 1 is the retention
+state of the sequencer's idle: the cells and Q hold, as before, and a sense or a write that takes
+place while RET is not 0 gives unknown data, since the periphery it needs is off. The model has
+no wake time of its own, because the sequencer leaves all of slot 0 between RET's fall and the
+first enable.
+
+The march (model/march_tb.sv) now passes through two retention intervals of 40 cycles: after
+March C- and between the checkerboard's write and read passes. In each idle cycle RET must be 1
+and Q must hold the last word read, and every bit that differs counts in march_errors. Planted
+bugs in tests/test_model.py: RET held 0 in idle (80 errors, one a retention cycle), a model that
+drops Q on entering retention (320, four bits a cycle) and RET held 1 through every access (every
+read bit and every retention bit).
+
+The model bench (scripts/model.py) prints beyond_slot_error_pct, the error of the part of the
+read access after the 5 ns slot (access - 5 ns, model against the extracted macro). Read access
+is 5 ns less T_WL plus T_SA and the buffers, so this part carries the model's own timing, where
+the access error mostly measures the slot (D38). The project's row model_beyond_slot_agreement
+holds it to 15% at 0.9 V.
+
+| corner | access - 5 ns, model / macro | error | access error | split error | t50 error | march_errors |
+|---|---|---|---|---|---|---|
+| tt 0.9 V 27 C | 0.317 / 0.326 ns | 2.81% | 0.17% | 2.60% | 4.12% | 0 |
+| ss 0.9 V -40 C | 0.571 / 0.573 ns | 0.28% | 0.03% | 1.77% | 4.07% | 0 |
+
+Bench model, extracted array inside the schematic periphery, `signoff sim
+signoff/revtencell.toml model --corner tt` and `--corner ss` (3.5 CPU-minutes each, with the other
+helpers' runs on the machine). ff, sf and fs were not run in this strand. The parameters are those
+of CI-6 at both corners to the printed digits (T_WL 0.409 and 0.562 ns, T_SA 0.726 and 1.133 ns).
+
+#### Design failures
+
+- **Input budget of 3.5 ns.** The first tt run (inputs 3.5 ns after clk) gave 0.287 ns of setup
+  slack at addr_in[0], the input register with the longest chain of hold delay cells, and at ss
+  the largest input delay that keeps 0.25 ns of slack is 3.23 ns (seq_gates, ss, default solver
+  replaced by KLU). Fix: the datasheet's input budget at 0.9 V is 2.5 ns after clk (half the
+  period to the user's logic). The SDC keeps 3.5 ns, which holds at the flow's 1.08 V and 1.32 V
+  corners. Every run prints input_delay_max_ns, the largest input delay that keeps 0.25 ns.
+- **ss ten times slower.** At ss -40 C the gate deck reached 29 ns of 112 in the 10 minutes that
+  the bench allows a deck. The same 12 ns took 194 s with the default sparse solver and 18 s with
+  KLU, for the same 1,598 iterations, so the time went into the solver, not the devices. Fix:
+  `.options klu` in every deck of the bench, as the model bench has.
+- **PCH_N's load from floating bitlines.** With PCH_N high in the load deck's operating point the
+  bitlines float, and at ss -40 C PCH_N's switching capacitance came out 29.3 fF with the default
+  solver and 25.4 fF with KLU. Fix: every port starts low, so the bitlines start precharged, as
+  they are when PCH_N rises in slot 1.
+- **Precharge still on when WL opens at ff.** The first ff run gave pch_wl_ns = -0.025 ns: WL
+  reached 10% of VDD 25 ps before PCH_N reached 90% at the precharge gates (0.11 ns between the
+  50% points). Both leave the same clock edge, WLE through its register and an output buffer and
+  the row driver, PCH_N through its register and a buffer into 25-27 fF. We tried a minimum
+  output delay of -0.4 ns on WLE in the SDC, so that the hold repair would delay WLE: the flow
+  added no cell and ended with -0.022 ns of hold slack at the WLE port, so the constraint was
+  taken out again. Not fixed in this strand: the row is open at ff (figure below).
+
+#### Results
+
+Bench seq_gates, routed netlist of flow/routed (190 cells), `signoff sim signoff/revtencell.toml
+seq_gates --corner C`, one run per corner at the corner's own supply, the kit's standard-cell
+SPICE and the macro's schematic leaves (the array as its extracted line loads):
+
+| corner | setup slack | hold slack | largest input delay (0.25 ns kept) | register setup / hold | clock to macro pin | clock to ready | PCH_N 90% to WL 10% (50% to 50%) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt 0.9 V 27 C | 1.287 ns | 0.781 ns | 3.54 ns | 0.255 / -0.026 ns | 1.167 ns | 1.741 ns | 0.038 ns (0.332) | 4.9 min |
+| ss 0.9 V -40 C | 0.975 ns | 1.023 ns | 3.22 ns | 0.434 / -0.045 ns | 1.701 ns | 2.503 ns | 0.106 ns (0.476) | 4.5 min |
+| ff 1.32 V 85 C | 1.935 ns | 0.293 ns | 4.18 ns | 0.062 / -0.039 ns | 0.411 ns | 0.691 ns | **-0.024 ns** (0.111) | 4.9 min |
+| sf 0.9 V -40 C | 1.344 ns | 0.833 ns | 3.59 ns | 0.305 / -0.006 ns | 1.265 ns | 1.842 ns | 0.087 ns (0.357) | 4.7 min |
