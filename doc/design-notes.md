@@ -1356,3 +1356,43 @@ SPICE and the macro's schematic leaves (the array as its extracted line loads):
 | ss 0.9 V -40 C | 0.975 ns | 1.023 ns | 3.22 ns | 0.434 / -0.045 ns | 1.701 ns | 2.503 ns | 0.106 ns (0.476) | 4.5 min |
 | ff 1.32 V 85 C | 1.935 ns | 0.293 ns | 4.18 ns | 0.062 / -0.039 ns | 0.411 ns | 0.691 ns | **-0.024 ns** (0.111) | 4.9 min |
 | sf 0.9 V -40 C | 1.344 ns | 0.833 ns | 3.59 ns | 0.305 / -0.006 ns | 1.265 ns | 1.842 ns | 0.087 ns (0.357) | 4.7 min |
+| fs 0.9 V 85 C | 1.218 ns | 0.778 ns | 3.47 ns | 0.238 / -0.056 ns | 1.170 ns | 1.734 ns | **-0.0003 ns** (0.316) | 4.5 min |
+
+The worst setup is at addr_in[0] at every corner, the worst hold at offered (wdata_in[1] at ss),
+the latest macro pin is AE and the latest user pin ready. The macro's inputs measure 3.4-4.3 fF
+on A, 10.3-12.5 fF on D, 21.8-26.9 fF on PCH_N, 16.4-18.1 fF on WLE, 14.4-16.1 fF on CSLE,
+40.6-46.4 fF on AE and 33.8-39.2 fF on SAE (the SDC's 50 fF is an upper bound).
+
+The row seq_gates_pch_wl is missed at ff (-0.024 ns) and fs (-0.0003 ns). Between the 50% points
+PCH_N leads WL by 0.11 ns at ff, so the precharge devices are nearly off (PCH_N at 90% of VDD
+leaves them 0.13 V of gate drive at 1.32 V) when the access devices start to conduct, but the
+order is not designed in: both edges leave one clock edge through similar paths. A fix that
+leaves a real margin puts WLE's rise a half period later (a register on the falling edge of clk
+in read slot 1 and write slot 2). That costs 2.5 ns of bitline time before SAE (split at SAE
+about 700 mV at ss 0.9 V now, against a 50 mV bound) and 2.5 ns of the write slot (T_WRITE at
+most 0.69 ns), and it changes the slot table, the bench references and the pattern bench's
+expectations, so it was left to the next step. A gate between the PCH_N and WLE registers
+(WLE = WLE register and PCH_N register) would add only one gate delay, tens of picoseconds.
+
+seq_gates takes 4.5 to 4.9 CPU-minutes a corner, 23.5 CPU-minutes for the five (measured with
+`time` around `signoff sim`, other helpers' runs on the machine), against the 5 minutes planned
+for the whole bench. Nearly all of it is the 112 ns gate deck: about 20,000 Newton iterations of
+1,900 PSP transistors at reltol 1e-4, one for every clock edge's activity in the registers and
+the clock tree. Quiet inputs between the two requests did not change the count (20,765 against
+21,499 iterations), and the macro's leaves as transistors in place of measured capacitance cost
+60% more.
+
+### Interface at 0.9 V (for the datasheet)
+
+- One supply for the macro, the sequencer and the user's logic, 0.9 to 1.32 V.
+- req, we, addr and wdata must be stable from 2.5 ns after a rising edge of clk at the block's
+  clk pin until 0.1 ns after the next one. seq_gates keeps at least 0.25 ns of setup and hold
+  slack for this window at every corner (0.975 ns setup at ss, 0.293 ns hold at ff); the largest
+  input delay that keeps 0.25 ns is 3.22 ns at ss.
+- Clock to output: A, D and the controls reach the macro's pins at most 1.70 ns after clk (ss,
+  AE), ready and rvalid reach the user's pins at most 2.50 ns after clk (ss, ready, 10 fF).
+- Handshake: a request is taken at a rising edge of clk with req = 1 and ready = 1. ready is 1 in
+  idle and in slot 6 and 0 for the cycle after every take. Slot 0 starts at the edge after the
+  take, so back-to-back accesses take eight cycles and a request held high is taken again every
+  eight cycles. After rst_n is released, ready first rises at the third edge and the first request
+  can be taken at the fourth.
