@@ -1,4 +1,4 @@
-* RevTenCell hold-leakage bench: whole macro idle
+* RevTenCell hold-leakage bench: whole macro in retention
 * Background checkerboard. Figure leak_na_per_bit with the blocks' parts; all 256 bits are checked
 * at the end (revmeas.pattern with leak.expect.json: hold_upsets).
 .include ../spice/revtencell.spice
@@ -19,9 +19,9 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 
 * MEASURES
 .save all i(Vam_array) i(Vam_predec) i(Vam_rowdrv) i(Vam_sg13g2_inv_2) i(Vam_colpre) i(Vam_coldrv) i(Vam_colmux) i(Vam_wrdrv) i(Vam_sa)
-* Idle: precharge on, every enable low (the state between accesses). Average macro supply current
-* over the last 50 ns of a 200 ns idle transient (an operating point alone can leave latches
-* unsettled, signoff notes), per bit.
+* Retention: PCH_N and RET high, every enable low (the sequencer's idle state). The transient starts
+* from the operating point, where the floating bitlines sit at their DC level (a transient of this
+* length does not reach it). Average macro supply current over the last 50 ns, per bit.
 .meas tran ivdd AVG i(Vsup) FROM={t_stop-50n} TO={t_stop}
 .meas tran leak_na_per_bit PARAM='-1e9*ivdd/256'
 .meas tran leak_total_na PARAM='-1e9*ivdd'
@@ -49,6 +49,12 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran leak_colmux_na PARAM='1e9*i_colmux'
 .meas tran leak_blocks_na PARAM='1e9*(i_array+i_predec+i_rowdrv+i_sg13g2_inv_2+i_colpre+i_coldrv+i_colmux+i_wrdrv+i_sa)'
 .meas tran leak_residual_na PARAM='leak_total_na-leak_blocks_na'
+* Drift of the floating lines over the run, which is near zero when the start is the DC level
+.meas tran bl_start FIND v(xdut.bl0) AT=0
+.meas tran bl_end FIND v(xdut.bl0) AT={t_stop}
+.meas tran dl_start FIND v(xdut.xb0.dl) AT=0
+.meas tran dl_end FIND v(xdut.xb0.dl) AT={t_stop}
+.meas tran bl_drift_mv PARAM='1e3*max(abs(bl_end-bl_start),abs(dl_end-dl_start))'
 
 * ANALYSIS
 * No KLU here: with the ammeters in series with VDD its gmin stepping did not finish in
@@ -56,6 +62,9 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .tran 5n {t_stop} 0 1n
 
 .control
+* The operating point must be a DC solution: optran off, so a point that Newton, gmin and source
+* stepping do not find stops the run instead of coming from a transient.
+optran 1 1 1 0 1n 0
 run
 linearize $samples
 set wr_singlescale

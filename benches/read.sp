@@ -9,7 +9,7 @@ Vsup vdd 0 {vdd}
 Vio vio 0 {vdd}
 
 * MACRO AND OUTPUT LOADS
-xdut vdd 0 a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 pch_n wle csle ae sae revtencell
+xdut vdd 0 a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 pch_n wle csle ae sae ret revtencell
 xql0 qb0 q0 vio 0 sg13g2_inv_1
 xql1 qb1 q1 vio 0 sg13g2_inv_1
 xql2 qb2 q2 vio 0 sg13g2_inv_1

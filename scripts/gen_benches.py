@@ -14,11 +14,11 @@ EDGE = 100e-12
 ROOT = Path(__file__).resolve().parent.parent
 
 PORT_ORDER = ["A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0",
-              "Q3", "Q2", "Q1", "Q0", "PCH_N", "WLE", "CSLE", "AE", "SAE"]
+              "Q3", "Q2", "Q1", "Q0", "PCH_N", "WLE", "CSLE", "AE", "SAE", "RET"]
 # Control ports drive many gates (WLE: 16 row drivers; AE: 16 column drivers and 4 write drivers),
 # so they get the larger kit buffer.
 DRIVER = {"PCH_N": "sg13g2_buf_8", "WLE": "sg13g2_buf_4", "CSLE": "sg13g2_buf_4", "AE": "sg13g2_buf_4",
-          "SAE": "sg13g2_buf_4"}
+          "SAE": "sg13g2_buf_4", "RET": "sg13g2_buf_4"}
 
 
 def column(bit, col):
@@ -52,14 +52,17 @@ def slots(kind):
     return lv
 
 
-def waveforms(accesses, t_end):
-    """PWL points for every driven port. accesses: list of (kind, row, col, word or None)."""
+def waveforms(accesses, t_end, retention=False):
+    """PWL points for every driven port. accesses: list of (kind, row, col, word or None).
+    Before the first access the macro precharges with RET low, or with retention=True it sits in
+    retention (PCH_N and RET high) until slot 0 of the first access. RET stays low from there to the end."""
     levels = {name: [] for name in ("A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0",
-                                    "PCH_N", "WLE", "CSLE", "AE", "SAE")}
-    # Before the first access: idle, precharging, address 0, data 0.
+                                    "PCH_N", "WLE", "CSLE", "AE", "SAE", "RET")}
+    # Before the first access: address 0, data 0, every enable low.
     for name in levels:
-        levels[name].append((0.0, 1 if name == "PCH_N" else 0))
-    levels["PCH_N"][0] = (0.0, 0)
+        levels[name].append((0.0, int(retention and name in ("PCH_N", "RET"))))
+    if accesses:
+        levels["RET"].append((T0, 0))
     held_addr, held_data = 0, {b: 0 for b in range(BITS)}
     for k, (kind, row, col, word) in enumerate(accesses):
         t0 = T0 + k * ACCESS
@@ -107,10 +110,11 @@ def storage_node(r, p, side):
     return f"{storage(r, p)}_{side}"
 
 
-def initial_conditions(state):
-    lines = ["* Output latches start at Q = 0. Left alone, the operating point can put them at their",
+def initial_conditions(state, q=0):
+    qb = "0" if q else "{vdd}"
+    lines = [f"* Output latches start at Q = {q}. Left alone, the operating point can put them at their",
              "* metastable point (Q = QB = 0.68 V at ff), where they draw crowbar current until a read.",
-             ".ic " + " ".join(f"v(xdut.xb{b}.xs.qb)={{vdd}} v(q{b})=0" for b in range(BITS)),
+             ".ic " + " ".join(f"v(xdut.xb{b}.xs.qb)={qb} v(q{b})={'{vdd}' if q else '0'}" for b in range(BITS)),
              "* Initial array map, set by .ic on both storage nodes of every cell (checked before the"
              " first access by the pattern scorer)."]
     for r in range(ROWS):
@@ -257,7 +261,7 @@ COSIM_DELAY = LAG - (BRIDGE_EDGE - EDGE) / 2   # d_cosim output delay: ramps cen
 SYNC_EDGES = 2           # rst_n's two-flop synchroniser
 READY_EDGES = 1          # ready rises one edge after the synchronised release
 SEQ_INPUTS = [f"wdata{b}" for b in (3, 2, 1, 0)] + [f"addr{i}" for i in range(5, -1, -1)] + ["we", "req", "rst_n", "clk"]
-SEQ_OUTPUTS = ["sae", "ae", "csle", "wle", "pch_n"] + [f"d{b}" for b in (3, 2, 1, 0)] + \
+SEQ_OUTPUTS = ["ret", "sae", "ae", "csle", "wle", "pch_n"] + [f"d{b}" for b in (3, 2, 1, 0)] + \
               [f"a{i}" for i in range(5, -1, -1)] + ["rvalid", "ready"]
 PS = 1e-12
 
@@ -362,14 +366,15 @@ def map_with(words, base=checkerboard):
     return state
 
 
-def pwl_part(about, state, accesses, t_end, dut=()):
+def pwl_part(about, state, accesses, t_end, dut=(), retention=False, q=0):
     """The generated part of a PWL-driven deck: timing parameters, the macro where it is supply-split,
     drivers, initial conditions and the sampled nodes."""
     lines = generated_head(about)
     lines.append(f".param t_stop={meas_ns(t_end)} slot={meas_ns(SLOT)}")
     if accesses:
         lines.append(".param " + " ".join(f"t_acc{k}={meas_ns(T0 + k * ACCESS)}" for k in range(len(accesses) + 1)))
-    lines += ["", *dut, *drivers(waveforms(accesses, t_end)), "", *initial_conditions(state), "", *sample_list()]
+    lines += ["", *dut, *drivers(waveforms(accesses, t_end, retention)), "", *initial_conditions(state, q), "",
+              *sample_list()]
     return "\n".join(lines) + "\n"
 
 
@@ -388,8 +393,9 @@ def read_part():
     state = map_with({(15, 3): "0000", (0, 3): "1111"})
     accesses = [("read", 15, 3, None), ("read", 0, 3, None), ("read", 15, 3, None)]
     t_end = T0 + len(accesses) * ACCESS
-    part = pwl_part("Read bench: reads of (15,3), (0,3), (15,3) over the checkerboard with (15,3) = 0000 and "
-                    "(0,3) = 1111.", state, accesses, t_end)
+    # The first read wakes the macro from retention and must pull Q down from 1.
+    part = pwl_part("Read bench: from retention, reads of (15,3), (0,3), (15,3) over the checkerboard with "
+                    "(15,3) = 0000 and (0,3) = 1111.", state, accesses, t_end, retention=True, q=1)
     return part, {"checks": expectations(state, accesses), "samples": "read.dat",
                   "figures": {"bit_errors": "read_bit_errors", "upsets": "read_upsets"}}
 
@@ -399,8 +405,8 @@ def write_part():
     state = map_with({(8, 1): "0000"})
     accesses = [("write", 8, 1, "1111"), ("write", 8, 1, "0000"), ("read", 8, 1, None)]
     t_end = T0 + len(accesses) * ACCESS
-    part = pwl_part("Write bench: (8,1) written 1111, written 0000, read back, over the checkerboard with "
-                    "(8,1) = 0000.", state, accesses, t_end)
+    part = pwl_part("Write bench: from retention, (8,1) written 1111, written 0000, read back, over the "
+                    "checkerboard with (8,1) = 0000.", state, accesses, t_end, retention=True)
     return part, {"checks": expectations(state, accesses), "samples": "write.dat",
                   "figures": {"bit_errors": "write_bit_errors", "upsets": "write_upsets"}}
 
@@ -537,7 +543,7 @@ def split_dut():
     copies, kinds = split_supplies(read_subckts(texts), "revtencell")
     group_terms(kinds, "{}")
     pins = ["0", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0", "q3", "q2", "q1", "q0",
-            "pch_n", "wle", "csle", "ae", "sae"]
+            "pch_n", "wle", "csle", "ae", "sae", "ret"]
     lines = ["* MACRO WITH SPLIT SUPPLY", *copies]
     lines += [f"Vam_{k} vdd vdd_{k} 0" for k in kinds]
     lines += wrap(" ".join(["xdut", *(f"vdd_{k}" for k in kinds), *pins, "revtencell_split"]))
@@ -547,7 +553,8 @@ def split_dut():
 def leak_part():
     state = map_with({})
     dut, _ = split_dut()
-    part = pwl_part("Leak bench: the macro idle for 200 ns over the checkerboard.", state, [], LEAK_IDLE, dut)
+    part = pwl_part("Leak bench: the macro in retention for 200 ns over the checkerboard.", state, [], LEAK_IDLE, dut,
+                    retention=True)
     snapshot = ["".join(map(str, row)) for row in state]
     checks = [{"access": None, "kind": "initial", "map": snapshot, "t_ns": 5.0},
               {"access": "idle", "kind": "hold", "map": snapshot, "t_ns": round(LEAK_IDLE * 1e9, 4)}]

@@ -1,7 +1,7 @@
 * RevTenCell top: 64 words of 4 bits, four-way bit-interleaved (column p = 4*b + A[1:0], row A[5:2])
 .include rowdec.spice
 .include bitslice.spice
-.subckt revtencell VDD VSS A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 PCH_N WLE CSLE AE SAE
+.subckt revtencell VDD VSS A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 PCH_N WLE CSLE AE SAE RET
 * The array's supply pins come first (see scripts/gen_array.py: a long instance line in ngspice).
 xarr VDD VSS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

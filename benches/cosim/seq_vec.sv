@@ -3,7 +3,7 @@
 
 module seq_vec (
   input  logic [13:0] in,   // wdata, addr, we, req, rst_n, clk (bit 0)
-  output logic [16:0] out   // SAE, AE, CSLE, WLE, PCH_N, D, A, rvalid, ready (bit 0)
+  output logic [17:0] out   // RET, SAE, AE, CSLE, WLE, PCH_N, D, A, rvalid, ready (bit 0)
 );
 
   revtencell_seq seq (
@@ -21,7 +21,8 @@ module seq_vec (
     .WLE    (out[13]),
     .CSLE   (out[14]),
     .AE     (out[15]),
-    .SAE    (out[16])
+    .SAE    (out[16]),
+    .RET    (out[17])
   );
 
 endmodule
