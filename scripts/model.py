@@ -197,7 +197,7 @@ def write_body():
             "xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 s0 s1 s1 s1 s0_n s1_n s1_n s1_n dl dlb vdd 0 colmux",
             "cdl dl 0 10f", "cdlb dlb 0 10f",
             *(f"xp{c} bl{c} blb{c} pch_n vdd colpre" for c in range(4)),
-            "xcd s0 d ae csle csl0 vssl0 vssr0 vdd 0 coldrv",
+            "xcd s0 d ae csle csl0 vssl0 vssr0 vdd 0 0 coldrv",
             "xc0 bl0 blb0 wl0 csl0 vssl0 vssr0 vt0 vdd 0 bitcell",
             *(f"xc{r} bl0 blb0 0 csl0 vssl0 vssr0 vt1 vdd 0 bitcell" for r in range(1, 16)),
             "xt0 vt0 vdd 0 rowtail", "xt1 vt1 vdd 0 rowtail",

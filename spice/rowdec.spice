@@ -2,9 +2,9 @@
 * The predecoders are always enabled, so WLE alone times the word line.
 .subckt rowdec A5 A4 A3 A2 WLE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 VDD VSS
-xph A5 A4 VDD PA0 PA1 PA2 PA3 VDD VSS predec
-xpl A3 A2 VDD PB0 PB1 PB2 PB3 VDD VSS predec
++ PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PD8 PD9 PD10 PD11 PD12 PD13 PD14 PD15 VDD VSS RET
+xph A5 A4 VDD PA0 PA1 PA2 PA3 VDD VSS RET predec
+xpl A3 A2 VDD PB0 PB1 PB2 PB3 VDD VSS RET predec
 xr0 PA0 PB0 WLE WL0 PD0 VDD VSS rowdrv
 xr1 PA0 PB1 WLE WL1 PD1 VDD VSS rowdrv
 xr2 PA0 PB2 WLE WL2 PD2 VDD VSS rowdrv

@@ -16,6 +16,7 @@ C {iopin.sym} -400 -540 0 0 {name=p6 lab=VSSL}
 C {iopin.sym} -400 -520 0 0 {name=p7 lab=VSSR}
 C {iopin.sym} -400 -500 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -480 0 0 {name=p9 lab=VSS}
+C {iopin.sym} -400 -460 0 0 {name=p10 lab=RET}
 T {NAND2(CSLE,S) -> CN. MP1/MP2 0.3 um, MN1/MN2 0.4 um (two in series): it drives only the CSL inverter (~3 fF)} 0 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=CSLE}
@@ -41,7 +42,7 @@ T {CSL inverter. Load: 32 cell gates (MN3/MN4, 0.4/0.13 um) plus ~10 fF wire, ab
 MP3 1.5/0.2 um gives a CSL rise of a few hundred ps at ss 0.9 V and leaks 1.5 nA in hold at ff 1.32 V 85 C (4.2 at 1/0.13 um); MN3 0.6 um, since the fall is a slot before AE falls (D2)} 600 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l17 lab=CN}
-C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=VDDV}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=CSL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 -280 0 0 {name=MN3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -52,7 +53,7 @@ C {lab_pin.sym} 620 -250 0 1 {name=l24 lab=VSS}
 T {Data inverter D -> DN, minimum: it loads only one NAND3 input} 900 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -400 0 0 {name=MP4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -400 0 0 {name=l25 lab=D}
-C {lab_pin.sym} 920 -430 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 920 -430 0 1 {name=l26 lab=VDDV}
 C {lab_pin.sym} 920 -400 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 920 -370 0 1 {name=l28 lab=DN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -280 0 0 {name=MN4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -64,17 +65,17 @@ T {NAND3(AE,S,D) -> LN. PMOS 0.4 um: LN rising turns the big MN8 on within a few
 NMOS 0.6 um (three in series): LN falling turns MP8 on, which has a whole slot (AE leads CSL/WL by 5 ns)} 0 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l33 lab=AE}
-C {lab_pin.sym} 20 -30 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 20 -30 0 1 {name=l34 lab=VDDV}
 C {lab_pin.sym} 20 0 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l36 lab=LN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MP6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 0 0 0 {name=l37 lab=S}
-C {lab_pin.sym} 320 -30 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 320 -30 0 1 {name=l38 lab=VDDV}
 C {lab_pin.sym} 320 0 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 320 30 0 1 {name=l40 lab=LN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l41 lab=D}
-C {lab_pin.sym} 620 -30 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 620 -30 0 1 {name=l42 lab=VDDV}
 C {lab_pin.sym} 620 0 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 620 30 0 1 {name=l44 lab=LN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MN5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -100,7 +101,7 @@ MN8 16 um in 16 fingers: the grounded line sinks the written cell plus 15 column
 to the 30 mV budget (D7) with line resistance and mismatch still to come; 16 um gives ~18 mV} 900 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MP8 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l57 lab=LN}
-C {lab_pin.sym} 920 -30 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 920 -30 0 1 {name=l58 lab=VDDV}
 C {lab_pin.sym} 920 0 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 920 30 0 1 {name=l60 lab=VSSL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 120 0 0 {name=MN8 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,17 +112,17 @@ C {lab_pin.sym} 920 150 0 1 {name=l64 lab=VSS}
 T {NAND3(AE,S,DN) -> RN, same sizes as the VSSL side} 0 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 500 0 0 {name=l65 lab=AE}
-C {lab_pin.sym} 20 470 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 20 470 0 1 {name=l66 lab=VDDV}
 C {lab_pin.sym} 20 500 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 20 530 0 1 {name=l68 lab=RN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 500 0 0 {name=MP10 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 500 0 0 {name=l69 lab=S}
-C {lab_pin.sym} 320 470 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 320 470 0 1 {name=l70 lab=VDDV}
 C {lab_pin.sym} 320 500 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 320 530 0 1 {name=l72 lab=RN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 500 0 0 {name=MP11 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l73 lab=DN}
-C {lab_pin.sym} 620 470 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 620 470 0 1 {name=l74 lab=VDDV}
 C {lab_pin.sym} 620 500 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 620 530 0 1 {name=l76 lab=RN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 620 0 0 {name=MN9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -142,7 +143,7 @@ C {lab_pin.sym} 20 850 0 1 {name=l88 lab=VSS}
 T {VSSR output inverter, mirror of MP8/MN8 (the VSSR line sinks the disturb current when D = 1)} 900 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 500 0 0 {name=MP12 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 500 0 0 {name=l89 lab=RN}
-C {lab_pin.sym} 920 470 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 920 470 0 1 {name=l90 lab=VDDV}
 C {lab_pin.sym} 920 500 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 920 530 0 1 {name=l92 lab=VSSR}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=MN12 l=0.13u w=16u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -150,3 +151,75 @@ C {lab_pin.sym} 880 620 0 0 {name=l93 lab=RN}
 C {lab_pin.sym} 920 590 0 1 {name=l94 lab=VSSR}
 C {lab_pin.sym} 920 620 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 920 650 0 1 {name=l96 lab=VSS}
+T {Retention (RET high): MPH cuts VDDV off and MND grounds it, so LN and RN are low at every corner.
+The 16 um MN8/MN12 are then off with their gates low: held on at VDD they drew about 5 nA of gate current
+each at ff 1.32 V 85 C. The CSL NAND (MP1/MP2) stays on VDD, so CN holds MN3 on and CSL low through
+entry and exit: on VDDV, CN lagged the rail at exit and MP3 lifted CSL by 30 mV at ss 0.9 V -40 C.
+MPH 3/0.2 um feeds MP3 (1.5/0.2) and one of MP8/MP12 (1/0.25) in a write, 130 uA at ss 0.9 V -40 C;
+MND 0.3 um only holds VDDV, and is off from slot 0, before CSLE or AE can rise} 1300 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MPH l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -400 0 0 {name=l201 lab=RET}
+C {lab_pin.sym} 1320 -430 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} 1320 -400 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 1320 -370 0 1 {name=l204 lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -280 0 0 {name=MND l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -280 0 0 {name=l205 lab=RET}
+C {lab_pin.sym} 1620 -310 0 1 {name=l206 lab=VDDV}
+C {lab_pin.sym} 1620 -280 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 1620 -250 0 1 {name=l208 lab=VSS}
+T {Line keepers: KL = NOR(LN, AE) on VDD turns MNKL on whenever the line is neither driven by MN8 nor raised
+for a write, so it holds VSSL through retention and across LN's slow rise at exit, when MP8's source
+(VDDV) is already up and its gate (LN, 16 um of MN8 gate) still low: RET-gated keepers let the line rise
+52 mV there at ss 0.9 V -40 C. MNKL 2 um holds the line within 26 mV of ground against MP8 in that window
+at ff 1.32 V (44 mV with 1 um); the NOR is minimum size} 1300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPKL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 0 0 0 {name=l213 lab=LN}
+C {lab_pin.sym} 1320 -30 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 1320 0 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 1320 30 0 1 {name=l216 lab=KL1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPKL2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 0 0 0 {name=l217 lab=AE}
+C {lab_pin.sym} 1620 -30 0 1 {name=l218 lab=KL1}
+C {lab_pin.sym} 1620 0 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 1620 30 0 1 {name=l220 lab=KL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MNKL1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 120 0 0 {name=l221 lab=LN}
+C {lab_pin.sym} 1320 90 0 1 {name=l222 lab=KL}
+C {lab_pin.sym} 1320 120 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 1320 150 0 1 {name=l224 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 120 0 0 {name=MNKL2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 120 0 0 {name=l225 lab=AE}
+C {lab_pin.sym} 1620 90 0 1 {name=l226 lab=KL}
+C {lab_pin.sym} 1620 120 0 1 {name=l227 lab=VSS}
+C {lab_pin.sym} 1620 150 0 1 {name=l228 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=MNKL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 120 0 0 {name=l229 lab=KL}
+C {lab_pin.sym} 1920 90 0 1 {name=l230 lab=VSSL}
+C {lab_pin.sym} 1920 120 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 1920 150 0 1 {name=l232 lab=VSS}
+T {VSSR keeper, mirror of the VSSL side} 1300 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=MPKR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 500 0 0 {name=l233 lab=RN}
+C {lab_pin.sym} 1320 470 0 1 {name=l234 lab=VDD}
+C {lab_pin.sym} 1320 500 0 1 {name=l235 lab=VDD}
+C {lab_pin.sym} 1320 530 0 1 {name=l236 lab=KR1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 500 0 0 {name=MPKR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 500 0 0 {name=l237 lab=AE}
+C {lab_pin.sym} 1620 470 0 1 {name=l238 lab=KR1}
+C {lab_pin.sym} 1620 500 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 1620 530 0 1 {name=l240 lab=KR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 620 0 0 {name=MNKR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 620 0 0 {name=l241 lab=RN}
+C {lab_pin.sym} 1320 590 0 1 {name=l242 lab=KR}
+C {lab_pin.sym} 1320 620 0 1 {name=l243 lab=VSS}
+C {lab_pin.sym} 1320 650 0 1 {name=l244 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 620 0 0 {name=MNKR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 620 0 0 {name=l245 lab=AE}
+C {lab_pin.sym} 1620 590 0 1 {name=l246 lab=KR}
+C {lab_pin.sym} 1620 620 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 1620 650 0 1 {name=l248 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 620 0 0 {name=MNKR l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 620 0 0 {name=l249 lab=KR}
+C {lab_pin.sym} 1920 590 0 1 {name=l250 lab=VSSR}
+C {lab_pin.sym} 1920 620 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 1920 650 0 1 {name=l252 lab=VSS}

@@ -19,9 +19,9 @@ xsl s0 0 vddd 0 sg13g2_buf_2
 xd1 d1 vddd vddd 0 sg13g2_buf_2
 xd0 d0 0 vddd 0 sg13g2_buf_2
 * the devices under test
-xa s1 d1 ae csle csla vssla vssra vdd 0 coldrv
-xb s1 d0 ae csle cslb vsslb vssrb vdd 0 coldrv
-xu s0 d1 ae csle cslu vsslu vssru vdd 0 coldrv
+xa s1 d1 ae csle csla vssla vssra vdd 0 0 coldrv
+xb s1 d0 ae csle cslb vsslb vssrb vdd 0 0 coldrv
+xu s0 d1 ae csle cslu vsslu vssru vdd 0 0 coldrv
 * column A: BL = 0, BLB = VDD (write 1); column B: BL = VDD, BLB = 0 (write 0)
 xca bla vdd wl0 csla vssla vssra vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vdd 0 col16
 xcb vdd blbb wl0 cslb vsslb vssrb vt0 vt1 vt2 vt3 vt4 vt5 vt6 vt7 vt8 vt9 vt10 vt11 vt12 vt13 vt14 vt15 vdd 0 col16

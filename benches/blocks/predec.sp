@@ -8,7 +8,7 @@ Ven enin 0 pwl(0 {vdd} 16n {vdd} 16.15n 0)
 xba0 a0 a0in vddd 0 sg13g2_buf_2
 xba1 a1 a1in vddd 0 sg13g2_buf_2
 xben en enin vddd 0 sg13g2_buf_2
-xdut a1 a0 en y0 y1 y2 y3 vdd 0 predec
+xdut a1 a0 en y0 y1 y2 y3 vdd 0 0 predec
 * S_N inverters of the 4 bit slices
 xi00 y0n0 y0 vdd 0 sg13g2_inv_1
 xi01 y1n0 y1 vdd 0 sg13g2_inv_1
@@ -32,22 +32,22 @@ xm1 vdd vdd vdd vdd vdd vdd vdd vdd y0 y1 y2 y3 y0n1 y1n1 y2n1 y3n1 vdd vdd vdd 
 xm2 vdd vdd vdd vdd vdd vdd vdd vdd y0 y1 y2 y3 y0n2 y1n2 y2n2 y3n2 vdd vdd vdd 0 colmux
 xm3 vdd vdd vdd vdd vdd vdd vdd vdd y0 y1 y2 y3 y0n3 y1n3 y2n3 y3n3 vdd vdd vdd 0 colmux
 * coldrv S inputs of the 16 columns (D, AE, CSLE low; their outputs carry the line wire)
-xc00 y0 0 0 0 c00 l00 r00 vdd 0 coldrv
-xc01 y1 0 0 0 c01 l01 r01 vdd 0 coldrv
-xc02 y2 0 0 0 c02 l02 r02 vdd 0 coldrv
-xc03 y3 0 0 0 c03 l03 r03 vdd 0 coldrv
-xc10 y0 0 0 0 c10 l10 r10 vdd 0 coldrv
-xc11 y1 0 0 0 c11 l11 r11 vdd 0 coldrv
-xc12 y2 0 0 0 c12 l12 r12 vdd 0 coldrv
-xc13 y3 0 0 0 c13 l13 r13 vdd 0 coldrv
-xc20 y0 0 0 0 c20 l20 r20 vdd 0 coldrv
-xc21 y1 0 0 0 c21 l21 r21 vdd 0 coldrv
-xc22 y2 0 0 0 c22 l22 r22 vdd 0 coldrv
-xc23 y3 0 0 0 c23 l23 r23 vdd 0 coldrv
-xc30 y0 0 0 0 c30 l30 r30 vdd 0 coldrv
-xc31 y1 0 0 0 c31 l31 r31 vdd 0 coldrv
-xc32 y2 0 0 0 c32 l32 r32 vdd 0 coldrv
-xc33 y3 0 0 0 c33 l33 r33 vdd 0 coldrv
+xc00 y0 0 0 0 c00 l00 r00 vdd 0 0 coldrv
+xc01 y1 0 0 0 c01 l01 r01 vdd 0 0 coldrv
+xc02 y2 0 0 0 c02 l02 r02 vdd 0 0 coldrv
+xc03 y3 0 0 0 c03 l03 r03 vdd 0 0 coldrv
+xc10 y0 0 0 0 c10 l10 r10 vdd 0 0 coldrv
+xc11 y1 0 0 0 c11 l11 r11 vdd 0 0 coldrv
+xc12 y2 0 0 0 c12 l12 r12 vdd 0 0 coldrv
+xc13 y3 0 0 0 c13 l13 r13 vdd 0 0 coldrv
+xc20 y0 0 0 0 c20 l20 r20 vdd 0 0 coldrv
+xc21 y1 0 0 0 c21 l21 r21 vdd 0 0 coldrv
+xc22 y2 0 0 0 c22 l22 r22 vdd 0 0 coldrv
+xc23 y3 0 0 0 c23 l23 r23 vdd 0 0 coldrv
+xc30 y0 0 0 0 c30 l30 r30 vdd 0 0 coldrv
+xc31 y1 0 0 0 c31 l31 r31 vdd 0 0 coldrv
+xc32 y2 0 0 0 c32 l32 r32 vdd 0 0 coldrv
+xc33 y3 0 0 0 c33 l33 r33 vdd 0 0 coldrv
 * select wire
 cw0 y0 0 20f
 cw1 y1 0 20f

@@ -31,7 +31,7 @@ xp0 bl0 blb0 pch_n vdd colpre
 xp1 bl1 blb1 pch_n vdd colpre
 xp2 bl2 blb2 pch_n vdd colpre
 xp3 bl3 blb3 pch_n vdd colpre
-xcd s0 d ae csle csl0 vssl0 vssr0 vdd 0 coldrv
+xcd s0 d ae csle csl0 vssl0 vssr0 vdd 0 0 coldrv
 * column 0: 16 cells, row 0 written; each row's tail
 xc0 bl0 blb0 wl0 csl0 vssl0 vssr0 vt0 vdd 0 bitcell
 xc1 bl0 blb0 0 csl0 vssl0 vssr0 vt1 vdd 0 bitcell

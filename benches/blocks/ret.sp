@@ -1,0 +1,50 @@
+* Retention block bench: gated rails restored after RET falls, outputs held through entry and exit
+Vdd vdd 0 {vdd}
+Vdrv vddd 0 {vdd}
+* Retention from the operating point, RET falls at 2 ns (slot 0), rises again at 12 ns (entry)
+Vret retin 0 pwl(0 {vdd} 2n {vdd} 2.15n 0 12n 0 12.15n {vdd})
+xbret ret retin vddd 0 sg13g2_buf_4
+* address 00 held: Y0 of the predecoder rises once its rail is back
+xa1 a1 0 vddd 0 sg13g2_buf_2
+xa0 a0 0 vddd 0 sg13g2_buf_2
+xdh dh vddd vddd 0 sg13g2_buf_2
+
+* DEVICES UNDER TEST
+xpd a1 a0 vdd y0 y1 y2 y3 vdd 0 ret predec
+* column drivers on Y0 (selected) and Y1, D = 1, AE and CSLE low
+xcs y0 dh 0 0 csls vssls vssrs vdd 0 ret coldrv
+xcu y1 dh 0 0 cslu vsslu vssru vdd 0 ret coldrv
+
+* LOADS
+* S lines: 4 bit slices of coldrv inputs and colmux gates, about 50 fF with wire
+cy0 y0 0 50f
+cy1 y1 0 50f
+cy2 y2 0 50f
+cy3 y3 0 50f
+* CSL and line wires of the drawn array
+ccsls csls 0 15f
+ccslu cslu 0 15f
+cvls vssls 0 13f
+cvrs vssrs 0 21f
+cvlu vsslu 0 13f
+cvru vssru 0 21f
+
+.tran 5p 20n 0 25p
+* RET 50% fall to the last gated rail at VDD - 10 mV; slot 1 (WLE, AE) starts 5 ns after RET falls
+.meas tran tret when v(ret)='0.5*vdd' fall=1
+.meas tran tpd when v(xpd.vddv)='vdd-0.01' rise=last
+.meas tran tcs when v(xcs.vddv)='vdd-0.01' rise=last
+.meas tran tcu when v(xcu.vddv)='vdd-0.01' rise=last
+.meas tran t_rail_ns param='(max(max(tpd,tcs),tcu)-tret)*1e9'
+* the selected S must be up within the slot as well
+.meas tran ty0 when v(y0)='0.9*vdd' rise=1
+.meas tran t_select_ns param='(ty0-tret)*1e9'
+* CSL and the lines through entry and exit (mV above ground, worst)
+.meas tran csl_s max v(csls) from=0 to=20n
+.meas tran csl_u max v(cslu) from=0 to=20n
+.meas tran ls max v(vssls) from=0 to=20n
+.meas tran rs max v(vssrs) from=0 to=20n
+.meas tran lu max v(vsslu) from=0 to=20n
+.meas tran ru max v(vssru) from=0 to=20n
+.meas tran held_max_mv param='1e3*max(max(max(csl_s,csl_u),max(ls,rs)),max(lu,ru))'
+.end
