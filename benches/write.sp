@@ -20,7 +20,8 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 
 * MEASURES
 * t_write = (node crossing 90% of VDD rising) - (later of WL and CSL 50% rise), worst bit of both
-* writes. A cell that never flips has no crossing and fails the figure (design review D10).
+* writes. A cell that never flips has no crossing and fails the figure (design review D10). The first
+* write wakes the macro from retention (the operating point's settled state).
 * Also printed (design review D7): the peak rise of the grounded assist line of the written
 * columns and of the row's tail node VT while CSL is high.
 .meas tran twl0 WHEN v(xdut.wl8)='0.5*vdd' RISE=1 TD={t_acc0}
@@ -69,6 +70,8 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .tran 5n {t_stop} 0 0.2n
 
 .control
+* The operating point must be a DC solution (the settled retention state): optran off.
+optran 1 1 1 0 1n 0
 run
 linearize $samples
 set wr_singlescale

@@ -30,12 +30,12 @@ cvlu vsslu 0 13f
 cvru vssru 0 21f
 
 .tran 5p 20n 0 25p
-* RET 50% fall to the last gated rail at VDD - 10 mV; slot 1 (WLE, AE) starts 5 ns after RET falls
+* each gated rail's shortfall below VDD where slot 1 (WLE, AE) starts, 5 ns after RET falls
 .meas tran tret when v(ret)='0.5*vdd' fall=1
-.meas tran tpd when v(xpd.vddv)='vdd-0.01' rise=last
-.meas tran tcs when v(xcs.vddv)='vdd-0.01' rise=last
-.meas tran tcu when v(xcu.vddv)='vdd-0.01' rise=last
-.meas tran t_rail_ns param='(max(max(tpd,tcs),tcu)-tret)*1e9'
+.meas tran vpd FIND v(xpd.vddv) AT=7n
+.meas tran vcs FIND v(xcs.vddv) AT=7n
+.meas tran vcu FIND v(xcu.vddv) AT=7n
+.meas tran rail_short_mv param='1e3*(vdd-min(min(vpd,vcs),vcu))'
 * the selected S must be up within the slot as well
 .meas tran ty0 when v(y0)='0.9*vdd' rise=1
 .meas tran t_select_ns param='(ty0-tret)*1e9'
