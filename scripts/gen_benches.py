@@ -52,20 +52,35 @@ def slots(kind):
     return lv
 
 
-def waveforms(accesses, t_end, retention=False):
+def access_starts(count, t0=T0, idle=None):
+    """Start of slot 0 of each access. idle: {access index: idle clock periods before it}."""
+    idle = idle or {}
+    starts, t = [], t0
+    for k in range(count):
+        t += idle.get(k, 0) * SLOT
+        starts.append(t)
+        t += ACCESS
+    return starts
+
+
+def waveforms(accesses, t_end, retention=False, idle=None):
     """PWL points for every driven port. accesses: list of (kind, row, col, word or None).
     Before the first access the macro precharges with RET low, or with retention=True it sits in
-    retention (PCH_N and RET high) until slot 0 of the first access. RET stays low from there to the end."""
+    retention (PCH_N and RET high) until slot 0 of the first access, and again in each idle interval
+    (idle: {access index: idle clock periods before it}). RET stays low through back-to-back accesses."""
     levels = {name: [] for name in ("A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0",
                                     "PCH_N", "WLE", "CSLE", "AE", "SAE", "RET")}
     # Before the first access: address 0, data 0, every enable low.
     for name in levels:
         levels[name].append((0.0, int(retention and name in ("PCH_N", "RET"))))
-    if accesses:
-        levels["RET"].append((T0, 0))
+    starts = access_starts(len(accesses), T0, idle)
     held_addr, held_data = 0, {b: 0 for b in range(BITS)}
     for k, (kind, row, col, word) in enumerate(accesses):
-        t0 = T0 + k * ACCESS
+        t0 = starts[k]
+        if retention and k > 0 and t0 > starts[k - 1] + ACCESS:
+            levels["RET"].append((starts[k - 1] + ACCESS, 1))
+            levels["PCH_N"].append((starts[k - 1] + ACCESS, 1))
+        levels["RET"].append((t0, 0))
         addr = (row << 2) | col
         data = word_bits(word) if word else held_data
         for i, name in enumerate(("A5", "A4", "A3", "A2", "A1", "A0")):
@@ -183,31 +198,46 @@ def simulate_expectations(state, accesses):
     return checks
 
 
-def sample_times(accesses, t0=T0):
+def sample_times(accesses, t0=T0, idle=None):
     """Where the scorer samples: before the first access, and in slot 7 of every access."""
     first = t0 - 2.5e-9
-    return [first] + [t0 + k * ACCESS + 7 * SLOT + 2.5e-9 for k in range(len(accesses))]
+    return [first] + [start + 7 * SLOT + 2.5e-9 for start in access_starts(len(accesses), t0, idle)]
 
 
-def stamp_times(checks, accesses, t0=T0):
+def stamp_times(checks, accesses, t0=T0, idle=None):
     """Each check's sample time, and each access's span (the scorer leaves the accessed word out of the
     hold margin while the access runs)."""
-    for check, t in zip(checks, sample_times(accesses, t0)):
+    starts = access_starts(len(accesses), t0, idle)
+    for check, t in zip(checks, sample_times(accesses, t0, idle)):
         check["t_ns"] = round(t * 1e9, 4)
         if check["access"] is not None:
-            start = t0 + check["access"] * ACCESS
+            start = starts[check["access"]]
             check["span_ns"] = [round(start * 1e9, 4), round((start + ACCESS) * 1e9, 4)]
+
+
+# Idle intervals of the pattern, in clock periods before an access: before the first write (access 4)
+# and before the first read-back (access 8). The sequencer holds the macro in retention through them.
+PATTERN_IDLE = {4: 8, 8: 8}
 
 
 def pattern_accesses(limit=None):
     state, accesses = pattern_plan()
     assert len(accesses) <= 40
+    assert accesses[4][0] == "write" and accesses[8][0] == "read"
     return state, accesses[:limit]
+
+
+def pattern_idle(accesses):
+    return {k: n for k, n in PATTERN_IDLE.items() if k < len(accesses)}
+
+
+def pattern_end(accesses, t0):
+    return access_starts(len(accesses), t0, pattern_idle(accesses))[-1] + ACCESS if accesses else t0
 
 
 def pattern_expect(state, accesses, t0):
     checks = simulate_expectations(state, accesses)
-    stamp_times(checks, accesses, t0)
+    stamp_times(checks, accesses, t0, pattern_idle(accesses))
     expect = {"vdd_param": "vdd", "rows": ROWS, "cols": COLS, "checks": checks,
               "nodes": "v(xdut.xarr.xr<r>c<p>_l) and _h, r = 0..15, p = 0..15"}
     return json.dumps(expect, indent=1) + "\n"
@@ -219,15 +249,15 @@ def pattern_files(name="pattern", limit=None, sequencer=True):
     sequencer=False gives the same accesses from PWL sources (the step-count comparison)."""
     state, accesses = pattern_accesses(limit)
     t0 = sequencer_start() if sequencer else T0
-    t_end = t0 + len(accesses) * ACCESS
+    t_end = pattern_end(accesses, t0)
     lines = generated_head(f"{len(accesses)} accesses from {t0 * 1e9:g} ns, {t_end * 1e9:g} ns in all.")
     lines += [f".param t_stop={t_end * 1e9:g}n", ""]
     files = {}
     if sequencer:
         lines += sequencer_drivers(f"generated/{name}.vec")
-        files[f"{name}.vec"] = stimulus_vectors(accesses, t_end)
+        files[f"{name}.vec"] = stimulus_vectors(accesses, t_end, pattern_idle(accesses))
     else:
-        lines += drivers(waveforms(accesses, t_end))
+        lines += drivers(waveforms(accesses, t_end, retention=True, idle=pattern_idle(accesses)))
     lines += [""] + initial_conditions(state) + [""] + sample_list()
     files[f"{name}.inc"] = "\n".join(lines) + "\n"
     return files, pattern_expect(state, accesses, t0)
@@ -285,17 +315,20 @@ def sequencer_start():
     return rising_edge(first_accept_edge()) + LAG
 
 
-def stimulus_vectors(accesses, t_end):
+def stimulus_vectors(accesses, t_end, idle=None):
     """d_source vectors of the sequencer's inputs, one line each half period of clk. Access k is
-    requested only around its own edge (first_accept_edge() + 8 k): req, we, addr and wdata are set a
+    requested only around its own edge (first_accept_edge() + 8 k, plus the idle periods before it): req,
+    we, addr and wdata are set a
     half period before it and cleared a half period after, so a request that the sequencer does not
     take at that edge is lost and the pattern fails."""
     half = round(SLOT / 2 / PS)
     first_rise = round(CLOCK_RISE / PS)
     release = round(RESET_RELEASE / PS)
     requests = {}
+    waited = 0
     for k, (kind, row, col, word) in enumerate(accesses):
-        edge = round(rising_edge(first_accept_edge() + 8 * k) / PS)
+        waited += (idle or {}).get(k, 0)
+        edge = round(rising_edge(first_accept_edge() + 8 * k + waited) / PS)
         requests[edge] = (kind, (row << 2) | col, word_bits(word) if word else {b: 0 for b in range(BITS)})
     lines = ["* Generated by scripts/gen_benches.py; edit the script and rerun it, never this file.",
              "* time " + " ".join(SEQ_INPUTS)]

@@ -27,7 +27,7 @@ def vectors(text):
 
 def run_sequencer(steps, tmp_path):
     """Apply the vectors to seq_vec in Icarus; return [(time in ps, {output: level})] at every change."""
-    lines = ["`timescale 1ps / 1ps", "module tb;", "  reg [13:0] in;", "  wire [16:0] out;",
+    lines = ["`timescale 1ps / 1ps", "module tb;", "  reg [13:0] in;", "  wire [17:0] out;",
              "  seq_vec dut (.in(in), .out(out));", "  initial begin"]
     now = 0
     for t, levels in steps:
@@ -66,10 +66,10 @@ def slot_table(steps, accesses, tmp_path):
     """For every access and slot: the sequencer's outputs in the middle of that slot, as the macro sees them
     (one clock period later)."""
     changes = run_sequencer(steps, tmp_path)
-    start = gen.sequencer_start() - gen.LAG
+    starts = gen.access_starts(len(accesses), gen.sequencer_start() - gen.LAG, gen.pattern_idle(accesses))
     table = []
-    for k in range(len(accesses)):
-        table.append([at(changes, round((start + k * gen.ACCESS + (j + 0.5) * gen.SLOT) / PS)) for j in range(8)])
+    for start in starts:
+        table.append([at(changes, round((start + (j + 0.5) * gen.SLOT) / PS)) for j in range(8)])
     return table
 
 
@@ -96,12 +96,14 @@ def check(table, accesses):
 
 def pattern_case():
     state, accesses = gen.pattern_accesses()
-    return vectors(gen.stimulus_vectors(accesses, gen.sequencer_start() + len(accesses) * gen.ACCESS)), accesses
+    t_end = gen.pattern_end(accesses, gen.sequencer_start())
+    return vectors(gen.stimulus_vectors(accesses, t_end, gen.pattern_idle(accesses))), accesses
 
 
 def test_committed_vectors_are_the_generated_ones():
     state, accesses = gen.pattern_accesses()
-    fresh = gen.stimulus_vectors(accesses, gen.sequencer_start() + len(accesses) * gen.ACCESS)
+    t_end = gen.pattern_end(accesses, gen.sequencer_start())
+    fresh = gen.stimulus_vectors(accesses, t_end, gen.pattern_idle(accesses))
     assert (ROOT / "benches" / "generated" / "pattern.vec").read_text() == fresh
 
 
@@ -117,6 +119,34 @@ def test_reset_held_from_time_zero_with_inputs_low():
 def test_every_access_runs_in_its_planned_slots(tmp_path):
     steps, accesses = pattern_case()
     assert check(slot_table(steps, accesses, tmp_path), accesses) == []
+
+
+def test_ret_low_through_accesses_and_high_in_idle(tmp_path):
+    steps, accesses = pattern_case()
+    changes = run_sequencer(steps, tmp_path)
+    table = slot_table(steps, accesses, tmp_path)
+    assert all(levels["ret"] == 0 for row in table for levels in row)
+    starts = gen.access_starts(len(accesses), gen.sequencer_start() - gen.LAG, gen.pattern_idle(accesses))
+    kinds = []
+    for k in gen.PATTERN_IDLE:
+        middle = starts[k] - gen.PATTERN_IDLE[k] * gen.SLOT / 2
+        assert at(changes, round(middle / PS))["ret"] == 1
+        assert at(changes, round(middle / PS))["pch_n"] == 1
+        kinds.append(accesses[k][0])
+    assert sorted(kinds) == ["read", "write"]
+
+
+def test_idle_intervals_lengthen_the_pattern_by_at_most_a_tenth():
+    state, accesses = gen.pattern_accesses()
+    t0 = gen.sequencer_start()
+    plain = len(accesses) * gen.ACCESS
+    assert 0 < gen.pattern_end(accesses, t0) - t0 - plain <= 0.1 * plain
+
+
+def test_access_starts_put_the_idle_before_its_access():
+    starts = gen.access_starts(3, 10e-9, {1: 4})
+    assert [round(s * 1e9, 6) for s in starts] == [10, 70, 110]
+    assert gen.access_starts(2, 0.0) == [0.0, gen.ACCESS]
 
 
 def test_requests_one_edge_early_miss_the_table(tmp_path):
