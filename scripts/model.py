@@ -161,7 +161,7 @@ def sense_body(split):
         "Vsae saein 0 pwl(0 0 3n 0 3.15n {vdd} 8n {vdd} 8.15n 0 13n 0 13.15n {vdd} 18n {vdd} 18.15n 0 "
         "23n 0 23.15n {vdd} 28n {vdd} 28.15n 0)",
         "xbsae sae saein vddd 0 sg13g2_buf_4", "Csae sae 0 5f",
-        "xdut dl dlb sae q vdd 0 sa",
+        "xdut dl dlb sae q vdd 0 0 sa",
         "xload qn q vddd 0 sg13g2_inv_1", "Cq q 0 3f",
         ".ic v(xdut.qb)=0 v(q)={vdd}",
         ".options klu",
@@ -193,7 +193,7 @@ def write_body():
             "xbd d din vddd 0 sg13g2_buf_2",
             "xs0 s0 vddd vddd 0 sg13g2_buf_2", "xs0n s0_n s0 vddd 0 sg13g2_inv_1",
             "xs1 s1 0 vddd 0 sg13g2_buf_2", "xs1n s1_n s1 vddd 0 sg13g2_inv_1",
-            "xdut d ae pch_n dl dlb vdd 0 wrdrv",
+            "xdut d ae pch_n dl dlb vdd 0 0 wrdrv",
             "xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 s0 s1 s1 s1 s0_n s1_n s1_n s1_n dl dlb vdd 0 colmux",
             "cdl dl 0 10f", "cdlb dlb 0 10f",
             *(f"xp{c} bl{c} blb{c} pch_n vdd colpre" for c in range(4)),

@@ -11,6 +11,6 @@ xd1 S1 D AE CSLE CSL1 VSSL1 VSSR1 VDD VSS RET coldrv
 xd2 S2 D AE CSLE CSL2 VSSL2 VSSR2 VDD VSS RET coldrv
 xd3 S3 D AE CSLE CSL3 VSSL3 VSSR3 VDD VSS RET coldrv
 xm BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 S0 S1 S2 S3 S0_N S1_N S2_N S3_N DL DLB VDD VSS colmux
-xw D AE PCH_N DL DLB VDD VSS wrdrv
-xs DL DLB SAE Q VDD VSS sa
+xw D AE PCH_N DL DLB VDD VSS RET wrdrv
+xs DL DLB SAE Q VDD VSS RET sa
 .ends bitslice

@@ -157,7 +157,7 @@ each at ff 1.32 V 85 C. The CSL NAND (MP1/MP2) stays on VDD, so CN holds MN3 on 
 entry and exit: on VDDV, CN lagged the rail at exit and MP3 lifted CSL by 30 mV at ss 0.9 V -40 C.
 MPH 3/0.2 um feeds MP3 (1.5/0.2) and one of MP8/MP12 (1/0.25) in a write, 130 uA at ss 0.9 V -40 C;
 MND 0.3 um only holds VDDV, and is off from slot 0, before CSLE or AE can rise} 1300 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MPH l=0.2u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MPH l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -400 0 0 {name=l201 lab=RET}
 C {lab_pin.sym} 1320 -430 0 1 {name=l202 lab=VDD}
 C {lab_pin.sym} 1320 -400 0 1 {name=l203 lab=VDD}

@@ -14,11 +14,12 @@ C {iopin.sym} -400 -600 0 0 {name=p3 lab=SAE}
 C {iopin.sym} -400 -580 0 0 {name=p4 lab=Q}
 C {iopin.sym} -400 -560 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 -540 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -400 -520 0 0 {name=p7 lab=RET}
 T {MP1: latch PMOS, SN side. 2/0.25 um: a 10 mV shift of its Vt moves the input offset by only 2 mV,
 so it is sized for regeneration strength against the 6 um latch NMOS, not for matching} 60 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.25u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=RN}
-C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDDV}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l4 lab=SN}
 T {MN3: latch NMOS, SN side (SN to XP). 6/0.25 um in 6 fingers: the main offset term. With DL/DLB at VDD
@@ -40,7 +41,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l12 lab=TAIL}
 T {MP2: latch PMOS, RN side; mirror of MP1} 560 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -400 0 0 {name=MP2 l=0.25u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -400 0 0 {name=l13 lab=SN}
-C {lab_pin.sym} 520 -430 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 520 -430 0 1 {name=l14 lab=VDDV}
 C {lab_pin.sym} 520 -400 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 520 -370 0 1 {name=l16 lab=RN}
 T {MN4: latch NMOS, RN side (RN to XN); mirror of MN3} 560 -310 0 0 0.2 0.2 {}
@@ -66,26 +67,26 @@ T {MP3: reset of SN while SAE = 0. 0.5/0.13 um: brings SN back to VDD in well un
 of a strobe; small, since it loads SN during regeneration only by its drain} 1060 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -400 0 0 {name=MP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l29 lab=SAE}
-C {lab_pin.sym} 1020 -430 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 1020 -430 0 1 {name=l30 lab=VDDV}
 C {lab_pin.sym} 1020 -400 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l32 lab=SN}
 T {MP4: reset of RN; mirror of MP3} 1360 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -400 0 0 {name=l33 lab=SAE}
-C {lab_pin.sym} 1320 -430 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 1320 -430 0 1 {name=l34 lab=VDDV}
 C {lab_pin.sym} 1320 -400 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1320 -370 0 1 {name=l36 lab=RN}
 T {MP5: reset of XP. 0.5/0.13 um: both drain nodes start every decision at VDD, so no residue of the
 previous decision is left on them (memory, hysteresis)} 1060 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=MP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -250 0 0 {name=l37 lab=SAE}
-C {lab_pin.sym} 1020 -280 0 1 {name=l38 lab=VDD}
+C {lab_pin.sym} 1020 -280 0 1 {name=l38 lab=VDDV}
 C {lab_pin.sym} 1020 -250 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 1020 -220 0 1 {name=l40 lab=XP}
 T {MP6: reset of XN; mirror of MP5} 1360 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -250 0 0 {name=MP6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -250 0 0 {name=l41 lab=SAE}
-C {lab_pin.sym} 1320 -280 0 1 {name=l42 lab=VDD}
+C {lab_pin.sym} 1320 -280 0 1 {name=l42 lab=VDDV}
 C {lab_pin.sym} 1320 -250 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 1320 -220 0 1 {name=l44 lab=XN}
 T {MP13: equalizer SN-RN while SAE = 0. 0.5/0.13 um: the losing output of the last decision was left
@@ -114,7 +115,7 @@ the value it held (sa_offset, fs, sample 1). A wider latch PMOS also cures it bu
 switching energy. The 1.8 um of gate is a small part of the load on SN} 1760 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -400 0 0 {name=l45 lab=SN}
-C {lab_pin.sym} 1720 -430 0 1 {name=l46 lab=VDD}
+C {lab_pin.sym} 1720 -430 0 1 {name=l46 lab=VDDV}
 C {lab_pin.sym} 1720 -400 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1720 -370 0 1 {name=l48 lab=SET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MN11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -125,7 +126,7 @@ C {lab_pin.sym} 1720 -220 0 1 {name=l52 lab=VSS}
 T {MP12/MN12: RN inverter, RST = not RN; mirror of MP11/MN11} 2060 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l53 lab=RN}
-C {lab_pin.sym} 2020 -430 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 2020 -430 0 1 {name=l54 lab=VDDV}
 C {lab_pin.sym} 2020 -400 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 -370 0 1 {name=l56 lab=RST}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MN12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,3 +179,33 @@ C {lab_pin.sym} 2680 0 0 0 {name=l89 lab=Q}
 C {lab_pin.sym} 2720 -30 0 1 {name=l90 lab=QB}
 C {lab_pin.sym} 2720 0 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 2720 30 0 1 {name=l92 lab=VSS}
+T {Retention (RET high): MPH cuts VDDV off from the latch, its resets and the SET/RST inverters, and the
+output latch (MP7-MP10, MN7-MN10, on VDD) keeps Q. MCS/MCR hold SET and RST low whenever SAE is low:
+gated by RET they let SET and RST rise at exit, while SN and RN still lagged the rail with MP11/MP12 on.
+MPI/MNI, on VDD, make SAEN. MPH 4/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, 170 uA at
+ss 0.9 V -40 C, and the resets restore SN, RN, XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -800 0 0 {name=MPH l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2040 -800 0 0 {name=l201 lab=RET}
+C {lab_pin.sym} 2080 -830 0 1 {name=l202 lab=VDD}
+C {lab_pin.sym} 2080 -800 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 2080 -770 0 1 {name=l204 lab=VDDV}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -800 0 0 {name=MCS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2340 -800 0 0 {name=l205 lab=SAEN}
+C {lab_pin.sym} 2380 -830 0 1 {name=l206 lab=SET}
+C {lab_pin.sym} 2380 -800 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 2380 -770 0 1 {name=l208 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -800 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2640 -800 0 0 {name=l209 lab=SAEN}
+C {lab_pin.sym} 2680 -830 0 1 {name=l210 lab=RST}
+C {lab_pin.sym} 2680 -800 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 2680 -770 0 1 {name=l212 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 -800 0 0 {name=MPI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 -800 0 0 {name=l213 lab=SAE}
+C {lab_pin.sym} 2980 -830 0 1 {name=l214 lab=VDD}
+C {lab_pin.sym} 2980 -800 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 2980 -770 0 1 {name=l216 lab=SAEN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -680 0 0 {name=MNI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 -680 0 0 {name=l217 lab=SAE}
+C {lab_pin.sym} 2980 -710 0 1 {name=l218 lab=SAEN}
+C {lab_pin.sym} 2980 -680 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 2980 -650 0 1 {name=l220 lab=VSS}

@@ -15,6 +15,7 @@ C {iopin.sym} -400 -640 0 0 {name=p4 lab=DL}
 C {iopin.sym} -400 -620 0 0 {name=p5 lab=DLB}
 C {iopin.sym} -400 -600 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -400 -560 0 0 {name=p8 lab=RET}
 T {Inverters AE -> AEN and D -> DN, minimum size: each drives two or three small gates} 0 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=AE}
@@ -28,7 +29,7 @@ C {lab_pin.sym} 20 -280 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -250 0 1 {name=l8 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -400 0 0 {name=MP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l9 lab=D}
-C {lab_pin.sym} 320 -430 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 320 -430 0 1 {name=l10 lab=VDDV}
 C {lab_pin.sym} 320 -400 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 320 -370 0 1 {name=l12 lab=DN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -280 0 0 {name=MN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 320 -250 0 1 {name=l16 lab=VSS}
 T {NOR2(AEN,DN) -> GA = AE*D, gate of the DL pull-down MN7. Series PMOS 0.6 um, NMOS 0.3 um: drives ~4 fF} 600 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l17 lab=AEN}
-C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=VDD}
+C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=VDDV}
 C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 620 -370 0 1 {name=l20 lab=NA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -280 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -60,7 +61,7 @@ C {lab_pin.sym} 920 -250 0 1 {name=l32 lab=VSS}
 T {NOR2(AEN,D) -> GB = AE*(not D), gate of the DLB pull-down MN8; same sizes} 600 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=MP5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l33 lab=AEN}
-C {lab_pin.sym} 620 -130 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 620 -130 0 1 {name=l34 lab=VDDV}
 C {lab_pin.sym} 620 -100 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 620 -70 0 1 {name=l36 lab=NB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 20 0 0 {name=MP6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -96,7 +97,7 @@ the high side's restoring current. MP8 / MP9: cross-coupled pair, 0.6 um: the si
 PMOS of the other side, which drives the high bitline back to VDD through the colmux (dummy-read droop)} 0 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l57 lab=AEN}
-C {lab_pin.sym} 20 370 0 1 {name=l58 lab=VDD}
+C {lab_pin.sym} 20 370 0 1 {name=l58 lab=VDDV}
 C {lab_pin.sym} 20 400 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l60 lab=XH}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=MP8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -126,3 +127,12 @@ C {lab_pin.sym} 580 600 0 0 {name=l77 lab=PCH_N}
 C {lab_pin.sym} 620 570 0 1 {name=l78 lab=DL}
 C {lab_pin.sym} 620 600 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 620 630 0 1 {name=l80 lab=DLB}
+T {Retention (RET high): MPH cuts VDDV off from DN, the GA/GB pull-ups and MP7. The AE inverter (MP1/MN1) stays
+on VDD, so AEN holds MN3/MN5 on and GA/GB low through entry and exit. The precharge MP10-MP12 stays on
+VDD as well: it must bring DL/DLB up in slot 0. MPH 2/0.2 um feeds MP7 (1/0.13) and one of MP3/MP5
+(0.6/0.13) in a write, 86 uA at ss 0.9 V -40 C; 0.2 um leaks a quarter of 0.13 um} 1500 -770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -700 0 0 {name=MPH l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -700 0 0 {name=l181 lab=RET}
+C {lab_pin.sym} 1520 -730 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 1520 -700 0 1 {name=l183 lab=VDD}
+C {lab_pin.sym} 1520 -670 0 1 {name=l184 lab=VDDV}

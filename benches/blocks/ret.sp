@@ -14,6 +14,13 @@ xpd a1 a0 vdd y0 y1 y2 y3 vdd 0 ret predec
 * column drivers on Y0 (selected) and Y1, D = 1, AE and CSLE low
 xcs y0 dh 0 0 csls vssls vssrs vdd 0 ret coldrv
 xcu y1 dh 0 0 cslu vsslu vssru vdd 0 ret coldrv
+* sense amplifier holding Q = 1 and write driver idle, on floating DL/DLB (SAE, AE low, PCH_N high)
+xsa dl dlb 0 q vdd 0 ret sa
+xwd dh 0 vdd dl dlb vdd 0 ret wrdrv
+xql qb q vdd 0 sg13g2_inv_1
+cdl dl 0 30f
+cdlb dlb 0 30f
+.ic v(q)={vdd} v(xsa.qb)=0 v(dl)=0.3 v(dlb)=0.3
 
 * LOADS
 * S lines: 4 bit slices of coldrv inputs and colmux gates, about 50 fF with wire
@@ -35,7 +42,9 @@ cvru vssru 0 21f
 .meas tran vpd FIND v(xpd.vddv) AT=7n
 .meas tran vcs FIND v(xcs.vddv) AT=7n
 .meas tran vcu FIND v(xcu.vddv) AT=7n
-.meas tran rail_short_mv param='1e3*(vdd-min(min(vpd,vcs),vcu))'
+.meas tran vsa FIND v(xsa.vddv) AT=7n
+.meas tran vwd FIND v(xwd.vddv) AT=7n
+.meas tran rail_short_mv param='1e3*(vdd-min(min(min(vpd,vcs),vcu),min(vsa,vwd)))'
 * the selected S must be up within the slot as well
 .meas tran ty0 when v(y0)='0.9*vdd' rise=1
 .meas tran t_select_ns param='(ty0-tret)*1e9'
@@ -46,5 +55,11 @@ cvru vssru 0 21f
 .meas tran rs max v(vssrs) from=0 to=20n
 .meas tran lu max v(vsslu) from=0 to=20n
 .meas tran ru max v(vssru) from=0 to=20n
-.meas tran held_max_mv param='1e3*max(max(max(csl_s,csl_u),max(ls,rs)),max(lu,ru))'
+* the sense amplifier's SET/RST and the write driver's pull-down gates, which must stay low for Q and DL/DLB
+.meas tran set max v(xsa.set) from=0 to=20n
+.meas tran rst max v(xsa.rst) from=0 to=20n
+.meas tran ga max v(xwd.ga) from=0 to=20n
+.meas tran gb max v(xwd.gb) from=0 to=20n
+.meas tran qmin min v(q) from=0 to=20n
+.meas tran held_max_mv param='1e3*max(max(max(max(csl_s,csl_u),max(ls,rs)),max(lu,ru)),max(max(set,rst),max(ga,gb)))'
 .end

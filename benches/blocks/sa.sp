@@ -24,7 +24,7 @@ xbsae sae saein vddd 0 sg13g2_buf_2
 Csae sae 0 5f
 
 * AMPLIFIER AND ITS OUTPUT LOAD
-xdut dl dlb sae q vdd 0 sa
+xdut dl dlb sae q vdd 0 0 sa
 xload qn q vddd 0 sg13g2_inv_1
 Cq q 0 3f
 .ic v(xdut.qb)=0 v(q)={vdd}

@@ -20,7 +20,7 @@ xs0n s0_n s0 vddd 0 sg13g2_inv_1
 xs1 s1 0 vddd 0 sg13g2_buf_2
 xs1n s1_n s1 vddd 0 sg13g2_inv_1
 * the driver's DL/DLB pins through 0 V sources that measure its current
-xdut d ae pch_n dlw dlbw vdd 0 wrdrv
+xdut d ae pch_n dlw dlbw vdd 0 0 wrdrv
 Vidl dl dlw 0
 Vidlb dlb dlbw 0
 xmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 s0 s1 s1 s1 s0_n s1_n s1_n s1_n dl dlb vdd 0 colmux
