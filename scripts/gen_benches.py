@@ -399,6 +399,18 @@ def map_with(words, base=checkerboard):
     return state
 
 
+def retention_nodesets():
+    """Starting guesses for the column drivers in retention: rail and line gates low, keepers on. They
+    only seed the operating point, which took twice as long to find without them."""
+    lines = ["* Column drivers in retention, a guess for the operating point (a hint only, not a constraint)."]
+    for b in range(BITS):
+        for c in range(4):
+            d = f"xdut.xb{b}.xd{c}"
+            lines.append(f".nodeset v({d}.vddv)=0 v({d}.ln)=0 v({d}.rn)=0 v({d}.kl)={{vdd}} v({d}.kr)={{vdd}}"
+                         f" v({d}.cn)={{vdd}}")
+    return lines
+
+
 def pwl_part(about, state, accesses, t_end, dut=(), retention=False, q=0):
     """The generated part of a PWL-driven deck: timing parameters, the macro where it is supply-split,
     drivers, initial conditions and the sampled nodes."""
@@ -406,8 +418,10 @@ def pwl_part(about, state, accesses, t_end, dut=(), retention=False, q=0):
     lines.append(f".param t_stop={meas_ns(t_end)} slot={meas_ns(SLOT)}")
     if accesses:
         lines.append(".param " + " ".join(f"t_acc{k}={meas_ns(T0 + k * ACCESS)}" for k in range(len(accesses) + 1)))
-    lines += ["", *dut, *drivers(waveforms(accesses, t_end, retention)), "", *initial_conditions(state, q), "",
-              *sample_list()]
+    lines += ["", *dut, *drivers(waveforms(accesses, t_end, retention)), "", *initial_conditions(state, q), ""]
+    if retention:
+        lines += [*retention_nodesets(), ""]
+    lines += sample_list()
     return "\n".join(lines) + "\n"
 
 

@@ -1169,3 +1169,107 @@ build/flow after `python3 flow/seq_flow.py`.
 - The trap of port budgets that follow the clock tree (SKIP_CTS_REPAIR_TIMING with the SDC read
   again after the tree) does not bear here. The SDC has no budgets taken from the mean clock
   arrival, and signoff does not time this block.
+
+## Fourth release: retention
+
+Idle is now the retention state. The sequencer holds RET high and PCH_N high between accesses, and
+the macro takes RET as its last port. In retention the bitlines and DL/DLB float, and the
+predecoders, the column drivers' logic, the write drivers and the sense amplifiers sit behind
+PMOS headers gated by RET. Slot 0 of every access (RET low) restores the rails before WLE or AE
+can rise in slot 1.
+
+### Leak bench from the settled retention state
+
+The leak bench holds PCH_N, RET and every address and data input from time zero and starts its
+transient from the DC operating point with the initial map on every cell. The floating bitlines
+settle at their DC level there (BL0 at 0.03 V and DL at 0.11 V at ff 1.32 V 85 C), which a 200 ns
+transient does not reach. ngspice's transient operating point (optran) is switched off in the
+deck, so a point that Newton, gmin and source stepping cannot find stops the run. The bench prints
+the drift of BL0 and DL over the run as bl_drift_mv (0.0005 mV in every run below). Every stored
+bit is checked at the end, and each header's off current counts in its own block, since it sits
+inside the leaf on the leaf's VDD pin.
+
+The read and write decks start from the same state, so their first access is a wake access. The
+read deck times it (a read-0 of (15,3) from Q = 1) in t_access_ns and split_mv with the two
+ordinary reads, and prints it alone as t_access_wake_ns. The first write is timed in t_write_ns
+as before.
+
+### Retention path
+
+| leaf | gated (on VDDV) | held in retention | header |
+|---|---|---|---|
+| predec | every gate | Y0-Y3 low by 0.3 um clamps, so no row or column is selected | 2/0.2 um |
+| coldrv | CSL inverter, data inverter, line NAND3s and line inverters | CSL low by MN3 (the CSL NAND stays on VDD), VSSL/VSSR by keepers, VDDV grounded by MND | 2/0.25 um |
+| wrdrv | data inverter, GA/GB pull-ups, MP7 | GA/GB low by MN3/MN5 (the AE inverter stays on VDD) | 2/0.2 um |
+| sa | latch, resets, SET/RST inverters | SET/RST low by clamps whenever SAE is low, Q by the output latch on VDD | 8/0.2 um |
+
+The row drivers stay on VDD: with PA and PB low the NAND3 holds WN high and WL low. The S_N
+inverters stay on VDD too, because S_N must stay high to keep the colmux PMOS off; the S lines
+they follow are low in retention.
+
+The retention block bench (blk_ret, about 3 s at one corner) starts from retention, drops RET at
+2 ns and raises it again at 12 ns. It holds every gated rail's shortfall below VDD at the start of
+slot 1 (row blk_ret_rail, at most 10 mV) and the peak of CSL, VSSL, VSSR, SET, RST, GA and GB above
+ground through exit and entry (row blk_ret_held, at most 30 mV, the line-rise budget). The planted
+fault coldrv_header_off (the coldrv header's gate on VDD) leaves the rail at ground and misses
+blk_ret_rail by 928-1362 mV at every corner.
+
+The colpre bench gained a wake column: both bitlines start at 0 V, the lowest level they can
+settle to, and the column's colmux is selected, so the precharge also charges DL/DLB, with the
+drawn array's 14 fF of wire. Row blk_colpre_wake asks for VDD - 10 mV within slot 0 (5 ns).
+Schematic, bench blk_colpre: 3.22 ns at ss 0.9 V -40 C, 2.23 at tt, 0.92 at ff, 1.92 at sf, 2.51
+at fs. The precharge needed no change.
+
+### Attempts of hold_leakage (fourth release)
+
+All from `signoff sim signoff/revtencell.toml leak --corner ff` (ff 1.32 V 85 C, extracted array
+inside the schematic periphery), in nA for the whole macro.
+
+| block | third release | a: PCH_N high | b1 | b2 | b3 |
+|---|---|---|---|---|---|
+| array | 676 | 676 | 676 | 676 | 676 |
+| colpre with colmux | 311 | 50 | 50 | 50 | 50 |
+| coldrv | 231 | 231 | 32 | 96 | 87 |
+| rowdrv | 85 | 85 | 84 | 84 | 84 |
+| predec | 69 | 70 | 6 | 6 | 6 |
+| S_N inverters | 18 | 18 | 12 | 12 | 12 |
+| wrdrv | 69 | 44 | 40 | 40 | 19 |
+| sa | 56 | 47 | 49 | 49 | 36 |
+| macro | 1,515 | 1,220 | 948 | 1,011 | 970 |
+| per bit | 5.92 | 4.77 | 3.70 | 3.95 | 3.79 |
+
+- **a: bitlines and DL/DLB floating.** PCH_N high in retention, no circuit change. The cells' bitline
+  leakage stops once the lines settle, and what is left in colpre is its own off current into
+  lines near ground. 4.77 nA a bit.
+- **b1: headers on predec and coldrv.** Predec outputs clamped low. Coldrv: a 3/0.2 um header over
+  all its logic, CSL held by a RET clamp and the lines by RET-gated keepers. The 16 um line
+  pull-downs lose their gate current (about 5 nA each when held on at VDD), so coldrv falls from
+  231 to 32 nA. 3.70 nA a bit, but the exit failed its hold budget (design failure below).
+- **b2: coldrv reworked for a clean exit.** VDDV grounded in retention, CSL NAND on VDD,
+  NOR(LN, AE) line keepers. The header now sees the full supply, and the NORs' off NMOS add about
+  2 nA a driver. 3.95 nA a bit.
+- **b3: b2 with a 2/0.25 um coldrv header, and headers on wrdrv and sa.** The leak run had the sa
+  header at 4/0.2 um, and the sa header was widened to 8/0.2 um afterwards for sense delay (below).
+  3.79 nA a bit.
+- **c: tail source bias.** Not tried. The budget (4.0 nA a bit) is met without it, and the brief
+  for this release takes it only if the remainder needs it. The array's core current (676 nA, 70%
+  of the total) is what separates the macro from the 2.5 nA goal, and only this lever reaches it.
+
+### Design failures
+
+- **Assist lines lifted at retention exit.** With RET-gated keepers (b1), the keepers let go as
+  RET fell, while MP8's source (VDDV) came back within 0.2 ns and its gate LN, which carries 16 um
+  of MN8 gate, still lagged. MP8 conducted and lifted VSSL by 52 mV at ss 0.9 V -40 C (blk_ret),
+  above the 30 mV line budget. A smaller header made it worse (115 mV at 1/0.2 um), since LN is fed
+  from the same rail. Fix: VDDV grounded in retention (MND), and keepers gated by NOR(LN, AE), on
+  VDD, so a keeper stays on until LN is back and turns off whenever AE raises a line. With 1 um
+  keepers the line still rose 44 mV at ff 1.32 V, and 2 um keepers hold it to 25 mV.
+- **CSL lifted at exit.** With the CSL NAND on VDDV, CN lagged the rail in the same way and MP3
+  lifted CSL by 30 mV at ss. Fix: the CSL NAND stays on VDD, so CN and MN3 hold CSL low throughout.
+- **Sense amplifier SET/RST at exit.** SET and RST clamped by RET would be released while SN and
+  RN still lag the rail, with MP11/MP12 on, which could set the output latch at wake. The clamps
+  are driven by SAEN (SAE inverted on VDD) instead, so they hold whenever SAE is low. In the same
+  way the wrdrv's AE inverter stays on VDD, so AEN keeps GA/GB low across exit without clamps.
+- **Sense delay.** A 4/0.2 um sa header slowed SAE to Q at ss 0.9 V -40 C from 1.288 to 1.431 ns
+  (budget 1.5). At 8/0.2 um it is 1.372 ns. The offset sigma at tt 0.9 V is unchanged (7.46 mV,
+  40 samples).
