@@ -1225,18 +1225,18 @@ at fs. The precharge needed no change.
 All from `signoff sim signoff/revtencell.toml leak --corner ff` (ff 1.32 V 85 C, extracted array
 inside the schematic periphery), in nA for the whole macro.
 
-| block | third release | a: PCH_N high | b1 | b2 | b3 |
-|---|---|---|---|---|---|
-| array | 676 | 676 | 676 | 676 | 676 |
-| colpre with colmux | 311 | 50 | 50 | 50 | 50 |
-| coldrv | 231 | 231 | 32 | 96 | 87 |
-| rowdrv | 85 | 85 | 84 | 84 | 84 |
-| predec | 69 | 70 | 6 | 6 | 6 |
-| S_N inverters | 18 | 18 | 12 | 12 | 12 |
-| wrdrv | 69 | 44 | 40 | 40 | 19 |
-| sa | 56 | 47 | 49 | 49 | 36 |
-| macro | 1,515 | 1,220 | 948 | 1,011 | 970 |
-| per bit | 5.92 | 4.77 | 3.70 | 3.95 | 3.79 |
+| block | third release | a: PCH_N high | b1 | b2 | b3 | final |
+|---|---|---|---|---|---|---|
+| array | 676 | 676 | 676 | 676 | 676 | 676 |
+| colpre with colmux | 311 | 50 | 50 | 50 | 50 | 50 |
+| coldrv | 231 | 231 | 32 | 96 | 87 | 87 |
+| rowdrv | 85 | 85 | 84 | 84 | 84 | 84 |
+| predec | 69 | 70 | 6 | 6 | 6 | 6 |
+| S_N inverters | 18 | 18 | 12 | 12 | 12 | 12 |
+| wrdrv | 69 | 44 | 40 | 40 | 19 | 19 |
+| sa | 56 | 47 | 49 | 49 | 36 | 43 |
+| macro | 1,515 | 1,220 | 948 | 1,011 | 970 | 976 |
+| per bit | 5.92 | 4.77 | 3.70 | 3.95 | 3.79 | 3.81 |
 
 - **a: bitlines and DL/DLB floating.** PCH_N high in retention, no circuit change. The cells' bitline
   leakage stops once the lines settle, and what is left in colpre is its own off current into
@@ -1249,8 +1249,11 @@ inside the schematic periphery), in nA for the whole macro.
   NOR(LN, AE) line keepers. The header now sees the full supply, and the NORs' off NMOS add about
   2 nA a driver. 3.95 nA a bit.
 - **b3: b2 with a 2/0.25 um coldrv header, and headers on wrdrv and sa.** The leak run had the sa
-  header at 4/0.2 um, and the sa header was widened to 8/0.2 um afterwards for sense delay (below).
-  3.79 nA a bit.
+  header at 4/0.2 um. 3.79 nA a bit.
+- **Final: b3 with the sa header at 8/0.2 um** (for sense delay, below), and nodesets that seed the
+  column drivers' operating point (the same DC point, found in 2.6 instead of 9.5 CPU-minutes).
+  3.81 nA a bit, 976 nA for the macro, bl_drift_mv 0.0005, every bit held. This is the committed
+  state.
 - **c: tail source bias.** Not tried. The budget (4.0 nA a bit) is met without it, and the brief
   for this release takes it only if the remainder needs it. The array's core current (676 nA, 70%
   of the total) is what separates the macro from the 2.5 nA goal, and only this lever reaches it.
