@@ -65,6 +65,10 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran vt_rise_mv PARAM='1e3*max(vt0,vt1)'
 
 * ANALYSIS
+* 1 pA/V from every node to ground: at ss -40 C the floating retention nodes (bitlines, DL/DLB,
+* gated rails) carry femtoamperes and the operating point was not found without it. It pulls
+* those nodes towards ground, a harder start for the wake access, and is negligible elsewhere.
+.options rshunt=1e12
 * KLU is about twice as fast on this 10,000-node matrix. tstep 5 ns sets the grid of linearize.
 .options klu
 .tran 5n {t_stop} 0 0.2n
