@@ -151,11 +151,12 @@ C {lab_pin.sym} 880 620 0 0 {name=l93 lab=RN}
 C {lab_pin.sym} 920 590 0 1 {name=l94 lab=VSSR}
 C {lab_pin.sym} 920 620 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 920 650 0 1 {name=l96 lab=VSS}
-T {Retention (RET high): MPH cuts VDDV off and MND grounds it, so LN and RN are low at every corner.
-The 16 um MN8/MN12 are then off with their gates low: held on at VDD they drew about 5 nA of gate current
-each at ff 1.32 V 85 C. The CSL NAND (MP1/MP2) stays on VDD, so CN holds MN3 on and CSL low through
-entry and exit: on VDDV, CN lagged the rail at exit and MP3 lifted CSL by 30 mV at ss 0.9 V -40 C.
-MPH 3/0.2 um feeds MP3 (1.5/0.2) and one of MP8/MP12 (1/0.25) in a write, 130 uA at ss 0.9 V -40 C;
+T {Retention (RET high): MPH cuts VDDV off and MND grounds it, so LN and RN are low at every corner and the
+16 um MN8/MN12 are off with their gates low (held on at VDD they draw about 5 nA of gate current each at
+ff 1.32 V 85 C). The CSL NAND (MP1/MP2) stays on VDD, so CN keeps MN3 on and CSL low through entry and
+exit: on VDDV, CN would lag the rail at exit and let MP3 lift CSL.
+MPH 2/0.25 um feeds MP3 (1.5/0.2) and one of MP8/MP12 (1/0.25) in a write, 74 uA at ss 0.9 V -40 C
+(line up in 3.1 ns); it holds off the full supply in retention, so 0.25 um (1.4 nA at ff 1.32 V 85 C).
 MND 0.3 um only holds VDDV, and is off from slot 0, before CSLE or AE can rise} 1300 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MPH l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -400 0 0 {name=l201 lab=RET}
@@ -168,10 +169,9 @@ C {lab_pin.sym} 1620 -310 0 1 {name=l206 lab=VDDV}
 C {lab_pin.sym} 1620 -280 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 1620 -250 0 1 {name=l208 lab=VSS}
 T {Line keepers: KL = NOR(LN, AE) on VDD turns MNKL on whenever the line is neither driven by MN8 nor raised
-for a write, so it holds VSSL through retention and across LN's slow rise at exit, when MP8's source
-(VDDV) is already up and its gate (LN, 16 um of MN8 gate) still low: RET-gated keepers let the line rise
-52 mV there at ss 0.9 V -40 C. MNKL 2 um holds the line within 26 mV of ground against MP8 in that window
-at ff 1.32 V (44 mV with 1 um); the NOR is minimum size} 1300 -70 0 0 0.2 0.2 {}
+for a write. It holds VSSL through retention and across LN's slow rise at exit, when MP8's source (VDDV)
+is already up and its gate LN (16 um of MN8 gate) still low. MNKL 2 um holds the line within 26 mV of
+ground against MP8 there at ff 1.32 V; the NOR is minimum size} 1300 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPKL1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 0 0 0 {name=l213 lab=LN}
 C {lab_pin.sym} 1320 -30 0 1 {name=l214 lab=VDD}

@@ -181,9 +181,10 @@ C {lab_pin.sym} 2720 0 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 2720 30 0 1 {name=l92 lab=VSS}
 T {Retention (RET high): MPH cuts VDDV off from the latch, its resets and the SET/RST inverters, and the
 output latch (MP7-MP10, MN7-MN10, on VDD) keeps Q. MCS/MCR hold SET and RST low whenever SAE is low:
-gated by RET they let SET and RST rise at exit, while SN and RN still lagged the rail with MP11/MP12 on.
-MPI/MNI, on VDD, make SAEN. MPH 4/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, 170 uA at
-ss 0.9 V -40 C, and the resets restore SN, RN, XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
+at exit SN and RN lag the rail with MP11/MP12 on, so clamps released by RET could set the latch.
+MPI/MNI, on VDD, make SAEN. MPH 8/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, and at
+4 um SAE to Q grew from 1.29 to 1.43 ns at ss 0.9 V -40 C (1.37 ns at 8 um). The resets restore SN, RN,
+XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -800 0 0 {name=MPH l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 -800 0 0 {name=l201 lab=RET}
 C {lab_pin.sym} 2080 -830 0 1 {name=l202 lab=VDD}
