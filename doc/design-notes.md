@@ -1189,7 +1189,12 @@ the drift of BL0 and DL over the run as bl_drift_mv (0.0005 mV in every run belo
 bit is checked at the end, and each header's off current counts in its own block, since it sits
 inside the leaf on the leaf's VDD pin.
 
-The read and write decks start from the same state, so their first access is a wake access. The
+The read and write decks start from the same state, so their first access is a wake access. They
+also carry a 1 pA/V shunt from every node to ground (rshunt). At ss 0.9 V -40 C the floating
+nodes carry femtoamperes, and Newton, gmin and source stepping all failed there without it, with
+or without KLU and with .ic on the bitlines and rails. The shunt pulls those nodes towards ground,
+which makes the wake harder, and is negligible on every driven node. The leak bench has no
+shunt, since at ff its 1 pA a node would add up to about 10 nA. The
 read deck times it (a read-0 of (15,3) from Q = 1) in t_access_ns and split_mv with the two
 ordinary reads, and prints it alone as t_access_wake_ns. The first write is timed in t_write_ns
 as before.
@@ -1276,3 +1281,39 @@ inside the schematic periphery), in nA for the whole macro.
 - **Sense delay.** A 4/0.2 um sa header slowed SAE to Q at ss 0.9 V -40 C from 1.288 to 1.431 ns
   (budget 1.5). At 8/0.2 um it is 1.372 ns. The offset sigma at tt 0.9 V is unchanged (7.46 mV,
   40 samples).
+
+### Pattern bench idle intervals
+
+The sequencer now drives RET into the macro through the same kit buffer as the PWL decks. The
+pattern waits eight clock periods (40 ns) before its first write (access 4) and before its first
+read-back (access 8), and the sequencer holds the macro in retention through both. The run grows
+from 1,467.5 to 1,547.5 ns (5.5%). A stimulus test checks that RET is low in every slot of every
+access and high, with PCH_N, in the middle of each idle interval.
+
+### Verification of the fourth release
+
+Extracted array inside the schematic periphery for the whole-macro benches, schematic for the
+block benches, all from `signoff sim signoff/revtencell.toml BENCH --corner C`.
+
+| bench | corner | figure | CPU |
+|---|---|---|---|
+| leak | ff 1.32 V 85 C | 3.81 nA a bit, 0 upsets | 2.5 min |
+| read | ss 0.9 V -40 C | t_access 5.66 ns (wake 5.49), split 659 mV, 0 errors | 2.5 min |
+| read | ss 0.9 V 85 C | t_access 5.53 ns (wake 5.38), split 544 mV, 0 errors | 2.5 min |
+| write | sf 0.9 V | t_write 1.065 ns (wake 1.065, ordinary 1.051), 0 errors | 2.3 min |
+| write | ss 0.9 V | t_write 1.316 ns (wake 1.316, ordinary 1.295), 0 errors | 2.5 min |
+| power | tt 1.2 V 27 C | 80.94 uW, 0 errors | 13.2 min |
+| pattern | tt 0.9 V, 1.32 V, -40 C 0.8 V | 0 errors, 0 upsets at each | 36.2 min for the three |
+| sa_offset | tt 0.9 V, 40 samples | sigma 7.46 mV | 7.0 min |
+| blk_ret | every corner | rail shortfall at most 0.09 mV, held at most 16.7 mV (ff) | 0.05 min |
+| blk_colpre | every corner | wake 0.92-3.22 ns (ss) | 0.1 min |
+
+The wake read is faster than the ordinary ones, because its bitlines start from the precharge like
+any other. Read access grew by about 0.09 ns at ss over the third release (5.573 and 5.452 ns) and
+write time by 0.23-0.29 ns (0.834 ns at sf, 1.025 at ss), from the sa and wrdrv headers and the
+coldrv header in series with the line pull-up. The block benches at tt and ss meet every row;
+sa_delay is 1.372 ns at ss (budget 1.5).
+
+The leak bench took 9.5 CPU-minutes with the retention headers until the column drivers' nodes
+got nodesets (2.5 minutes, the same operating point).
+
