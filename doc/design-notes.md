@@ -1191,8 +1191,9 @@ inside the leaf on the leaf's VDD pin.
 
 The read and write decks start from the same state, so their first access is a wake access. They
 also carry a 1 pA/V shunt from every node to ground (rshunt). At ss 0.9 V -40 C the floating
-nodes carry femtoamperes, and Newton, gmin and source stepping all failed there without it, with
-or without KLU and with .ic on the bitlines and rails. The shunt pulls those nodes towards ground,
+nodes carry femtoamperes, and without it the operating point failed there: with KLU, Newton, gmin
+and source stepping all failed, also with .ic on the bitlines and rails; without KLU dynamic gmin
+stepping failed and the run was stopped in true gmin stepping. The shunt pulls those nodes towards ground,
 which makes the wake harder, and is negligible on every driven node. The leak bench has no
 shunt, since at ff its 1 pA a node would add up to about 10 nA. The
 read deck times it (a read-0 of (15,3) from Q = 1) in t_access_ns and split_mv with the two
