@@ -1305,6 +1305,7 @@ block benches, all from `signoff sim signoff/revtencell.toml BENCH --corner C`.
 | write | ss 0.9 V | t_write 1.316 ns (wake 1.316, ordinary 1.295), 0 errors | 2.5 min |
 | power | tt 1.2 V 27 C | 80.94 uW, 0 errors | 13.2 min |
 | pattern | tt 0.9 V, 1.32 V, -40 C 0.8 V | 0 errors, 0 upsets at each | 36.2 min for the three |
+| pattern | ss 0.8 V -40 C | 0 errors, 0 upsets | 11.4 min |
 | sa_offset | tt 0.9 V, 40 samples | sigma 7.46 mV | 7.0 min |
 | blk_ret | every corner | rail shortfall at most 0.09 mV, held at most 16.7 mV (ff) | 0.05 min |
 | blk_colpre | every corner | wake 0.92-3.22 ns (ss) | 0.1 min |
