@@ -9,7 +9,7 @@ Vsup vdd 0 {vdd}
 Vio vio 0 {vdd}
 
 * MACRO AND OUTPUT LOADS
-xdut vdd 0 a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 pch_n wle csle ae sae revtencell
+xdut vdd 0 a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 pch_n wle csle ae sae ret revtencell
 xql0 qb0 q0 vio 0 sg13g2_inv_1
 xql1 qb1 q1 vio 0 sg13g2_inv_1
 xql2 qb2 q2 vio 0 sg13g2_inv_1
@@ -20,7 +20,8 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 
 * MEASURES
 * t_write = (node crossing 90% of VDD rising) - (later of WL and CSL 50% rise), worst bit of both
-* writes. A cell that never flips has no crossing and fails the figure (design review D10).
+* writes. A cell that never flips has no crossing and fails the figure (design review D10). The first
+* write wakes the macro from retention (the operating point's settled state).
 * Also printed (design review D7): the peak rise of the grounded assist line of the written
 * columns and of the row's tail node VT while CSL is high.
 .meas tran twl0 WHEN v(xdut.wl8)='0.5*vdd' RISE=1 TD={t_acc0}
@@ -64,11 +65,17 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran vt_rise_mv PARAM='1e3*max(vt0,vt1)'
 
 * ANALYSIS
+* 1 pA/V from every node to ground: at ss -40 C the floating retention nodes (bitlines, DL/DLB,
+* gated rails) carry femtoamperes and the operating point was not found without it. It pulls
+* those nodes towards ground, a harder start for the wake access, and is negligible elsewhere.
+.options rshunt=1e12
 * KLU is about twice as fast on this 10,000-node matrix. tstep 5 ns sets the grid of linearize.
 .options klu
 .tran 5n {t_stop} 0 0.2n
 
 .control
+* The operating point must be a DC solution (the settled retention state): optran off.
+optran 1 1 1 0 1n 0
 run
 linearize $samples
 set wr_singlescale

@@ -14,11 +14,11 @@ EDGE = 100e-12
 ROOT = Path(__file__).resolve().parent.parent
 
 PORT_ORDER = ["A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0",
-              "Q3", "Q2", "Q1", "Q0", "PCH_N", "WLE", "CSLE", "AE", "SAE"]
+              "Q3", "Q2", "Q1", "Q0", "PCH_N", "WLE", "CSLE", "AE", "SAE", "RET"]
 # Control ports drive many gates (WLE: 16 row drivers; AE: 16 column drivers and 4 write drivers),
 # so they get the larger kit buffer.
 DRIVER = {"PCH_N": "sg13g2_buf_8", "WLE": "sg13g2_buf_4", "CSLE": "sg13g2_buf_4", "AE": "sg13g2_buf_4",
-          "SAE": "sg13g2_buf_4"}
+          "SAE": "sg13g2_buf_4", "RET": "sg13g2_buf_4"}
 
 
 def column(bit, col):
@@ -52,17 +52,35 @@ def slots(kind):
     return lv
 
 
-def waveforms(accesses, t_end):
-    """PWL points for every driven port. accesses: list of (kind, row, col, word or None)."""
+def access_starts(count, t0=T0, idle=None):
+    """Start of slot 0 of each access. idle: {access index: idle clock periods before it}."""
+    idle = idle or {}
+    starts, t = [], t0
+    for k in range(count):
+        t += idle.get(k, 0) * SLOT
+        starts.append(t)
+        t += ACCESS
+    return starts
+
+
+def waveforms(accesses, t_end, retention=False, idle=None):
+    """PWL points for every driven port. accesses: list of (kind, row, col, word or None).
+    Before the first access the macro precharges with RET low, or with retention=True it sits in
+    retention (PCH_N and RET high) until slot 0 of the first access, and again in each idle interval
+    (idle: {access index: idle clock periods before it}). RET stays low through back-to-back accesses."""
     levels = {name: [] for name in ("A5", "A4", "A3", "A2", "A1", "A0", "D3", "D2", "D1", "D0",
-                                    "PCH_N", "WLE", "CSLE", "AE", "SAE")}
-    # Before the first access: idle, precharging, address 0, data 0.
+                                    "PCH_N", "WLE", "CSLE", "AE", "SAE", "RET")}
+    # Before the first access: address 0, data 0, every enable low.
     for name in levels:
-        levels[name].append((0.0, 1 if name == "PCH_N" else 0))
-    levels["PCH_N"][0] = (0.0, 0)
+        levels[name].append((0.0, int(retention and name in ("PCH_N", "RET"))))
+    starts = access_starts(len(accesses), T0, idle)
     held_addr, held_data = 0, {b: 0 for b in range(BITS)}
     for k, (kind, row, col, word) in enumerate(accesses):
-        t0 = T0 + k * ACCESS
+        t0 = starts[k]
+        if retention and k > 0 and t0 > starts[k - 1] + ACCESS:
+            levels["RET"].append((starts[k - 1] + ACCESS, 1))
+            levels["PCH_N"].append((starts[k - 1] + ACCESS, 1))
+        levels["RET"].append((t0, 0))
         addr = (row << 2) | col
         data = word_bits(word) if word else held_data
         for i, name in enumerate(("A5", "A4", "A3", "A2", "A1", "A0")):
@@ -107,10 +125,11 @@ def storage_node(r, p, side):
     return f"{storage(r, p)}_{side}"
 
 
-def initial_conditions(state):
-    lines = ["* Output latches start at Q = 0. Left alone, the operating point can put them at their",
+def initial_conditions(state, q=0):
+    qb = "0" if q else "{vdd}"
+    lines = [f"* Output latches start at Q = {q}. Left alone, the operating point can put them at their",
              "* metastable point (Q = QB = 0.68 V at ff), where they draw crowbar current until a read.",
-             ".ic " + " ".join(f"v(xdut.xb{b}.xs.qb)={{vdd}} v(q{b})=0" for b in range(BITS)),
+             ".ic " + " ".join(f"v(xdut.xb{b}.xs.qb)={qb} v(q{b})={'{vdd}' if q else '0'}" for b in range(BITS)),
              "* Initial array map, set by .ic on both storage nodes of every cell (checked before the"
              " first access by the pattern scorer)."]
     for r in range(ROWS):
@@ -179,31 +198,46 @@ def simulate_expectations(state, accesses):
     return checks
 
 
-def sample_times(accesses, t0=T0):
+def sample_times(accesses, t0=T0, idle=None):
     """Where the scorer samples: before the first access, and in slot 7 of every access."""
     first = t0 - 2.5e-9
-    return [first] + [t0 + k * ACCESS + 7 * SLOT + 2.5e-9 for k in range(len(accesses))]
+    return [first] + [start + 7 * SLOT + 2.5e-9 for start in access_starts(len(accesses), t0, idle)]
 
 
-def stamp_times(checks, accesses, t0=T0):
+def stamp_times(checks, accesses, t0=T0, idle=None):
     """Each check's sample time, and each access's span (the scorer leaves the accessed word out of the
     hold margin while the access runs)."""
-    for check, t in zip(checks, sample_times(accesses, t0)):
+    starts = access_starts(len(accesses), t0, idle)
+    for check, t in zip(checks, sample_times(accesses, t0, idle)):
         check["t_ns"] = round(t * 1e9, 4)
         if check["access"] is not None:
-            start = t0 + check["access"] * ACCESS
+            start = starts[check["access"]]
             check["span_ns"] = [round(start * 1e9, 4), round((start + ACCESS) * 1e9, 4)]
+
+
+# Idle intervals of the pattern, in clock periods before an access: before the first write (access 4)
+# and before the first read-back (access 8). The sequencer holds the macro in retention through them.
+PATTERN_IDLE = {4: 8, 8: 8}
 
 
 def pattern_accesses(limit=None):
     state, accesses = pattern_plan()
     assert len(accesses) <= 40
+    assert accesses[4][0] == "write" and accesses[8][0] == "read"
     return state, accesses[:limit]
+
+
+def pattern_idle(accesses):
+    return {k: n for k, n in PATTERN_IDLE.items() if k < len(accesses)}
+
+
+def pattern_end(accesses, t0):
+    return access_starts(len(accesses), t0, pattern_idle(accesses))[-1] + ACCESS if accesses else t0
 
 
 def pattern_expect(state, accesses, t0):
     checks = simulate_expectations(state, accesses)
-    stamp_times(checks, accesses, t0)
+    stamp_times(checks, accesses, t0, pattern_idle(accesses))
     expect = {"vdd_param": "vdd", "rows": ROWS, "cols": COLS, "checks": checks,
               "nodes": "v(xdut.xarr.xr<r>c<p>_l) and _h, r = 0..15, p = 0..15"}
     return json.dumps(expect, indent=1) + "\n"
@@ -215,15 +249,15 @@ def pattern_files(name="pattern", limit=None, sequencer=True):
     sequencer=False gives the same accesses from PWL sources (the step-count comparison)."""
     state, accesses = pattern_accesses(limit)
     t0 = sequencer_start() if sequencer else T0
-    t_end = t0 + len(accesses) * ACCESS
+    t_end = pattern_end(accesses, t0)
     lines = generated_head(f"{len(accesses)} accesses from {t0 * 1e9:g} ns, {t_end * 1e9:g} ns in all.")
     lines += [f".param t_stop={t_end * 1e9:g}n", ""]
     files = {}
     if sequencer:
         lines += sequencer_drivers(f"generated/{name}.vec")
-        files[f"{name}.vec"] = stimulus_vectors(accesses, t_end)
+        files[f"{name}.vec"] = stimulus_vectors(accesses, t_end, pattern_idle(accesses))
     else:
-        lines += drivers(waveforms(accesses, t_end))
+        lines += drivers(waveforms(accesses, t_end, retention=True, idle=pattern_idle(accesses)))
     lines += [""] + initial_conditions(state) + [""] + sample_list()
     files[f"{name}.inc"] = "\n".join(lines) + "\n"
     return files, pattern_expect(state, accesses, t0)
@@ -258,7 +292,7 @@ SYNC_EDGES = 2           # rst_n's two-flop synchroniser
 READY_EDGES = 1          # ready rises one edge after the synchronised release
 TAKE_EDGES = 1           # the input registers: slot 0 starts one edge after the edge that takes a request
 SEQ_INPUTS = [f"wdata{b}" for b in (3, 2, 1, 0)] + [f"addr{i}" for i in range(5, -1, -1)] + ["we", "req", "rst_n", "clk"]
-SEQ_OUTPUTS = ["sae", "ae", "csle", "wle", "pch_n"] + [f"d{b}" for b in (3, 2, 1, 0)] + \
+SEQ_OUTPUTS = ["ret", "sae", "ae", "csle", "wle", "pch_n"] + [f"d{b}" for b in (3, 2, 1, 0)] + \
               [f"a{i}" for i in range(5, -1, -1)] + ["rvalid", "ready"]
 PS = 1e-12
 
@@ -282,17 +316,20 @@ def sequencer_start():
     return rising_edge(first_accept_edge() + TAKE_EDGES) + LAG
 
 
-def stimulus_vectors(accesses, t_end):
+def stimulus_vectors(accesses, t_end, idle=None):
     """d_source vectors of the sequencer's inputs, one line each half period of clk. Access k is
-    requested only around its own edge (first_accept_edge() + 8 k): req, we, addr and wdata are set a
+    requested only around its own edge (first_accept_edge() + 8 k, plus the idle periods before it): req,
+    we, addr and wdata are set a
     half period before it and cleared a half period after, so a request that the sequencer does not
     take at that edge is lost and the pattern fails."""
     half = round(SLOT / 2 / PS)
     first_rise = round(CLOCK_RISE / PS)
     release = round(RESET_RELEASE / PS)
     requests = {}
+    waited = 0
     for k, (kind, row, col, word) in enumerate(accesses):
-        edge = round(rising_edge(first_accept_edge() + 8 * k) / PS)
+        waited += (idle or {}).get(k, 0)
+        edge = round(rising_edge(first_accept_edge() + 8 * k + waited) / PS)
         requests[edge] = (kind, (row << 2) | col, word_bits(word) if word else {b: 0 for b in range(BITS)})
     lines = ["* Generated by scripts/gen_benches.py; edit the script and rerun it, never this file.",
              "* time " + " ".join(SEQ_INPUTS)]
@@ -363,14 +400,29 @@ def map_with(words, base=checkerboard):
     return state
 
 
-def pwl_part(about, state, accesses, t_end, dut=()):
+def retention_nodesets():
+    """Starting guesses for the column drivers in retention: rail and line gates low, keepers on. They
+    only seed the operating point, which took twice as long to find without them."""
+    lines = ["* Column drivers in retention, a guess for the operating point (a hint only, not a constraint)."]
+    for b in range(BITS):
+        for c in range(4):
+            d = f"xdut.xb{b}.xd{c}"
+            lines.append(f".nodeset v({d}.vddv)=0 v({d}.ln)=0 v({d}.rn)=0 v({d}.kl)={{vdd}} v({d}.kr)={{vdd}}"
+                         f" v({d}.cn)={{vdd}}")
+    return lines
+
+
+def pwl_part(about, state, accesses, t_end, dut=(), retention=False, q=0):
     """The generated part of a PWL-driven deck: timing parameters, the macro where it is supply-split,
     drivers, initial conditions and the sampled nodes."""
     lines = generated_head(about)
     lines.append(f".param t_stop={meas_ns(t_end)} slot={meas_ns(SLOT)}")
     if accesses:
         lines.append(".param " + " ".join(f"t_acc{k}={meas_ns(T0 + k * ACCESS)}" for k in range(len(accesses) + 1)))
-    lines += ["", *dut, *drivers(waveforms(accesses, t_end)), "", *initial_conditions(state), "", *sample_list()]
+    lines += ["", *dut, *drivers(waveforms(accesses, t_end, retention)), "", *initial_conditions(state, q), ""]
+    if retention:
+        lines += [*retention_nodesets(), ""]
+    lines += sample_list()
     return "\n".join(lines) + "\n"
 
 
@@ -389,8 +441,9 @@ def read_part():
     state = map_with({(15, 3): "0000", (0, 3): "1111"})
     accesses = [("read", 15, 3, None), ("read", 0, 3, None), ("read", 15, 3, None)]
     t_end = T0 + len(accesses) * ACCESS
-    part = pwl_part("Read bench: reads of (15,3), (0,3), (15,3) over the checkerboard with (15,3) = 0000 and "
-                    "(0,3) = 1111.", state, accesses, t_end)
+    # The first read wakes the macro from retention and must pull Q down from 1.
+    part = pwl_part("Read bench: from retention, reads of (15,3), (0,3), (15,3) over the checkerboard with "
+                    "(15,3) = 0000 and (0,3) = 1111.", state, accesses, t_end, retention=True, q=1)
     return part, {"checks": expectations(state, accesses), "samples": "read.dat",
                   "figures": {"bit_errors": "read_bit_errors", "upsets": "read_upsets"}}
 
@@ -400,8 +453,8 @@ def write_part():
     state = map_with({(8, 1): "0000"})
     accesses = [("write", 8, 1, "1111"), ("write", 8, 1, "0000"), ("read", 8, 1, None)]
     t_end = T0 + len(accesses) * ACCESS
-    part = pwl_part("Write bench: (8,1) written 1111, written 0000, read back, over the checkerboard with "
-                    "(8,1) = 0000.", state, accesses, t_end)
+    part = pwl_part("Write bench: from retention, (8,1) written 1111, written 0000, read back, over the "
+                    "checkerboard with (8,1) = 0000.", state, accesses, t_end, retention=True)
     return part, {"checks": expectations(state, accesses), "samples": "write.dat",
                   "figures": {"bit_errors": "write_bit_errors", "upsets": "write_upsets"}}
 
@@ -538,7 +591,7 @@ def split_dut():
     copies, kinds = split_supplies(read_subckts(texts), "revtencell")
     group_terms(kinds, "{}")
     pins = ["0", "a5", "a4", "a3", "a2", "a1", "a0", "d3", "d2", "d1", "d0", "q3", "q2", "q1", "q0",
-            "pch_n", "wle", "csle", "ae", "sae"]
+            "pch_n", "wle", "csle", "ae", "sae", "ret"]
     lines = ["* MACRO WITH SPLIT SUPPLY", *copies]
     lines += [f"Vam_{k} vdd vdd_{k} 0" for k in kinds]
     lines += wrap(" ".join(["xdut", *(f"vdd_{k}" for k in kinds), *pins, "revtencell_split"]))
@@ -548,7 +601,8 @@ def split_dut():
 def leak_part():
     state = map_with({})
     dut, _ = split_dut()
-    part = pwl_part("Leak bench: the macro idle for 200 ns over the checkerboard.", state, [], LEAK_IDLE, dut)
+    part = pwl_part("Leak bench: the macro in retention for 200 ns over the checkerboard.", state, [], LEAK_IDLE, dut,
+                    retention=True)
     snapshot = ["".join(map(str, row)) for row in state]
     checks = [{"access": None, "kind": "initial", "map": snapshot, "t_ns": 5.0},
               {"access": "idle", "kind": "hold", "map": snapshot, "t_ns": round(LEAK_IDLE * 1e9, 4)}]
