@@ -31,6 +31,10 @@ set_output_delay -min 0.0 -clock clk $to_user
 set_output_delay -max 3.5 -clock clk $to_macro
 set_output_delay -min 0.0 -clock clk $to_macro
 
+# PCH_N must be fully up at the precharge gates before WL starts to rise at the same edge, so it gets
+# a third of the macro pins' budget; the flow then sizes its driver for the edge, not just the delay.
+set_output_delay -max 4.0 -clock clk [get_ports PCH_N]
+
 # RESET
 # rst_n asserts asynchronously and is released through the two-register synchroniser, whose first
 # stage may go metastable by design.
