@@ -256,7 +256,7 @@ def comb(run, cell):
 
 # ---- ROUTED SEQUENCER WITH THE MACRO'S INPUTS -------------------------------------------------------
 
-MACRO_PORTS = [f"A{i}" for i in range(6)] + [f"D{b}" for b in range(4)] + ["PCH_N", "WLE", "CSLE", "AE", "SAE"]
+MACRO_PORTS = [f"A{i}" for i in range(6)] + [f"D{b}" for b in range(4)] + ["PCH_N", "WLE", "CSLE", "AE", "SAE", "RET"]
 
 
 def macro_load(run):
@@ -270,14 +270,14 @@ def macro_load(run):
     body = [f"vdd vdd 0 {vdd}",
             f".include {ROOT / 'spice' / 'rowdec.spice'}", f".include {ROOT / 'spice' / 'bitslice.spice'}",
             "xrd a5 a4 a3 a2 wle " + " ".join(f"wl{r}" for r in range(16)) + " " +
-            " ".join(f"pd{r}" for r in range(16)) + " vdd 0 rowdec",
-            "xpc a1 a0 vdd s0 s1 s2 s3 vdd 0 predec"]
+            " ".join(f"pd{r}" for r in range(16)) + " vdd 0 ret rowdec",
+            "xpc a1 a0 vdd s0 s1 s2 s3 vdd 0 ret predec"]
     for c in range(4):
         body.append(run.instance(f"sn{c}", "sg13g2_inv_2", {"A": f"s{c}", "Y": f"s{c}_n", "VDD": "vdd", "VSS": "0"}))
     for b in range(4):
         columns = range(4 * b, 4 * b + 4)
         lines = " ".join(f"{kind.lower()}{p}" for kind in ("BL", "BLB", "CSL", "VSSL", "VSSR") for p in columns)
-        body.append(f"xb{b} {lines} s0 s1 s2 s3 s0_n s1_n s2_n s3_n d{b} q{b} pch_n ae csle sae vdd 0 bitslice")
+        body.append(f"xb{b} {lines} s0 s1 s2 s3 s0_n s1_n s2_n s3_n d{b} q{b} pch_n ae csle sae vdd 0 ret bitslice")
     for kind, cap in LINE_FF.items():
         for p in range(16):
             body.append(f"c{kind.lower()}{p} {kind.lower()}{p} 0 {cap}f")
@@ -392,7 +392,7 @@ def figures(run):
     load = macro_load(run)
     print("# macro inputs (fF): " + " ".join(f"{port} {cap:.1f}" for port, cap in load.items()))
     wave = sequencer_deck(run, ports, instances, wires,
-                          {name: load[name.replace("[", "").replace("]", "")] for name in TO_MACRO if name != "RET"})
+                          {name: load[name.replace("[", "").replace("]", "")] for name in TO_MACRO})
     t = wave["time"] * 1e9
     level = run.vdd / 2
 
