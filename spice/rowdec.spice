@@ -21,4 +21,16 @@ xr12 PA3 PB0 WLE WL12 PD12 VDD VSS rowdrv
 xr13 PA3 PB1 WLE WL13 PD13 VDD VSS rowdrv
 xr14 PA3 PB2 WLE WL14 PD14 VDD VSS rowdrv
 xr15 PA3 PB3 WLE WL15 PD15 VDD VSS rowdrv
+* WIRE LOADS
+* Estimates at 0.26 fF/um, the drawn bitline's 13.9 fF over 16 rows of 3.37 um: PA, PB and WLE each
+* run the height of the 16 rows (53.9 um).
+cpa0 PA0 VSS 14f
+cpa1 PA1 VSS 14f
+cpa2 PA2 VSS 14f
+cpa3 PA3 VSS 14f
+cpb0 PB0 VSS 14f
+cpb1 PB1 VSS 14f
+cpb2 PB2 VSS 14f
+cpb3 PB3 VSS 14f
+cwle WLE VSS 14f
 .ends rowdec

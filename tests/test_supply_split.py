@@ -91,3 +91,22 @@ def test_hand_written_breakdowns_meter_every_kind():
     for k in kinds:
         assert f"i(Vam_{k})" in leak
         assert f"i(Vam_{k})" in power
+
+
+def test_real_macro_wire_loads_reach_the_split_copies():
+    texts = [(gb.ROOT / "spice" / f).read_text() for f in gb.HAND_WRITTEN]
+    subckts = gb.read_subckts(texts)
+    lines, _ = gb.split_supplies(subckts, "revtencell")
+    split = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            split[current] = []
+        elif current and words[0][0].lower() == "c":
+            split[current].append(" ".join(words))
+    for name, (_, body) in subckts.items():
+        caps = [" ".join(line.split()) for line in body if line[0].lower() == "c"]
+        assert caps, f"{name} has no wire loads"
+        assert split[name + "_split"] == caps
