@@ -8,10 +8,11 @@ Vsup vdd 0 {vdd}
 * bench drivers' own supply
 Vio vio 0 {vdd}
 
-xs bl blb wl pd pch_n s d ae csle mbl mblb csl vssl vssr vt vdd 0 mslice
+xs bl blb wl pd pch_n s d ae csle dl dlb csl vssl vssr vt vdd 0 mslice
 
-* Bitlines stay precharged (PCH_N = 0): with WL = 0 the cell does not see them.
-Vs_pch s_pch 0 0
+* Precharge off before AE, as in the macro, so the write driver holds the bitlines (with WL = 0 the
+* cell sees them only through the wiring).
+Vs_pch s_pch 0 pwl(0 {vdd*(1-tread)} 0.3n {vdd*(1-tread)} 0.45n {vdd})
 xdr_pch pch_n s_pch vio 0 sg13g2_buf_2
 Vs_s   s_s   0 {vdd}
 xdr_s  s  s_s  vio 0 sg13g2_buf_2

@@ -6,7 +6,7 @@ Vsup vdd 0 {vdd}
 * bench drivers' own supply
 Vio vio 0 {vdd}
 
-xs bl blb wl pd pch_n s d ae csle mbl mblb csl vssl vssr vt vdd 0 mslice
+xs bl blb wl pd pch_n s d ae csle dl dlb csl vssl vssr vt vdd 0 mslice
 
 * Port drivers: static levels through kit buffers on the bench supply (WL with a buf_4, as the row
 * driver's last stage carries 16 cells and the wire).

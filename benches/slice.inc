@@ -1,10 +1,13 @@
 * Margin slice of RevTenCell: the cell under test in its real column and row
-* Wire loads are estimates at 16 cells of about 2.5 um pitch (bitline, CSL, VSSL, VSSR, WL 10 fF, VT 5 fF).
-.subckt mslice BL BLB WL PD PCH_N S D AE CSLE MBL MBLB CSL VSSL VSSR VT VDD VSS
+.subckt mslice BL BLB WL PD PCH_N S D AE CSLE DL DLB CSL VSSL VSSR VT VDD VSS
 * ---- the cell under test and its column's periphery
 xdut BL BLB WL CSL VSSL VSSR VT VDD VSS bitcell
 xpre BL BLB PCH_N VDD colpre
 xdrv S D AE CSLE CSL VSSL VSSR VDD VSS coldrv
+* ---- write path: column mux (the other three inputs are unselected columns) and write driver
+xsn S_N S VDD VSS sg13g2_inv_2
+xmux BL ubl ubl ubl BLB ublb ublb ublb S VSS VSS VSS S_N VDD VDD VDD DL DLB VDD VSS colmux
+xwr D AE PCH_N DL DLB VDD VSS wrdrv
 * ---- row tail of the DUT's row
 xtail VT PD VSS rowtail
 * ---- 15 more cells of the DUT's column, rows c1..c15 (WL = 0), each row with its own tail
@@ -39,11 +42,13 @@ xtc13 vtc13 PD VSS rowtail
 xtc14 vtc14 PD VSS rowtail
 xtc15 vtc15 PD VSS rowtail
 * ---- three word-mates in the DUT's row (other bits of the word), their columns' periphery
-xm1 MBL MBLB WL mcsl mvssl mvssr VT VDD VSS bitcell
-xm2 MBL MBLB WL mcsl mvssl mvssr VT VDD VSS bitcell
-xm3 MBL MBLB WL mcsl mvssl mvssr VT VDD VSS bitcell
-xmpre MBL MBLB PCH_N VDD colpre
+xm1 mbl mblb WL mcsl mvssl mvssr VT VDD VSS bitcell
+xm2 mbl mblb WL mcsl mvssl mvssr VT VDD VSS bitcell
+xm3 mbl mblb WL mcsl mvssl mvssr VT VDD VSS bitcell
+xmpre mbl mblb PCH_N VDD colpre
 xmdrv S D AE CSLE mcsl mvssl mvssr VDD VSS coldrv
+xmmux mbl ubl ubl ubl mblb ublb ublb ublb S VSS VSS VSS S_N VDD VDD VDD mdl mdlb VDD VSS colmux
+xmwr D AE PCH_N mdl mdlb VDD VSS wrdrv
 * ---- twelve cells of unselected columns in the DUT's row (S = 0)
 xu1  ubl ublb WL ucsl uvssl uvssr VT VDD VSS bitcell
 xu2  ubl ublb WL ucsl uvssl uvssr VT VDD VSS bitcell
@@ -59,14 +64,47 @@ xu11 ubl ublb WL ucsl uvssl uvssr VT VDD VSS bitcell
 xu12 ubl ublb WL ucsl uvssl uvssr VT VDD VSS bitcell
 xupre ubl ublb PCH_N VDD colpre
 xudrv VSS D AE CSLE ucsl uvssl uvssr VDD VSS coldrv
-* ---- estimated wire loads
-cbl   BL   VSS 10f
-cblb  BLB  VSS 10f
-ccsl  CSL  VSS 10f
-cvssl VSSL VSS 10f
-cvssr VSSR VSS 10f
-cwl   WL   VSS 10f
-cvt   VT   VSS 5f
-cmbl  MBL  VSS 10f
-cmblb MBLB VSS 10f
+* ---- line loads of the drawn array
+* Per line from the extracted array (Magic, capacitance only): BL and BLB 13.9 fF, CSL 15.4, VSSL 13.2,
+* VSSR 21.3, WL 22.5 (row 0) to 26.4 fF (row 8, taken here), VT 21.5, PD 1.2. The couplings between
+* lines that move apart in a write are kept, and the rest goes to ground (neighbour lines are idle).
+cbl_vssr   BL   VSSR 5.4f
+cblb_vssl  BLB  VSSL 5.4f
+ccsl_bl    CSL  BL   1.8f
+ccsl_blb   CSL  BLB  1.8f
+cwl_vt     WL   VT   3.7f
+cbl   BL   VSS 6.7f
+cblb  BLB  VSS 6.7f
+ccsl  CSL  VSS 11.8f
+cvssl VSSL VSS 7.8f
+cvssr VSSR VSS 15.9f
+cwl   WL   VSS 22.7f
+cvt   VT   VSS 17.8f
+cpd   PD   VSS 1.2f
+* word-mates' column and the unselected columns, one column's lines each
+cmbl_vssr  mbl  mvssr 5.4f
+cmblb_vssl mblb mvssl 5.4f
+cmcsl_bl   mcsl mbl   1.8f
+cmcsl_blb  mcsl mblb  1.8f
+cmbl   mbl   VSS 6.7f
+cmblb  mblb  VSS 6.7f
+cmcsl  mcsl  VSS 11.8f
+cmvssl mvssl VSS 7.8f
+cmvssr mvssr VSS 15.9f
+cubl_vssr  ubl  uvssr 5.4f
+cublb_vssl ublb uvssl 5.4f
+cucsl_bl   ucsl ubl   1.8f
+cucsl_blb  ucsl ublb  1.8f
+cubl   ubl   VSS 6.7f
+cublb  ublb  VSS 6.7f
+cucsl  ucsl  VSS 11.8f
+cuvssl uvssl VSS 7.8f
+cuvssr uvssr VSS 15.9f
+* data lines and column selects, as in the bit slice and the macro
+cs    S    VSS 18.3f
+csn   S_N  VSS 18.3f
+cdl   DL   VSS 7f
+cdlb  DLB  VSS 7f
+cmdl  mdl  VSS 7f
+cmdlb mdlb VSS 7f
 .ends mslice

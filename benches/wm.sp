@@ -9,23 +9,17 @@ Vsup vdd 0 {vdd}
 * bench drivers' own supply
 Vio vio 0 {vdd}
 
-xs bl blb wl pd pch_n s d ae csle mbl mblb csl vssl vssr vt vdd 0 mslice
+xs bl blb wl pd pch_n s d ae csle dl dlb csl vssl vssr vt vdd 0 mslice
 
-* Bitlines driven as the write driver does through the column mux: BLB = D, BL = not D
-Vs_blb s_blb 0 {vdd*dat}
-xdr_blb blb s_blb vio 0 sg13g2_buf_2
-Vs_bl  s_bl  0 {vdd*(1-dat)}
-xdr_bl bl s_bl vio 0 sg13g2_buf_2
-xdr_mblb mblb s_blb vio 0 sg13g2_buf_2
-xdr_mbl mbl s_bl vio 0 sg13g2_buf_2
-* Column controls through kit buffers: precharge off, column selected, data, AE then CSLE
-Vs_pch s_pch 0 {vdd}
+* Controls through kit buffers, in the macro's write order: precharge off, column selected, data,
+* AE, then CSLE. The bitlines are driven by the column's own write driver through the column mux.
+Vs_pch s_pch 0 pwl(0 0 0.2n 0 0.35n {vdd})
 xdr_pch pch_n s_pch vio 0 sg13g2_buf_2
 Vs_s   s_s   0 {vdd}
 xdr_s  s  s_s  vio 0 sg13g2_buf_2
 Vs_d   s_d   0 {vdd*dat}
 xdr_d  d  s_d  vio 0 sg13g2_buf_2
-Vs_ae  s_ae  0 pwl(0 0 0.2n 0 0.35n {vdd})
+Vs_ae  s_ae  0 pwl(0 0 0.5n 0 0.65n {vdd})
 xdr_ae ae s_ae vio 0 sg13g2_buf_2
 Vs_cs  s_cs  0 pwl(0 0 1n 0 1.15n {vdd})
 xdr_cs csle s_cs vio 0 sg13g2_buf_2
@@ -62,10 +56,10 @@ Vwl wl 0 pwl(0 0 6n 0 56n {vdd})
 set wr_singlescale
 set wr_vecnames
 tran 50p 56n 0 200p
-wrdata wm_d1.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+wrdata wm_d1.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd) v(bl) v(blb)
 alterparam dat=0
 reset
 tran 50p 56n 0 200p
-wrdata wm_d0.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)
+wrdata wm_d0.dat v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd) v(bl) v(blb)
 .endc
 .end

@@ -10,8 +10,8 @@ for row in 0 1 2 3; do
    2) t=nmos; nm=MNR$k; g=S$k; a=BLB$k; b=DLB; bb=VSS;;
    3) t=pmos; nm=MPR$k; g=S${k}_N; a=BLB$k; b=DLB; bb=VDD;;
   esac
-  w=0.8u; [ $t = pmos ] && w=0.5u
-  echo "C {sg13g2_pr/sg13_lv_$t.sym} $x $y 0 0 {name=$nm l=0.13u w=$w ng=1 m=1 model=sg13_lv_$t spiceprefix=X}"
+  w=1.6u; ng=2; [ $t = pmos ] && { w=0.5u; ng=1; }
+  echo "C {sg13g2_pr/sg13_lv_$t.sym} $x $y 0 0 {name=$nm l=0.13u w=$w ng=$ng m=1 model=sg13_lv_$t spiceprefix=X}"
   n=$((n+1)); echo "C {lab_pin.sym} $((x-20)) $y 0 0 {name=l$n lab=$g}"
   n=$((n+1)); echo "C {lab_pin.sym} $((x+20)) $((y-30)) 0 1 {name=l$n lab=$a}"
   n=$((n+1)); echo "C {lab_pin.sym} $((x+20)) $y 0 1 {name=l$n lab=$bb}"

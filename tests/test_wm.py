@@ -14,8 +14,9 @@ ROOT = Path(__file__).parent.parent
 VDD = 0.9
 
 
-def sweep(path, data, wl_flip=None, start_ok=True, wl_at_ground_flip=False):
-    """Write a wm sweep file: the cell holds not data, then flips to data where WL = wl_flip."""
+def sweep(path, data, wl_flip=None, start_ok=True, wl_at_ground_flip=False, bl_low=0.004, swapped=False):
+    """Write a wm sweep file: the cell holds not data, then flips to data where WL = wl_flip. The
+    driven-low bitline rises with WL from ground to 2 * bl_low, so it reads bl_low at mid-sweep."""
     t = np.linspace(0, 56e-9, 561)
     wl = np.clip((t - 6e-9) / 50e-9, 0, 1) * VDD
     if wl_at_ground_flip:
@@ -29,9 +30,12 @@ def sweep(path, data, wl_flip=None, start_ok=True, wl_at_ground_flip=False):
     if not start_ok:
         l[0] = VDD / 2
     h = VDD - l
+    low = 2 * bl_low * wl / VDD
+    high = np.full_like(t, VDD)
+    bl, blb = (low, high) if (data == 1) != swapped else (high, low)
     with open(path, "w") as fh:
-        fh.write(" time v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd)\n")
-        for row in zip(t, wl, l, h, np.full_like(t, VDD)):
+        fh.write(" time v(wl) v(xs.xdut.l) v(xs.xdut.h) v(vdd) v(bl) v(blb)\n")
+        for row in zip(t, wl, l, h, np.full_like(t, VDD), bl, blb):
             fh.write(" ".join(f"{v:.9e}" for v in row) + "\n")
     return path
 
@@ -39,15 +43,46 @@ def sweep(path, data, wl_flip=None, start_ok=True, wl_at_ground_flip=False):
 def test_known_margin_and_worst_in_both_orders(tmp_path):
     a1 = sweep(tmp_path / "a1.dat", 1, wl_flip=0.70)     # margin 200 mV
     a0 = sweep(tmp_path / "a0.dat", 0, wl_flip=0.60)     # margin 300 mV
-    total, m1, m0 = wm.wm_mv(a1, a0)
+    total, m1, m0, _ = wm.wm_mv(a1, a0)
     assert m1 == pytest.approx(200.0, abs=2.0)
     assert m0 == pytest.approx(300.0, abs=2.0)
     assert total == pytest.approx(200.0, abs=2.0)
     b1 = sweep(tmp_path / "b1.dat", 1, wl_flip=0.60)
     b0 = sweep(tmp_path / "b0.dat", 0, wl_flip=0.70)
-    total, m1, m0 = wm.wm_mv(b1, b0)
+    total, m1, m0, _ = wm.wm_mv(b1, b0)
     assert (m1, m0) == (pytest.approx(300.0, abs=2.0), pytest.approx(200.0, abs=2.0))
     assert total == pytest.approx(200.0, abs=2.0)
+
+
+def test_low_bitline_known_and_worst_in_both_orders(tmp_path):
+    # flips at WL = 0.45 V, mid-sweep: the low bitline reads its bl_low there
+    a1 = sweep(tmp_path / "a1.dat", 1, wl_flip=0.45, bl_low=0.006)
+    a0 = sweep(tmp_path / "a0.dat", 0, wl_flip=0.45, bl_low=0.003)
+    assert wm.wm_mv(a1, a0)[3] == pytest.approx(6.0, abs=0.1)
+    b1 = sweep(tmp_path / "b1.dat", 1, wl_flip=0.45, bl_low=0.003)
+    b0 = sweep(tmp_path / "b0.dat", 0, wl_flip=0.45, bl_low=0.006)
+    assert wm.wm_mv(b1, b0)[3] == pytest.approx(6.0, abs=0.1)
+    # later flip, higher WL: the reading follows the flip instant (WL 0.675 V gives 1.5 x bl_low)
+    c1 = sweep(tmp_path / "c1.dat", 1, wl_flip=0.675, bl_low=0.004)
+    assert wm.wm_mv(c1, b0)[3] == pytest.approx(6.0, abs=0.1)
+    assert wm.wm_mv(c1, a0)[3] == pytest.approx(6.0, abs=0.1)
+
+
+def test_swapped_bitlines_are_invalid(tmp_path):
+    good = sweep(tmp_path / "ok.dat", 0, wl_flip=0.6)
+    with pytest.raises(wm.WmError, match="driven low"):
+        wm.wm_mv(sweep(tmp_path / "sw.dat", 1, wl_flip=0.7, swapped=True), good)
+    with pytest.raises(wm.WmError, match="driven low"):
+        wm.wm_mv(sweep(tmp_path / "ok1.dat", 1, wl_flip=0.7), sweep(tmp_path / "sw0.dat", 0, wl_flip=0.6, swapped=True))
+
+
+def test_short_row_fails(tmp_path):
+    path = sweep(tmp_path / "short.dat", 1, wl_flip=0.7)
+    lines = path.read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:5])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(wm.WmError, match="expected"):
+        wm.wm_mv(path, sweep(tmp_path / "ok.dat", 0, wl_flip=0.6))
 
 
 def test_flip_direction_matters(tmp_path):
@@ -92,6 +127,7 @@ def test_cli_prints_nothing_on_invalid(tmp_path):
                         capture_output=True, text=True)
     assert ok.returncode == 0, ok.stderr
     assert "wm_mv = 200" in ok.stdout
+    assert "bl_low_mv = 6.2" in ok.stdout
     sweep(tmp_path / "wm_d1.dat", 1, wl_at_ground_flip=True)
     bad = subprocess.run([sys.executable, "-m", "revmeas.wm"], cwd=ROOT, env=env,
                          capture_output=True, text=True)

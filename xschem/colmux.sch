@@ -28,26 +28,27 @@ C {iopin.sym} -400 -320 0 0 {name=p17 lab=DL}
 C {iopin.sym} -400 -300 0 0 {name=p18 lab=DLB}
 C {iopin.sym} -400 -280 0 0 {name=p19 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p20 lab=VSS}
-T {NMOS 0.8 um: in series with the write driver's pull-down it takes a ~30 fF bitline to 10% of VDD in well under
-a slot at ss 0.9 V -40 C. PMOS 0.5 um: at read levels (bitline near VDD) it is the conducting half; its
-resistance with ~15 fF on DL is a time constant of ~0.1 ns, small against the read split time.
-Both kept small: each gate's junctions load the bitline and DL on every read.} 0 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNL0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS 1.6 um in 2 fingers: with the write driver's pull-down it holds the low bitline within 10 mV of ground
+under the written cell's current at the flip. PMOS 0.5 um: at
+read levels (bitline near VDD) it is the conducting half; its resistance with ~20 fF on DL is a time constant
+of ~0.1 ns, small against the read split time. No wider: each gate's junctions load the bitline and DL on
+every read.} 0 -200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNL0 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=S0}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=BL0}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l4 lab=DL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNL1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNL1 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l5 lab=S1}
 C {lab_pin.sym} 420 -30 0 1 {name=l6 lab=BL1}
 C {lab_pin.sym} 420 0 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 30 0 1 {name=l8 lab=DL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNL2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNL2 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l9 lab=S2}
 C {lab_pin.sym} 820 -30 0 1 {name=l10 lab=BL2}
 C {lab_pin.sym} 820 0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 820 30 0 1 {name=l12 lab=DL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNL3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNL3 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l13 lab=S3}
 C {lab_pin.sym} 1220 -30 0 1 {name=l14 lab=BL3}
 C {lab_pin.sym} 1220 0 0 1 {name=l15 lab=VSS}
@@ -72,22 +73,22 @@ C {lab_pin.sym} 1180 150 0 0 {name=l29 lab=S3_N}
 C {lab_pin.sym} 1220 120 0 1 {name=l30 lab=BL3}
 C {lab_pin.sym} 1220 150 0 1 {name=l31 lab=VDD}
 C {lab_pin.sym} 1220 180 0 1 {name=l32 lab=DL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNR0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MNR0 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l33 lab=S0}
 C {lab_pin.sym} 20 270 0 1 {name=l34 lab=BLB0}
 C {lab_pin.sym} 20 300 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 330 0 1 {name=l36 lab=DLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNR1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNR1 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l37 lab=S1}
 C {lab_pin.sym} 420 270 0 1 {name=l38 lab=BLB1}
 C {lab_pin.sym} 420 300 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 330 0 1 {name=l40 lab=DLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNR2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MNR2 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l41 lab=S2}
 C {lab_pin.sym} 820 270 0 1 {name=l42 lab=BLB2}
 C {lab_pin.sym} 820 300 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 330 0 1 {name=l44 lab=DLB}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNR3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MNR3 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l45 lab=S3}
 C {lab_pin.sym} 1220 270 0 1 {name=l46 lab=BLB3}
 C {lab_pin.sym} 1220 300 0 1 {name=l47 lab=VSS}

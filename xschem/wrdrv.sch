@@ -78,15 +78,15 @@ C {lab_pin.sym} 880 20 0 0 {name=l45 lab=D}
 C {lab_pin.sym} 920 -10 0 1 {name=l46 lab=GB}
 C {lab_pin.sym} 920 20 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 920 50 0 1 {name=l48 lab=VSS}
-T {MN7 / MN8: DL / DLB pull-downs, 2 um in 2 fingers. In series with the colmux NMOS (0.8 um) they take a ~30 fF
-bitline plus DL to 10% of VDD in well under a slot at ss 0.9 V -40 C, and hold it there against the written
-cell's MN5/MN6 current once WL rises} 0 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN7 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7 / MN8: DL / DLB pull-downs, 4 um in 4 fingers. In series with the colmux NMOS (1.6 um) they hold the low
+bitline within 10 mV of ground against the written cell's MN5/MN6 current at the flip; the colmux NMOS is
+about two thirds of that path's resistance, so it was widened first} 0 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MN7 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l49 lab=GA}
 C {lab_pin.sym} 20 170 0 1 {name=l50 lab=DL}
 C {lab_pin.sym} 20 200 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 230 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MN8 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MN8 l=0.13u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 200 0 0 {name=l53 lab=GB}
 C {lab_pin.sym} 320 170 0 1 {name=l54 lab=DLB}
 C {lab_pin.sym} 320 200 0 1 {name=l55 lab=VSS}
