@@ -39,6 +39,19 @@ rusage tranpoints traniter trantime
 set wr_singlescale
 set wr_vecnames
 
+* HOLD MARGIN ON THE RAW TIME POINTS
+* The smallest |L - H| over the cells not being accessed at every point the simulator took, so that a
+* dip between two points of the 5 ns grid below is seen. An accessed cell carries 10 V more while its
+* word's access runs.
+let hold_raw = 10 + 0 * time
+let cell = 1
+foreach node_l $hold_l
+  let gap = abs($node_l - $hold_h[$&cell]) + 10 * $hold_mask[$&cell]
+  let hold_raw = hold_raw + (gap - hold_raw) * (gap lt hold_raw)
+  let cell = cell + 1
+end
+wrdata pattern_hold.dat hold_raw
+
 * WAVEFORMS FOR THE DATASHEET
 wrdata pattern_wave.dat v(pch_n) v(wle) v(csle) v(ae) v(sae) v(a0) v(d0) v(q0)
 

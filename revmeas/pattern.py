@@ -7,6 +7,7 @@ from pathlib import Path
 # A cell reads 1 where V(L) - V(H) > VDD/2 and 0 below -VDD/2; Q reads 1 above 0.8 VDD and 0 below
 # 0.2 VDD. Anything between is never right. hold_margin_mv leaves out the word being accessed.
 ROWS, COLS, BITS = 16, 16, 4
+RAW_MASKED_V = 5.0
 
 
 class PatternError(Exception):
@@ -149,6 +150,22 @@ def margins(expect, names, rows, vdd):
     return 1e3 * hold, None if q_margin is None else 1e3 * q_margin
 
 
+def raw_hold(path, t_end_ns):
+    """(hold margin in mV, its time in ns) from the deck's raw-point file: per time point, the smallest
+    |L - H| over the cells not being accessed (accessed cells carry 10 V more, so they never win)."""
+    names, rows = load_samples(path)
+    if names[:1] != ["time"] or len(names) != 2:
+        raise PatternError(f"{path}: expected the columns time and one hold vector, got {names}")
+    if any(b[0] <= a[0] for a, b in zip(rows, rows[1:])):
+        raise PatternError(f"{path}: time does not increase")
+    if rows[-1][0] * 1e9 < t_end_ns - 1e-3:
+        raise PatternError(f"{path} ends at {rows[-1][0] * 1e9:.3f} ns, before the last check at {t_end_ns} ns")
+    t, hold = min(rows, key=lambda row: row[1])
+    if not 0 <= hold < RAW_MASKED_V:
+        raise PatternError(f"{path}: no time point with a cell left in (smallest value {hold:.3f} V)")
+    return 1e3 * hold, 1e9 * t
+
+
 def check_log(path):
     """The deck's log must exist, show that the operating point converged without ngspice's transient
     fallback (design review D11), and show no aborted analysis (linearize fills a cut run with zeros)."""
@@ -173,6 +190,9 @@ def main(argv=None):
         names, rows = load_samples(folder / expect.get("samples", "pattern.dat"))
         bit_errors, upsets, notes = score(expect, names, rows, vdd)
         hold_mv, q_mv = margins(expect, names, rows, vdd)
+        raw = None
+        if "hold_raw" in expect:
+            raw = raw_hold(folder / expect["hold_raw"], max(check["t_ns"] for check in expect["checks"]))
     except (PatternError, KeyError, ValueError, OSError) as error:
         print(f"error: pattern scorer: {error}")
         return 1
@@ -183,6 +203,9 @@ def main(argv=None):
         print(f"{labels.get('bit_errors', 'bit_errors')} = {bit_errors}")
     print(f"{labels.get('upsets', 'half_select_upsets')} = {upsets}")
     print(f"{labels.get('hold_margin', 'hold_margin_mv')} = {hold_mv:.2f}")
+    if raw is not None:
+        print(f"note: raw-point hold margin at {raw[1]:.3f} ns")
+        print(f"hold_margin_raw_mv = {raw[0]:.2f}")
     if q_mv is not None:
         print(f"{labels.get('q_margin', 'q_margin_mv')} = {q_mv:.2f}")
     return 0

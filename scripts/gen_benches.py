@@ -201,12 +201,40 @@ def pattern_accesses(limit=None):
     return state, accesses[:limit]
 
 
-def pattern_expect(state, accesses, t0):
+def pattern_checks(state, accesses, t0):
     checks = simulate_expectations(state, accesses)
     stamp_times(checks, accesses, t0)
-    expect = {"vdd_param": "vdd", "rows": ROWS, "cols": COLS, "checks": checks,
-              "nodes": "v(xdut.xarr.xr<r>c<p>_l) and _h, r = 0..15, p = 0..15"}
+    return checks
+
+
+def pattern_expect(state, accesses, t0):
+    expect = {"vdd_param": "vdd", "rows": ROWS, "cols": COLS, "checks": pattern_checks(state, accesses, t0),
+              "nodes": "v(xdut.xarr.xr<r>c<p>_l) and _h, r = 0..15, p = 0..15",
+              "hold_raw": "pattern_hold.dat"}
     return json.dumps(expect, indent=1) + "\n"
+
+
+def hold_lists(checks):
+    """Control variables for the deck's hold margin on the raw time points: both storage nodes of every
+    cell ($hold_l, $hold_h) and, in the same order, an expression that is 1 while the cell's word is
+    accessed ($hold_mask), from functions of time defined here."""
+    spans = {}
+    for check in checks:
+        if check["kind"] in ("read", "write"):
+            spans.setdefault((check["row"], check["col"]), []).append(check["span_ns"])
+    lines = [".control"]
+    for (r, c), ranges in sorted(spans.items()):
+        terms = "+".join(f"(t ge {a:g}n)*(t lt {b:g}n)" for a, b in ranges)
+        lines.append(f"define accessed_r{r}c{c}(t) {terms}")
+    cells = [(r, p) for r in range(ROWS) for p in range(COLS)]
+    masks = [f"accessed_r{r}c{p % 4}(time)" if (r, p % 4) in spans else "0" for r, p in cells]
+    for name, items in (("hold_l", [f"v({storage_node(r, p, 'l')})" for r, p in cells]),
+                        ("hold_h", [f"v({storage_node(r, p, 'h')})" for r, p in cells]),
+                        ("hold_mask", masks)):
+        lines.append(f"set {name} = ( " + " ".join(items[:8]) + " )")
+        for i in range(8, len(items), 8):
+            lines.append(f"set {name} = ( ${name} " + " ".join(items[i:i + 8]) + " )")
+    return lines + [".endc"]
 
 
 def pattern_files(name="pattern", limit=None, sequencer=True):
@@ -225,6 +253,7 @@ def pattern_files(name="pattern", limit=None, sequencer=True):
     else:
         lines += drivers(waveforms(accesses, t_end))
     lines += [""] + initial_conditions(state) + [""] + sample_list()
+    lines += hold_lists(pattern_checks(state, accesses, t0))
     files[f"{name}.inc"] = "\n".join(lines) + "\n"
     return files, pattern_expect(state, accesses, t0)
 

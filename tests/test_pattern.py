@@ -151,6 +151,8 @@ def test_main_prints_figures_and_fails_without_samples(tmp_path, monkeypatch, ca
     names, rows = samples(e, flip=(30, 2, 2))
     (tmp_path / "pattern.dat").write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.6e}" for v in row) for row in rows) + "\n")
     (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    end = max(check["t_ns"] for check in e["checks"]) * 1e-9
+    (tmp_path / "pattern_hold.dat").write_text(f" time hold_raw\n 0 0.9\n 1.2e-08 0.7125\n {end:.9e} 0.9\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.chdir(ROOT)
@@ -158,6 +160,10 @@ def test_main_prints_figures_and_fails_without_samples(tmp_path, monkeypatch, ca
     out = capsys.readouterr().out
     assert "bit_errors = 0" in out and "half_select_upsets = 1" in out
     assert "hold_margin_mv = 900.00" in out and "q_margin_mv = 450.00" in out
+    assert "hold_margin_raw_mv = 712.50" in out
+    (tmp_path / "pattern_hold.dat").unlink()
+    assert pattern.main([]) == 1
+    assert "pattern_hold.dat" in capsys.readouterr().out
     (tmp_path / "pattern.dat").unlink()
     assert pattern.main([]) == 1
     assert "error:" in capsys.readouterr().out
