@@ -1169,3 +1169,156 @@ build/flow after `python3 flow/seq_flow.py`.
 - The trap of port budgets that follow the clock tree (SKIP_CTS_REPAIR_TIMING with the SDC read
   again after the tree) does not bear here. The SDC has no budgets taken from the mean clock
   arrival, and signoff does not time this block.
+
+## Fourth release: true benches
+
+### Line loads
+
+The margin slices (benches/slice.inc) take the wiring of the drawn array, summed per line from its
+extraction (Magic, capacitance only): BL and BLB 13.9 fF, CSL 15.4, VSSL 13.2, VSSR 21.3, WL 22.5
+(row 0) to 26.4 fF (row 8), VT 21.5 fF and PD 1.2 fF. The couplings that matter in a write are kept
+as capacitors between the lines: BL to VSSR and BLB to VSSL 5.4 fF each (the assist line runs beside
+the bitline it does not serve), CSL to each bitline 1.8 fF and WL to VT 3.7 fF. The rest of each
+line goes to ground, where its neighbours sit in the slice (the next column's VSSL and the next
+row's WL are idle). The word-mates' column and the lumped unselected column get one column's
+lines each.
+
+The levels above the leaves get wire estimates from the drawn pitch at 0.26 fF/um, the drawn
+bitline's 13.9 fF over 16 rows of 3.37 um, as a block of capacitors at the end of each subcircuit:
+
+| net | where | run | load |
+|---|---|---|---|
+| DL, DLB | bitslice | the slice's four columns (17.6 um) and about 10 um down to wrdrv and sa | 7 fF |
+| PCH_N, AE, CSLE, SAE | bitslice | across one slice (17.6 um), four slices a line | 4.6 fF a slice |
+| PA0..3, PB0..3, WLE | rowdec | the height of the 16 rows (53.9 um) | 14 fF |
+| S0..3, S0_N..3_N | revtencell | across the 16 columns (70.4 um) | 18.3 fF |
+
+The leak and power decks copy these netlists with split supplies. The copier keeps every device
+that is not on VDD, so the capacitors reach the copies, and a test compares them
+(tests/test_supply_split.py).
+
+### Write path in the margin slices
+
+The slices now drive the bitlines as the macro does: the column's own colmux (with the other three
+inputs on the unselected column) and wrdrv, from D, AE, S and PCH_N through kit buffers, with S_N
+from a kit inverter. The word-mates' column has its own colmux and wrdrv. In wm, PCH_N rises
+before AE, AE before CSLE, and WL is swept as before. In hsel, PCH_N is high whenever AE is, so the
+write driver holds the bitlines and does not fight the precharge. wm also prints bl_low_mv, the
+driven-low bitline's voltage at the flip (BL for a 1, BLB for a 0, the higher of both), held to
+10 mV at sf 0.9 V -40 C (row wm_bl_low).
+
+Attempts at sf 0.9 V -40 C, schematic, wm bench (two samples for the trials, 40 for the last):
+
+| colmux NMOS | wrdrv MN7/MN8 | bl_low_mv | wm_mv |
+|---|---|---|---|
+| 0.8 um (as in the third release) | 2 um, 2 fingers | 14.5 to 15.0 (missed) | 169.0 to 179.9 |
+| 1.6 um, 2 fingers | 2 um, 2 fingers | 9.4 to 9.5 | 172.8 to 184.6 |
+| 0.8 um | 4 um, 4 fingers | 12.4 to 12.9 | 170.1 to 181.3 |
+| 1.6 um, 2 fingers | 4 um, 4 fingers (taken) | 7.4 to 7.5; 40 samples 6.85 to 8.79 | 173.8 to 187.2 |
+
+- **Low bitline 15 mV above ground at the flip** with the third release's sizes. Cause: the
+  written cell's current through the colmux NMOS in series with the wrdrv pull-down. The trials
+  split the path's resistance about 11 to 4 between the colmux NMOS and the pull-down. Fix: both
+  doubled, 7.5 mV nominal and 8.79 mV in the worst of 40 samples. The 1.6 um colmux alone left
+  9.5 mV nominal, too close to 10 mV for 40 samples.
+- The wider devices add 3.3 fF to DL and DLB (11.7 to 15.0 fF of device capacitance with the
+  bitlines held, tt 27 C, AC at DL = 0.8 V), and the read split at ss falls with it (below).
+
+### Margins after both changes (40 samples a corner, schematic cells)
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| wm mean / sigma (mV) | 271.2 / 15.72 | 192.8 / 15.90 | 343.1 / 15.84 | 175.8 / 18.18 | 357.9 / 15.06 |
+| wm bl_low_mv, worst | 7.19 | 6.60 | 7.96 | 8.79 | 5.87 |
+| rsnm mean / sigma (mV) | 380.9 / 6.54 | 406.7 / 5.23 | 340.6 / 8.18 | 385.3 / 7.77 | 348.5 / 9.32 |
+| hsel mean / sigma (mV) | - | - | 289.7 / 21.60 | - | 204.9 / 16.96 |
+| hsel flips | - | - | 0 | - | 0 |
+
+All at 0.9 V (wm and rsnm rows), hsel at its rows' own supplies (fs 0.9 V 85 C, ff 1.32 V 85 C).
+Runs: `signoff sim signoff/revtencell.toml BENCH --corner C --samples 40 -j 2 --out
+build/signoff/BENCH_C` on commit cffd183's sources.
+
+- Write margin mean - 4 sigma: 175.8 - 4 x 18.18 = 103.1 mV (CI-6: 105.2). RSNM: 340.6 - 4 x 9.32 =
+  303.4 mV (CI-6: 303.4). Half-select: 204.9 - 4 x 21.60 = 118.5 mV (CI-6: 112.2).
+- The line loads alone (kit buffers on the bitlines, before the write path went in) gave wm 177.5 /
+  18.03 mV at sf, 105.3 mV mean - 4 sigma. So the real path costs 2 mV of write margin at sf.
+- **The write margin misses its architecture budget of 120 mV** (103.1 mV), as it already did in
+  CI-6 (105.2 mV) with buffer-driven bitlines. The limit of 80 mV is met. The path is not the
+  cause: the real path lifts the low bitline by about 8 mV and costs 2.2 mV of margin against the
+  kit buffers, so even a bitline held exactly at ground would leave the figure near 106 mV (an
+  estimate from these two runs, not simulated). No width of colmux or wrdrv reaches 120 mV. The
+  margin at sf -40 C is set by the cell (slow access NMOS against the fast load PMOS) and its
+  column assist, which this change leaves alone. It stays open.
+- hsel at fs fell 7.5 mV (212.4 to 204.9): the bitlines of the selected column are now driven to
+  the write data instead of sitting at VDD, as in the macro.
+
+### Whole macro and blocks after the loads and the wider write path
+
+Extracted array inside the schematic periphery (read, power), schematic blocks (blk_wrdrv,
+blk_sa). CI-6 ran commit 6f8668e without wire loads; "loads" is this release's line loads with the
+third release's colmux and wrdrv; "final" adds the wider colmux NMOS and wrdrv pull-downs.
+
+| figure | bench, corner | CI-6 | loads | final |
+|---|---|---|---|---|
+| t_access_ns | read, ss 0.9 V -40 C | 5.573 | 5.577 | 5.574 |
+| t_access_ns | read, ss 0.9 V 85 C | 5.452 | 5.453 | 5.450 |
+| split_mv | read, ss 0.9 V -40 C | 694.1 | 512.4 | 465.3 |
+| split_mv | read, ss 0.9 V 85 C | 570.4 | 417.1 | 385.6 |
+| power_uw | power, tt 1.2 V 27 C | 80.66 | - | 83.90 |
+| t_dl_ns | blk_wrdrv, ss | 0.915 | - | 0.896 |
+| t_cell_write_ns | blk_wrdrv, ss | 0.998 | - | 0.974 |
+| hiz_current_na | blk_wrdrv, ss | 0.287 | - | 0.394 |
+| t_sae_q_ns | blk_sa, ss 0.9 V | 1.288 | - | 1.289 |
+
+- The split at SAE falls by a quarter with the wire loads (the 7 fF on DL and DLB are the new load
+  on the sensed nodes), and by another 7% with the wider colmux and pull-downs. It stays far above its limit: 385.6 mV is 46 offset sigmas at the
+  worst sigma of CI-6 (8.38 mV, ff). Read access does not move, because SAE is timed by its slot.
+- Power rises 4% (80.66 to 83.90 uW, writes into all-opposite columns), from charging the new
+  wire loads and the wider devices' junctions. The power bench ran once, with both changes in.
+
+### Pattern bench: hold margin on the raw time points
+
+hold_margin_mv is taken on the 5 ns grid that linearize writes, at mid-slot, so a disturbance that
+recovers within a nanosecond (the charge-sharing kick when CSL rises) falls between two samples.
+The deck now also takes the smallest |L - H| over every cell not being accessed at every time point
+that ngspice accepted, in its control block before linearize, and writes that single vector
+(pattern_hold.dat, about 5,000 to 10,000 rows). The cells' own storage-node vectors stay in
+memory. The scorer prints its minimum as hold_margin_raw_mv, with its time. A cell is left out
+while its word's access runs, as on the grid. The generator writes the node lists and one function
+of time per accessed word (1 during its accesses). A test runs the deck's own lines in ngspice on
+a 16 x 16 array of sources with a 0.4 ns dip between two grid points, and another with dips of
+the accessed word inside and after its access.
+
+trtol 14 (the pattern deck since CI-6) against 7 (the sign-off's default), extracted array with
+the schematic periphery, this release's loads and write path, `signoff sim signoff/revtencell.toml
+pattern --corner C --at vdd=V --out build/signoff/pat_C14` and the same deck with `set xtrtol=7`:
+
+| corner | trtol | hold_margin_raw_mv | hold_margin_mv | time points | analysis time |
+|---|---|---|---|---|---|
+| fs 0.9 V 85 C | 14 | 733.04 | 737.04 | 6,726 | 623 s |
+| fs 0.9 V 85 C | 7 | 734.66 | 737.39 | 8,702 | 760 s |
+| fs 0.9 V -40 C | 14 | 733.70 | 738.56 | 6,962 | 653 s |
+| fs 0.9 V -40 C | 7 | 734.68 | 738.72 | 9,218 | 832 s |
+| ff 1.32 V 85 C | 14 | 1104.30 | 1108.84 | 7,872 | 703 s |
+| ff 1.32 V 85 C | 7 | 1105.46 | 1108.84 | 10,016 | 828 s |
+
+- The raw-point figure moves by 1.6 mV (fs) and 1.2 mV (ff) between the two tolerances, under the
+  10 mV allowed, so the deck keeps trtol 14. Every run has 0 bit errors and 0 upsets.
+- The raw minimum is 3 to 5 mV below the grid's, so the grid did not hide a deep dip here.
+- The fs runs at -40 C came with the 0.8 V row, which takes the corner's temperature when --corner
+  and --at replace its own. They are kept as a second pair.
+
+### CPU time of the changed benches
+
+One run at one corner, from `time` on the signoff command (user time, the machine shared):
+
+| bench | corner | CPU-minutes |
+|---|---|---|
+| wm, 40 samples | tt / ss / ff / fs | 5.2 / 6.1 / 5.1 / 5.3 |
+| wm, 40 samples | sf (with wm_bl_low before it took the rows' supply, 80 runs) | 12.5 |
+| rsnm, 40 samples | tt / ss / ff / sf / fs | 3.2 / 3.8 / 2.7 / 3.1 / 3.2 |
+| hsel, 40 samples | fs / ff | 11.9 / 13.0 |
+| read | ss, both temperatures | 4.6 |
+| power | tt 1.2 V 27 C | 14.0 |
+| pattern | fs 0.9 V 85 C and -40 C together | 22.2 |
+| pattern | ff 1.32 V 85 C | 12.4 |
