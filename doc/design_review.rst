@@ -3,11 +3,13 @@ Design review
 
 Every finding of the reviews of RevTenCell is kept here: the architecture's review (D1-D13), the
 second review of the plan (R1, R2), the review of the first release and of the plans for the second
-and third (D14-D24), and the findings of the third release's own work (D25-D29). Each row gives the
+and third (D14-D24), the findings of the third release's own work (D25-D29), and the review of the
+third release and of the plans for the fourth and fifth (D30-D39). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
 first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
-README; every row of doc/results.md that CI-4 measured has the same figure in CI-6.
+README; every row of doc/results.md that CI-4 measured has the same figure in CI-6. CI-9 is the
+whole sign-off run of the fourth release.
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
 not built (the part does not exist yet, and signoff/pending lists it).
@@ -57,7 +59,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - high
      - per-device and per-block leakage tables; levers tried in order (doc/design-notes.md)
      - leak bench at ff 1.32 V 85 C, row hold_leakage
-     - open: 5.92 nA a bit at ff after three attempts (CI-2, extracted array; pending)
+     - met: 3.82 nA a bit at ff from the retention state of the fourth release (D32; CI-9, extracted
+       array); 5.92 nA a bit in the third release (CI-6), after three attempts
    * - D6
      - A write margin by bitline sweep has a hard ceiling and does not see the assist
      - medium
@@ -208,7 +211,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - the sequencer belongs on the chip's 1.2 V logic supply and drives the macro's gate inputs
        at 0.9 V; the flow times it at slow 1.08 V 125 C and fast 1.32 V -40 C
      - seq_flow; datasheet, access sequencer
-     - met: setup slack 0.445 ns, hold slack 0.103 ns, 0 routing violations (CI-4)
+     - superseded by D35 and D36: the fix put the user's logic and the macro on two supplies; the
+       fourth release puts them on one and times the routed sequencer at 0.9 V in seq_gates
    * - D26
      - The read bench timed the 50 mV split on DLB alone, while DL sits about 20 mV above VDD after
        the precharge, so the figure was that of a 70 mV split
@@ -246,3 +250,104 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - the pattern deck at all ten corner points and ss 0.8 V -40 C: counts 0, hold margins within
        0.6 mV of CI-5 where CI-5 has the point
      - met: CI-6, patterns 0 errors and 0 upsets at every corner point and 0.8 V, 2,712 s on 8 cores
+   * - D30
+     - The write margin was measured with kit buffers on the bitlines, stronger than the macro's path
+       through the wrdrv pull-down and the colmux NMOS; the flip current lifts the low bitline and
+       the WL at the flip with it
+     - high
+     - the wm, hsel and rsnm slices drive the bitlines through one colmux and one wrdrv from D, AE,
+       S and PCH_N; colmux NMOS 0.8 to 1.6 um and wrdrv MN7/MN8 2 to 4 um hold the low bitline
+       under 10 mV at the flip
+     - wm 40 samples at every corner with the new figure bl_low_mv and row wm_bl_low (10 mV at sf);
+       tests/test_wm.py
+     - met: low bitline 8.79 mV at sf; write margin mean - 4 sigma 103.1 mV against 80 (schematic
+       cell, CI-9). The architecture's 120 mV budget is open (signoff/pending: wm_budget) because the
+       path itself costs only about 2 mV
+   * - D31
+     - The slices carried 10 fF and 5 fF line estimates below the drawn array's wiring, and the
+       levels above the leaves had no wire load at all
+     - medium
+     - the slices take the extracted wiring per line with the couplings that move in a write; the
+       levels above get estimates at 0.26 fF/um (the drawn bitline's 13.9 fF over 53.9 um) on DL/DLB,
+       PA/PB, S/S_N, PCH_N, AE, CSLE, SAE, RET and WLE
+     - rsnm, wm, hsel, read and power rerun; tests/test_supply_split.py keeps the loads in the leak and
+       power decks' split copies
+     - met: RSNM 303.4 mV, half-select 118.5 mV (schematic cell), read split 383 mV at ss 85 C, 45.7
+       offset sigmas (extracted array, CI-9)
+   * - D32
+     - The hold-leakage row was left out of reach while its cheapest lever, floating bitlines, was
+       never tried, and parking the assist lines at VDD would have added the line pull-downs' leakage
+     - high
+     - a retention state under RET: bitlines and DL/DLB float, headers with clamped outputs on the
+       predecoders, coldrv's logic, wrdrv and sa; each lever measured and recorded; tail source bias
+       not tried, since the budget is met without it
+     - leak bench from the settled retention state (DC operating point without the transient
+       fallback, drift of the floating lines printed, every bit checked), parts by block
+     - met: 3.82 nA a bit at ff 1.32 V 85 C (extracted array, CI-9) against 5, budget 4.0; the goal
+       of 2.5 nA is open (signoff/pending: hold_leakage_goal)
+   * - D33
+     - A retention state decoded from PCH_N high with every enable low is also read slot 3, when Q is
+       sampled
+     - high
+     - the sequencer's registered output RET (1 in idle and reset, 0 from the accepting edge to the end
+       of the access) and the macro input RET; slot 0 restores every gated rail before slot 1
+     - pattern bench with two idle intervals in retention; a wake read and a wake write from the
+       settled retention state in the read and write decks; blk_ret rows (rail shortfall at slot 1,
+       held lines through entry and exit); fault coldrv_header_off
+     - met: patterns 0 errors and 0 upsets at every corner point and 0.8 V, wake accesses inside
+       read_access and write_time, blk_ret at every corner, the fault caught (CI-9)
+   * - D34
+     - The pattern deck's loosened step control was accepted on a hold margin sampled on the 5 ns grid,
+       which cannot see a sub-nanosecond kick at CSL rise
+     - medium
+     - the scorer also prints hold_margin_raw_mv, the smallest \|L - H\| of every cell not being
+       accessed over the raw time points, computed in the deck's control block
+     - tests/test_pattern_raw.py (a 0.4 ns dip between two grid points must be caught); trtol 14
+       against 7 at fs 0.9 V and ff 1.32 V
+     - met: the raw figure moved by at most 1.6 mV (733.04 and 734.66 mV at fs 85 C, 1,104.30 and
+       1,105.46 mV at ff 1.32 V, extracted array, runs of this release), so trtol 14 stays
+   * - D35
+     - The datasheet let 1.2 V logic drive the macro, whose PMOS gate inputs then sit 0.24 V below VDD
+       at the supply ends
+     - high
+     - one supply: the macro, its sequencer and the user's logic on VDD (0.9 to 1.32 V); no level
+       shifters are provided
+     - datasheet, pins and supply
+     - met (datasheet of the fourth release)
+   * - D36
+     - With one supply the sequencer is untimed at 0.9 V, a late input can reach some registers and
+       not others, and PCH_N and WLE may land at the macro in either order
+     - high
+     - req, we, addr and wdata go straight into registers, ready is 1 in idle and slot 6 and 0 after
+       every take; the input budget at 0.9 V is 2.5 ns after the clock edge; the flow sizes each macro
+       pin's driver for its measured load, and PCH_N gets 1.0 ns at the slow corner so that a
+       sg13g2_buf_8 drives it
+     - seq_gates: the routed gate netlist with the flow's wire capacitance and the macro's input charge
+       at every corner at 0.9 V (1.32 V at ff); rows seq_gates_setup, seq_gates_hold (0.25 ns) and
+       seq_gates_pch_wl (PCH_N at 90% before WL at 10%)
+     - met (CI-9). With a sg13g2_buf_1 on PCH_N the precharge-to-word-line time was -0.024 ns at ff
+       and -0.0003 ns at fs (doc/design-notes.md)
+   * - D37
+     - req = X made the RTL show no access where silicon may start one, a reset check was dead code,
+       and the mid-access reset fell in a slot with WLE and CSLE already low
+     - medium
+     - next-state logic that propagates X; reset_tb drives req = X; resets in write slot 2 and read
+       slot 1 with every output checked 0.5 ns later; the dead check removed
+     - seq_bench; nine planted testbench bugs in tests/test_seq_bench.py
+     - met: 0 failures, 0 unknowns after reset (CI-9)
+   * - D38
+     - The model's read-access row mostly measures the 5 ns slot, so a model with no word-line or
+       sense delay passes it
+     - low
+     - a row of the project's own on the part of the read beyond the slot (access - 5 ns), model
+       against the extracted macro, 15%
+     - model bench, row model_beyond_slot_agreement at every corner
+     - met (CI-9)
+   * - D39
+     - The fourth and fifth releases add runs without a CPU budget
+     - medium
+     - the README's CPU table gives each bench's estimate and measured CPU-minutes; the wake accesses
+       run inside the read and write decks; seq_gates is a short deck of its own, never inside the
+       pattern bench
+     - CI wall time and CPU-minutes recorded (README)
+     - met for 8 cores (CI-9); the 2-core aim stays open (signoff/pending: ci_time)

@@ -10,10 +10,16 @@ set to_user    [get_ports {ready rvalid}]
 set to_macro   [get_ports {A[*] D[*] PCH_N WLE CSLE AE SAE RET}]
 
 # DRIVE AND LOAD
-# The macro's control and address ports each fan out to gates in all four bit slices, so they are
-# loaded with 50 fF; the user's logic sees a 10 fF input.
+# Macro pins carry the switching charge of the leaves they drive with their wire loads, as the
+# gate-level bench measures it at tt 0.9 V (rounded up); the user's logic sees a 10 fF input.
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs]
-set_load 0.05 $to_macro
+set_load 0.005 [get_ports {A[*]}]
+set_load 0.012 [get_ports {D[*]}]
+set_load 0.045 [get_ports {PCH_N}]
+set_load 0.035 [get_ports {WLE CSLE}]
+set_load 0.080 [get_ports {AE}]
+set_load 0.060 [get_ports {SAE}]
+set_load 0.215 [get_ports {RET}]
 set_load 0.01 $to_user
 
 # USER SIDE

@@ -127,21 +127,20 @@ module revtencell_seq (AE,
  wire write;
  wire write_next;
  wire net;
- wire clknet_3_3__leaf_clk;
- wire net43;
- wire net42;
- wire net44;
- wire net45;
- wire clknet_3_4__leaf_clk;
  wire clknet_3_1__leaf_clk;
+ wire net47;
+ wire net44;
+ wire net43;
+ wire net45;
+ wire net46;
+ wire clknet_3_3__leaf_clk;
  wire clknet_3_0__leaf_clk;
  wire clknet_0_clk;
  wire clknet_3_2__leaf_clk;
+ wire clknet_3_4__leaf_clk;
  wire clknet_3_5__leaf_clk;
  wire clknet_3_6__leaf_clk;
  wire clknet_3_7__leaf_clk;
- wire net46;
- wire net47;
  wire net48;
  wire net49;
  wire net50;
@@ -205,137 +204,136 @@ module revtencell_seq (AE,
  wire net108;
  wire net109;
  wire net110;
- wire net111;
 
- sg13g2_dfrbpq_1 \AE$_DFF_PN0_  (.RESET_B(net43),
-    .D(net105),
+ sg13g2_dfrbpq_1 \AE$_DFF_PN0_  (.RESET_B(net45),
+    .D(net106),
     .Q(net14),
     .CLK(clknet_3_4__leaf_clk));
- sg13g2_dfrbpq_1 \A[0]$_DFFE_PN0P_  (.RESET_B(net45),
+ sg13g2_dfrbpq_1 \A[0]$_DFFE_PN0P_  (.RESET_B(net43),
     .D(net96),
     .Q(net15),
     .CLK(clknet_3_5__leaf_clk));
- sg13g2_dfrbpq_1 \A[1]$_DFFE_PN0P_  (.RESET_B(net45),
+ sg13g2_dfrbpq_1 \A[1]$_DFFE_PN0P_  (.RESET_B(net43),
     .D(net81),
     .Q(net16),
     .CLK(clknet_3_7__leaf_clk));
- sg13g2_dfrbpq_1 \A[2]$_DFFE_PN0P_  (.RESET_B(net45),
+ sg13g2_dfrbpq_1 \A[2]$_DFFE_PN0P_  (.RESET_B(net43),
     .D(net77),
     .Q(net17),
     .CLK(clknet_3_7__leaf_clk));
- sg13g2_dfrbpq_1 \A[3]$_DFFE_PN0P_  (.RESET_B(net111),
-    .D(net89),
+ sg13g2_dfrbpq_1 \A[3]$_DFFE_PN0P_  (.RESET_B(net44),
+    .D(net98),
     .Q(net18),
     .CLK(clknet_3_6__leaf_clk));
- sg13g2_dfrbpq_1 \A[4]$_DFFE_PN0P_  (.RESET_B(net45),
-    .D(net91),
+ sg13g2_dfrbpq_1 \A[4]$_DFFE_PN0P_  (.RESET_B(net43),
+    .D(net94),
     .Q(net19),
     .CLK(clknet_3_7__leaf_clk));
- sg13g2_dfrbpq_1 \A[5]$_DFFE_PN0P_  (.RESET_B(net111),
-    .D(net83),
+ sg13g2_dfrbpq_1 \A[5]$_DFFE_PN0P_  (.RESET_B(net44),
+    .D(net75),
     .Q(net20),
     .CLK(clknet_3_6__leaf_clk));
- sg13g2_dfrbpq_1 \CSLE$_DFF_PN0_  (.RESET_B(net43),
-    .D(net102),
+ sg13g2_dfrbpq_1 \CSLE$_DFF_PN0_  (.RESET_B(net45),
+    .D(net104),
     .Q(net21),
     .CLK(clknet_3_5__leaf_clk));
- sg13g2_dfrbpq_1 \D[0]$_DFFE_PN0P_  (.RESET_B(net42),
-    .D(net75),
+ sg13g2_dfrbpq_1 \D[0]$_DFFE_PN0P_  (.RESET_B(net47),
+    .D(net92),
     .Q(net22),
-    .CLK(clknet_3_1__leaf_clk));
- sg13g2_dfrbpq_1 \D[1]$_DFFE_PN0P_  (.RESET_B(net111),
+    .CLK(clknet_3_0__leaf_clk));
+ sg13g2_dfrbpq_1 \D[1]$_DFFE_PN0P_  (.RESET_B(net44),
     .D(net79),
     .Q(net23),
     .CLK(clknet_3_3__leaf_clk));
- sg13g2_dfrbpq_1 \D[2]$_DFFE_PN0P_  (.RESET_B(net44),
-    .D(net73),
+ sg13g2_dfrbpq_1 \D[2]$_DFFE_PN0P_  (.RESET_B(net47),
+    .D(net90),
     .Q(net24),
-    .CLK(clknet_3_0__leaf_clk));
- sg13g2_dfrbpq_1 \D[3]$_DFFE_PN0P_  (.RESET_B(net111),
-    .D(net85),
+    .CLK(clknet_3_2__leaf_clk));
+ sg13g2_dfrbpq_1 \D[3]$_DFFE_PN0P_  (.RESET_B(net44),
+    .D(net88),
     .Q(net25),
     .CLK(clknet_3_3__leaf_clk));
- sg13g2_dfrbpq_1 \PCH_N$_DFF_PN1_  (.RESET_B(net43),
+ sg13g2_dfrbpq_1 \PCH_N$_DFF_PN1_  (.RESET_B(net45),
     .D(_08_),
     .Q(_06_),
     .CLK(clknet_3_4__leaf_clk));
- sg13g2_dfrbpq_1 \RET$_DFF_PN1_  (.RESET_B(net42),
+ sg13g2_dfrbpq_1 \RET$_DFF_PN1_  (.RESET_B(net47),
     .D(busy_next),
     .Q(_07_),
     .CLK(clknet_3_0__leaf_clk));
- sg13g2_dfrbpq_1 \SAE$_DFF_PN0_  (.RESET_B(net43),
-    .D(net87),
+ sg13g2_dfrbpq_1 \SAE$_DFF_PN0_  (.RESET_B(net45),
+    .D(net84),
     .Q(net28),
     .CLK(clknet_3_5__leaf_clk));
- sg13g2_dfrbpq_1 \WLE$_DFF_PN0_  (.RESET_B(net43),
-    .D(net98),
+ sg13g2_dfrbpq_1 \WLE$_DFF_PN0_  (.RESET_B(net45),
+    .D(net100),
     .Q(net29),
     .CLK(clknet_3_4__leaf_clk));
  sg13g2_nand2_1 _41_ (.Y(_20_),
-    .A(\slot[0] ),
-    .B(net97));
+    .A(net105),
+    .B(net99));
  sg13g2_xnor2_1 _42_ (.Y(_21_),
-    .A(net106),
-    .B(net110));
- sg13g2_and2_2 _43_ (.A(net108),
-    .B(net103),
+    .A(net107),
+    .B(_20_));
+ sg13g2_and2_2 _43_ (.A(req_in),
+    .B(net109),
     .X(_22_));
  sg13g2_a21o_1 _45_ (.A2(_21_),
-    .A1(net92),
-    .B1(_22_),
+    .A1(net103),
+    .B1(net110),
     .X(_08_));
- sg13g2_nand3_1 _46_ (.B(net92),
-    .C(net97),
-    .A(net101),
+ sg13g2_nand3_1 _46_ (.B(net103),
+    .C(net99),
+    .A(net85),
     .Y(_24_));
  sg13g2_xor2_1 _47_ (.B(_24_),
-    .A(net106),
+    .A(net107),
     .X(_25_));
- sg13g2_nor2_1 _48_ (.A(_22_),
+ sg13g2_nor2_1 _48_ (.A(net110),
     .B(_25_),
     .Y(\slot_next[2] ));
  sg13g2_inv_1 _49_ (.Y(_26_),
-    .A(net97));
+    .A(net99));
  sg13g2_nand2_1 _50_ (.Y(_27_),
-    .A(net101),
-    .B(net92));
+    .A(net85),
+    .B(net103));
  sg13g2_xnor2_1 _51_ (.Y(_28_),
     .A(_26_),
     .B(_27_));
- sg13g2_nor2_1 _52_ (.A(_22_),
+ sg13g2_nor2_1 _52_ (.A(net110),
     .B(_28_),
     .Y(\slot_next[1] ));
  sg13g2_xnor2_1 _53_ (.Y(_29_),
-    .A(net101),
-    .B(net92));
- sg13g2_nor2_1 _54_ (.A(_22_),
+    .A(net85),
+    .B(net103));
+ sg13g2_nor2_1 _54_ (.A(net110),
     .B(_29_),
     .Y(\slot_next[0] ));
  sg13g2_nand2_2 _55_ (.Y(_30_),
     .A(req_in),
     .B(offered));
- sg13g2_and2_1 _56_ (.A(net71),
+ sg13g2_and2_1 _56_ (.A(net73),
     .B(_30_),
     .X(net30));
- sg13g2_nand3_1 _57_ (.B(net97),
-    .C(net106),
-    .A(net109),
+ sg13g2_nand3_1 _57_ (.B(net99),
+    .C(net107),
+    .A(net105),
     .Y(_31_));
  sg13g2_a21o_1 _58_ (.A2(_31_),
-    .A1(net92),
-    .B1(_22_),
+    .A1(net103),
+    .B1(net110),
     .X(busy_next));
  sg13g2_inv_1 _59_ (.Y(_32_),
-    .A(net86));
+    .A(net83));
  sg13g2_nand2_2 _60_ (.Y(_33_),
-    .A(net99),
+    .A(net101),
     .B(_22_));
  sg13g2_o21ai_1 _61_ (.B1(_33_),
     .Y(write_next),
     .A1(_32_),
     .A2(_22_));
  sg13g2_a21oi_1 _62_ (.A1(req_in),
-    .A2(net103),
+    .A2(offered),
     .Y(_34_),
     .B1(\slot[2] ));
  sg13g2_nand2_1 _63_ (.Y(_35_),
@@ -345,38 +343,38 @@ module revtencell_seq (AE,
     .B(_27_),
     .C(_35_),
     .Y(_01_));
- sg13g2_and4_1 _65_ (.A(net92),
-    .B(net86),
+ sg13g2_and4_1 _65_ (.A(net103),
+    .B(net83),
     .C(_20_),
-    .D(net104),
+    .D(_34_),
     .X(_00_));
- sg13g2_nor3_1 _66_ (.A(net86),
+ sg13g2_nor3_1 _66_ (.A(net83),
     .B(_27_),
     .C(_35_),
     .Y(_02_));
  sg13g2_nand2_1 _67_ (.Y(_36_),
-    .A(net92),
+    .A(busy),
     .B(_34_));
- sg13g2_nor4_1 _68_ (.A(\slot[0] ),
+ sg13g2_nor4_1 _68_ (.A(net85),
     .B(_26_),
-    .C(net86),
-    .D(net93),
+    .C(net83),
+    .D(_36_),
     .Y(_04_));
- sg13g2_xor2_1 _69_ (.B(net86),
-    .A(\slot[0] ),
+ sg13g2_xor2_1 _69_ (.B(net83),
+    .A(net85),
     .X(_37_));
- sg13g2_nor3_1 _70_ (.A(net97),
-    .B(net93),
+ sg13g2_nor3_1 _70_ (.A(net99),
+    .B(_36_),
     .C(_37_),
     .Y(_03_));
  sg13g2_nand2_1 _71_ (.Y(_38_),
-    .A(net101),
-    .B(net106));
- sg13g2_a21oi_1 _72_ (.A1(net92),
+    .A(net85),
+    .B(net107));
+ sg13g2_a21oi_1 _72_ (.A1(net103),
     .A2(_38_),
     .Y(_05_),
     .B1(_22_));
- sg13g2_mux2_1 _73_ (.A0(net72),
+ sg13g2_mux2_1 _73_ (.A0(net89),
     .A1(net24),
     .S(_33_),
     .X(_09_));
@@ -384,15 +382,15 @@ module revtencell_seq (AE,
     .A1(net23),
     .S(_33_),
     .X(_10_));
- sg13g2_mux2_1 _75_ (.A0(net74),
+ sg13g2_mux2_1 _75_ (.A0(net91),
     .A1(net22),
     .S(_33_),
     .X(_11_));
- sg13g2_mux2_1 _76_ (.A0(net90),
+ sg13g2_mux2_1 _76_ (.A0(net93),
     .A1(net19),
     .S(_30_),
     .X(_12_));
- sg13g2_mux2_1 _77_ (.A0(net88),
+ sg13g2_mux2_1 _77_ (.A0(net97),
     .A1(net18),
     .S(_30_),
     .X(_13_));
@@ -408,7 +406,7 @@ module revtencell_seq (AE,
     .A1(net15),
     .S(_30_),
     .X(_16_));
- sg13g2_mux2_1 _81_ (.A0(net84),
+ sg13g2_mux2_1 _81_ (.A0(net87),
     .A1(net25),
     .S(_33_),
     .X(_17_));
@@ -416,35 +414,35 @@ module revtencell_seq (AE,
     .A(_06_));
  sg13g2_inv_1 _83_ (.Y(net27),
     .A(_07_));
- sg13g2_mux2_1 _84_ (.A0(net82),
+ sg13g2_mux2_1 _84_ (.A0(net74),
     .A1(net20),
     .S(_30_),
     .X(_18_));
- sg13g2_dfrbpq_1 \addr_in[0]$_DFF_PN0_  (.RESET_B(net45),
-    .D(net63),
+ sg13g2_dfrbpq_1 \addr_in[0]$_DFF_PN0_  (.RESET_B(net43),
+    .D(net61),
     .Q(\addr_in[0] ),
     .CLK(clknet_3_5__leaf_clk));
- sg13g2_dfrbpq_1 \addr_in[1]$_DFF_PN0_  (.RESET_B(net45),
-    .D(net69),
+ sg13g2_dfrbpq_1 \addr_in[1]$_DFF_PN0_  (.RESET_B(net43),
+    .D(net67),
     .Q(\addr_in[1] ),
     .CLK(clknet_3_6__leaf_clk));
- sg13g2_dfrbpq_1 \addr_in[2]$_DFF_PN0_  (.RESET_B(net45),
+ sg13g2_dfrbpq_1 \addr_in[2]$_DFF_PN0_  (.RESET_B(net43),
     .D(net57),
     .Q(\addr_in[2] ),
     .CLK(clknet_3_6__leaf_clk));
- sg13g2_dfrbpq_1 \addr_in[3]$_DFF_PN0_  (.RESET_B(net111),
-    .D(net49),
+ sg13g2_dfrbpq_1 \addr_in[3]$_DFF_PN0_  (.RESET_B(net44),
+    .D(net51),
     .Q(\addr_in[3] ),
     .CLK(clknet_3_6__leaf_clk));
- sg13g2_dfrbpq_1 \addr_in[4]$_DFF_PN0_  (.RESET_B(net45),
+ sg13g2_dfrbpq_1 \addr_in[4]$_DFF_PN0_  (.RESET_B(net43),
     .D(net65),
     .Q(\addr_in[4] ),
     .CLK(clknet_3_7__leaf_clk));
- sg13g2_dfrbpq_1 \addr_in[5]$_DFF_PN0_  (.RESET_B(net111),
-    .D(net47),
+ sg13g2_dfrbpq_1 \addr_in[5]$_DFF_PN0_  (.RESET_B(net44),
+    .D(net59),
     .Q(\addr_in[5] ),
     .CLK(clknet_3_3__leaf_clk));
- sg13g2_dfrbpq_1 \busy$_DFF_PN0_  (.RESET_B(net42),
+ sg13g2_dfrbpq_1 \busy$_DFF_PN0_  (.RESET_B(net46),
     .D(busy_next),
     .Q(busy),
     .CLK(clknet_3_0__leaf_clk));
@@ -468,91 +466,85 @@ module revtencell_seq (AE,
     .A(clknet_0_clk));
  sg13g2_inv_1 clkload0 (.A(clknet_3_3__leaf_clk));
  sg13g2_inv_1 clkload1 (.A(clknet_3_7__leaf_clk));
- sg13g2_dlygate4sd3_1 hold100 (.A(we_in),
+ sg13g2_dlygate4sd3_1 hold100 (.A(\slot[1] ),
     .X(net99));
- sg13g2_dlygate4sd3_1 hold101 (.A(write_next),
+ sg13g2_dlygate4sd3_1 hold101 (.A(_03_),
     .X(net100));
- sg13g2_dlygate4sd3_1 hold102 (.A(\slot[0] ),
+ sg13g2_dlygate4sd3_1 hold102 (.A(we_in),
     .X(net101));
- sg13g2_dlygate4sd3_1 hold103 (.A(_01_),
+ sg13g2_dlygate4sd3_1 hold103 (.A(write_next),
     .X(net102));
- sg13g2_dlygate4sd3_1 hold104 (.A(offered),
+ sg13g2_dlygate4sd3_1 hold104 (.A(busy),
     .X(net103));
- sg13g2_dlygate4sd3_1 hold105 (.A(_34_),
+ sg13g2_dlygate4sd3_1 hold105 (.A(_01_),
     .X(net104));
- sg13g2_dlygate4sd3_1 hold106 (.A(_00_),
+ sg13g2_dlygate4sd3_1 hold106 (.A(\slot[0] ),
     .X(net105));
- sg13g2_dlygate4sd3_1 hold107 (.A(\slot[2] ),
+ sg13g2_dlygate4sd3_1 hold107 (.A(_00_),
     .X(net106));
- sg13g2_dlygate4sd3_1 hold108 (.A(_05_),
+ sg13g2_dlygate4sd3_1 hold108 (.A(\slot[2] ),
     .X(net107));
- sg13g2_dlygate4sd3_1 hold109 (.A(req_in),
+ sg13g2_dlygate4sd3_1 hold109 (.A(_05_),
     .X(net108));
- sg13g2_dlygate4sd3_1 hold110 (.A(\slot[0] ),
+ sg13g2_dlygate4sd3_1 hold110 (.A(offered),
     .X(net109));
- sg13g2_dlygate4sd3_1 hold111 (.A(_20_),
+ sg13g2_dlygate4sd3_1 hold111 (.A(_22_),
     .X(net110));
- sg13g2_dlygate4sd3_1 hold112 (.A(\rst_sync[1] ),
-    .X(net111));
- sg13g2_dlygate4sd3_1 hold47 (.A(addr[5]),
-    .X(net46));
- sg13g2_dlygate4sd3_1 hold48 (.A(net6),
-    .X(net47));
- sg13g2_dlygate4sd3_1 hold49 (.A(addr[3]),
+ sg13g2_dlygate4sd3_1 hold49 (.A(wdata[0]),
     .X(net48));
- sg13g2_dlygate4sd3_1 hold50 (.A(net4),
+ sg13g2_dlygate4sd3_1 hold50 (.A(net9),
     .X(net49));
- sg13g2_dlygate4sd3_1 hold51 (.A(wdata[2]),
+ sg13g2_dlygate4sd3_1 hold51 (.A(addr[3]),
     .X(net50));
- sg13g2_dlygate4sd3_1 hold52 (.A(net11),
+ sg13g2_dlygate4sd3_1 hold52 (.A(net4),
     .X(net51));
- sg13g2_dlygate4sd3_1 hold53 (.A(wdata[0]),
+ sg13g2_dlygate4sd3_1 hold53 (.A(wdata[2]),
     .X(net52));
- sg13g2_dlygate4sd3_1 hold54 (.A(net9),
+ sg13g2_dlygate4sd3_1 hold54 (.A(net11),
     .X(net53));
- sg13g2_dlygate4sd3_1 hold55 (.A(wdata[3]),
+ sg13g2_dlygate4sd3_1 hold55 (.A(wdata[1]),
     .X(net54));
- sg13g2_dlygate4sd3_1 hold56 (.A(net12),
+ sg13g2_dlygate4sd3_1 hold56 (.A(net10),
     .X(net55));
  sg13g2_dlygate4sd3_1 hold57 (.A(addr[2]),
     .X(net56));
  sg13g2_dlygate4sd3_1 hold58 (.A(net3),
     .X(net57));
- sg13g2_dlygate4sd3_1 hold59 (.A(wdata[1]),
+ sg13g2_dlygate4sd3_1 hold59 (.A(addr[5]),
     .X(net58));
- sg13g2_dlygate4sd3_1 hold60 (.A(net10),
+ sg13g2_dlygate4sd3_1 hold60 (.A(net6),
     .X(net59));
- sg13g2_dlygate4sd3_1 hold61 (.A(req),
+ sg13g2_dlygate4sd3_1 hold61 (.A(addr[0]),
     .X(net60));
- sg13g2_dlygate4sd3_1 hold62 (.A(net7),
+ sg13g2_dlygate4sd3_1 hold62 (.A(net1),
     .X(net61));
- sg13g2_dlygate4sd3_1 hold63 (.A(addr[0]),
+ sg13g2_dlygate4sd3_1 hold63 (.A(we),
     .X(net62));
- sg13g2_dlygate4sd3_1 hold64 (.A(net1),
+ sg13g2_dlygate4sd3_1 hold64 (.A(net13),
     .X(net63));
  sg13g2_dlygate4sd3_1 hold65 (.A(addr[4]),
     .X(net64));
  sg13g2_dlygate4sd3_1 hold66 (.A(net5),
     .X(net65));
- sg13g2_dlygate4sd3_1 hold67 (.A(we),
+ sg13g2_dlygate4sd3_1 hold67 (.A(addr[1]),
     .X(net66));
- sg13g2_dlygate4sd3_1 hold68 (.A(net13),
+ sg13g2_dlygate4sd3_1 hold68 (.A(net2),
     .X(net67));
- sg13g2_dlygate4sd3_1 hold69 (.A(addr[1]),
+ sg13g2_dlygate4sd3_1 hold69 (.A(req),
     .X(net68));
- sg13g2_dlygate4sd3_1 hold70 (.A(net2),
+ sg13g2_dlygate4sd3_1 hold70 (.A(net7),
     .X(net69));
- sg13g2_dlygate4sd3_1 hold71 (.A(\rst_sync[0] ),
+ sg13g2_dlygate4sd3_1 hold71 (.A(wdata[3]),
     .X(net70));
- sg13g2_dlygate4sd3_1 hold72 (.A(window),
+ sg13g2_dlygate4sd3_1 hold72 (.A(net12),
     .X(net71));
- sg13g2_dlygate4sd3_1 hold73 (.A(\wdata_in[2] ),
+ sg13g2_dlygate4sd3_1 hold73 (.A(\rst_sync[0] ),
     .X(net72));
- sg13g2_dlygate4sd3_1 hold74 (.A(_09_),
+ sg13g2_dlygate4sd3_1 hold74 (.A(window),
     .X(net73));
- sg13g2_dlygate4sd3_1 hold75 (.A(\wdata_in[0] ),
+ sg13g2_dlygate4sd3_1 hold75 (.A(\addr_in[5] ),
     .X(net74));
- sg13g2_dlygate4sd3_1 hold76 (.A(_11_),
+ sg13g2_dlygate4sd3_1 hold76 (.A(_18_),
     .X(net75));
  sg13g2_dlygate4sd3_1 hold77 (.A(\addr_in[2] ),
     .X(net76));
@@ -566,67 +558,67 @@ module revtencell_seq (AE,
     .X(net80));
  sg13g2_dlygate4sd3_1 hold82 (.A(_15_),
     .X(net81));
- sg13g2_dlygate4sd3_1 hold83 (.A(\addr_in[5] ),
+ sg13g2_dlygate4sd3_1 hold83 (.A(\rst_sync[1] ),
     .X(net82));
- sg13g2_dlygate4sd3_1 hold84 (.A(_18_),
+ sg13g2_dlygate4sd3_1 hold84 (.A(write),
     .X(net83));
- sg13g2_dlygate4sd3_1 hold85 (.A(\wdata_in[3] ),
+ sg13g2_dlygate4sd3_1 hold85 (.A(_02_),
     .X(net84));
- sg13g2_dlygate4sd3_1 hold86 (.A(_17_),
+ sg13g2_dlygate4sd3_1 hold86 (.A(\slot[0] ),
     .X(net85));
- sg13g2_dlygate4sd3_1 hold87 (.A(write),
+ sg13g2_dlygate4sd3_1 hold87 (.A(_04_),
     .X(net86));
- sg13g2_dlygate4sd3_1 hold88 (.A(_02_),
+ sg13g2_dlygate4sd3_1 hold88 (.A(\wdata_in[3] ),
     .X(net87));
- sg13g2_dlygate4sd3_1 hold89 (.A(\addr_in[3] ),
+ sg13g2_dlygate4sd3_1 hold89 (.A(_17_),
     .X(net88));
- sg13g2_dlygate4sd3_1 hold90 (.A(_13_),
+ sg13g2_dlygate4sd3_1 hold90 (.A(\wdata_in[2] ),
     .X(net89));
- sg13g2_dlygate4sd3_1 hold91 (.A(\addr_in[4] ),
+ sg13g2_dlygate4sd3_1 hold91 (.A(_09_),
     .X(net90));
- sg13g2_dlygate4sd3_1 hold92 (.A(_12_),
+ sg13g2_dlygate4sd3_1 hold92 (.A(\wdata_in[0] ),
     .X(net91));
- sg13g2_dlygate4sd3_1 hold93 (.A(busy),
+ sg13g2_dlygate4sd3_1 hold93 (.A(_11_),
     .X(net92));
- sg13g2_dlygate4sd3_1 hold94 (.A(_36_),
+ sg13g2_dlygate4sd3_1 hold94 (.A(\addr_in[4] ),
     .X(net93));
- sg13g2_dlygate4sd3_1 hold95 (.A(_04_),
+ sg13g2_dlygate4sd3_1 hold95 (.A(_12_),
     .X(net94));
  sg13g2_dlygate4sd3_1 hold96 (.A(\addr_in[0] ),
     .X(net95));
  sg13g2_dlygate4sd3_1 hold97 (.A(_16_),
     .X(net96));
- sg13g2_dlygate4sd3_1 hold98 (.A(\slot[1] ),
+ sg13g2_dlygate4sd3_1 hold98 (.A(\addr_in[3] ),
     .X(net97));
- sg13g2_dlygate4sd3_1 hold99 (.A(_03_),
+ sg13g2_dlygate4sd3_1 hold99 (.A(_13_),
     .X(net98));
- sg13g2_buf_1 input10 (.A(net52),
+ sg13g2_buf_1 input10 (.A(net48),
     .X(net9));
- sg13g2_buf_1 input11 (.A(net58),
+ sg13g2_buf_1 input11 (.A(net54),
     .X(net10));
- sg13g2_buf_1 input12 (.A(net50),
+ sg13g2_buf_1 input12 (.A(net52),
     .X(net11));
- sg13g2_buf_1 input13 (.A(net54),
+ sg13g2_buf_1 input13 (.A(net70),
     .X(net12));
- sg13g2_buf_1 input14 (.A(net66),
+ sg13g2_buf_1 input14 (.A(net62),
     .X(net13));
- sg13g2_buf_1 input2 (.A(net62),
+ sg13g2_buf_1 input2 (.A(net60),
     .X(net1));
- sg13g2_buf_1 input3 (.A(net68),
+ sg13g2_buf_1 input3 (.A(net66),
     .X(net2));
  sg13g2_buf_1 input4 (.A(net56),
     .X(net3));
- sg13g2_buf_1 input5 (.A(net48),
+ sg13g2_buf_1 input5 (.A(net50),
     .X(net4));
  sg13g2_buf_1 input6 (.A(net64),
     .X(net5));
- sg13g2_buf_1 input7 (.A(net46),
+ sg13g2_buf_1 input7 (.A(net58),
     .X(net6));
- sg13g2_buf_1 input8 (.A(net60),
+ sg13g2_buf_1 input8 (.A(net68),
     .X(net7));
  sg13g2_buf_1 input9 (.A(rst_n),
     .X(net8));
- sg13g2_dfrbpq_1 \offered$_DFF_PN0_  (.RESET_B(net42),
+ sg13g2_dfrbpq_1 \offered$_DFF_PN0_  (.RESET_B(net46),
     .D(net30),
     .Q(offered),
     .CLK(clknet_3_1__leaf_clk));
@@ -656,8 +648,6 @@ module revtencell_seq (AE,
     .X(D[3]));
  sg13g2_buf_8 output27 (.A(net26),
     .X(PCH_N));
- sg13g2_buf_1 output28 (.A(net27),
-    .X(RET));
  sg13g2_buf_1 output29 (.A(net28),
     .X(SAE));
  sg13g2_buf_1 output30 (.A(net29),
@@ -666,69 +656,73 @@ module revtencell_seq (AE,
     .X(ready));
  sg13g2_buf_1 output32 (.A(net31),
     .X(rvalid));
- sg13g2_buf_1 place43 (.A(net44),
-    .X(net42));
+ sg13g2_buf_4 place39 (.X(RET),
+    .A(net27));
  sg13g2_buf_1 place44 (.A(net44),
     .X(net43));
  sg13g2_buf_1 place45 (.A(\rst_sync[1] ),
     .X(net44));
- sg13g2_buf_1 place46 (.A(\rst_sync[1] ),
+ sg13g2_buf_1 place46 (.A(net46),
     .X(net45));
- sg13g2_dfrbpq_1 \req_in$_DFF_PN0_  (.RESET_B(net42),
-    .D(net61),
+ sg13g2_buf_1 place47 (.A(net47),
+    .X(net46));
+ sg13g2_buf_1 place48 (.A(\rst_sync[1] ),
+    .X(net47));
+ sg13g2_dfrbpq_1 \req_in$_DFF_PN0_  (.RESET_B(net46),
+    .D(net69),
     .Q(req_in),
-    .CLK(clknet_3_0__leaf_clk));
+    .CLK(clknet_3_1__leaf_clk));
  sg13g2_dfrbpq_1 \rst_sync[0]$_DFF_PN0_  (.RESET_B(net8),
     .D(net),
     .Q(\rst_sync[0] ),
     .CLK(clknet_3_2__leaf_clk));
  sg13g2_tiehi \rst_sync[0]$_DFF_PN0__1  (.L_HI(net));
  sg13g2_dfrbpq_1 \rst_sync[1]$_DFF_PN0_  (.RESET_B(net8),
-    .D(net70),
+    .D(net72),
     .Q(\rst_sync[1] ),
-    .CLK(clknet_3_3__leaf_clk));
- sg13g2_dfrbpq_1 \rvalid$_DFF_PN0_  (.RESET_B(net43),
-    .D(net94),
+    .CLK(clknet_3_2__leaf_clk));
+ sg13g2_dfrbpq_1 \rvalid$_DFF_PN0_  (.RESET_B(net45),
+    .D(net86),
     .Q(net31),
     .CLK(clknet_3_5__leaf_clk));
- sg13g2_dfrbpq_1 \slot[0]$_DFF_PN0_  (.RESET_B(net44),
+ sg13g2_dfrbpq_1 \slot[0]$_DFF_PN0_  (.RESET_B(net46),
     .D(\slot_next[0] ),
     .Q(\slot[0] ),
     .CLK(clknet_3_1__leaf_clk));
- sg13g2_dfrbpq_1 \slot[1]$_DFF_PN0_  (.RESET_B(net43),
+ sg13g2_dfrbpq_1 \slot[1]$_DFF_PN0_  (.RESET_B(net45),
     .D(\slot_next[1] ),
     .Q(\slot[1] ),
     .CLK(clknet_3_4__leaf_clk));
- sg13g2_dfrbpq_1 \slot[2]$_DFF_PN0_  (.RESET_B(net42),
+ sg13g2_dfrbpq_1 \slot[2]$_DFF_PN0_  (.RESET_B(net46),
     .D(\slot_next[2] ),
     .Q(\slot[2] ),
     .CLK(clknet_3_1__leaf_clk));
- sg13g2_dfrbpq_1 \wdata_in[0]$_DFF_PN0_  (.RESET_B(net44),
-    .D(net53),
+ sg13g2_dfrbpq_1 \wdata_in[0]$_DFF_PN0_  (.RESET_B(net47),
+    .D(net49),
     .Q(\wdata_in[0] ),
-    .CLK(clknet_3_2__leaf_clk));
- sg13g2_dfrbpq_1 \wdata_in[1]$_DFF_PN0_  (.RESET_B(net44),
-    .D(net59),
+    .CLK(clknet_3_0__leaf_clk));
+ sg13g2_dfrbpq_1 \wdata_in[1]$_DFF_PN0_  (.RESET_B(net47),
+    .D(net55),
     .Q(\wdata_in[1] ),
     .CLK(clknet_3_2__leaf_clk));
- sg13g2_dfrbpq_1 \wdata_in[2]$_DFF_PN0_  (.RESET_B(net44),
-    .D(net51),
+ sg13g2_dfrbpq_1 \wdata_in[2]$_DFF_PN0_  (.RESET_B(net47),
+    .D(net53),
     .Q(\wdata_in[2] ),
     .CLK(clknet_3_2__leaf_clk));
- sg13g2_dfrbpq_1 \wdata_in[3]$_DFF_PN0_  (.RESET_B(net44),
-    .D(net55),
+ sg13g2_dfrbpq_1 \wdata_in[3]$_DFF_PN0_  (.RESET_B(net82),
+    .D(net71),
     .Q(\wdata_in[3] ),
-    .CLK(clknet_3_2__leaf_clk));
- sg13g2_dfrbpq_1 \we_in$_DFF_PN0_  (.RESET_B(net42),
-    .D(net67),
+    .CLK(clknet_3_3__leaf_clk));
+ sg13g2_dfrbpq_1 \we_in$_DFF_PN0_  (.RESET_B(net47),
+    .D(net63),
     .Q(we_in),
     .CLK(clknet_3_0__leaf_clk));
- sg13g2_dfrbpq_1 \window$_DFF_PN0_  (.RESET_B(net42),
-    .D(net107),
+ sg13g2_dfrbpq_1 \window$_DFF_PN0_  (.RESET_B(net46),
+    .D(net108),
     .Q(window),
     .CLK(clknet_3_1__leaf_clk));
- sg13g2_dfrbpq_1 \write$_DFF_PN0_  (.RESET_B(net43),
-    .D(net100),
+ sg13g2_dfrbpq_1 \write$_DFF_PN0_  (.RESET_B(net45),
+    .D(net102),
     .Q(write),
     .CLK(clknet_3_4__leaf_clk));
 endmodule
