@@ -21,7 +21,7 @@ xdr_d  d  s_d  vio 0 sg13g2_buf_2
 Vs_pd  s_pd  0 {vdd}
 xdr_pd pd s_pd vio 0 sg13g2_buf_2
 * Part 1 (tread = 0): AE and CSLE high from the start, WL low. Part 2 (tread = 1): a read, then the
-* write order of D2.
+* macro's write order.
 Vs_ae  s_ae  0 pwl(0 {vdd*(1-tread)} 0.5n {vdd*(1-tread)} 0.65n {vdd})
 xdr_ae ae s_ae vio 0 sg13g2_buf_2
 Vs_cs  s_cs  0 pwl(0 {vdd*(1-tread)} 1.5n {vdd*(1-tread)} 1.65n {vdd})
@@ -53,8 +53,8 @@ Rfh fh xs.xdut.h {rh}
 + v(xs.xu12.l)={vdd*(1-dat)} v(xs.xu12.h)={vdd*dat}
 
 * Gear held to order 2 with a tighter truncation check (trtol 1), and gmin 1e-11 S (10 pA at 1 V, far
-* below any cell current): with the defaults one sample in four stopped with 'timestep too small' on
-* node L at the flip (sf -40 C); gmin alone or a 1 Tohm rshunt only moved the failures to other samples.
+* below any cell current), because the defaults stop some samples with 'timestep too small' on node L
+* at the flip (doc/design-notes.md).
 .option gmin=1e-11 maxord=2 trtol=1
 
 .options klu

@@ -23,9 +23,8 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 * grid of linearize below. The 2.5 ns maximum step stays below d_cosim's output delay (4.8 ns), so
 * that no sequencer output falls behind an accepted step.
 * This deck alone loosens the sign-off's step control: Newton's reltol 3e-4 (1e-4 elsewhere) and
-* trtol 14 (7). The pattern's rows are counts; its continuous figures, the hold and Q margins,
-* moved by at most 0.6 mV against CI-5's runs at the sign-off's tolerances, with 44-46% fewer time
-* points (design review D14 and D29, doc/design-notes.md).
+* trtol 14 (7), with nearly half the time points. Its hold margin on the raw time points moves by
+* under 2 mV against trtol 7 at fs 0.9 V and ff 1.32 V (doc/design-notes.md).
 .options klu
 .options reltol=3e-4
 .tran 5n {t_stop} 0 2.5n

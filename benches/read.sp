@@ -19,7 +19,7 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .include generated/read.inc
 
 * MEASURES
-* Access 0 reads the complement of access 1, so Q must move in access 1 (design review D10).
+* Access 0 reads the complement of access 1, so Q must move in access 1.
 * Access 0: timed read-0 of row 15 from retention (bitlines at their settled level, gated rails
 * down, Q = 1 from the operating point); access 1: timed read-1 of row 0; access 2: timed read-0
 * of row 15. Read access = WL 50% rise

@@ -45,10 +45,8 @@ Vwl wl 0 pwl(0 0 6n 0 56n {vdd})
 + v(xs.xu10.l)={vdd*(1-dat)} v(xs.xu10.h)={vdd*dat} v(xs.xu11.l)={vdd*(1-dat)} v(xs.xu11.h)={vdd*dat}
 + v(xs.xu12.l)={vdd*(1-dat)} v(xs.xu12.h)={vdd*dat}
 
-* Trapezoidal integration and gmin 1e-11 S (10 pA at 1 V, far below any cell current). With gear at
-* the defaults one sample in four stopped with 'timestep too small' on node L at the flip (sf -40 C);
-* gear held to order 2 with trtol 1 still lost 3 of 40; trapezoidal integration ran all three of those
-* and moved the margin of three passing samples by at most 1.4 mV (doc/design-notes.md).
+* Trapezoidal integration and gmin 1e-11 S (10 pA at 1 V, far below any cell current), because gear
+* stops some samples with 'timestep too small' on node L at the flip (doc/design-notes.md).
 .option gmin=1e-11 method=trap
 
 .options klu

@@ -20,9 +20,9 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 
 * MEASURES
 * t_write = (node crossing 90% of VDD rising) - (later of WL and CSL 50% rise), worst bit of both
-* writes. A cell that never flips has no crossing and fails the figure (design review D10). The first
+* writes. A cell that never flips has no crossing and fails the figure. The first
 * write wakes the macro from retention (the operating point's settled state).
-* Also printed (design review D7): the peak rise of the grounded assist line of the written
+* Also printed: the peak rise of the grounded assist line of the written
 * columns and of the row's tail node VT while CSL is high.
 .meas tran twl0 WHEN v(xdut.wl8)='0.5*vdd' RISE=1 TD={t_acc0}
 .meas tran tcsl0_0 WHEN v(xdut.csl1)='0.5*vdd' RISE=1 TD={t_acc0}

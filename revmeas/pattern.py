@@ -168,13 +168,13 @@ def raw_hold(path, t_end_ns):
 
 def check_log(path):
     """The deck's log must exist, show that the operating point converged without ngspice's transient
-    fallback (design review D11), and show no aborted analysis (linearize fills a cut run with zeros)."""
+    fallback, and show no aborted analysis (linearize fills a cut run with zeros)."""
     path = Path(path)
     if not path.is_file():
         raise PatternError(f"no log {path}")
     text = path.read_text(errors="replace").lower()
     if "transient op" in text:
-        raise PatternError("the operating point fell back to a transient one (design review D11)")
+        raise PatternError("the operating point fell back to a transient one")
     for sign in ("timestep too small", "simulation(s) aborted", "no simulations run"):
         if sign in text:
             raise PatternError(f"the simulation stopped early ('{sign}'): its samples past that point are not the circuit's")

@@ -151,7 +151,7 @@ PATTERN_ROWS = (0, 7, 8, 15)
 def pattern_plan():
     """The pattern: background by .ic opposite to the writes, background rows read first, each row's
     four words written then read back (a read of column 0 follows the write of column 3 of the same bit:
-    the write driver's precharge case, design review D8)."""
+    the write driver's precharge case)."""
     target = {}  # row -> per column-address word
     for r in PATTERN_ROWS:
         if r == 0:
@@ -170,7 +170,7 @@ def pattern_plan():
                 state[r][column(b, c)] = 1 - v  # background opposite to the write
     accesses = []
     # Background reads first, one word of each pattern row (a read leaves the Y nodes of the row charged,
-    # so later writes in those columns meet preconditioned half-selected cells, design review D2).
+    # so later writes in those columns meet preconditioned half-selected cells).
     for r, c in ((0, 1), (7, 2), (8, 3), (15, 0)):
         accesses.append(("read", r, c, None))
     for r in PATTERN_ROWS:
@@ -311,7 +311,7 @@ def sample_list():
 # sequencer in the bench (rtl/revtencell_seq.sv inside benches/cosim/seq_vec.sv, run by d_cosim)
 
 CLOCK_RISE = 2.5e-9      # first rising edge of clk; one 5 ns slot a clock period
-RESET_RELEASE = 5e-9     # rst_n low from time 0 with every other input low (design review D11)
+RESET_RELEASE = 5e-9     # rst_n low from time 0 with every other input low
 LAG = SLOT               # the macro sees a sequencer edge one clock period after it
 BRIDGE_EDGE = 500e-12    # DAC bridge ramp; 100 and 250 ps stopped the macro with 'timestep too small'
 SMOOTH_R = 2e3           # bridge to buffer through SMOOTH_R and SMOOTH_C: 40 ps, small beside the
@@ -332,7 +332,7 @@ def rising_edge(n):
 
 def first_accept_edge():
     """The first edge that can take a request: the synchroniser's edges after the release of rst_n,
-    then the edge at which ready rises, then this one (design review D22)."""
+    then the edge at which ready rises, then this one."""
     n = 0
     while rising_edge(n) <= RESET_RELEASE:
         n += 1

@@ -1,37 +1,48 @@
 # RevTenCell datasheet
 
 RevTenCell is a 256-bit SRAM macro on IHP SG13G2 with sg13_lv devices: 64 words of 4 bits,
-four-way bit-interleaved, on a single supply of 0.9 to 1.32 V from -40 to 85 C. It is built on the
+four-way bit-interleaved, on one supply of 0.9 to 1.32 V from -40 to 85 C. It is built on the
 fully differential write-assist 10T cell (FDWA10T) for a wireless sensor-node chip, and reads in
 8 ns or less at 0.9 V. Each column carries its own pair of assist lines (VSSL, VSSR), and a write
 raises the one chosen by the bit's data in the selected column only.
 
 The macro is driven by a small access sequencer in synthesisable SystemVerilog, which turns a
-request into the eight 5 ns slots of an access. A real-number SystemVerilog model of the macro,
-timed from block simulations at each corner, runs march tests and longer system simulations.
+request into the eight 5 ns slots of an access and holds the macro in its retention state between
+accesses. The macro, the sequencer and the user's logic share VDD. A real-number SystemVerilog model
+of the macro, timed from block simulations at each corner, runs march tests and longer system
+simulations.
 
 Every figure below names its netlist and the run that made it. "Extracted" means the drawn array,
 extracted by Magic (capacitance only), inside the schematic periphery; "schematic" means the
-xschem cells; "model" means the real-number model. CI-6 is the whole sign-off run of this release
-(`bash .ci/run` on a clean clone of commit 6f8668e, 2026-12-25, see README).
+xschem cells; "model" means the real-number model; "routed" means the sequencer's routed gate
+netlist simulated with the kit's standard-cell SPICE. CI-9 is the whole sign-off run of this
+release (`bash .ci/run` on a clean clone of commit @COMMIT@, 2026-12-25, see README).
+
+## Supply
+
+The macro has one supply, VDD = 0.9 to 1.32 V. Its inputs drive PMOS gates directly (PCH_N, SAE,
+CSLE, AE and the retention headers' RET), so a driver below VDD would leave the precharge and the
+sense amplifier's reset devices weakly on, and Q swings from VSS to VDD. The sequencer and the
+user's logic that drives req, addr and wdata and reads Q, ready and rvalid must therefore be on the
+same VDD. Level shifters are not provided.
 
 ## Macro pins
 
 | pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 0.9 to 1.32 V |
+| VDD, VSS | supply | 0.9 to 1.32 V, shared with the sequencer and the user's logic |
 | A5..A0 | in | word address: A5..A2 select the row, A1..A0 the column of each bit |
 | D3..D0 | in | write data |
-| Q3..Q0 | out | read data, held by an output latch from SAE's rise until the next read |
+| Q3..Q0 | out | read data, held by an output latch from SAE's rise until the next read, retention included |
 | PCH_N | in | bitline and data-line precharge, active low |
 | WLE | in | word-line enable |
 | CSLE | in | column-select enable for a write (CSL of the selected columns) |
 | AE | in | write-driver and assist enable (raises VSSL or VSSR of the selected columns by the data) |
 | SAE | in | sense-amplifier enable |
+| RET | in | retention: 1 turns off the headers of the periphery and clamps its outputs; 0 in every access |
 
 Bit b of column address c sits in physical column 4b + c, so the four bits of a word are four
-columns apart. Every input is a gate input and can be driven from a 1.2 V logic supply (see the
-sequencer).
+columns apart. Q is undefined until the first read, because the output latch has no reset.
 
 ## Access sequencer
 
@@ -39,40 +50,44 @@ sequencer).
 |---|---|---|
 | clk | in | 200 MHz, one slot a cycle |
 | rst_n | in | asynchronous assertion, release through a two-register synchroniser |
-| req, we | in | access request (we = 1 for a write), taken on a rising edge while ready = 1 |
+| req, we | in | access request (we = 1 for a write), taken at a rising edge where req = 1 and ready = 1 |
 | addr[5:0], wdata[3:0] | in | taken with req (wdata on writes only) |
-| ready | out | 1 in idle and in slot 7 |
+| ready | out | 1 in idle and in slot 6, 0 in the cycle after every take |
 | rvalid | out | 1 in slot 3 of a read, when Q holds the read word |
 | A[5:0], D[3:0] | out | registered address and data, held from slot 0 through slot 7 |
-| PCH_N, WLE, CSLE, AE, SAE | out | registered controls by the slot table; idle and reset equal slots 4-7 |
+| PCH_N, WLE, CSLE, AE, SAE | out | registered controls by the slot table; PCH_N = 1 in idle and reset |
+| RET | out | 1 in idle and reset, 0 from slot 0 to slot 7 and through back-to-back accesses |
 
-The edge that takes a request starts slot 0. ready is 1 in slot 7, so back-to-back accesses take
-exactly eight cycles (40 ns). A request given while ready = 0 is ignored and never queued. After
-rst_n rises, ready is 0 for three rising edges and the first request is taken at the fourth.
-Q is undefined until the first read, because the output latch has no reset.
+req, we, addr and wdata go straight into registers, and slot 0 starts at the edge after the one
+that takes the request. ready is 1 in slot 6, so back-to-back accesses take exactly eight cycles
+(40 ns), and a request held high is taken again every eight cycles. A request given while ready = 0
+is ignored and never queued. After rst_n rises, ready first rises at the third edge and the first
+request can be taken at the fourth. An unknown req, or an unknown we with req = 1, at an edge where
+ready = 1 makes the sequencer's state unknown in RTL simulation.
 
-The sequencer is 111 cells (24 registers) of sg13g2_stdcell, placed and routed by the kit's
-OpenROAD flow in a 140 by 140 um block (the platform's power ring sets the 100 um core). The kit
-gives the cells' timing at 1.08 to 1.32 V only, so the sequencer belongs on the chip's 1.2 V logic
-supply, from which it drives the macro's gate inputs at 0.9 V. At a 5 ns clock with a 5% derate:
+At 0.9 V the kit gives no standard-cell timing, so the routed sequencer is simulated at gate level
+(bench seq_gates: the routed netlist with the flow's wire capacitance, the kit's cell SPICE and the
+macro's measured input charge) at every corner's own supply. The interface it holds:
 
-| figure | slow (1.08 V 125 C) | fast (1.32 V -40 C) |
-|---|---|---|
-| setup slack | 0.445 ns | 1.069 ns |
-| hold slack | 0.120 ns | 0.103 ns |
-| routing violations | 0 (one routed block) | |
+| figure | value |
+|---|---|
+| input window | req, we, addr and wdata stable from 2.5 ns after a rising edge of clk until 0.1 ns after the next |
+| setup and hold slack in that window | @GATES_SLACK@ |
+| clock to the macro's pins | @GATES_MACRO@ |
+| clock to ready and rvalid (10 fF) | @GATES_USER@ |
+| PCH_N at 90% at the precharge gates before WL at 10% | @GATES_PCH@ |
 
-The figures are the flow's own timing after its extraction of the routed block (bench seq_flow,
-CI-6). Inputs from the user's registers may arrive up to 2 ns after the clock edge, ready and
-rvalid leave 2 ns of the cycle to the user's logic, and every macro-side output reaches its pin
-within 1.5 ns of the clock edge at the slow corner (50 fF assumed on each).
+The sequencer is @SEQ_CELLS@ cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow
+in a 140 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the
+kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded
+by its measured input charge: @FLOW@ (bench seq_flow, CI-9).
 
 ## Timing
 
-| slot (5 ns) | 0 | 1 | 2 | 3 | 4-7 |
-|---|---|---|---|---|---|
-| read | PCH_N = 0 | WLE | SAE | rvalid | PCH_N = 0 |
-| write | PCH_N = 0 | AE | AE, WLE, CSLE | AE | PCH_N = 0 |
+| slot (5 ns) | idle | 0 | 1 | 2 | 3 | 4-7 |
+|---|---|---|---|---|---|---|
+| read | PCH_N = 1, RET = 1 | PCH_N = 0 | WLE | SAE | rvalid | PCH_N = 0 |
+| write | PCH_N = 1, RET = 1 | PCH_N = 0 | AE | AE, WLE, CSLE | AE | PCH_N = 0 |
 
 Inside a write, AE raises the assist line and the write driver drives the bitlines a slot before
 CSL and WL rise, and CSL and WL fall a slot before AE. Read access is the time from WL's 50% rise
@@ -80,23 +95,47 @@ to Q's 50% swing.
 
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
-The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-6): the sequencer runs in
+The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-9): the sequencer runs in
 Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery
-through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of
-1111 to word 3 (row 0) and reads of words 0 (0000) and 1 (1111).
+through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. @TIMING_CAPTION@
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-6, extracted array), where the
-split at SAE is 694 mV and read access 5.57 ns. The model bench's block runs at ss (extracted
-column, schematic row driver and sense amplifier, model bench in CI-6) give WL 0.56 ns after
-WLE, a data-line slope of 165 mV/ns (4.82 uA over 29.2 fF) and Q 1.13 ns after SAE.
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-9, extracted array). @READ_CAPTION@
+
+## Retention and wake
+
+Idle is the retention state. With PCH_N = 1 the bitlines and the data lines float and settle
+(at ff 1.32 V 85 C near 27 mV on the bitlines and 41 mV on DL/DLB), which stops the cells' bitline
+leakage. With RET = 1 the predecoders, the column drivers' logic, the write drivers and the sense
+amplifiers lose their supply through long-channel PMOS headers, and their outputs are clamped:
+the predecoders' outputs low (no row or column selected), CSL low, VSSL and VSSR held at ground by
+keepers, the write drivers' pull-downs off, and the sense amplifier's SET and RST low. The row
+drivers, the S_N inverters, the precharge and the output latch stay on VDD, so WL stays low, the
+column mux stays off and Q holds.
+
+Slot 0 of every access (RET = 0, PCH_N = 0) restores the gated rails and precharges the bitlines
+from their settled level before WLE or AE rises in slot 1. The retention path's block bench
+(blk_ret) holds every gated rail within @RET_RAIL@ of VDD when slot 1 starts and every clamped
+line within @RET_HELD@ of ground through entry and exit, and the precharge brings both bitlines of
+a column from 0 V to VDD - 10 mV in at most @WAKE_PRE@ (colpre bench, ss 0.9 V -40 C, schematic).
+The read and write benches start from the settled retention state, so their first access is a
+wake access, and it counts in read access and write time: @WAKE@.
+
+| figure | value | condition | netlist, run |
+|---|---|---|---|
+| hold leakage | @LEAK@ | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-9 |
+| of which | @LEAK_PARTS@ | the same | extracted, CI-9 |
+| hold leakage of the array alone | @ARRAY_LEAK@ | ff 1.32 V 85 C, array configuration | extracted, CI-9 |
+
+The array's own core current is most of what remains. An access that follows another back to back
+never enters retention, so the power row (writes and reads alternating) does not include it.
 
 ## Operating conditions
 
 | condition | range |
 |---|---|
-| VDD | 0.9 to 1.32 V |
+| VDD | 0.9 to 1.32 V, one supply for the macro, the sequencer and the user's logic |
 | temperature | -40 to 85 C |
 | process corners | tt, ss, ff, sf, fs (sg13_lv), with worst- and best-case passives at ss and ff |
 | clock | 200 MHz, one access every 40 ns |
@@ -113,78 +152,39 @@ Rows that name their own supply or temperature run there at each of their corner
 
 ## Results
 
-Binding rows of the specification, worst over their corners (CI-6):
+Binding rows of the specification, worst over their corners (CI-9):
 
-| row | limit | figure (worst) | where | netlist |
-|---|---|---|---|---|
-| patterns at the typical corner, bit errors | 0 | 0 | tt 0.9 V | extracted, driven by the sequencer |
-| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V | extracted, driven by the sequencer |
-| read access, WL rise to latched Q | <= 8 ns | 5.57 ns | ss 0.9 V -40 C (5.45 ns at 85 C) | extracted |
-| split at SAE | >= 0 | 570 mV | ss 0.9 V 85 C | extracted |
-| split over the sense-offset sigma (goal) | >= 5 | 68.0 | 570 mV over 8.38 mV | extracted, schematic sa |
-| write time, WL/CSL to the node at 90% | <= 4 ns | 1.03 ns | ss 0.9 V | extracted |
-| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean at ff, worst sigma at fs | schematic |
-| write margin mean - 4 sigma (goal) | >= 80 mV | 105 mV | worst mean and sigma at sf | schematic |
-| hold leakage | <= 5 nA a bit | **5.92 nA a bit (missed)** | ff 1.32 V 85 C | extracted |
-| macro power, writes and reads alternating | <= 100 uW | 80.7 uW | tt 1.2 V 27 C | extracted |
-| model against transistors, read access error | <= 15% | 0.24% | sf 0.9 V | model, extracted |
-| model, march errors | 0 | 0 | every corner at 0.9 V | model |
-| sequencer testbench failures | 0 | 0 (628 accesses, 330 reads scored) | Icarus | RTL |
-| sequencer outputs unknown after reset | 0 | 0 (10 checks) | Icarus | RTL |
-| sequencer setup and hold slack | >= 0 | 0.445 ns and 0.103 ns | slow and fast, 5% derate | routed block |
-| sequencer routing violations | 0 | 0 | | routed block |
+@DS_RESULTS@
 
-Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
-offset sigma is at most 8.38 mV (ff) against 10 mV (schematic). Every block budget of the
-architecture is met at every corner (CI-6, schematic), for example WLE to WL 0.52 ns at ss against 1 ns
-and SAE to Q 1.29 ns at ss against 1.5 ns.
+@DS_STRETCH@
 
 The figure of every row at every corner is in doc/results.md, generated from the same run.
 
 ## Energy, leakage and area
 
-| figure | value | condition | netlist, run |
-|---|---|---|---|
-| energy of a write, checkerboard | 3.67 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-6 |
-| energy of a write into an all-opposite column | 5.54 pJ | the same; 4.06 pJ of it in the array | extracted, CI-6 |
-| energy of a read | 0.93 pJ | the same; colpre 0.45 pJ, sa 0.30 pJ | extracted, CI-6 |
-| power, writes and reads alternating every 40 ns | 80.7 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-6 |
-| hold leakage | 5.92 nA a bit (1,514 nA in all) | ff 1.32 V 85 C | extracted, CI-6 |
-| hold leakage of the array alone | 3.93 nA a bit | ff 1.32 V 85 C | extracted, CI-6 (array configuration) |
-| bit cell | 4.40 by 3.37 um (14.83 um2) | drawn | layout |
-| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-6 |
-| sequencer | 2,126 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-6 |
-
-The hold leakage splits into the array 676 nA, colpre with the cells' bitline leakage 311 nA,
-coldrv 231 nA, the row decoder 172 nA, wrdrv 69 nA and sa 56 nA. The periphery is not drawn, so
-the macro's area is that of the array plus an undrawn periphery.
+@DS_ENERGY@
 
 ![Corner of the drawn array with the row tails](array_corner.png)
 
 ## Margins
 
-The margins are measured on the schematic cell in its real column and row (15 more cells on each,
-colpre, coldrv and the row tail), with 40 fixed-seed mismatch samples at each corner and 0.9 V
-(CI-6, schematic).
+The margins are measured on the schematic cell in its real column and row: 15 more cells on each,
+colpre, coldrv, the row tail, and the write path of the macro (the column's colmux and wrdrv,
+driven from D, AE, S and PCH_N), with the drawn array's wiring on every line. Each corner has 40
+fixed-seed mismatch samples at 0.9 V (CI-9, schematic).
 
 ![Read static noise margin, 40 samples at each corner](rsnm.png)
 
 ![Write margin with the column assist, 40 samples at each corner](wm.png)
 
-| figure | tt | ss | ff | sf | fs | goal of mean - 4 sigma |
-|---|---|---|---|---|---|---|
-| RSNM mean (mV) | 380.9 | 406.6 | 341.1 | 385.3 | 348.7 | 303 mV (limit 120) |
-| RSNM sigma (mV) | 6.48 | 5.23 | 7.58 | 7.74 | 9.43 | |
-| write margin mean (mV) | 272.6 | 193.9 | 344.9 | 177.4 | 359.2 | 105 mV (limit 80) |
-| write margin sigma (mV) | 15.7 | 15.8 | 15.8 | 18.1 | 15.1 | |
-| half-select margin mean (mV) | | | 288.3 | | 212.4 | 112 mV (project's own, 100) |
-| half-select margin sigma (mV) | | | 25.1 | | 17.2 | |
-| sense offset sigma (mV), stretch | 7.55 | 6.71 | 8.38 | 7.08 | 8.11 | limit 10 |
+@DS_MARGINS@
 
-The goals take the worst mean less four times the worst sigma over the corners. The half-select
-margin is the project's own row, at the two corners where the hold of a column-half-selected cell
-is hardest, and no sample flipped when CSL rose after a read (80 samples). The sense offset is
-measured on the schematic sense amplifier behind its column mux, 40 samples a corner.
+The goals take the worst mean less four times the worst sigma over the corners. The write margin
+meets the specification's 80 mV but not the architecture's own budget of 120 mV, which it also
+missed with buffer-driven bitlines. The low bitline at the flip shows that the write path costs
+only a few millivolts of it (row wm_bl_low, at most 10 mV at sf). The half-select margin is the
+project's own row, at the two corners where the hold of a column-half-selected cell is hardest. The
+sense offset is measured on the schematic sense amplifier behind its column mux.
 
 ## Model
 
@@ -192,22 +192,17 @@ The model (model/revtencell_model.sv) times an access from nine parameters that 
 `model` measures at each corner: WL rises T_WL after WLE, the read stack starts T_ON after WL 50%,
 the low data line falls at I_READ / C_BL until V_KNEE, the sense amplifier returns the word T_SA
 after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have both
-been high for T_WRITE. Column-half-selected cells keep their data. The same command simulates the
-extracted macro's read at that corner and compares.
+been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the cells
+and Q hold, and a sense or a write gives X. The same command simulates the extracted macro's read
+at that corner and compares.
 
-| corner | read access, model / macro | split at SAE, model / macro | WL 50% to 50 mV split, model / macro | march errors |
-|---|---|---|---|---|
-| tt 27 C | 5.317 / 5.326 ns (0.17%) | 815.7 / 795.0 mV (2.6%) | 0.356 / 0.371 ns (4.1%) | 0 |
-| ss -40 C | 5.571 / 5.573 ns (0.03%) | 706.3 / 694.1 mV (1.8%) | 0.463 / 0.483 ns (4.1%) | 0 |
-| ff 85 C | 5.199 / 5.205 ns (0.11%) | 839.1 / 812.2 mV (3.3%) | 0.291 / 0.297 ns (1.9%) | 0 |
-| sf -40 C | 5.333 / 5.346 ns (0.24%) | 820.1 / 795.1 mV (3.1%) | 0.368 / 0.381 ns (3.5%) | 0 |
-| fs 85 C | 5.317 / 5.321 ns (0.08%) | 803.4 / 782.7 mV (2.6%) | 0.342 / 0.364 ns (6.0%) | 0 |
+@DS_MODEL@
 
-All at 0.9 V. These come from the model bench in CI-6. The macro side is the extracted array in the schematic periphery.
-
-The model runs March C- and a checkerboard march over all 64 words through the sequencer with
-each corner's parameters, with no error at any corner. Read access agrees closely because it is
-mostly slot timing, so the split at SAE and the time to a 50 mV split are held to 15% as well.
+All at 0.9 V, from the model bench in CI-9. The macro side is the extracted array in the schematic
+periphery. The model runs March C- and a checkerboard march over all 64 words through the
+sequencer with each corner's parameters, through two retention intervals in which Q must hold.
+Read access agrees closely because it is mostly slot timing, so the part of the read beyond the
+5 ns slot, the split at SAE and the time to a 50 mV split are held to 15% as well.
 
 ## What changed from the published cell, and why
 
@@ -225,7 +220,10 @@ with its device names.
   therefore sink the read current, and the row tail carries the row's hold current and the flip
   current of the four written cells. Every margin is measured through the real tail and column
   drivers.
-- **No standby mode.** The tail gate PD is held at VDD by each row driver in every mode.
+- **Hold.** The published cell parks VSSL and VSSR at VDD in hold. Here the lines stay at ground in
+  retention, because the column drivers' 16 um line pull-downs would leak more at full drain
+  voltage than the cells save. The retention state floats the bitlines and gates the periphery
+  instead, and the tail gate PD stays at VDD in every mode.
 - **Sizes.** MP1/MP2 0.15/0.2 um are weak, so that the write wins at sf -40 C. MN5/MN6 0.4/0.13 um
   are strong. MN3/MN4 0.2/0.13 um are narrow because they carry the disturb current of
   column-half-selected cells. MN7/MN8 0.15/1 um are long so that they limit that disturb current,
@@ -238,14 +236,15 @@ with its device names.
 ## Stability and start-up
 
 The macro contains no feedback amplifier, bias generator or other self-biased block, so no
-stability or start-up row applies. The sense amplifier is a clocked latch, reset by SAE = 0 in
-every access.
+stability or start-up row applies. The retention headers are switches driven by RET, and the tail
+source bias that would need a clamp with a start-up row is not built. The sense amplifier is a
+clocked latch, reset by SAE = 0 in every access.
 
 ## Open items
 
-- Hold leakage is 5.92 nA a bit at ff 1.32 V 85 C (extracted, CI-6) against the limit of 5 nA,
-  after three attempts (doc/design-notes.md). The remaining levers are the gate current of the long
-  MN7/MN8 (1.2 nA a cell) and lines parked at VDD in hold, which need a standby mode.
-- The periphery is schematic. Its wire loads are estimates, and the macro's area is not yet
-  known.
+- The retention goal of 2.5 nA a bit is not met: @LEAK@ at ff 1.32 V 85 C (extracted, CI-9). The
+  array's core current is most of the rest, and only a tail source bias under RET would reach it.
+- The write margin misses the architecture's 120 mV budget (the specification's 80 mV is met).
+- The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and
+  the macro's area is not yet known.
 - The macro is judged through its own benches and the model, and has no Liberty view.

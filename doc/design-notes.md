@@ -1282,7 +1282,7 @@ to D is added to 3.5 ns (setup) or to 0.1 ns (hold). The hazard figure pch_wl_ns
 PCH_N at 90% of VDD at the precharge gates to WL at 10% in the read's slot 1, so that a positive
 value means the precharge is off before the cells open.
 
-- RET has no macro input on this branch, so its pin carries the flow's wire alone.
+- In these first runs the macro had no RET input yet, so that pin carried the flow's wire alone.
 - The macro-internal wiring of the ports is not drawn, so PCH_N at the precharge gates is the pin.
 - WL carries the lightest extracted WL wire (22.5 fF) without the cells' gates, so it rises
   earliest, which makes pch_wl_ns the smallest it can be.
@@ -1316,8 +1316,8 @@ holds it to 15% at 0.9 V.
 | ss 0.9 V -40 C | 0.571 / 0.573 ns | 0.28% | 0.03% | 1.77% | 4.07% | 0 |
 
 Bench model, extracted array inside the schematic periphery, `signoff sim
-signoff/revtencell.toml model --corner tt` and `--corner ss` (3.5 CPU-minutes each, with the other
-helpers' runs on the machine). ff, sf and fs were not run in this strand. The parameters are those
+signoff/revtencell.toml model --corner tt` and `--corner ss` (3.5 CPU-minutes each, with other runs
+on the machine). ff, sf and fs were not run then; CI-9 runs every corner. The parameters are those
 of CI-6 at both corners to the printed digits (T_WL 0.409 and 0.562 ns, T_SA 0.726 and 1.133 ns).
 
 #### Design failures
@@ -1342,9 +1342,9 @@ of CI-6 at both corners to the printed digits (T_WL 0.409 and 0.562 ns, T_SA 0.7
   the row driver, PCH_N through its register and a buffer into 25-27 fF. We tried a minimum
   output delay of -0.4 ns on WLE in the SDC, so that the hold repair would delay WLE: the flow
   added no cell and ended with -0.022 ns of hold slack at the WLE port, so the constraint was
-  taken out again. Not fixed in this strand: the row is open at ff (figure below).
+  taken out again. The fix that was taken is in "Precharge before the word line" below.
 
-#### Results
+#### Results before the fix
 
 Bench seq_gates, routed netlist of flow/routed (190 cells), `signoff sim signoff/revtencell.toml
 seq_gates --corner C`, one run per corner at the corner's own supply, the kit's standard-cell
@@ -1375,12 +1375,42 @@ expectations, so it was left to the next step. A gate between the PCH_N and WLE 
 (WLE = WLE register and PCH_N register) would add only one gate delay, tens of picoseconds.
 
 seq_gates takes 4.5 to 4.9 CPU-minutes a corner, 23.5 CPU-minutes for the five (measured with
-`time` around `signoff sim`, other helpers' runs on the machine), against the 5 minutes planned
+`time` around `signoff sim`, with other runs on the machine), against the 5 minutes planned
 for the whole bench. Nearly all of it is the 112 ns gate deck: about 20,000 Newton iterations of
 1,900 PSP transistors at reltol 1e-4, one for every clock edge's activity in the registers and
 the clock tree. Quiet inputs between the two requests did not change the count (20,765 against
 21,499 iterations), and the macro's leaves as transistors in place of measured capacitance cost
 60% more.
+
+### Precharge before the word line
+
+The fix keeps the slot table. In the routed block every macro pin was driven by a sg13g2_buf_1,
+sized for the SDC's 50 fF and a 1.5 ns budget, so PCH_N's edge into the precharge gates was as slow
+as the timing allowed. Two SDC changes fix the order at its source:
+
+- PCH_N must reach its pin within 1.0 ns of the clock edge at the slow corner (output delay 4.0 ns).
+  The flow then drives it with a sg13g2_buf_8. A 0.5 ns budget missed setup by 0.432 ns at the slow
+  corner and was not kept.
+- Each macro pin is loaded with its measured switching charge at tt 0.9 V, rounded up, in place of
+  50 fF for all (A 5, D 12, PCH_N 45, WLE and CSLE 35, AE 80, SAE 60, RET 215 fF). RET, which gates
+  every header of the periphery, measured 212 fF once the macro had its RET input, and the flow
+  now drives it with a sg13g2_buf_4.
+
+The flow's own timing after the change (seq_flow): setup slack 0.081 ns at the slow corner (the
+PCH_N path), hold slack 0.287 ns at the fast corner, 0 routing violations, 192 cells.
+seq_gates on the merged release, `signoff sim signoff/revtencell.toml seq_gates --corner ff,ss,fs`
+and `--corner tt`, routed netlist with the kit's cell SPICE and the macro's schematic leaves:
+
+| corner | setup slack | hold slack | PCH_N 90% to WL 10% (50% to 50%) | clock to macro pin | clock to user pin |
+|---|---|---|---|---|---|
+| ff 1.32 V 85 C | 1.931 ns | 0.291 ns | 0.111 ns (0.186) | 0.481 ns | 0.690 ns |
+| ss 0.9 V -40 C | 0.960 ns | 1.023 ns | 0.581 ns (0.792) | 1.949 ns | 2.423 ns |
+| fs 0.9 V 85 C | 1.208 ns | 0.765 ns | 0.368 ns (0.548) | 1.370 ns | 1.729 ns |
+
+The tt run before the load change gave 0.377 ns. CI-9 runs every corner; its figures are in the
+README and doc/results.md. The macro loads now include the wire estimates of the levels above the
+leaves and the RET input (PCH_N 41.5-41.9 fF, WLE 31.3 fF, AE 78.5-78.8 fF, SAE 57.4-57.6 fF, RET
+211-212 fF at fs and tt).
 
 ### Interface at 0.9 V (for the datasheet)
 
@@ -1487,8 +1517,8 @@ inside the schematic periphery), in nA for the whole macro.
   column drivers' operating point (the same DC point, found in 2.6 instead of 9.5 CPU-minutes).
   3.81 nA a bit, 976 nA for the macro, bl_drift_mv 0.0005, every bit held. This is the committed
   state.
-- **c: tail source bias.** Not tried. The budget (4.0 nA a bit) is met without it, and the brief
-  for this release takes it only if the remainder needs it. The array's core current (676 nA, 70%
+- **c: tail source bias.** Not tried. The budget (4.0 nA a bit) is met without it, and the architecture
+  takes it only if the remainder needs it. The array's core current (676 nA, 70%
   of the total) is what separates the macro from the 2.5 nA goal, and only this lever reaches it.
 
 ### Design failures
@@ -1521,7 +1551,9 @@ access and high, with PCH_N, in the middle of each idle interval.
 ### Verification of the fourth release
 
 Extracted array inside the schematic periphery for the whole-macro benches, schematic for the
-block benches, all from `signoff sim signoff/revtencell.toml BENCH --corner C`.
+block benches, all from `signoff sim signoff/revtencell.toml BENCH --corner C` on the retention
+work alone, before the line loads and the wider write path below were merged (CI-9 has the
+figures of the merged release).
 
 | bench | corner | figure | CPU |
 |---|---|---|---|
