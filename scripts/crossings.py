@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/crossings.toml"
-BENCHES = ["blk_colpre", "blk_coldrv", "blk_rowdrv", "blk_wrdrv", "blk_predec", "blk_sa", "read", "write"]
+BENCHES = ["blk_colpre", "blk_coldrv", "blk_rowdrv", "blk_wrdrv", "blk_predec", "blk_sa", "blk_ret", "read", "write"]
 
 # name, signoff sim arguments, what the crossing is
 CROSSINGS = [

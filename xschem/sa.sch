@@ -182,6 +182,7 @@ C {lab_pin.sym} 2720 30 0 1 {name=l92 lab=VSS}
 T {Retention (RET high): MPH cuts VDDV off from the latch, its resets and the SET/RST inverters, and the
 output latch (MP7-MP10, MN7-MN10, on VDD) keeps Q. MCS/MCR hold SET and RST low whenever SAE is low:
 at exit SN and RN lag the rail with MP11/MP12 on, so clamps released by RET could set the latch.
+MCS/MCR 0.6 um: twice MP11/MP12, so SET and RST stay under 30 mV while the rail returns from ground.
 MPI/MNI, on VDD, make SAEN. MPH 8/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, and at
 4 um SAE to Q grew from 1.29 to 1.43 ns at ss 0.9 V -40 C (1.37 ns at 8 um). The resets restore SN, RN,
 XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
@@ -190,12 +191,12 @@ C {lab_pin.sym} 2040 -800 0 0 {name=l201 lab=RET}
 C {lab_pin.sym} 2080 -830 0 1 {name=l202 lab=VDD}
 C {lab_pin.sym} 2080 -800 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 2080 -770 0 1 {name=l204 lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -800 0 0 {name=MCS l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -800 0 0 {name=MCS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 -800 0 0 {name=l205 lab=SAEN}
 C {lab_pin.sym} 2380 -830 0 1 {name=l206 lab=SET}
 C {lab_pin.sym} 2380 -800 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 2380 -770 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -800 0 0 {name=MCR l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -800 0 0 {name=MCR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 -800 0 0 {name=l209 lab=SAEN}
 C {lab_pin.sym} 2680 -830 0 1 {name=l210 lab=RST}
 C {lab_pin.sym} 2680 -800 0 1 {name=l211 lab=VSS}

@@ -21,6 +21,9 @@ xql qb q vdd 0 sg13g2_inv_1
 cdl dl 0 30f
 cdlb dlb 0 30f
 .ic v(q)={vdd} v(xsa.qb)=0 v(dl)=0.3 v(dlb)=0.3
+* Column drivers in retention, a guess for the operating point (a hint only, not a constraint).
+.nodeset v(xcs.vddv)=0 v(xcs.ln)=0 v(xcs.rn)=0 v(xcs.kl)={vdd} v(xcs.kr)={vdd} v(xcs.cn)={vdd}
+.nodeset v(xcu.vddv)=0 v(xcu.ln)=0 v(xcu.rn)=0 v(xcu.kl)={vdd} v(xcu.kr)={vdd} v(xcu.cn)={vdd}
 
 * LOADS
 * S lines: 4 bit slices of coldrv inputs and colmux gates, about 50 fF with wire
@@ -36,6 +39,9 @@ cvrs vssrs 0 21f
 cvlu vsslu 0 13f
 cvru vssru 0 21f
 
+* A 1 pA/V shunt on every node, as in the read and write decks: at -40 C the floating nodes of the
+* retention state carry femtoamperes and the operating point is not found without it.
+.options rshunt=1e12
 .tran 5p 20n 0 25p
 * each gated rail's shortfall below VDD where slot 1 (WLE, AE) starts, 5 ns after RET falls
 .meas tran tret when v(ret)='0.5*vdd' fall=1
