@@ -1540,6 +1540,28 @@ inside the schematic periphery), in nA for the whole macro.
   (budget 1.5). At 8/0.2 um it is 1.372 ns. The offset sigma at tt 0.9 V is unchanged (7.46 mV,
   40 samples).
 
+### Retention path at the corner crossings
+
+blk_ret was run once at the four crossings of `make crossings` (`signoff sim
+crossings/crossings.toml blk_ret --corner C [--at vdd=V]`, schematic).
+
+- **Design failure: no operating point at ss 1.32 V -40 C.** Dynamic and true gmin stepping, source
+  stepping and the transient operating point all failed, with nodesets on the column drivers too.
+  The floating nodes of the retention state carry femtoamperes at -40 C, as in the read and write
+  decks at ss 0.9 V. Fix: the same 1 pA/V shunt from every node to ground. It pulls the gated
+  rails towards ground, so the bench now wakes from fully collapsed rails.
+- **Design failure: SET and RST rose 37.1 mV at that crossing** (held_max_mv, budget 30 mV), and
+  20.4 mV at ss 0.9 V, once the rails started from ground. At exit the SET/RST inverters' PMOS
+  (0.3 um, on the returning rail) fought clamps of the same width while SN and RN still lagged.
+  Fix: MCS/MCR 0.6 um. Then 19.6 mV at ss 1.32 V -40 C, and at the five corners the largest is
+  16.7 mV at ff (the assist line). sa_delay at ss 0.9 V -40 C moved from 1.374 to 1.394 ns
+  (budget 1.5 ns).
+- The other crossings met both rows before and after the fix: ff 0.9 V 10.3 mV, ss with
+  best-case passives 20.4 mV (before the fix), ff with worst-case passives 16.7 mV; every rail
+  within 0.1 mV of VDD at slot 1. The colpre wake figure at the crossings: 1.32 ns (ss 1.32 V),
+  1.73 ns (ff 0.9 V), 3.53 ns (ss with best-case passives), 1.00 ns (ff with worst-case passives),
+  against 5 ns.
+
 ### Pattern bench idle intervals
 
 The sequencer now drives RET into the macro through the same kit buffer as the PWL decks. The
