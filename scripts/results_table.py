@@ -29,6 +29,8 @@ def source(row):
         return "RTL (Icarus)"
     if bench == "seq_flow":
         return "routed netlist (OpenROAD)"
+    if bench == "seq_gates":
+        return "routed netlist (kit cell SPICE), schematic macro leaves"
     if bench in EXTRACTED:
         return "extracted array, schematic periphery"
     return "schematic"
