@@ -84,14 +84,14 @@ crossings: all
 # CI: run after `bash .ci/run` or `make signoff`). RUN names that run in the generated table.
 SPEC := build/signoff/revtencell/spec
 RUN  ?= the last whole sign-off run
-TIMING_WINDOW ?= 305 430
+TIMING_WINDOW ?= 345 515
 plots:
 	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) scripts/plots.py margins $(SPEC)
 	$(PYTHON) scripts/plots.py read $(SPEC)/read/ss_temp_-40_vdd_0.9/read_wave.dat --window 45 80 \
 	  --title "Read of 1 at ss 0.9 V -40 C, extracted array ($(RUN))"
 	$(PYTHON) scripts/plots.py timing $(SPEC)/pattern/tt_vdd_0.9/pattern_wave.dat --window $(TIMING_WINDOW) \
-	  --title "Write 1111 to word 3, read words 0 and 1, tt 0.9 V ($(RUN))"
+	  --title "Write 1111 to word 3, retention, read words 0 and 1, tt 0.9 V ($(RUN))"
 	$(PYTHON) scripts/results_table.py $(SPEC) --run "$(RUN)"
 	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
 
