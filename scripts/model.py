@@ -112,7 +112,7 @@ def column_body():
             "* BIT SLICE 0, COLUMN 3 SELECTED",
             *macro.wrap("xb0 bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 csl0 csl1 csl2 csl3 vssl0 vssl1 vssl2 vssl3 "
                         "vssr0 vssr1 vssr2 vssr3 s0 s1 s2 s3 s0_n s1_n s2_n s3_n d0 q0 pch_n ae csle sae "
-                        "vdd 0 bitslice"),
+                        "vdd 0 0 bitslice"),
             "Vread vssl3a vssl3 0",
             "xql qb0 q0 vio 0 sg13g2_inv_1"]
     for c in range(4):
