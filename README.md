@@ -73,9 +73,56 @@ schematic cells, with 40 fixed-seed mismatch samples at each listed corner. Corn
 27 C, ss 0.9 V -40 C, ff 1.32 V 85 C, sf 0.9 V -40 C, fs 0.9 V 85 C. doc/results.md has every row
 at every corner.
 
-@RESULTS@
+| row | limit | figure (worst) | where | netlist | status |
+|---|---|---|---|---|---|
+| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array, sequencer through d_cosim | met |
+| read access, WL rise to latched Q | <= 8 ns | 5.68 ns (the wake read 5.50 ns) | ss 0.9 V -40 C | extracted array | met |
+| split at SAE; over the offset sigma (goal) | >= 0; >= 5 | 383 mV; 44.8 | ss 0.9 V 85 C; offset sigma at ff | extracted array, schematic sa | met |
+| write time (the first write wakes from retention) | <= 4 ns | 1.24 ns | ss 0.9 V | extracted array | met |
+| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean ff, worst sigma fs | schematic cell, real write path | met |
+| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | sf | schematic cell, real write path | met (the architecture's 120 mV budget is pending) |
+| hold leakage, from the settled retention state | <= 5 nA/bit (budget 4.0, goal 2.5) | 3.82 nA/bit | ff 1.32 V 85 C | extracted array | met (the goal is pending) |
+| macro power; own budget | <= 100 uW; <= 90 uW | 84.3 uW | tt 1.2 V 27 C | extracted array | met |
+| model: read access error; march errors | <= 15%; 0 | @M_ACCESS@; 0 | every corner at 0.9 V | model against extracted array | met |
+| own: model split, 50 mV time and beyond-slot errors | <= 15% | @M_OWN@ | | model against extracted array | met |
+| sequencer bench failures; unknowns after reset | 0; 0 | 0; 0 | Icarus | RTL and model | met |
+| sequencer setup; hold slack (flow) | >= 0 ns | 0.081; 0.287 ns | slow 1.08 V; fast 1.32 V, 5% derate | routed block | met |
+| sequencer routing violations | 0 | 0 | | routed block | met |
+| own: sequencer setup; hold slack at 0.9 V | >= 0.25 ns | 0.960; 0.291 ns | ss; ff 1.32 V | routed netlist, kit cell SPICE | met |
+| own: PCH_N at 90% before WL at 10% | > 0 ns | 0.111 ns | ff 1.32 V | routed netlist, schematic rowdrv | met |
+| stretch: patterns at 0.8 V | 0 | 0 errors, 0 upsets | ss 0.8 V -40 C | extracted array | met |
+| stretch: sense offset sigma | <= 10 mV | 8.54 mV | ff | schematic sa | met |
+| own: half-select mean - 4 sigma | >= 100 mV | 116 mV, no flip in 80 samples | worst mean fs, worst sigma ff | schematic cell, real write path | met |
+| own: low bitline at the flip | <= 10 mV | 9.26 mV | sf, 40 samples | schematic cell, real write path | met |
+| own: retention exit, rail shortfall at slot 1; held lines | <= 10 mV; <= 30 mV | 0.095 mV; 16.7 mV | ss; ff | schematic | met |
+| own: precharge from 0 V within slot 0 | <= 5 ns | 3.53 ns | ss | schematic | met |
+| own: block budgets | architecture | all met | every corner | schematic | met |
+| array (signoff/array.toml): DRC, LVS, array hold leakage | 0, match, <= 5 nA/bit | 0, match, 3.93 nA/bit | ff 1.32 V 85 C | layout | SIGNOFF PASS |
 
-@CI@
+Planted faults, all caught in @RUN@: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
+(blk_rowdrv_wle_wl at every corner), seq_csle_early (seq_bench_failures), coldrv_header_off (a
+column driver's header left off: blk_ret_rail at every corner), and in the array's configuration
+layout_bl_swap (LVS) and layout_taps_removed (the project's LU.b script).
+
+@RUN@ ended in SIGNOFF PASS for signoff/array.toml and in @VERDICT@ for signoff/revtencell.toml.
+The hold leakage row is met, so it left the pending list. What signoff/pending still lists is the
+project's own: the write margin's 120 mV budget, the 2.5 nA leakage goal, the 2-core CPU aim, a
+tool row and a listed test miss.
+
+
+## CI time
+
+@RUN@ took @WALL@ on 8 cores and @CPU@ CPU-minutes (user and system time of every process that
+.ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes, which a
+2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table gives
+each bench's CPU-minutes in one whole run: the estimate made before this release changed or added
+it (architecture, CPU section), and the time measured from @RUN@'s run folders (start of the
+deck to its last output, one thread a run).
+
+| bench | runs | estimate | measured |
+|---|---|---|---|
+@CPU_TABLE@
+
 
 ## Set up and run
 

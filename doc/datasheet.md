@@ -72,15 +72,15 @@ macro's measured input charge) at every corner's own supply. The interface it ho
 | figure | value |
 |---|---|
 | input window | req, we, addr and wdata stable from 2.5 ns after a rising edge of clk until 0.1 ns after the next |
-| setup and hold slack in that window | @GATES_SLACK@ |
-| clock to the macro's pins | @GATES_MACRO@ |
-| clock to ready and rvalid (10 fF) | @GATES_USER@ |
-| PCH_N at 90% at the precharge gates before WL at 10% | @GATES_PCH@ |
+| setup and hold slack in that window | at least 0.960 ns setup (ss) and 0.291 ns hold (ff 1.32 V), against 0.25 ns |
+| clock to the macro's pins | at most 1.95 ns (ss, 0.48 ns at ff 1.32 V) |
+| clock to ready and rvalid (10 fF) | at most 2.42 ns (ss, ready) |
+| PCH_N at 90% at the precharge gates before WL at 10% | at least 0.111 ns (ff 1.32 V), 0.58 ns at ss |
 
-The sequencer is @SEQ_CELLS@ cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow
+The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow
 in a 140 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the
 kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded
-by its measured input charge: @FLOW@ (bench seq_flow, CI-9).
+by its measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to 1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing violation, 3,825 um2 of cells (bench seq_flow, CI-9).
 
 ## Timing
 
@@ -97,11 +97,11 @@ to Q's 50% swing.
 
 The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-9): the sequencer runs in
 Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery
-through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. @TIMING_CAPTION@
+through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of 1111 to word 3 (row 0), the 40 ns retention interval that follows (PCH_N high, every enable low), and reads of words 0 (0000) and 1 (1111).
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-9, extracted array). @READ_CAPTION@
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-9, extracted array). The split at SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first access after retention, takes 5.50 ns.
 
 ## Retention and wake
 
@@ -116,17 +116,17 @@ column mux stays off and Q holds.
 
 Slot 0 of every access (RET = 0, PCH_N = 0) restores the gated rails and precharges the bitlines
 from their settled level before WLE or AE rises in slot 1. The retention path's block bench
-(blk_ret) holds every gated rail within @RET_RAIL@ of VDD when slot 1 starts and every clamped
-line within @RET_HELD@ of ground through entry and exit, and the precharge brings both bitlines of
-a column from 0 V to VDD - 10 mV in at most @WAKE_PRE@ (colpre bench, ss 0.9 V -40 C, schematic).
+(blk_ret) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every clamped
+line within 17 mV (ff) of ground through entry and exit, and the precharge brings both bitlines of
+a column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C, schematic).
 The read and write benches start from the settled retention state, so their first access is a
-wake access, and it counts in read access and write time: @WAKE@.
+wake access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted, CI-9).
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| hold leakage | @LEAK@ | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-9 |
-| of which | @LEAK_PARTS@ | the same | extracted, CI-9 |
-| hold leakage of the array alone | @ARRAY_LEAK@ | ff 1.32 V 85 C, array configuration | extracted, CI-9 |
+| hold leakage | 3.82 nA a bit (978 nA in all) | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-9 |
+| of which | array 676 nA, row drivers 84, column drivers 87, colpre with the cells' bitline leakage 50, sa 43, wrdrv 20, S_N inverters 12, predecoders 6 (the headers' own off current counted in their blocks) | the same | extracted, CI-9 |
+| hold leakage of the array alone | 3.93 nA a bit (bitlines held at VDD, as the array configuration specifies) | ff 1.32 V 85 C, array configuration | extracted, CI-9 |
 
 The array's own core current is most of what remains. An access that follows another back to back
 never enters retention, so the power row (writes and reads alternating) does not include it.
@@ -154,15 +154,48 @@ Rows that name their own supply or temperature run there at each of their corner
 
 Binding rows of the specification, worst over their corners (CI-9):
 
-@DS_RESULTS@
+| row | limit | figure (worst) | where | netlist |
+|---|---|---|---|---|
+| patterns at the typical corner, bit errors | 0 | 0 | tt 0.9 V | extracted, driven by the sequencer |
+| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, with retention intervals | extracted, driven by the sequencer |
+| read access, WL rise to latched Q | <= 8 ns | 5.68 ns | ss 0.9 V -40 C (5.55 ns at 85 C) | extracted |
+| split at SAE | >= 0 | 383 mV | ss 0.9 V 85 C | extracted |
+| split over the sense-offset sigma (goal) | >= 5 | 44.8 | 383 mV over 8.54 mV | extracted, schematic sa |
+| write time, WL/CSL to the node at 90% | <= 4 ns | 1.24 ns | ss 0.9 V | extracted |
+| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean at ff, worst sigma at fs | schematic |
+| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | worst mean and sigma at sf | schematic |
+| hold leakage | <= 5 nA a bit | 3.82 nA a bit | ff 1.32 V 85 C, retention | extracted |
+| macro power, writes and reads alternating | <= 100 uW | 84.3 uW | tt 1.2 V 27 C | extracted |
+| model against transistors, read access error | <= 15% | @M_ACCESS@ | every corner at 0.9 V | model, extracted |
+| model, march errors | 0 | 0 | every corner at 0.9 V | model |
+| sequencer testbench failures | 0 | 0 | Icarus | RTL |
+| sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL |
+| sequencer setup and hold slack | >= 0 | 0.081 ns and 0.287 ns | slow and fast, 5% derate | routed block |
+| sequencer routing violations | 0 | 0 | | routed block |
 
-@DS_STRETCH@
+Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
+offset sigma is at most 8.54 mV (ff) against 10 mV (schematic). Every block budget of the
+architecture is met at every corner (CI-9, schematic), for example WLE to WL 0.52 ns at ss against
+1 ns and SAE to Q 1.39 ns at ss against 1.5 ns. The pattern bench also prints the smallest
+storage-node difference of every cell not being accessed over the simulator's own time points:
+734 mV at fs 0.9 V and 710 mV at ss 0.8 V -40 C, the lowest of the runs.
 
 The figure of every row at every corner is in doc/results.md, generated from the same run.
 
 ## Energy, leakage and area
 
-@DS_ENERGY@
+| figure | value | condition | netlist, run |
+|---|---|---|---|
+| energy of a write, checkerboard | 3.86 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-9 |
+| energy of a write into an all-opposite column | 5.73 pJ | the same; 3.99 pJ of it in the array | extracted, CI-9 |
+| energy of a read | 1.02 pJ | the same; colpre 0.48 pJ, sa 0.33 pJ | extracted, CI-9 |
+| power, writes and reads alternating every 40 ns | 84.3 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-9 |
+| hold leakage in retention | 3.82 nA a bit | ff 1.32 V 85 C | extracted, CI-9 |
+| bit cell | 4.40 by 3.37 um (14.83 um2) | drawn | layout |
+| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-9 |
+| sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-9 |
+
+The periphery is not drawn, so the macro's area is that of the array plus an undrawn periphery.
 
 ![Corner of the drawn array with the row tails](array_corner.png)
 
@@ -177,7 +210,16 @@ fixed-seed mismatch samples at 0.9 V (CI-9, schematic).
 
 ![Write margin with the column assist, 40 samples at each corner](wm.png)
 
-@DS_MARGINS@
+| figure | tt | ss | ff | sf | fs | goal of mean - 4 sigma |
+|---|---|---|---|---|---|---|
+| RSNM mean (mV) | 381.1 | 406.7 | 340.9 | 385.4 | 348.9 | 303 mV (limit 120) |
+| RSNM sigma (mV) | 6.64 | 5.23 | 8.15 | 7.75 | 9.49 | |
+| write margin mean (mV) | 271.1 | 192.8 | 343.0 | 175.8 | 357.8 | 103 mV (limit 80) |
+| write margin sigma (mV) | 15.7 | 15.9 | 15.9 | 18.2 | 15.1 | |
+| low bitline at the flip, worst sample (mV) | | | | 9.26 | | limit 10 (project's own) |
+| half-select margin mean (mV) | | | 288.5 | | 205.0 | 116 mV (project's own, 100) |
+| half-select margin sigma (mV) | | | 22.4 | | 16.7 | |
+| sense offset sigma (mV), stretch | 7.65 | 6.85 | 8.54 | 7.22 | 8.21 | limit 10 |
 
 The goals take the worst mean less four times the worst sigma over the corners. The write margin
 meets the specification's 80 mV but not the architecture's own budget of 120 mV, which it also
@@ -242,7 +284,7 @@ clocked latch, reset by SAE = 0 in every access.
 
 ## Open items
 
-- The retention goal of 2.5 nA a bit is not met: @LEAK@ at ff 1.32 V 85 C (extracted, CI-9). The
+- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C (extracted, CI-9). The
   array's core current is most of the rest, and only a tail source bias under RET would reach it.
 - The write margin misses the architecture's 120 mV budget (the specification's 80 mV is met).
 - The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and

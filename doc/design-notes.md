@@ -1417,10 +1417,11 @@ leaves and the RET input (PCH_N 41.5-41.9 fF, WLE 31.3 fF, AE 78.5-78.8 fF, SAE 
 - One supply for the macro, the sequencer and the user's logic, 0.9 to 1.32 V.
 - req, we, addr and wdata must be stable from 2.5 ns after a rising edge of clk at the block's
   clk pin until 0.1 ns after the next one. seq_gates keeps at least 0.25 ns of setup and hold
-  slack for this window at every corner (0.975 ns setup at ss, 0.293 ns hold at ff); the largest
-  input delay that keeps 0.25 ns is 3.22 ns at ss.
-- Clock to output: A, D and the controls reach the macro's pins at most 1.70 ns after clk (ss,
-  AE), ready and rvalid reach the user's pins at most 2.50 ns after clk (ss, ready, 10 fF).
+  slack for this window at every corner (0.960 ns setup at ss, 0.291 ns hold at ff in CI-10); the
+  largest input delay that keeps 0.25 ns is 3.21 ns at ss.
+- Clock to output: A, D and the controls reach the macro's pins at most 1.95 ns after clk (ss),
+  ready and rvalid reach the user's pins at most 2.42 ns after clk (ss, ready, 10 fF). These are the
+  figures after the fix above (CI-10); before it they were 1.70 and 2.50 ns.
 - Handshake: a request is taken at a rising edge of clk with req = 1 and ready = 1. ready is 1 in
   idle and in slot 6 and 0 for the cycle after every take. Slot 0 starts at the edge after the
   take, so back-to-back accesses take eight cycles and a request held high is taken again every
@@ -1620,7 +1621,7 @@ bitline's 13.9 fF over 16 rows of 3.37 um, as a block of capacitors at the end o
 | net | where | run | load |
 |---|---|---|---|
 | DL, DLB | bitslice | the slice's four columns (17.6 um) and about 10 um down to wrdrv and sa | 7 fF |
-| PCH_N, AE, CSLE, SAE | bitslice | across one slice (17.6 um), four slices a line | 4.6 fF a slice |
+| PCH_N, AE, CSLE, SAE, RET | bitslice | across one slice (17.6 um), four slices a line | 4.6 fF a slice (RET added at the merge with the retention work) |
 | PA0..3, PB0..3, WLE | rowdec | the height of the 16 rows (53.9 um) | 14 fF |
 | S0..3, S0_N..3_N | revtencell | across the 16 columns (70.4 um) | 18.3 fF |
 
