@@ -8,7 +8,7 @@ third release and of the plans for the fourth and fifth (D30-D39). Each row give
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
 first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
-README; every row of doc/results.md that CI-4 measured has the same figure in CI-6. CI-9 is the
+README; every row of doc/results.md that CI-4 measured has the same figure in CI-6. CI-10 is the
 whole sign-off run of the fourth release.
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
@@ -59,7 +59,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - high
      - per-device and per-block leakage tables; levers tried in order (doc/design-notes.md)
      - leak bench at ff 1.32 V 85 C, row hold_leakage
-     - met: 3.82 nA a bit at ff from the retention state of the fourth release (D32; CI-9, extracted
+     - met: 3.82 nA a bit at ff from the retention state of the fourth release (D32; CI-10, extracted
        array); 5.92 nA a bit in the third release (CI-6), after three attempts
    * - D6
      - A write margin by bitline sweep has a hard ceiling and does not see the assist
@@ -260,9 +260,9 @@ not built (the part does not exist yet, and signoff/pending lists it).
        under 10 mV at the flip
      - wm 40 samples at every corner with the new figure bl_low_mv and row wm_bl_low (10 mV at sf);
        tests/test_wm.py
-     - met: low bitline 8.79 mV at sf; write margin mean - 4 sigma 103.1 mV against 80 (schematic
-       cell, CI-9). The architecture's 120 mV budget is open (signoff/pending: wm_budget) because the
-       path itself costs only about 2 mV
+     - met: low bitline 9.26 mV at sf (worst of 40 samples); write margin mean - 4 sigma 103.1 mV
+       against 80 (schematic cell, CI-10). The architecture's 120 mV budget is open
+       (signoff/pending: wm_budget) because the path itself costs only about 2 mV
    * - D31
      - The slices carried 10 fF and 5 fF line estimates below the drawn array's wiring, and the
        levels above the leaves had no wire load at all
@@ -272,8 +272,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
        PA/PB, S/S_N, PCH_N, AE, CSLE, SAE, RET and WLE
      - rsnm, wm, hsel, read and power rerun; tests/test_supply_split.py keeps the loads in the leak and
        power decks' split copies
-     - met: RSNM 303.4 mV, half-select 118.5 mV (schematic cell), read split 383 mV at ss 85 C, 45.7
-       offset sigmas (extracted array, CI-9)
+     - met: RSNM 302.9 mV, half-select 115.5 mV (schematic cell), read split 383 mV at ss 85 C, 44.8
+       offset sigmas (extracted array, CI-10); power 84.3 uW at tt 1.2 V, under the 90 uW budget
    * - D32
      - The hold-leakage row was left out of reach while its cheapest lever, floating bitlines, was
        never tried, and parking the assist lines at VDD would have added the line pull-downs' leakage
@@ -283,7 +283,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
        not tried, since the budget is met without it
      - leak bench from the settled retention state (DC operating point without the transient
        fallback, drift of the floating lines printed, every bit checked), parts by block
-     - met: 3.82 nA a bit at ff 1.32 V 85 C (extracted array, CI-9) against 5, budget 4.0; the goal
+     - met: 3.82 nA a bit at ff 1.32 V 85 C (extracted array, CI-10) against 5, budget 4.0; the goal
        of 2.5 nA is open (signoff/pending: hold_leakage_goal)
    * - D33
      - A retention state decoded from PCH_N high with every enable low is also read slot 3, when Q is
@@ -295,7 +295,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
        settled retention state in the read and write decks; blk_ret rows (rail shortfall at slot 1,
        held lines through entry and exit); fault coldrv_header_off
      - met: patterns 0 errors and 0 upsets at every corner point and 0.8 V, wake accesses inside
-       read_access and write_time, blk_ret at every corner, the fault caught (CI-9)
+       read_access and write_time, blk_ret at every corner, the fault caught (CI-10)
    * - D34
      - The pattern deck's loosened step control was accepted on a hold margin sampled on the 5 ns grid,
        which cannot see a sub-nanosecond kick at CSL rise
@@ -325,8 +325,9 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - seq_gates: the routed gate netlist with the flow's wire capacitance and the macro's input charge
        at every corner at 0.9 V (1.32 V at ff); rows seq_gates_setup, seq_gates_hold (0.25 ns) and
        seq_gates_pch_wl (PCH_N at 90% before WL at 10%)
-     - met (CI-9). With a sg13g2_buf_1 on PCH_N the precharge-to-word-line time was -0.024 ns at ff
-       and -0.0003 ns at fs (doc/design-notes.md)
+     - met: setup slack 0.960 ns (ss), hold slack 0.291 ns (ff 1.32 V), PCH_N ahead of WL by
+       0.111 ns (ff 1.32 V) at the 0.9 V input budget of 2.5 ns (CI-10). With a sg13g2_buf_1 on PCH_N
+       the precharge-to-word-line time had been -0.024 ns at ff and -0.0003 ns at fs
    * - D37
      - req = X made the RTL show no access where silicon may start one, a reset check was dead code,
        and the mid-access reset fell in a slot with WLE and CSLE already low
@@ -334,7 +335,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - next-state logic that propagates X; reset_tb drives req = X; resets in write slot 2 and read
        slot 1 with every output checked 0.5 ns later; the dead check removed
      - seq_bench; nine planted testbench bugs in tests/test_seq_bench.py
-     - met: 0 failures, 0 unknowns after reset (CI-9)
+     - met: 0 failures, 0 unknowns after reset (CI-10)
    * - D38
      - The model's read-access row mostly measures the 5 ns slot, so a model with no word-line or
        sense delay passes it
@@ -342,7 +343,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - a row of the project's own on the part of the read beyond the slot (access - 5 ns), model
        against the extracted macro, 15%
      - model bench, row model_beyond_slot_agreement at every corner
-     - met (CI-9)
+     - met: at most 5.0% (ff); the split row, at most 13.0% at ss, is now the tightest of the model's
+       rows (CI-10)
    * - D39
      - The fourth and fifth releases add runs without a CPU budget
      - medium
@@ -350,4 +352,5 @@ not built (the part does not exist yet, and signoff/pending lists it).
        run inside the read and write decks; seq_gates is a short deck of its own, never inside the
        pattern bench
      - CI wall time and CPU-minutes recorded (README)
-     - met for 8 cores (CI-9); the 2-core aim stays open (signoff/pending: ci_time)
+     - met for 8 cores: 2,899 s and 358 CPU-minutes (CI-10); the 2-core aim stays open
+       (signoff/pending: ci_time); seq_gates took 26.8 CPU-minutes against its estimate of 5

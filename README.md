@@ -65,8 +65,8 @@ from slot 0 through slot 7, and Q holds from SAE's rise until the next read, ret
 
 ## Results
 
-Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit @COMMIT@
-(run "CI-9", 2026-12-25, 8 cores, empty HOME). The whole-macro rows simulate the extracted array
+Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit 93247ca
+(run "CI-10", 2026-12-26, 8 cores, empty HOME). The whole-macro rows simulate the extracted array
 (Magic, capacitance only) inside the schematic periphery, and signoff labels them "on the
 schematic" because the periphery is not drawn. The margin, offset and block rows simulate the
 schematic cells, with 40 fixed-seed mismatch samples at each listed corner. Corners: tt 0.9 V
@@ -83,8 +83,8 @@ at every corner.
 | write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | sf | schematic cell, real write path | met (the architecture's 120 mV budget is pending) |
 | hold leakage, from the settled retention state | <= 5 nA/bit (budget 4.0, goal 2.5) | 3.82 nA/bit | ff 1.32 V 85 C | extracted array | met (the goal is pending) |
 | macro power; own budget | <= 100 uW; <= 90 uW | 84.3 uW | tt 1.2 V 27 C | extracted array | met |
-| model: read access error; march errors | <= 15%; 0 | @M_ACCESS@; 0 | every corner at 0.9 V | model against extracted array | met |
-| own: model split, 50 mV time and beyond-slot errors | <= 15% | @M_OWN@ | | model against extracted array | met |
+| model: read access error; march errors | <= 15%; 0 | 0.34%; 0 | every corner at 0.9 V | model against extracted array | met |
+| own: model split, 50 mV time and beyond-slot errors | <= 15% | 13.0% (split, ss); 7.6% (50 mV time, fs); 5.0% (beyond the slot, ff) | | model against extracted array | met |
 | sequencer bench failures; unknowns after reset | 0; 0 | 0; 0 | Icarus | RTL and model | met |
 | sequencer setup; hold slack (flow) | >= 0 ns | 0.081; 0.287 ns | slow 1.08 V; fast 1.32 V, 5% derate | routed block | met |
 | sequencer routing violations | 0 | 0 | | routed block | met |
@@ -99,29 +99,49 @@ at every corner.
 | own: block budgets | architecture | all met | every corner | schematic | met |
 | array (signoff/array.toml): DRC, LVS, array hold leakage | 0, match, <= 5 nA/bit | 0, match, 3.93 nA/bit | ff 1.32 V 85 C | layout | SIGNOFF PASS |
 
-Planted faults, all caught in @RUN@: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
+Planted faults, all caught in CI-10: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
 (blk_rowdrv_wle_wl at every corner), seq_csle_early (seq_bench_failures), coldrv_header_off (a
 column driver's header left off: blk_ret_rail at every corner), and in the array's configuration
 layout_bl_swap (LVS) and layout_taps_removed (the project's LU.b script).
 
-@RUN@ ended in SIGNOFF PASS for signoff/array.toml and in @VERDICT@ for signoff/revtencell.toml.
-The hold leakage row is met, so it left the pending list. What signoff/pending still lists is the
-project's own: the write margin's 120 mV budget, the 2.5 nA leakage goal, the 2-core CPU aim, a
-tool row and a listed test miss.
-
+CI-10 ended in SIGNOFF PASS for both configurations. The hold leakage row is met, so it left the
+pending list. What signoff/pending still lists is the project's own: the write margin's 120 mV
+budget, the 2.5 nA leakage goal, the 2-core CPU aim, a tool row and a listed test miss. An earlier
+whole run of this release (CI-9, commit 36a1e9e) stopped at the model bench, whose column deck
+lacked the bit slice's new RET input; every other figure of CI-9 equals CI-10's.
 
 ## CI time
 
-@RUN@ took @WALL@ on 8 cores and @CPU@ CPU-minutes (user and system time of every process that
-.ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes, which a
+CI-10 took 2,899 s (48 minutes) on 8 cores and 358 CPU-minutes (user and system time of every
+process that .ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes, which a
 2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table gives
 each bench's CPU-minutes in one whole run: the estimate made before this release changed or added
-it (architecture, CPU section), and the time measured from @RUN@'s run folders (start of the
+it (architecture, CPU section), and the time measured from CI-10's run folders (start of the
 deck to its last output, one thread a run).
 
 | bench | runs | estimate | measured |
 |---|---|---|---|
-@CPU_TABLE@
+| pattern | 11 | 169 in CI-6; at most 10% more with the retention intervals | 150.3 |
+| sa_offset | 200 | unchanged | 34.5 |
+| hsel | 80 | about 20 more for the three slices than in CI-6, with the write path and line loads | 30.5 |
+| wm | 200 | (with hsel) | 29.6 |
+| seq_gates | 5 | 5 (new) | 26.8 |
+| model | 5 | about 20 (unchanged bench) | 21.3 |
+| rsnm | 200 | (with hsel) | 20.9 |
+| power | 1 | 15 in CI-6 (unchanged bench) | 15.9 |
+| write | 5 | about 10 more with read, for the wake accesses | 12.1 |
+| read | 2 | (with write) | 5.2 |
+| leak | 1 | 2 (the settled retention state) | 3.7 |
+| seq_flow | 1 | 1 | 0.9 |
+| seq_bench | 1 | under 0.1 | 0.0 |
+| block benches (blk_coldrv, blk_colpre, blk_predec, blk_ret, blk_rowdrv, blk_sa, blk_wrdrv) | 36 | blk_ret 0.1 (new) | 4.6 |
+| sum of the run folders | 748 | | 356 |
+
+seq_gates took five times its estimate: its 112 ns gate deck needs about 20,000 Newton iterations of
+1,900 transistors at every corner. The three margin slices, now with the write path and the line
+loads, took 81 CPU-minutes together; CI-6's run folders were not kept, so their growth against the
+20 estimated is not measured. The pattern runs took 150 CPU-minutes against 169 in CI-6 although
+each run is 5.5% longer, which we have not explained.
 
 
 ## Set up and run

@@ -15,8 +15,8 @@ simulations.
 Every figure below names its netlist and the run that made it. "Extracted" means the drawn array,
 extracted by Magic (capacitance only), inside the schematic periphery; "schematic" means the
 xschem cells; "model" means the real-number model; "routed" means the sequencer's routed gate
-netlist simulated with the kit's standard-cell SPICE. CI-9 is the whole sign-off run of this
-release (`bash .ci/run` on a clean clone of commit @COMMIT@, 2026-12-25, see README).
+netlist simulated with the kit's standard-cell SPICE. CI-10 is the whole sign-off run of this
+release (`bash .ci/run` on a clean clone of commit 93247ca, 2026-12-26, see README).
 
 ## Supply
 
@@ -80,7 +80,7 @@ macro's measured input charge) at every corner's own supply. The interface it ho
 The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow
 in a 140 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the
 kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded
-by its measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to 1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing violation, 3,825 um2 of cells (bench seq_flow, CI-9).
+by its measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to 1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing violation, 3,825 um2 of cells (bench seq_flow, CI-10).
 
 ## Timing
 
@@ -95,13 +95,13 @@ to Q's 50% swing.
 
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
-The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-9): the sequencer runs in
+The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-10): the sequencer runs in
 Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery
 through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of 1111 to word 3 (row 0), the 40 ns retention interval that follows (PCH_N high, every enable low), and reads of words 0 (0000) and 1 (1111).
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-9, extracted array). The split at SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first access after retention, takes 5.50 ns.
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-10, extracted array). The split at SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first access after retention, takes 5.50 ns.
 
 ## Retention and wake
 
@@ -120,13 +120,13 @@ from their settled level before WLE or AE rises in slot 1. The retention path's 
 line within 17 mV (ff) of ground through entry and exit, and the precharge brings both bitlines of
 a column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C, schematic).
 The read and write benches start from the settled retention state, so their first access is a
-wake access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted, CI-9).
+wake access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted, CI-10).
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| hold leakage | 3.82 nA a bit (978 nA in all) | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-9 |
-| of which | array 676 nA, row drivers 84, column drivers 87, colpre with the cells' bitline leakage 50, sa 43, wrdrv 20, S_N inverters 12, predecoders 6 (the headers' own off current counted in their blocks) | the same | extracted, CI-9 |
-| hold leakage of the array alone | 3.93 nA a bit (bitlines held at VDD, as the array configuration specifies) | ff 1.32 V 85 C, array configuration | extracted, CI-9 |
+| hold leakage | 3.82 nA a bit (978 nA in all) | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-10 |
+| of which | array 676 nA, row drivers 84, column drivers 87, colpre with the cells' bitline leakage 50, sa 43, wrdrv 20, S_N inverters 12, predecoders 6 (the headers' own off current counted in their blocks) | the same | extracted, CI-10 |
+| hold leakage of the array alone | 3.93 nA a bit (bitlines held at VDD, as the array configuration specifies) | ff 1.32 V 85 C, array configuration | extracted, CI-10 |
 
 The array's own core current is most of what remains. An access that follows another back to back
 never enters retention, so the power row (writes and reads alternating) does not include it.
@@ -152,7 +152,7 @@ Rows that name their own supply or temperature run there at each of their corner
 
 ## Results
 
-Binding rows of the specification, worst over their corners (CI-9):
+Binding rows of the specification, worst over their corners (CI-10):
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
@@ -166,7 +166,7 @@ Binding rows of the specification, worst over their corners (CI-9):
 | write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | worst mean and sigma at sf | schematic |
 | hold leakage | <= 5 nA a bit | 3.82 nA a bit | ff 1.32 V 85 C, retention | extracted |
 | macro power, writes and reads alternating | <= 100 uW | 84.3 uW | tt 1.2 V 27 C | extracted |
-| model against transistors, read access error | <= 15% | @M_ACCESS@ | every corner at 0.9 V | model, extracted |
+| model against transistors, read access error | <= 15% | 0.34% | every corner at 0.9 V | model, extracted |
 | model, march errors | 0 | 0 | every corner at 0.9 V | model |
 | sequencer testbench failures | 0 | 0 | Icarus | RTL |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL |
@@ -175,7 +175,7 @@ Binding rows of the specification, worst over their corners (CI-9):
 
 Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
 offset sigma is at most 8.54 mV (ff) against 10 mV (schematic). Every block budget of the
-architecture is met at every corner (CI-9, schematic), for example WLE to WL 0.52 ns at ss against
+architecture is met at every corner (CI-10, schematic), for example WLE to WL 0.52 ns at ss against
 1 ns and SAE to Q 1.39 ns at ss against 1.5 ns. The pattern bench also prints the smallest
 storage-node difference of every cell not being accessed over the simulator's own time points:
 734 mV at fs 0.9 V and 710 mV at ss 0.8 V -40 C, the lowest of the runs.
@@ -186,14 +186,14 @@ The figure of every row at every corner is in doc/results.md, generated from the
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| energy of a write, checkerboard | 3.86 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-9 |
-| energy of a write into an all-opposite column | 5.73 pJ | the same; 3.99 pJ of it in the array | extracted, CI-9 |
-| energy of a read | 1.02 pJ | the same; colpre 0.48 pJ, sa 0.33 pJ | extracted, CI-9 |
-| power, writes and reads alternating every 40 ns | 84.3 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-9 |
-| hold leakage in retention | 3.82 nA a bit | ff 1.32 V 85 C | extracted, CI-9 |
+| energy of a write, checkerboard | 3.86 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-10 |
+| energy of a write into an all-opposite column | 5.73 pJ | the same; 3.99 pJ of it in the array | extracted, CI-10 |
+| energy of a read | 1.02 pJ | the same; colpre 0.48 pJ, sa 0.33 pJ | extracted, CI-10 |
+| power, writes and reads alternating every 40 ns | 84.3 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-10 |
+| hold leakage in retention | 3.82 nA a bit | ff 1.32 V 85 C | extracted, CI-10 |
 | bit cell | 4.40 by 3.37 um (14.83 um2) | drawn | layout |
-| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-9 |
-| sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-9 |
+| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-10 |
+| sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-10 |
 
 The periphery is not drawn, so the macro's area is that of the array plus an undrawn periphery.
 
@@ -204,7 +204,7 @@ The periphery is not drawn, so the macro's area is that of the array plus an und
 The margins are measured on the schematic cell in its real column and row: 15 more cells on each,
 colpre, coldrv, the row tail, and the write path of the macro (the column's colmux and wrdrv,
 driven from D, AE, S and PCH_N), with the drawn array's wiring on every line. Each corner has 40
-fixed-seed mismatch samples at 0.9 V (CI-9, schematic).
+fixed-seed mismatch samples at 0.9 V (CI-10, schematic).
 
 ![Read static noise margin, 40 samples at each corner](rsnm.png)
 
@@ -238,9 +238,15 @@ been high for T_WRITE. Column-half-selected cells keep their data. In retention 
 and Q hold, and a sense or a write gives X. The same command simulates the extracted macro's read
 at that corner and compares.
 
-@DS_MODEL@
+| corner | read access, model / macro | split at SAE, model / macro | WL 50% to 50 mV split, model / macro | beyond the slot, error | march errors |
+|---|---|---|---|---|---|
+| tt 27 C | 5.383 / 5.397 ns (0.25%) | 688.1 / 668.0 mV (3.0%) | 0.441 / 0.468 ns (5.7%) | 3.4% | 0 |
+| ss -40 C | 5.663 / 5.682 ns (0.33%) | 525.1 / 464.5 mV (13.0%) | 0.573 / 0.601 ns (4.7%) | 2.8% | 0 |
+| ff 85 C | 5.241 / 5.254 ns (0.24%) | 753.2 / 721.8 mV (4.3%) | 0.365 / 0.378 ns (3.4%) | 5.0% | 0 |
+| sf -40 C | 5.394 / 5.413 ns (0.34%) | 671.1 / 647.9 mV (3.6%) | 0.458 / 0.476 ns (3.8%) | 4.5% | 0 |
+| fs 85 C | 5.387 / 5.398 ns (0.20%) | 684.0 / 666.3 mV (2.7%) | 0.427 / 0.462 ns (7.6%) | 2.7% | 0 |
 
-All at 0.9 V, from the model bench in CI-9. The macro side is the extracted array in the schematic
+All at 0.9 V, from the model bench in CI-10. The macro side is the extracted array in the schematic
 periphery. The model runs March C- and a checkerboard march over all 64 words through the
 sequencer with each corner's parameters, through two retention intervals in which Q must hold.
 Read access agrees closely because it is mostly slot timing, so the part of the read beyond the
@@ -284,7 +290,7 @@ clocked latch, reset by SAE = 0 in every access.
 
 ## Open items
 
-- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C (extracted, CI-9). The
+- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C (extracted, CI-10). The
   array's core current is most of the rest, and only a tail source bias under RET would reach it.
 - The write margin misses the architecture's 120 mV budget (the specification's 80 mV is met).
 - The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and

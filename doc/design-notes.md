@@ -1754,3 +1754,26 @@ One run at one corner, from `time` on the signoff command (user time, the machin
 | power | tt 1.2 V 27 C | 14.0 |
 | pattern | fs 0.9 V 85 C and -40 C together | 22.2 |
 | pattern | ff 1.32 V 85 C | 12.4 |
+
+## Whole CI of the fourth release (CI-9, CI-10)
+
+- **CI-9** (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of 36a1e9e) ended in SIGNOFF
+  FAIL for signoff/revtencell.toml: the model bench stopped at every corner with "Too few parameters
+  for subcircuit type bitslice". Its column deck instantiates the bit slice, which gained the RET
+  port in the retention work, and the merge updated the leaves' instances in scripts/model.py but
+  not that one; no test types the column deck against the present bit slice. Fix: RET tied low in
+  that instance (93247ca). The model bench was then run at all five corners by hand before CI-10,
+  with the figures below. Every other figure of CI-9 equals CI-10's, line for line in values.csv.
+  A first start of CI-9 on e9d962f was stopped after six minutes, before the sa clamp change.
+- **CI-10** (the same command on a clean clone of 93247ca): 196 tests passed and 1 xfailed,
+  SIGNOFF PASS for both configurations, every planted fault caught (4 in revtencell, 2 in array),
+  2,899 s on 8 cores and 358 CPU-minutes. The README has the results and each bench's CPU time.
+- Model rows in CI-10: read access error at most 0.34% (sf), split error 13.0% at ss (525 mV in the
+  model against 465 mV on the macro) and at most 4.3% elsewhere, 50 mV time error at most 7.6% (fs),
+  beyond-slot error at most 5.0% (ff), 0 march errors. The split error at ss grew from 1.8% in CI-6:
+  the macro's split at SAE fell with the line loads and the wider write path, while the model's
+  parameters come from its own column run. It is the tightest model row now.
+- The pattern bench's hold margin on the raw time points is 2.4 to 4.9 mV below the grid figure at
+  every corner point, and 43 mV below it at ss 0.8 V -40 C (709.5 against 752.6 mV), so the
+  grid missed short dips that the raw points see; the smallest raw figure at 0.9 V is 734 mV (fs).
+
