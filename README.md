@@ -113,10 +113,10 @@ lacked the bit slice's new RET input; every other figure of CI-9 equals CI-10's.
 ## CI time
 
 CI-10 took 2,899 s (48 minutes) on 8 cores and 358 CPU-minutes (user and system time of every
-process that .ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes, which a
-2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table gives
-each bench's CPU-minutes in one whole run: the estimate made before this release changed or added
-it (architecture, CPU section), and the time measured from CI-10's run folders (start of the
+process that .ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes,
+which a 2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table
+gives each bench's CPU-minutes in one whole run: the estimate made before this release changed or
+added it (architecture, CPU section), and the time measured from CI-10's run folders (start of the
 deck to its last output, one thread a run).
 
 | bench | runs | estimate | measured |
@@ -159,7 +159,8 @@ On a fresh machine, from the repository's root:
   configuration in signoff/, print the pending list and the CI time): `bash .ci/run`
 - The tests alone: `make test`
 
-While designing, one bench at one corner: `make && signoff sim signoff/revtencell.toml BENCH --corner tt`.
+While designing, one bench at one corner:
+`make && signoff sim signoff/revtencell.toml BENCH --corner tt`.
 Outside CI: `make crossings` (corner crossings, writes doc/crossings.md) and `make plots RUN=...`
 (the datasheet's plots and doc/results.md from the last whole sign-off run in build/signoff).
 

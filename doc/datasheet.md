@@ -77,10 +77,12 @@ macro's measured input charge) at every corner's own supply. The interface it ho
 | clock to ready and rvalid (10 fF) | at most 2.42 ns (ss, ready) |
 | PCH_N at 90% at the precharge gates before WL at 10% | at least 0.111 ns (ff 1.32 V), 0.58 ns at ss |
 
-The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow
-in a 140 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the
-kit's slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded
-by its measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to 1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing violation, 3,825 um2 of cells (bench seq_flow, CI-10).
+The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow in a 140
+by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the kit's
+slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded by its
+measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to
+1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing
+violation, 3,825 um2 of cells (bench seq_flow, CI-10).
 
 ## Timing
 
@@ -96,12 +98,16 @@ to Q's 50% swing.
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
 The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-10): the sequencer runs in
-Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery
-through kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of 1111 to word 3 (row 0), the 40 ns retention interval that follows (PCH_N high, every enable low), and reads of words 0 (0000) and 1 (1111).
+Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery through
+kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of 1111 to word
+3 (row 0), the 40 ns retention interval that follows (PCH_N high, every enable low), and reads of
+words 0 (0000) and 1 (1111).
 
 ![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-10, extracted array). The split at SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first access after retention, takes 5.50 ns.
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-10, extracted array). The split at
+SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first
+access after retention, takes 5.50 ns.
 
 ## Retention and wake
 
@@ -116,11 +122,13 @@ column mux stays off and Q holds.
 
 Slot 0 of every access (RET = 0, PCH_N = 0) restores the gated rails and precharges the bitlines
 from their settled level before WLE or AE rises in slot 1. The retention path's block bench
-(blk_ret) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every clamped
-line within 17 mV (ff) of ground through entry and exit, and the precharge brings both bitlines of
-a column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C, schematic).
-The read and write benches start from the settled retention state, so their first access is a
-wake access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted, CI-10).
+(blk_ret) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every clamped line
+within 17 mV (ff) of ground through entry and exit, and the precharge brings both bitlines of a
+column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C, schematic). The
+read and write benches start from the settled retention state, so their first access is a wake
+access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C
+(5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted,
+CI-10).
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
@@ -233,10 +241,10 @@ sense offset is measured on the schematic sense amplifier behind its column mux.
 The model (model/revtencell_model.sv) times an access from nine parameters that the command bench
 `model` measures at each corner: WL rises T_WL after WLE, the read stack starts T_ON after WL 50%,
 the low data line falls at I_READ / C_BL until V_KNEE, the sense amplifier returns the word T_SA
-after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have both
-been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the cells
-and Q hold, and a sense or a write gives X. The same command simulates the extracted macro's read
-at that corner and compares.
+after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have
+both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
+cells and Q hold, and a sense or a write gives X. The same command simulates the extracted macro's
+read at that corner and compares.
 
 | corner | read access, model / macro | split at SAE, model / macro | WL 50% to 50 mV split, model / macro | beyond the slot, error | march errors |
 |---|---|---|---|---|---|
@@ -290,8 +298,9 @@ clocked latch, reset by SAE = 0 in every access.
 
 ## Open items
 
-- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C (extracted, CI-10). The
-  array's core current is most of the rest, and only a tail source bias under RET would reach it.
+- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C
+  (extracted, CI-10). The array's core current is most of the rest, and only a tail source bias
+  under RET would reach it.
 - The write margin misses the architecture's 120 mV budget (the specification's 80 mV is met).
 - The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and
   the macro's area is not yet known.
