@@ -15,6 +15,9 @@ from revmeas.gates import GatesError  # noqa: E402
 
 import seq_gates  # noqa: E402
 
+sys.path.insert(0, str(CASES))
+from spef_case import SMALL_SPEF  # noqa: E402
+
 
 # ---- ROUTED NETLIST ----
 
@@ -38,7 +41,7 @@ def test_garbled_netlist_fails(old, new):
 
 
 def test_spef_capacitance_in_ff_by_name():
-    caps = gates.parse_spef((CASES / "small.spef").read_text())
+    caps = gates.parse_spef(SMALL_SPEF)
     assert caps == pytest.approx({"net1": 1.19941, "state[0]": 2.1, "req": 0.5})
 
 
@@ -46,7 +49,7 @@ def test_spef_capacitance_in_ff_by_name():
                                       ("*C_UNIT 1 PF", "")])
 def test_garbled_spef_fails(old, new):
     with pytest.raises(GatesError):
-        gates.parse_spef((CASES / "small.spef").read_text().replace(old, new))
+        gates.parse_spef(SMALL_SPEF.replace(old, new))
 
 
 def test_input_register_through_buffers_only():

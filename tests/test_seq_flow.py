@@ -12,6 +12,9 @@ SCRIPT = ROOT / "flow" / "seq_flow.py"
 sys.path.insert(0, str(ROOT / "flow"))
 import seq_flow  # noqa: E402
 
+sys.path.insert(0, str(CASES / "gates"))
+from spef_case import SMALL_SPEF  # noqa: E402
+
 STAGE = Path("ihp-sg13g2", "revtencell_seq", "base")
 REPORTS = ("6_finish_corners.rpt", "6_report.json", "5_route_drc.rpt", "5_2_route.log", "6_final.sdc")
 
@@ -163,7 +166,7 @@ def routed_case(tmp_path, monkeypatch):
     results = tmp_path / "results"
     results.mkdir()
     shutil.copy(CASES / "gates" / "small.v", results / "6_final.v")
-    shutil.copy(CASES / "gates" / "small.spef", results / "6_final.spef")
+    (results / "6_final.spef").write_text(SMALL_SPEF)
     monkeypatch.setattr(seq_flow, "ROOT", tmp_path)
     monkeypatch.setattr(seq_flow, "ROUTED", tmp_path / "routed")
     monkeypatch.setattr(seq_flow, "ROUTED_NETLIST", tmp_path / "routed" / "small.v")

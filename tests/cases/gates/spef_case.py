@@ -1,3 +1,5 @@
+# A hand-typed SPEF of three nets for the readers' tests; the tests write it where the flow would.
+SMALL_SPEF = """\
 *SPEF "ieee 1481-1999"
 *DESIGN "small"
 *T_UNIT 1 NS
@@ -6,7 +8,7 @@
 
 *NAME_MAP
 *1 net1
-*2 state\[0\]
+*2 state\\[0\\]
 *3 _1_
 
 *PORTS
@@ -23,3 +25,4 @@ req I
 
 *D_NET req 0.0005
 *END
+"""

@@ -112,6 +112,9 @@ lacked the bit slice's new RET input; every other figure of CI-9 equals CI-10's.
 
 ## CI time
 
+CI wall time: 2,899 s (48 minutes) on 8 cores, 358 CPU-minutes (CI-10). Budget: under 60 minutes
+on 8 cores (hard limit 120); aim for a 2-core machine: 200 CPU-minutes.
+
 CI-10 took 2,899 s (48 minutes) on 8 cores and 358 CPU-minutes (user and system time of every
 process that .ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes,
 which a 2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table
