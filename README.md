@@ -10,12 +10,12 @@ column driver raises VSSL (data 1) or VSSR (data 0) of the selected column only,
 This is the fourth release. Between accesses the macro sits in a retention state: the sequencer
 holds RET high, the bitlines and data lines float, and the predecoders, the column drivers' logic,
 the write drivers and the sense amplifiers sit behind PMOS headers with their outputs clamped, so
-the hold leakage is 3.8 nA a bit at ff 1.32 V 85 C. The margin slices drive the bitlines through the
-macro's own write path with the drawn array's line loads, and the routed sequencer is simulated at
-gate level at 0.9 V, because the macro, the sequencer and the user's logic share one supply. The
-array with its 16 row tails is drawn (one Magic Tcl script, kit DRC clean, LVS match), and the
-whole-macro benches simulate its extraction inside the schematic periphery. The datasheet is
-doc/datasheet.md.
+the hold leakage is 3.8 nA a bit at ff 1.32 V 85 C (extracted array, CI-10). The margin slices drive
+the bitlines through the macro's own write path with the drawn array's line loads, and the routed
+sequencer is simulated at gate level at 0.9 V, because the macro, the sequencer and the user's logic
+share one supply. The array with its 16 row tails is drawn (one Magic Tcl script, kit DRC clean, LVS
+match), and the whole-macro benches simulate its extraction inside the schematic periphery. The
+datasheet is doc/datasheet.md.
 
 ## Block diagram
 

@@ -111,24 +111,24 @@ access after retention, takes 5.50 ns.
 
 ## Retention and wake
 
-Idle is the retention state. With PCH_N = 1 the bitlines and the data lines float and settle
-(at ff 1.32 V 85 C near 27 mV on the bitlines and 41 mV on DL/DLB), which stops the cells' bitline
-leakage. With RET = 1 the predecoders, the column drivers' logic, the write drivers and the sense
-amplifiers lose their supply through long-channel PMOS headers, and their outputs are clamped:
-the predecoders' outputs low (no row or column selected), CSL low, VSSL and VSSR held at ground by
-keepers, the write drivers' pull-downs off, and the sense amplifier's SET and RST low. The row
-drivers, the S_N inverters, the precharge and the output latch stay on VDD, so WL stays low, the
-column mux stays off and Q holds.
+Idle is the retention state. With PCH_N = 1 the bitlines and the data lines float and settle (at ff
+1.32 V 85 C near 27 mV on the bitlines and 41 mV on DL/DLB, leak bench, extracted, CI-10), which
+stops the cells' bitline leakage. With RET = 1 the predecoders, the column drivers' logic, the write
+drivers and the sense amplifiers lose their supply through long-channel PMOS headers, and their
+outputs are clamped: the predecoders' outputs low (no row or column selected), CSL low, VSSL and
+VSSR held at ground by keepers, the write drivers' pull-downs off, and the sense amplifier's SET and
+RST low. The row drivers, the S_N inverters, the precharge and the output latch stay on VDD, so WL
+stays low, the column mux stays off and Q holds.
 
 Slot 0 of every access (RET = 0, PCH_N = 0) restores the gated rails and precharges the bitlines
 from their settled level before WLE or AE rises in slot 1. The retention path's block bench
-(blk_ret) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every clamped line
-within 17 mV (ff) of ground through entry and exit, and the precharge brings both bitlines of a
-column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C, schematic). The
-read and write benches start from the settled retention state, so their first access is a wake
-access, and it counts in read access and write time: the wake read takes 5.50 ns at ss 0.9 V -40 C
-(5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss (extracted,
-CI-10).
+(blk_ret, schematic, CI-10) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every
+clamped line within 17 mV (ff) of ground through entry and exit, and the precharge brings both
+bitlines of a column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C,
+schematic, CI-10). The read and write benches start from the settled retention state, so their first
+access is a wake access, and it counts in read access and write time: the wake read takes 5.50 ns at
+ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss
+(extracted, CI-10).
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
@@ -181,12 +181,12 @@ Binding rows of the specification, worst over their corners (CI-10):
 | sequencer setup and hold slack | >= 0 | 0.081 ns and 0.287 ns | slow and fast, 5% derate | routed block |
 | sequencer routing violations | 0 | 0 | | routed block |
 
-Stretch rows: patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the sense
-offset sigma is at most 8.54 mV (ff) against 10 mV (schematic). Every block budget of the
+Stretch rows (CI-10): patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the
+sense offset sigma is at most 8.54 mV (ff) against 10 mV (schematic). Every block budget of the
 architecture is met at every corner (CI-10, schematic), for example WLE to WL 0.52 ns at ss against
 1 ns and SAE to Q 1.39 ns at ss against 1.5 ns. The pattern bench also prints the smallest
-storage-node difference of every cell not being accessed over the simulator's own time points:
-734 mV at fs 0.9 V and 710 mV at ss 0.8 V -40 C, the lowest of the runs.
+storage-node difference of every cell not being accessed over the simulator's own time points: 734
+mV at fs 0.9 V and 710 mV at ss 0.8 V -40 C, the lowest of the runs (extracted, CI-10).
 
 The figure of every row at every corner is in doc/results.md, generated from the same run.
 
@@ -301,7 +301,8 @@ clocked latch, reset by SAE = 0 in every access.
 - The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C
   (extracted, CI-10). The array's core current is most of the rest, and only a tail source bias
   under RET would reach it.
-- The write margin misses the architecture's 120 mV budget (the specification's 80 mV is met).
+- The write margin, 103 mV (schematic, CI-10), misses the architecture's 120 mV budget (the
+  specification's 80 mV is met).
 - The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and
   the macro's area is not yet known.
 - The macro is judged through its own benches and the model, and has no Liberty view.
