@@ -279,8 +279,10 @@ not built (the part does not exist yet, and signoff/pending lists it).
        never tried, and parking the assist lines at VDD would have added the line pull-downs' leakage
      - high
      - a retention state under RET: bitlines and DL/DLB float, headers with clamped outputs on the
-       predecoders, coldrv's logic, wrdrv and sa; each lever measured and recorded; tail source bias
-       not tried, since the budget is met without it
+       predecoders, coldrv's logic, wrdrv and sa; in retention VSSL/VSSR are held by 2 um keepers and
+       the 16 um line pull-downs are off (held on, each drew about 5 nA of gate current); the S_N
+       inverters and row drivers stay on VDD; each lever measured and recorded; tail source bias not
+       tried, since the budget is met without it
      - leak bench from the settled retention state (DC operating point without the transient
        fallback, drift of the floating lines printed, every bit checked), parts by block
      - met: 3.82 nA a bit at ff 1.32 V 85 C (extracted array, CI-10) against 5, budget 4.0; the goal
