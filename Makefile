@@ -33,12 +33,16 @@ build/array.spice: scripts/gen_array.py | build/xschem
 # the project's own LU.b and wide-metal rules on its GDS (layout/rules.py).
 # Magic runs in batch with stdin closed, so a script error ends the run instead of waiting at a prompt.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/rules.txt
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+# Periphery leaves drawn so far, one script each (layout/LEAF.tcl, sourcing layout/devices.tcl)
+DRAWN   := colpre
+WELL_ONLY := colpre   # leaves with no N+ outside an n-well, where LU.b has nothing to judge
+layout: build/layout/rules.txt $(patsubst %,build/layout/%.rules.txt,$(DRAWN))
 
 build/layout/array.mag: layout/array.tcl
 	@mkdir -p build/layout
-	rm -f build/layout/*.mag build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
+	rm -f build/layout/array.* build/layout/bitcell.* build/layout/rowtail.*
+	$(MAGIC) layout/array.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^bitcell .* um2$$' build/layout/magic.log && test -s $@ \
 	  || { tail -20 build/layout/magic.log; echo "layout/array.tcl did not finish"; rm -f build/layout/*.mag; exit 1; }
 	@grep '^bitcell .* um2$$' build/layout/magic.log
@@ -47,6 +51,19 @@ build/layout/rules.txt: build/layout/array.mag layout/rules.py
 	$(PYTHON) layout/rules.py build/layout/array.gds > $@.new || { cat $@.new; rm -f $@.new; exit 1; }
 	@mv $@.new $@
 	@tail -2 $@
+
+.PRECIOUS: build/layout/%.mag
+build/layout/%.mag: layout/%.tcl layout/devices.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/$*.mag build/layout/$*.gds
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^$* drawn$$' build/layout/$*.log && test -s $@ \
+	  || { tail -20 build/layout/$*.log; echo "$< did not finish"; rm -f $@; exit 1; }
+
+build/layout/%.rules.txt: build/layout/%.mag layout/rules.py
+	$(PYTHON) layout/rules.py build/layout/$*.gds $(if $(filter $*,$(WELL_ONLY)),--well-only) > $@.new \
+	  || { cat $@.new; rm -f $@.new; exit 1; }
+	@mv $@.new $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

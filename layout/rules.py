@@ -106,8 +106,14 @@ def wide_space(layout, cell, layer, width_um, run_um, space_um):
     return min(distances) if distances else None
 
 
-def check(path, cell_name=None):
-    """Returns (lines, failed)."""
+def has_n_plus(layout, cell):
+    activ, psd, nwell = region(layout, cell, ACTIV), region(layout, cell, PSD), region(layout, cell, NWELL)
+    return not (activ - psd - nwell).is_empty()
+
+
+def check(path, cell_name=None, well_only=False):
+    """Returns (lines, failed). well_only: the cell is drawn with no N+ Activ outside an NWell, so
+    LU.b has nothing to judge; any such N+ then fails."""
     layout, cell = load(path, cell_name)
     lines, failures = [], 0
     for figure, layer, width_um, run_um, space_um in WIDE_RULES:
@@ -119,8 +125,14 @@ def check(path, cell_name=None):
         bad = space < space_um - layout.dbu / 2
         failures += bad
         lines.append(f"{figure}: {space:.3f} ({rule}){' FAIL' if bad else ''}")
-    worst = lu_b_worst(layout, cell)
-    lines.append(f"lu_b_worst_um = {worst:.2f}")
+    if well_only:
+        if has_n_plus(layout, cell):
+            raise LayoutError("N+ Activ outside an NWell in a cell given as --well-only")
+        lines.append("lu_b: no N+ Activ outside an NWell (--well-only)")
+        worst = 0.0
+    else:
+        worst = lu_b_worst(layout, cell)
+        lines.append(f"lu_b_worst_um = {worst:.2f}")
     lines.append(f"wide_space_failures = {failures}")
     if worst > LU_B_UM:
         lines.append(f"FAIL LU.b: N+ lies {worst:.2f} um from a substrate tie (at most {LU_B_UM:g})")
@@ -133,9 +145,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="LU.b and wide-metal spacing on a GDS")
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--well-only", action="store_true",
+                        help="the cell has no N+ Activ outside an NWell (LU.b does not apply)")
     args = parser.parse_args(argv)
     try:
-        lines, failed = check(args.gds, args.cell)
+        lines, failed = check(args.gds, args.cell, args.well_only)
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 2

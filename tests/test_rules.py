@@ -86,6 +86,16 @@ def test_lu_b_without_n_plus_cannot_run(tmp_path):
         lu_b(gds(tmp_path, tie(0)))
 
 
+def test_well_only_cell_needs_no_n_plus_and_refuses_it(tmp_path):
+    pmos_only = gds(tmp_path, [(ACTIV, (0.0, 0.0, 1.0, 0.5)), (PSD, (0.0, 0.0, 1.0, 0.5)),
+                               (NWELL, (-0.4, -0.4, 1.4, 0.9))], "pmos.gds")
+    with_n_plus = gds(tmp_path, tie(0) + n_plus(1.0, 2.0), "nplus.gds")
+    assert run(pmos_only, "--well-only").returncode == 0
+    assert "--well-only" in run(pmos_only, "--well-only").stdout
+    assert run(pmos_only).returncode == 2
+    assert run(with_n_plus, "--well-only").returncode == 2
+
+
 # Wide-metal spacing
 
 def bar_and_line(layer, gap, width=0.4, run=2.0, line=0.16):
@@ -142,8 +152,8 @@ def test_top_metal2_rule_each_side(tmp_path):
 
 # Command line
 
-def run(path):
-    return subprocess.run([sys.executable, str(SCRIPT), path], capture_output=True, text=True)
+def run(path, *options):
+    return subprocess.run([sys.executable, str(SCRIPT), path, *options], capture_output=True, text=True)
 
 
 def test_exit_codes(tmp_path):
