@@ -1,0 +1,247 @@
+source [file join [file dirname [info script]] devices.tcl]
+
+# One bitslice wide. Devices stand in horizontal strips; each strip's source/drain columns drop in
+# Metal1 to Metal2 tracks in the channel below it, its gates rise in poly to tracks in the channel
+# above it, and nets that span channels climb to Metal3 trunks.
+set width 17.6
+set track 0.51   ;# Metal2 track pitch: 0.30 via pads 0.21 apart
+
+# ROUTING
+# Via points on each net's tracks, and each net's trunk x; drawn at the end by wires.
+set points [dict create]
+set trunks [dict create]
+set reach [dict create]   ;# net -> y that its trunk must reach (port labels)
+
+proc point {net x y} {
+    global points
+    dict lappend points "$net $y" $x
+}
+
+# Absolute x of a source/drain column or gate of a device drawn at the current placement.
+proc ax {x} { global ox fx ; return [expr {$ox + $fx * $x}] }
+
+# Source/drain column K of DEV down to NET's track at Y (absolute).
+proc sd {dev k net y} {
+    global oy
+    set x [ax [lindex [dict get $dev sd] $k]]
+    set top [expr {$oy + [dict get $dev y0] + 0.1}]
+    set keep [list $::ox $::oy [expr {$::fx < 0}]]
+    place 0 0
+    vwire m1 $x $y $top
+    via1 $x $y 0.30
+    place {*}$keep
+    point $net $x $y
+}
+
+# Gate K of DEV up to NET's track at Y (absolute): poly riser, contact and via.
+proc gate {dev k net y} {
+    global oy dogbone
+    set x [ax [lindex [dict get $dev gate] $k]]
+    set l [dict get $dev l]
+    set top [expr {$oy + [dict get $dev top]}]
+    set keep [list $::ox $::oy [expr {$::fx < 0}]]
+    place 0 0
+    rect poly [expr {$x - $l / 2}] [expr {$top - 0.01}] [expr {$x + $l / 2}] $y
+    polycon $x $y
+    via1 $x $y 0.30
+    place {*}$keep
+    point $net $x $y
+}
+
+# Width of a strip of NG fingers of W wide and L long, as mos draws it.
+proc strip_width {w l ng} {
+    global cut enc cpo
+    set c2g [expr {$w < $cut + 2 * $enc - 1e-6 ? 2 * $enc : $cpo}]
+    return [expr {2 * $enc + $cut + $ng * ($cut + 2 * $c2g + $l)}]
+}
+
+proc trunk {net x} {
+    global trunks
+    dict set trunks $net $x
+}
+
+proc wires {} {
+    global points trunks
+    place 0 0
+    set spans [dict create]
+    dict for {key xs} $points {
+        lassign $key net y
+        if {[dict exists $trunks $net]} {
+            set xt [dict get $trunks $net]
+            lappend xs $xt
+            via2 $xt $y 0.30
+            dict lappend spans $net $y
+        }
+        set xs [lsort -real $xs]
+        # as wide as the via pads, so no notch is left between them; at least 0.5 long (area)
+        set xa [lindex $xs 0] ; set xb [lindex $xs end]
+        if {$xb - $xa < 0.20} { set xa [expr {($xa + $xb) / 2 - 0.10}] ; set xb [expr {$xa + 0.20}] }
+        hwire m2 $xa $xb $y 0.30
+    }
+    global reach
+    dict for {net ys} $spans {
+        if {[dict exists $reach $net]} { lappend ys [dict get $reach $net] }
+        set ys [lsort -real $ys]
+        set xt [dict get $trunks $net]
+        vwire m3 $xt [lindex $ys 0] [lindex $ys end]
+    }
+}
+
+# Dummy poly lines beside a strip's outer source/drain ends, 0.10 clear of the diffusion.
+proc dummies {dev {sides {left right}}} {
+    set l [dict get $dev l]
+    set xs {}
+    if {"left" in $sides} { lappend xs [expr {[dict get $dev x0] - 0.10 - $l}] }
+    if {"right" in $sides} { lappend xs [expr {[dict get $dev x1] + 0.10}] }
+    foreach x $xs {
+        rect poly $x [dict get $dev bot] [expr {$x + $l}] [dict get $dev top]
+    }
+}
+
+# Metal2 tracks of a channel from Y upward, one a net; returns the dict net -> y.
+proc channel {y nets} {
+    global track
+    set out [dict create]
+    foreach net $nets {
+        dict set out $net $y
+        set y [expr {$y + $track}]
+    }
+    return $out
+}
+
+proc top_of {ch} { return [lindex [lsort -real [dict values $ch]] end] }
+
+# One strip: NG fingers of W/NG at (X, Y); SDS names each source/drain column's net, GATES each
+# gate's net; SD and GATE are the channels below and above.
+proc strip {type x y w l ng sds gates sdch gch {dummy {}}} {
+    place $x $y
+    set dev [mos $type 0 0 $w $l $ng]
+    if {$dummy ne ""} { dummies $dev $dummy }
+    set k 0
+    foreach net $sds { sd $dev $k $net [dict get $sdch $net] ; incr k }
+    set k 0
+    foreach net $gates { gate $dev $k $net [dict get $gch $net] ; incr k }
+    place 0 0
+    return $dev
+}
+
+proc tie {kind x y net ch} {
+    place 0 0
+    set yt [dict get $ch $net]
+    if {$kind eq "p"} { ptap $x $y } else { ntap $x $y }
+    vwire m1 $x $yt $y
+    via1 $x $yt 0.30
+    point $net $x $yt
+}
+
+start sa
+set gap 0.40
+
+# BAND 1: INPUT PAIR AND TAIL
+# MN1 (gate DL) and MN2 (gate DLB), 4 x 1/0.25 um each, in one strip ABBAABBA: common centroid,
+# shared TAIL columns, dummy poly at both ends. MN0 is split into one finger at each end.
+set ch [channel 0.40 {VSS TAIL XN XP}]
+set y [expr {[top_of $ch] + 0.45}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {DL DLB SAE}]
+set pair_w [strip_width 1.0 0.25 8]
+set x [expr {($width - $pair_w) / 2}]
+strip n $x $y 8.0 0.25 8 {XP TAIL XN TAIL XP TAIL XN TAIL XP} {DL DLB DLB DL DL DLB DLB DL} $ch $gch {left right}
+set tail_w [strip_width 1.0 0.13 1]
+strip n [expr {$x - 0.63 - $gap - $tail_w}] $y 1.0 0.13 1 {VSS TAIL} {SAE} $ch $gch
+strip n [expr {$x + $pair_w + 0.63 + $gap}] $y 1.0 0.13 1 {TAIL VSS} {SAE} $ch $gch
+tie p 0.6 [expr {$y + 0.5}] VSS $ch
+tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
+
+# BAND 2: LATCH NMOS
+# MN3 (SN to XP, gate RN) and MN4 (RN to XN, gate SN), 6 x 1/0.25 um each, as three two-finger
+# islands a device with shared drains, interdigitated ABABAB, dummy poly at both ends.
+set ch [channel [expr {[top_of $gch] + 0.60}] {XN XP RN SN VSS}]
+set y [expr {[top_of $ch] + 0.45}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {RN SN}]
+set island [strip_width 1.0 0.25 2]
+set row_w [expr {6 * $island + 5 * $gap}]
+set x0 [expr {($width - $row_w) / 2}]
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {$x0 + $i * ($island + $gap)}]
+    set dummy [expr {$i == 0 ? "left" : ($i == 5 ? "right" : "")}]
+    if {$i % 2 == 0} {
+        strip n $x $y 2.0 0.25 2 {XP SN XP} {RN RN} $ch $gch $dummy
+    } else {
+        strip n $x $y 2.0 0.25 2 {XN RN XN} {SN SN} $ch $gch $dummy
+    }
+}
+tie p 0.6 [expr {$y + 0.5}] VSS $ch
+tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
+set y_nmos_top [expr {$y + 1.0}]
+
+# BAND 3: LATCH PMOS, RESETS AND HEADER
+# MP1 (SN, gate RN) and MP2 (RN, gate SN), 2 x 1/0.25 um each, ABBA with the VDDV columns shared
+# and dummy poly; the resets of SN/RN and XP/XN either side of it. MPH (8/0.2 um) is drawn as four
+# 2 um fingers, parallel in LVS.
+set ch [channel [expr {[top_of $gch] + 0.60}] {XN XP RN SN VDDV VDD}]
+set y [expr {[top_of $ch] + 0.45}]
+set y_well [expr {$y - 0.31 - 0.6}]
+set gch [channel [expr {$y + 2.0 + 0.40}] {RN SN SAE RET}]
+set lp_w [strip_width 1.0 0.25 4]
+set x [expr {($width - $lp_w) / 2}]
+strip p $x $y 4.0 0.25 4 {SN VDDV RN VDDV SN} {RN SN SN RN} $ch $gch {left right}
+set r_w [strip_width 0.5 0.13 3]
+strip p [expr {$x - 0.63 - $gap - $r_w}] $y 1.5 0.13 3 {VDDV SN RN VDDV} {SAE SAE SAE} $ch $gch
+set xr [expr {$x + $lp_w + 0.63 + $gap}]
+strip p $xr $y 1.5 0.13 3 {VDDV XP XN VDDV} {SAE SAE SAE} $ch $gch
+set xh [expr {$xr + $r_w + $gap}]
+strip p $xh $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $gch
+tie n 0.6 [expr {$y + 0.5}] VDD $ch
+
+# BAND 4: SET/RST INVERTER PMOS AND OUTPUT LATCH PMOS
+set ch [channel [expr {[top_of $gch] + 0.60}] {SET RST VDDV Q PQ PQB QB VDD SAEN}]
+set y [expr {[top_of $ch] + 0.45}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {SN RN QB RST SET Q SAE}]
+set x 1.4
+strip p $x $y 0.6 0.13 2 {SET VDDV RST} {SN RN} $ch $gch
+set x [expr {$x + [strip_width 0.3 0.13 2] + $gap}]
+strip p $x $y 4.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
+set x [expr {$x + [strip_width 1.0 0.13 4] + $gap}]
+strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch $gch
+tie n 0.6 [expr {$y + 0.5}] VDD $ch
+set y_well_top [expr {$y + 1.0 + 0.31 + 0.3}]
+place 0 0
+rect nwell 0 $y_well $width $y_well_top
+
+# BAND 5: SET/RST INVERTER NMOS, CLAMPS, OUTPUT LATCH NMOS, SAE INVERTER
+set ch [channel [expr {max([top_of $gch] + 0.60, $y_well_top + 0.35)}] {SET RST VSS Q QB SAEN}]
+set y [expr {[top_of $ch] + 0.45}]
+set gch [channel [expr {$y + 1.5 + 0.40}] {SN RN SAEN RST QB SET Q SAE}]
+set x 1.4
+strip n $x $y 3.0 0.13 2 {SET VSS RST} {SN RN} $ch $gch
+set x [expr {$x + [strip_width 1.5 0.13 2] + $gap}]
+strip n $x $y 1.2 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
+set x [expr {$x + [strip_width 0.6 0.13 2] + $gap}]
+strip n $x $y 0.8 0.13 2 {Q VSS Q} {RST QB} $ch $gch
+set x [expr {$x + [strip_width 0.4 0.13 2] + $gap}]
+strip n $x $y 0.8 0.13 2 {QB VSS QB} {SET Q} $ch $gch
+set x [expr {$x + [strip_width 0.4 0.13 2] + $gap}]
+strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch $gch
+tie p 0.6 [expr {$y + 0.5}] VSS $ch
+tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
+set height [expr {[top_of $gch] + 0.60}]
+
+# TRUNKS
+foreach net {DL DLB SAE Q RET VDD VSS} { dict set reach $net [expr {$height - 0.30}] }
+set xt 0.9
+foreach net {VSS VDD VDDV SN RN XP XN SAE SET RST Q QB SAEN RET DL DLB} {
+    trunk $net $xt
+    set xt [expr {$xt + 0.60}]
+}
+wires
+
+# PORTS
+place 0 0
+foreach net {DL DLB SAE Q RET VDD VSS} {
+    set xt [dict get $trunks $net]
+    tag $net m3 [expr {$xt - 0.10}] [expr {$height - 0.40}] [expr {$xt + 0.10}] [expr {$height - 0.20}]
+}
+puts [format "sa %.2f x %.2f um" $width $height]
+
+finish sa
+quit -noprompt
