@@ -11,6 +11,7 @@ set track 0.51   ;# Metal2 track pitch: 0.30 via pads 0.21 apart
 set points [dict create]
 set trunks [dict create]
 set reach [dict create]   ;# net -> y that its trunk must reach (port labels)
+set pairs {SN RN XP XN DL DLB}
 
 proc point {net x y} {
     global points
@@ -64,6 +65,26 @@ proc wires {} {
     global points trunks
     place 0 0
     set spans [dict create]
+    # Each net of a mirrored pair gets the union of both nets' spans on its n-th track, so the pair
+    # carries equal wire.
+    global pairs
+    set span [dict create]
+    dict for {key xs} $points {
+        lassign $key net y
+        if {[dict exists $trunks $net]} { lappend xs [dict get $trunks $net] }
+        dict lappend span $net [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    foreach {a b} $pairs {
+        set ta [lsort -real -index 0 [dict get $span $a]]
+        set tb [lsort -real -index 0 [dict get $span $b]]
+        if {[llength $ta] != [llength $tb]} { error "pair $a $b: [llength $ta] and [llength $tb] tracks" }
+        foreach ea $ta eb $tb {
+            set lo [expr {min([lindex $ea 1], [lindex $eb 1])}]
+            set hi [expr {max([lindex $ea 2], [lindex $eb 2])}]
+            dict lappend points "$a [lindex $ea 0]" $lo $hi
+            dict lappend points "$b [lindex $eb 0]" $lo $hi
+        }
+    }
     dict for {key xs} $points {
         lassign $key net y
         if {[dict exists $trunks $net]} {
@@ -98,12 +119,13 @@ proc dummies {dev {sides {left right}}} {
     }
 }
 
-# Metal2 tracks of a channel from Y upward, one a net; returns the dict net -> y.
+# Metal2 tracks of a channel from Y upward, one a net ("-" leaves a track empty); returns the dict
+# net -> y. The latch pairs are ordered so that both nets of a pair have like neighbours.
 proc channel {y nets} {
     global track
     set out [dict create]
     foreach net $nets {
-        dict set out $net $y
+        if {$net ne "-"} { dict set out $net $y }
         set y [expr {$y + $track}]
     }
     return $out
@@ -140,9 +162,9 @@ set gap 0.40
 # BAND 1: INPUT PAIR AND TAIL
 # MN1 (gate DL) and MN2 (gate DLB), 4 x 1/0.25 um each, in one strip ABBAABBA: common centroid,
 # shared TAIL columns, dummy poly at both ends. MN0 is split into one finger at each end.
-set ch [channel 0.40 {VSS TAIL XN XP}]
+set ch [channel 0.40 {XP TAIL XN - VSS}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.0 + 0.40}] {DL DLB SAE}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {DL SAE DLB}]
 set pair_w [strip_width 1.0 0.25 8]
 set x [expr {($width - $pair_w) / 2}]
 strip n $x $y 8.0 0.25 8 {XP TAIL XN TAIL XP TAIL XN TAIL XP} {DL DLB DLB DL DL DLB DLB DL} $ch $gch {left right}
@@ -153,93 +175,110 @@ tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
 
 # BAND 2: LATCH NMOS
-# MN3 (SN to XP, gate RN) and MN4 (RN to XN, gate SN), 6 x 1/0.25 um each, as three two-finger
-# islands a device with shared drains, interdigitated ABABAB, dummy poly at both ends.
-set ch [channel [expr {[top_of $gch] + 0.60}] {XN XP RN SN VSS}]
+# MN3 (SN to XP, gate RN) and MN4 (RN to XN, gate SN), 6 x 1/0.25 um each, as two three-finger
+# islands a device in ABBA order, the right half the mirror image of the left with SN/RN and XP/XN
+# exchanged: common centroid, dummy poly at both ends.
+set ch [channel [expr {[top_of $gch] + 0.60}] {- XP SN - RN XN - VSS}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.0 + 0.40}] {RN SN}]
-set island [strip_width 1.0 0.25 2]
-set row_w [expr {6 * $island + 5 * $gap}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {SN - RN}]
+set island [strip_width 1.0 0.25 3]
+set row_w [expr {4 * $island + 3 * $gap}]
 set x0 [expr {($width - $row_w) / 2}]
-for {set i 0} {$i < 6} {incr i} {
-    set x [expr {$x0 + $i * ($island + $gap)}]
-    set dummy [expr {$i == 0 ? "left" : ($i == 5 ? "right" : "")}]
-    if {$i % 2 == 0} {
-        strip n $x $y 2.0 0.25 2 {XP SN XP} {RN RN} $ch $gch $dummy
-    } else {
-        strip n $x $y 2.0 0.25 2 {XN RN XN} {SN SN} $ch $gch $dummy
-    }
-}
+set step [expr {$island + $gap}]
+strip n $x0 $y 3.0 0.25 3 {XP SN XP SN} {RN RN RN} $ch $gch left
+strip n [expr {$x0 + $step}] $y 3.0 0.25 3 {XN RN XN RN} {SN SN SN} $ch $gch
+strip n [expr {$x0 + 2 * $step}] $y 3.0 0.25 3 {RN XN RN XN} {SN SN SN} $ch $gch
+strip n [expr {$x0 + 3 * $step}] $y 3.0 0.25 3 {SN XP SN XP} {RN RN RN} $ch $gch right
 tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
-set y_nmos_top [expr {$y + 1.0}]
 
-# BAND 3: LATCH PMOS, RESETS AND HEADER
+# BAND 3: LATCH PMOS AND RESETS
 # MP1 (SN, gate RN) and MP2 (RN, gate SN), 2 x 1/0.25 um each, ABBA with the VDDV columns shared
-# and dummy poly; the resets of SN/RN and XP/XN either side of it. MPH (8/0.2 um) is drawn as four
-# 2 um fingers, parallel in LVS.
-set ch [channel [expr {[top_of $gch] + 0.60}] {XN XP RN SN VDDV VDD}]
+# and dummy poly; the resets of SN/RN and XP/XN either side of it.
+set ch [channel [expr {[top_of $gch] + 0.60}] {- XP SN VDDV RN XN - VDD}]
 set y [expr {[top_of $ch] + 0.45}]
 set y_well [expr {$y - 0.31 - 0.6}]
-set gch [channel [expr {$y + 2.0 + 0.40}] {RN SN SAE RET}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {SN SAE RN}]
 set lp_w [strip_width 1.0 0.25 4]
 set x [expr {($width - $lp_w) / 2}]
 strip p $x $y 4.0 0.25 4 {SN VDDV RN VDDV SN} {RN SN SN RN} $ch $gch {left right}
 set r_w [strip_width 0.5 0.13 3]
 strip p [expr {$x - 0.63 - $gap - $r_w}] $y 1.5 0.13 3 {VDDV SN RN VDDV} {SAE SAE SAE} $ch $gch
-set xr [expr {$x + $lp_w + 0.63 + $gap}]
-strip p $xr $y 1.5 0.13 3 {VDDV XP XN VDDV} {SAE SAE SAE} $ch $gch
-set xh [expr {$xr + $r_w + $gap}]
-strip p $xh $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $gch
+strip p [expr {$x + $lp_w + 0.63 + $gap}] $y 1.5 0.13 3 {VDDV XP XN VDDV} {SAE SAE SAE} $ch $gch
 tie n 0.6 [expr {$y + 0.5}] VDD $ch
 
-# BAND 4: SET/RST INVERTER PMOS AND OUTPUT LATCH PMOS
-set ch [channel [expr {[top_of $gch] + 0.60}] {SET RST VDDV Q PQ PQB QB VDD SAEN}]
+# BAND 4: OUTPUT STAGE PMOS AND HEADER
+# The SET/RST inverters and the output latch sit together under the centre line, so SET, RST, Q and
+# QB stay short: they are driven by small devices.
+set ch [channel [expr {[top_of $gch] + 0.60}] {VDDV SET PQ Q VDD QB PQB RST SAEN}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.0 + 0.40}] {SN RN QB RST SET Q SAE}]
-set x 1.4
-strip p $x $y 0.6 0.13 2 {SET VDDV RST} {SN RN} $ch $gch
-set x [expr {$x + [strip_width 0.3 0.13 2] + $gap}]
-strip p $x $y 4.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
-set x [expr {$x + [strip_width 1.0 0.13 4] + $gap}]
+set gch [channel [expr {$y + 1.0 + 0.40}] {SN - QB RST SAE SET Q - RN}]
+set i_w [strip_width 0.3 0.13 1]
+set o_w [strip_width 1.0 0.13 4]
+set x [expr {$width / 2 - $o_w / 2 - $gap - $i_w}]
+strip p $x $y 0.3 0.13 1 {SET VDDV} {SN} $ch $gch
+strip p [expr {$width / 2 - $o_w / 2}] $y 4.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
+set x [expr {$width / 2 + $o_w / 2 + $gap}]
+strip p $x $y 0.3 0.13 1 {VDDV RST} {RN} $ch $gch
+set x [expr {$x + $i_w + $gap}]
 strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch $gch
+set ghp [channel [expr {max($y + 2.0 + 0.40, [top_of $gch] + $track)}] {RET}]
+strip p [expr {$x + $i_w + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $ghp
 tie n 0.6 [expr {$y + 0.5}] VDD $ch
-set y_well_top [expr {$y + 1.0 + 0.31 + 0.3}]
+set y_well_top [expr {$y + 2.0 + 0.31 + 0.3}]
 place 0 0
 rect nwell 0 $y_well $width $y_well_top
 
-# BAND 5: SET/RST INVERTER NMOS, CLAMPS, OUTPUT LATCH NMOS, SAE INVERTER
-set ch [channel [expr {max([top_of $gch] + 0.60, $y_well_top + 0.35)}] {SET RST VSS Q QB SAEN}]
+# BAND 5: OUTPUT STAGE NMOS, CLAMPS AND SAE INVERTER NMOS
+set ch [channel [expr {max([top_of $ghp] + 0.60, $y_well_top + 0.35)}] {SET Q VSS QB RST SAEN}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.5 + 0.40}] {SN RN SAEN RST QB SET Q SAE}]
-set x 1.4
-strip n $x $y 3.0 0.13 2 {SET VSS RST} {SN RN} $ch $gch
-set x [expr {$x + [strip_width 1.5 0.13 2] + $gap}]
-strip n $x $y 1.2 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
-set x [expr {$x + [strip_width 0.6 0.13 2] + $gap}]
+set gch [channel [expr {$y + 1.5 + 0.40}] {SN - RST QB SAEN SAE SET Q - RN}]
+set w11 [strip_width 1.5 0.13 1]
+set wc [strip_width 0.6 0.13 2]
+set wl [strip_width 0.4 0.13 2]
+set total [expr {2 * $w11 + $wc + 2 * $wl + 4 * $gap}]
+set x [expr {($width - $total) / 2}]
+strip n $x $y 1.5 0.13 1 {SET VSS} {SN} $ch $gch
+set x [expr {$x + $w11 + $gap}]
 strip n $x $y 0.8 0.13 2 {Q VSS Q} {RST QB} $ch $gch
-set x [expr {$x + [strip_width 0.4 0.13 2] + $gap}]
+set x [expr {$x + $wl + $gap}]
+strip n $x $y 1.2 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
+set x [expr {$x + $wc + $gap}]
 strip n $x $y 0.8 0.13 2 {QB VSS QB} {SET Q} $ch $gch
-set x [expr {$x + [strip_width 0.4 0.13 2] + $gap}]
+set x [expr {$x + $wl + $gap}]
+strip n $x $y 1.5 0.13 1 {VSS RST} {RN} $ch $gch
+set x [expr {$x + $w11 + $gap}]
 strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch $gch
 tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
 set height [expr {[top_of $gch] + 0.60}]
 
 # TRUNKS
-foreach net {DL DLB SAE Q RET VDD VSS} { dict set reach $net [expr {$height - 0.30}] }
-set xt 0.9
-foreach net {VSS VDD VDDV SN RN XP XN SAE SET RST Q QB SAEN RET DL DLB} {
-    trunk $net $xt
-    set xt [expr {$xt + 0.60}]
+# The pairs of the latch stand mirrored about the centre line, next to it; DL and DLB leave at the
+# bottom edge, toward the column mux; the output nets beside the output stage; the rest outside.
+set mid [expr {$width / 2}]
+foreach {net dx} {SN 0.3 XP 0.9 DL 1.5 SET 2.1 Q 2.7} {
+    trunk $net [expr {$mid - $dx}]
 }
+foreach {net dx} {RN 0.3 XN 0.9 DLB 1.5 RST 2.1 QB 2.7} {
+    trunk $net [expr {$mid + $dx}]
+}
+foreach {net x} {VSS 1.2 VDD 1.8 SAE 2.4 SAEN 12.7 RET 13.3 VDDV 13.9} {
+    trunk $net $x
+}
+foreach net {DL DLB} { dict set reach $net 0.20 }
+foreach net {SAE Q RET VDD VSS} { dict set reach $net [expr {$height - 0.30}] }
 wires
 
 # PORTS
 place 0 0
-foreach net {DL DLB SAE Q RET VDD VSS} {
+foreach net {SAE Q RET VDD VSS} {
     set xt [dict get $trunks $net]
     tag $net m3 [expr {$xt - 0.10}] [expr {$height - 0.40}] [expr {$xt + 0.10}] [expr {$height - 0.20}]
+}
+foreach net {DL DLB} {
+    set xt [dict get $trunks $net]
+    tag $net m3 [expr {$xt - 0.10}] 0.10 [expr {$xt + 0.10}] 0.30
 }
 puts [format "sa %.2f x %.2f um" $width $height]
 
