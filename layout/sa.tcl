@@ -174,28 +174,31 @@ strip n [expr {$x + $pair_w + 0.63 + $gap}] $y 1.0 0.13 1 {TAIL VSS} {SAE} $ch $
 tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
 
-# BAND 2: LATCH NMOS
-# MN3 (SN to XP, gate RN) and MN4 (RN to XN, gate SN), 6 x 1/0.25 um each, as two three-finger
-# islands a device in ABBA order, the right half the mirror image of the left with SN/RN and XP/XN
-# exchanged: common centroid, dummy poly at both ends.
-set ch [channel [expr {[top_of $gch] + 0.60}] {- XP SN - RN XN - VSS}]
+# BAND 2: LATCH NMOS AND THE SET/RST INVERTER NMOS
+# MN3 (SN to XP, gate RN) and MN4 (RN to XN, gate SN), 6/0.25 um each in four 1.5 um fingers, as two
+# two-finger islands a device in ABBA order, the right half the mirror image of the left with SN/RN
+# and XP/XN exchanged: common centroid, dummy poly at both ends. MN11 and MN12 stand at the ends.
+set ch [channel [expr {[top_of $gch] + 0.60}] {SET - XP SN - RN XN - RST VSS}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.0 + 0.40}] {SN - RN}]
-set island [strip_width 1.0 0.25 3]
+set gch [channel [expr {$y + 4.5 + 0.40}] {SN - RN}]
+set island [strip_width 1.5 0.25 2]
 set row_w [expr {4 * $island + 3 * $gap}]
 set x0 [expr {($width - $row_w) / 2}]
 set step [expr {$island + $gap}]
-strip n $x0 $y 3.0 0.25 3 {XP SN XP SN} {RN RN RN} $ch $gch left
-strip n [expr {$x0 + $step}] $y 3.0 0.25 3 {XN RN XN RN} {SN SN SN} $ch $gch
-strip n [expr {$x0 + 2 * $step}] $y 3.0 0.25 3 {RN XN RN XN} {SN SN SN} $ch $gch
-strip n [expr {$x0 + 3 * $step}] $y 3.0 0.25 3 {SN XP SN XP} {RN RN RN} $ch $gch right
+strip n $x0 $y 3.0 0.25 2 {XP SN XP} {RN RN} $ch $gch left
+strip n [expr {$x0 + $step}] $y 3.0 0.25 2 {XN RN XN} {SN SN} $ch $gch
+strip n [expr {$x0 + 2 * $step}] $y 3.0 0.25 2 {XN RN XN} {SN SN} $ch $gch
+strip n [expr {$x0 + 3 * $step}] $y 3.0 0.25 2 {XP SN XP} {RN RN} $ch $gch right
+set inv_w [strip_width 4.5 0.13 1]
+strip n [expr {$x0 - 0.63 - $gap - $inv_w}] $y 4.5 0.13 1 {SET VSS} {SN} $ch $gch
+strip n [expr {$x0 + $row_w + 0.63 + $gap}] $y 4.5 0.13 1 {VSS RST} {RN} $ch $gch
 tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
 
-# BAND 3: LATCH PMOS AND RESETS
+# BAND 3: LATCH PMOS, RESETS AND THE SET/RST INVERTER PMOS
 # MP1 (SN, gate RN) and MP2 (RN, gate SN), 2 x 1/0.25 um each, ABBA with the VDDV columns shared
-# and dummy poly; the resets of SN/RN and XP/XN either side of it.
-set ch [channel [expr {[top_of $gch] + 0.60}] {- XP SN VDDV RN XN - VDD}]
+# and dummy poly; the resets of SN/RN and XP/XN either side of it, MP11 and MP12 outside them.
+set ch [channel [expr {[top_of $gch] + 0.60}] {SET - XP SN VDDV RN XN - RST VDD}]
 set y [expr {[top_of $ch] + 0.45}]
 set y_well [expr {$y - 0.31 - 0.6}]
 set gch [channel [expr {$y + 1.0 + 0.40}] {SN SAE RN}]
@@ -203,51 +206,44 @@ set lp_w [strip_width 1.0 0.25 4]
 set x [expr {($width - $lp_w) / 2}]
 strip p $x $y 4.0 0.25 4 {SN VDDV RN VDDV SN} {RN SN SN RN} $ch $gch {left right}
 set r_w [strip_width 0.5 0.13 3]
-strip p [expr {$x - 0.63 - $gap - $r_w}] $y 1.5 0.13 3 {VDDV SN RN VDDV} {SAE SAE SAE} $ch $gch
-strip p [expr {$x + $lp_w + 0.63 + $gap}] $y 1.5 0.13 3 {VDDV XP XN VDDV} {SAE SAE SAE} $ch $gch
+set xl [expr {$x - 0.63 - $gap - $r_w}]
+strip p $xl $y 1.5 0.13 3 {VDDV SN RN VDDV} {SAE SAE SAE} $ch $gch
+set xr [expr {$x + $lp_w + 0.63 + $gap}]
+strip p $xr $y 1.5 0.13 3 {VDDV XP XN VDDV} {SAE SAE SAE} $ch $gch
+set i_w [strip_width 0.9 0.13 1]
+strip p [expr {$xl - $gap - $i_w}] $y 0.9 0.13 1 {SET VDDV} {SN} $ch $gch
+strip p [expr {$xr + $r_w + $gap}] $y 0.9 0.13 1 {VDDV RST} {RN} $ch $gch
 tie n 0.6 [expr {$y + 0.5}] VDD $ch
 
-# BAND 4: OUTPUT STAGE PMOS AND HEADER
-# The SET/RST inverters and the output latch sit together under the centre line, so SET, RST, Q and
-# QB stay short: they are driven by small devices.
-set ch [channel [expr {[top_of $gch] + 0.60}] {VDDV SET PQ Q VDD QB PQB RST SAEN}]
+# BAND 4: OUTPUT LATCH PMOS, SAE INVERTER PMOS AND HEADER
+set ch [channel [expr {[top_of $gch] + 0.60}] {Q PQ VDD PQB QB SAEN VDDV}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.0 + 0.40}] {SN - QB RST SAE SET Q - RN}]
-set i_w [strip_width 0.3 0.13 1]
-set o_w [strip_width 1.0 0.13 4]
-set x [expr {$width / 2 - $o_w / 2 - $gap - $i_w}]
-strip p $x $y 0.3 0.13 1 {SET VDDV} {SN} $ch $gch
-strip p [expr {$width / 2 - $o_w / 2}] $y 4.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
+set gch [channel [expr {$y + 1.5 + 0.40}] {QB RST SAE SET Q}]
+set o_w [strip_width 1.5 0.13 4]
+strip p [expr {$width / 2 - $o_w / 2}] $y 6.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
 set x [expr {$width / 2 + $o_w / 2 + $gap}]
-strip p $x $y 0.3 0.13 1 {VDDV RST} {RN} $ch $gch
-set x [expr {$x + $i_w + $gap}]
 strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch $gch
 set ghp [channel [expr {max($y + 2.0 + 0.40, [top_of $gch] + $track)}] {RET}]
-strip p [expr {$x + $i_w + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $ghp
+strip p [expr {$x + [strip_width 0.3 0.13 1] + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $ghp
 tie n 0.6 [expr {$y + 0.5}] VDD $ch
 set y_well_top [expr {$y + 2.0 + 0.31 + 0.3}]
 place 0 0
 rect nwell 0 $y_well $width $y_well_top
 
-# BAND 5: OUTPUT STAGE NMOS, CLAMPS AND SAE INVERTER NMOS
+# BAND 5: OUTPUT LATCH NMOS, CLAMPS AND SAE INVERTER NMOS
 set ch [channel [expr {max([top_of $ghp] + 0.60, $y_well_top + 0.35)}] {SET Q VSS QB RST SAEN}]
 set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.5 + 0.40}] {SN - RST QB SAEN SAE SET Q - RN}]
-set w11 [strip_width 1.5 0.13 1]
-set wc [strip_width 0.6 0.13 2]
-set wl [strip_width 0.4 0.13 2]
-set total [expr {2 * $w11 + $wc + 2 * $wl + 4 * $gap}]
+set gch [channel [expr {$y + 1.8 + 0.40}] {RST QB SAEN SAE SET Q}]
+set wc [strip_width 1.8 0.13 2]
+set wl [strip_width 1.2 0.13 2]
+set total [expr {$wc + 2 * $wl + 2 * $gap}]
 set x [expr {($width - $total) / 2}]
-strip n $x $y 1.5 0.13 1 {SET VSS} {SN} $ch $gch
-set x [expr {$x + $w11 + $gap}]
-strip n $x $y 0.8 0.13 2 {Q VSS Q} {RST QB} $ch $gch
+strip n $x $y 2.4 0.13 2 {Q VSS Q} {RST QB} $ch $gch
 set x [expr {$x + $wl + $gap}]
-strip n $x $y 1.2 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
+strip n $x $y 3.6 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
 set x [expr {$x + $wc + $gap}]
-strip n $x $y 0.8 0.13 2 {QB VSS QB} {SET Q} $ch $gch
+strip n $x $y 2.4 0.13 2 {QB VSS QB} {SET Q} $ch $gch
 set x [expr {$x + $wl + $gap}]
-strip n $x $y 1.5 0.13 1 {VSS RST} {RN} $ch $gch
-set x [expr {$x + $w11 + $gap}]
 strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch $gch
 tie p 0.6 [expr {$y + 0.5}] VSS $ch
 tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch

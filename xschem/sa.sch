@@ -108,73 +108,73 @@ decision from the same state (SN = RN = VDD in reset), so the StrongARM sees a l
 the data that the latch holds; driving the latch gates directly gave a memory of the last decision of a few
 mV (design notes). SET and RST drive an SR NOR latch: Q = NOR(RST, QB), QB = NOR(SET, Q).
 Q drives one kit gate and its wire (about 5 fF).} 1600 -760 0 0 0.2 0.2 {}
-T {MP11/MN11: SN inverter, SET = not SN. 0.3/0.13 um PMOS, 1.5/0.13 um NMOS: the trip sits below the
-level (0.34 V at fs and ff 0.9 V) to which SN and RN sink together before they part. With 0.5/0.3 um, SET
-and RST were high together near the threshold, forcing Q and QB low, and Q dipped to 0.51 V in a read of
-the value it held (sa_offset, fs, sample 1). A wider latch PMOS also cures it but costs three times the
-switching energy. The 1.8 um of gate is a small part of the load on SN} 1760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP11/MN11: SN inverter, SET = not SN. 0.9/0.13 um PMOS, 4.5/0.13 um NMOS: the 1:5 ratio puts the trip
+below the level (0.34 V at fs and ff 0.9 V) to which SN and RN sink together before they part. With
+0.5/0.3 um, SET and RST were high together near the threshold, forcing Q and QB low, and Q dipped to
+0.51 V in a read of the value it held (sa_offset, fs, sample 1). Three times the first 0.3/1.5 um, for the
+drawn SET wire (about 10 fF): SET rose 1.2 ns after SN on the extracted leaf at ss} 1760 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -400 0 0 {name=MP11 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1680 -400 0 0 {name=l45 lab=SN}
 C {lab_pin.sym} 1720 -430 0 1 {name=l46 lab=VDDV}
 C {lab_pin.sym} 1720 -400 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1720 -370 0 1 {name=l48 lab=SET}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MN11 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -250 0 0 {name=MN11 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1680 -250 0 0 {name=l49 lab=SN}
 C {lab_pin.sym} 1720 -280 0 1 {name=l50 lab=SET}
 C {lab_pin.sym} 1720 -250 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 1720 -220 0 1 {name=l52 lab=VSS}
 T {MP12/MN12: RN inverter, RST = not RN; mirror of MP11/MN11} 2060 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=MP12 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -400 0 0 {name=l53 lab=RN}
 C {lab_pin.sym} 2020 -430 0 1 {name=l54 lab=VDDV}
 C {lab_pin.sym} 2020 -400 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 2020 -370 0 1 {name=l56 lab=RST}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MN12 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -250 0 0 {name=MN12 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -250 0 0 {name=l57 lab=RN}
 C {lab_pin.sym} 2020 -280 0 1 {name=l58 lab=RST}
 C {lab_pin.sym} 2020 -250 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2020 -220 0 1 {name=l60 lab=VSS}
 T {MP7/MP8: NOR(RST, QB) pull-up, two in series (RST at VDD, QB at Q: QB switches last when Q rises).
-1/0.13 um each: two series PMOS raise Q into one kit gate within about 0.2 ns at ss} 2460 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+1.5/0.13 um each: two series PMOS raise Q into one kit gate and the drawn Q wire (about 8 fF)} 2460 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MP7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=RST}
 C {lab_pin.sym} 2420 -430 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 2420 -400 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 2420 -370 0 1 {name=l64 lab=PQ}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=MP8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -250 0 0 {name=l65 lab=QB}
 C {lab_pin.sym} 2420 -280 0 1 {name=l66 lab=PQ}
 C {lab_pin.sym} 2420 -250 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2420 -220 0 1 {name=l68 lab=Q}
-T {MN7/MN8: NOR(RST, QB) pull-downs in parallel. 0.4/0.13 um: one NMOS alone pulls Q down} 2460 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MN7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7/MN8: NOR(RST, QB) pull-downs in parallel. 1.2/0.13 um: one NMOS alone pulls Q and its drawn wire down} 2460 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MN7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -100 0 0 {name=l69 lab=RST}
 C {lab_pin.sym} 2420 -130 0 1 {name=l70 lab=Q}
 C {lab_pin.sym} 2420 -100 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 -70 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN8 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l73 lab=QB}
 C {lab_pin.sym} 2420 -30 0 1 {name=l74 lab=Q}
 C {lab_pin.sym} 2420 0 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2420 30 0 1 {name=l76 lab=VSS}
 T {MP9/MP10: NOR(SET, Q) pull-up; mirror of MP7/MP8 (SET at VDD, Q at QB)} 2760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=MP9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -400 0 0 {name=l77 lab=SET}
 C {lab_pin.sym} 2720 -430 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 2720 -400 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 2720 -370 0 1 {name=l80 lab=PQB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=MP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=MP10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -250 0 0 {name=l81 lab=Q}
 C {lab_pin.sym} 2720 -280 0 1 {name=l82 lab=PQB}
 C {lab_pin.sym} 2720 -250 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 2720 -220 0 1 {name=l84 lab=QB}
 T {MN9/MN10: NOR(SET, Q) pull-downs; mirror of MN7/MN8} 2760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MN9 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MN9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 -100 0 0 {name=l85 lab=SET}
 C {lab_pin.sym} 2720 -130 0 1 {name=l86 lab=QB}
 C {lab_pin.sym} 2720 -100 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2720 -70 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN10 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 0 0 0 {name=l89 lab=Q}
 C {lab_pin.sym} 2720 -30 0 1 {name=l90 lab=QB}
 C {lab_pin.sym} 2720 0 0 1 {name=l91 lab=VSS}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 2720 30 0 1 {name=l92 lab=VSS}
 T {Retention (RET high): MPH cuts VDDV off from the latch, its resets and the SET/RST inverters, and the
 output latch (MP7-MP10, MN7-MN10, on VDD) keeps Q. MCS/MCR hold SET and RST low whenever SAE is low:
 at exit SN and RN lag the rail with MP11/MP12 on, so clamps released by RET could set the latch.
-MCS/MCR 0.6 um: twice MP11/MP12, so SET and RST stay under 30 mV while the rail returns from ground.
+MCS/MCR 1.8 um: twice MP11/MP12, so SET and RST stay under 30 mV while the rail returns from ground.
 MPI/MNI, on VDD, make SAEN. MPH 8/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, and at
 4 um SAE to Q grew from 1.29 to 1.43 ns at ss 0.9 V -40 C (1.37 ns at 8 um). The resets restore SN, RN,
 XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
@@ -191,12 +191,12 @@ C {lab_pin.sym} 2040 -800 0 0 {name=l201 lab=RET}
 C {lab_pin.sym} 2080 -830 0 1 {name=l202 lab=VDD}
 C {lab_pin.sym} 2080 -800 0 1 {name=l203 lab=VDD}
 C {lab_pin.sym} 2080 -770 0 1 {name=l204 lab=VDDV}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -800 0 0 {name=MCS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2360 -800 0 0 {name=MCS l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2340 -800 0 0 {name=l205 lab=SAEN}
 C {lab_pin.sym} 2380 -830 0 1 {name=l206 lab=SET}
 C {lab_pin.sym} 2380 -800 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 2380 -770 0 1 {name=l208 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -800 0 0 {name=MCR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 -800 0 0 {name=MCR l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2640 -800 0 0 {name=l209 lab=SAEN}
 C {lab_pin.sym} 2680 -830 0 1 {name=l210 lab=RST}
 C {lab_pin.sym} 2680 -800 0 1 {name=l211 lab=VSS}
