@@ -14,6 +14,7 @@ set reach [dict create]   ;# net -> y that its trunk must reach (port labels)
 set pairs {SN RN XP XN DL DLB}
 set stubs {}   ;# Metal1 risers: net x y0 y1
 set pads {}    ;# Metal1 pads on tracks: net x y half-width
+set risers {}  ;# poly gate risers: net x y0 y1 half-width
 
 proc point {net x y} {
     global points
@@ -70,6 +71,7 @@ proc gate {dev k net y} {
     set keep [list $::ox $::oy [expr {$::fx < 0}]]
     place 0 0
     rect poly [expr {$x - $l / 2}] [expr {min($end, $y)}] [expr {$x + $l / 2}] [expr {max($end, $y)}]
+    lappend ::risers [list $net $x [expr {min($end, $y)}] [expr {max($end, $y)}] [expr {$l / 2}]]
     polycon $x $y
     via1 $x $y 0.30
     lappend ::pads [list $net $x $y 0.15]
@@ -125,7 +127,17 @@ proc crossings {} {
             }
         }
     }
-    if {$bad ne ""} { error "metal1 crossings:\n[join $bad \n]" }
+    foreach p $::pads {
+        lassign $p pn px py ph
+        foreach r $::risers {
+            lassign $r rn rx r0 r1 rh
+            if {$rn eq $pn} continue
+            if {abs($rx - $px) < $ph + $rh + 0.18 - 1e-6 && $py + 0.15 > $r0 - 0.18 && $py - 0.15 < $r1 + 0.18} {
+                lappend bad [format "%s contact at (%.2f, %.2f) beside %s poly riser at x %.2f" $pn $px $py $rn $rx]
+            }
+        }
+    }
+    if {$bad ne ""} { error "crossings:\n[join $bad \n]" }
 }
 
 # Width of a strip of NG fingers of W wide and L long, as mos draws it.
@@ -294,7 +306,7 @@ tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch1
 # SN/RN and XP/XN stand either side, MP11 and MP12 outside them.
 set y [expr {[top_of $ch2] + 0.45}]
 set y_well [expr {$y - 0.31 - 0.6}]
-set ch3 [channel [expr {$y + 1.0 + 0.45}] {VDDV SAE VDD}]
+set ch3 [channel [expr {$y + 1.0 + 0.45}] {SAE VDDV VDD Q PQ PQB QB SAEN}]
 set one [strip_width 1.0 0.25 1]
 set row_w [expr {4 * $one + 3 * $leg}]
 set x0 [expr {($width - $row_w) / 2}]
@@ -318,38 +330,39 @@ strip p [expr {$xr + $r_w + 1.0}] $y 0.9 0.13 1 {VDDV RST} {RN bot right} $both 
 tie n 0.6 [expr {$y + 0.5}] VDD $ch3
 
 # BAND 4: OUTPUT LATCH PMOS, SAE INVERTER PMOS AND HEADER
-set ch [channel [expr {[top_of $ch3] + 0.60}] {Q PQ VDD PQB QB SAEN VDDV}]
-set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.5 + 0.40}] {QB RST SAE SET Q}]
+# Sources and drains go down into the channel above band 3, gates up into the channel that band 5's
+# gates share, so each gate net of the output stage has one track.
+set y [expr {[top_of $ch3] + 0.45}]
+set ch45 [channel [expr {$y + 2.0 + 0.45}] {RET QB RST SAE SET Q SAEN}]
 set o_w [strip_width 1.5 0.13 4]
-strip p [expr {$width / 2 - $o_w / 2}] $y 6.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch $gch
-set x [expr {$width / 2 + $o_w / 2 + $gap}]
-strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch $gch
-set ghp [channel [expr {max($y + 2.0 + 0.40, [top_of $gch] + $track)}] {RET}]
-strip p [expr {$x + [strip_width 0.3 0.13 1] + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch $ghp
-tie n 0.6 [expr {$y + 0.5}] VDD $ch
+set xo [expr {$width / 2 - $o_w / 2}]
+strip p $xo $y 6.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch3 $ch45
+set x [expr {$xo + $o_w + $gap}]
+strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch3 $ch45
+strip p [expr {$x + [strip_width 0.3 0.13 1] + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch3 $ch45
+tie n 0.6 [expr {$y + 0.5}] VDD $ch3
 set y_well_top [expr {$y + 2.0 + 0.31 + 0.3}]
 place 0 0
 rect nwell 0 $y_well $width $y_well_top
 
 # BAND 5: OUTPUT LATCH NMOS, CLAMPS AND SAE INVERTER NMOS
-set ch [channel [expr {max([top_of $ghp] + 0.60, $y_well_top + 0.35)}] {SET Q VSS QB RST SAEN}]
-set y [expr {[top_of $ch] + 0.45}]
-set gch [channel [expr {$y + 1.8 + 0.40}] {RST QB SAEN SAE SET Q}]
+# Gates down into the shared channel, sources and drains up.
+set y [expr {max([top_of $ch45] + 0.45, $y_well_top + 0.31)}]
+set ch5 [channel [expr {$y + 1.8 + 0.45}] {SET Q VSS QB RST SAEN}]
 set wc [strip_width 1.8 0.13 2]
 set wl [strip_width 1.2 0.13 2]
 set total [expr {$wc + 2 * $wl + 2 * $gap}]
 set x [expr {($width - $total) / 2}]
-strip n $x $y 2.4 0.13 2 {Q VSS Q} {RST QB} $ch $gch
+strip n $x $y 2.4 0.13 2 {Q VSS Q} {RST QB} $ch5 $ch45
 set x [expr {$x + $wl + $gap}]
-strip n $x $y 3.6 0.13 2 {SET VSS RST} {SAEN SAEN} $ch $gch
+strip n $x $y 3.6 0.13 2 {SET VSS RST} {SAEN SAEN} $ch5 $ch45
 set x [expr {$x + $wc + $gap}]
-strip n $x $y 2.4 0.13 2 {QB VSS QB} {SET Q} $ch $gch
+strip n $x $y 2.4 0.13 2 {QB VSS QB} {SET Q} $ch5 $ch45
 set x [expr {$x + $wl + $gap}]
-strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch $gch
-tie p 0.6 [expr {$y + 0.5}] VSS $ch
-tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch
-set height [expr {[top_of $gch] + 0.60}]
+strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch5 $ch45
+tie p 0.6 [expr {$y + 0.5}] VSS $ch5
+tie p [expr {$width - 0.6}] [expr {$y + 0.5}] VSS $ch5
+set height [expr {[top_of $ch5] + 0.60}]
 
 # TRUNKS
 # The pairs of the latch stand mirrored about the centre line, next to it; DL and DLB leave at the
@@ -361,7 +374,7 @@ foreach {net dx} {XP 0.9 SET 2.1 Q 2.7} {
 foreach {net dx} {XN 0.9 RST 2.1 QB 2.7} {
     trunk $net [expr {$mid + $dx}]
 }
-foreach {net x} {VSS 1.2 VDD 1.8 SAE 2.4 SAEN 12.7 RET 13.3 VDDV 13.9} {
+foreach {net x} {VSS 1.2 VDD 1.8 SAE 2.4 SAEN 12.7 RET 13.3} {
     trunk $net $x
 }
 foreach net {SAE Q RET VDD VSS} { dict set reach $net [expr {$height - 0.30}] }
