@@ -160,6 +160,38 @@ proc mos {type x y w l ng} {
                 yd0 $ydiff0 yd1 $ydiff1]
 }
 
+# Series devices (a NAND's stack): as mos, with contacts only at the two ends. The inner nodes keep
+# the contacted pitch, so the gates line up with a mos of the same L above or below.
+proc chain {type x y w l ng} {
+    global cut enc cpo cap
+    set y1 [expr {$y + $w}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set pitch [expr {$cut + 2 * $cpo + $l}]
+    set sd {}
+    set gates {}
+    set xc [expr {$x + $enc + $cut / 2}]
+    for {set k 0} {$k <= $ng} {incr k} {
+        lappend sd $xc
+        if {$k < $ng} { lappend gates [expr {$xc + $cut / 2 + $cpo + $l / 2}] }
+        set xc [expr {$xc + $pitch}]
+    }
+    set x1 [expr {[lindex $sd end] + $cut / 2 + $enc}]
+    rect $diff $x $y $x1 $y1
+    set n [expr {max(1, int(floor(($w - 2 * $enc + 0.18) / ($cut + 0.18) + 1e-6)))}]
+    set span [expr {$n * $cut + ($n - 1) * 0.18}]
+    set c0 [expr {($y + $y1) / 2 - $span / 2 + $cut / 2}]
+    foreach xc [list [lindex $sd 0] [lindex $sd end]] {
+        for {set i 0} {$i < $n} {incr i} { square $cont $xc [expr {$c0 + $i * ($cut + 0.18)}] $cut }
+        rect m1 [expr {$xc - 0.08}] [expr {$c0 - $cut / 2 - 0.05}] [expr {$xc + 0.08}] [expr {$c0 + $span - $cut / 2 + 0.05}]
+    }
+    foreach g $gates {
+        rect poly [expr {$g - $l / 2}] [expr {$y - $cap}] [expr {$g + $l / 2}] [expr {$y1 + $cap}]
+    }
+    return [dict create sd $sd gate $gates y0 $y y1 $y1 top [expr {$y1 + $cap}] bot [expr {$y - $cap}] \
+                x0 $x x1 $x1 l $l yd0 $y yd1 $y1]
+}
+
 # Join a device's gates with a poly bar above (side top) or below (side bot) the diffusion, at least
 # 0.07 from it, and put a poly contact at x = XC on the bar (an empty XC leaves the contact out).
 # Returns the contact's y.
