@@ -10,17 +10,26 @@ set y_gc   1.05              ;# gate contacts
 set y_v1   1.35              ;# their Via1
 set y_bar  1.72              ;# inverter gate bars, below the PMOS
 set y_vddv 3.36              ;# VDDV bus
-array set track {RET 0.25 EN 0.76 A1 1.85 A1N 2.36 A0 2.87 A0N 3.38}
+# Complements never run side by side: a falling A0 beside a rising A0N would slow it twice over.
+array set track {RET 0.25 EN 0.76 A1N 1.85 A0 2.36 A1 2.87 A0N 3.38}
+array set reach {}
 
 start predec
 
-# Gate contact with its Via1 and a Metal2 drop to an input track
+# Metal2 drop from y onto an input track; each track runs only as far as its drops
+proc land {x y net} {
+    global track reach
+    vwire m2 $x $y $track($net) 0.30
+    via2 $x $track($net) 0.30
+    lappend reach($net) $x
+}
+
+# Gate contact with its Via1 and a drop
 proc drop {x net} {
-    global y_gc y_v1 track
+    global y_gc y_v1
     polycon $x $y_gc
     via1 $x $y_v1 0.30
-    vwire m2 $x $y_v1 $track($net) 0.30
-    via2 $x $track($net) 0.30
+    land $x $y_v1 $net
 }
 
 proc taps {x} {
@@ -45,8 +54,7 @@ set x_ret [expr {$h0 - 0.45}]
 joingates $mph bot $x_ret
 via1 $x_ret $y_v1 0.30
 vwire m1 $x_ret $y_v1 $y_bar 0.26
-vwire m2 $x_ret $y_v1 $track(RET) 0.30
-via2 $x_ret $track(RET) 0.30
+land $x_ret $y_v1 RET
 foreach xs [list $h0 $h2] { vwire m1 $xs $y_bar [expr {$y_p - 0.5}] }
 hwire m1 $h0 $h2 $y_bar
 vwire m1 $h1 [expr {$y_p - 0.5}] $height
@@ -74,8 +82,7 @@ foreach {in out} {A1 A1N A0 A0N} {
     hwire m1 $i1 $xo [expr {$y_n + 0.20}]
     vwire m1 $xo [expr {$y_n + 0.20}] $y_top
     via1 $xo $y_v1 0.30
-    vwire m2 $xo $y_v1 $track($out) 0.30
-    via2 $xo $track($out) 0.30
+    land $xo $y_v1 $out
     set x [expr {$i1 + 0.90}]
 }
 set x [expr {$x + 0.15}]
@@ -150,12 +157,15 @@ rect m1 0 -0.15 $width 0.15
 rect m1 0 [expr {$height - 0.15}] $width [expr {$height + 0.15}]
 rect nwell 0 [expr {$y_p - 1.0 - 0.31}] $width [expr {$height + 0.50}]
 foreach net [array names track] {
-    rect m3 0.10 [expr {$track($net) - 0.15}] [expr {$width - 0.10}] [expr {$track($net) + 0.15}]
+    set x0 [tcl::mathfunc::min {*}$reach($net)]
+    set x1 [tcl::mathfunc::max {*}$reach($net)]
+    hwire m3 $x0 $x1 $track($net)
 }
 
 # PORTS
 foreach net {A1 A0 EN RET} {
-    tag $net m3 0.15 [expr {$track($net) - 0.10}] 0.35 [expr {$track($net) + 0.10}]
+    set x0 [tcl::mathfunc::min {*}$reach($net)]
+    tag $net m3 [expr {$x0 - 0.10}] [expr {$track($net) - 0.10}] [expr {$x0 + 0.10}] [expr {$track($net) + 0.10}]
 }
 tag VDD m1 0.10 [expr {$height - 0.15}] 0.30 [expr {$height + 0.15}]
 tag VSS m1 0.10 -0.15 0.30 0.15
