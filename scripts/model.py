@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,36 +9,20 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches as macro  # noqa: E402
 from revmeas import model as meas  # noqa: E402
+from revmeas.runfolder import RunFolder  # noqa: E402
 
 SPICE_MINUTES = 20
 RTL = [ROOT / "model" / "revtencell_model.sv", ROOT / "rtl" / "revtencell_seq.sv"]
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
-class Run:
+class Run(RunFolder):
     def __init__(self):
-        try:
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as err:
-            raise meas.ModelBenchError(f"not run by signoff: {err}") from None
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {pdk / name}" for name in OSDI)]
-        (self.dir / ".spiceinit").write_text("\n".join(init) + "\n")
+        super().__init__(meas.ModelBenchError)
 
     def spice(self, name, title, body, names):
         """Write NAME.sp, run it on one thread, return its printed measures."""
         deck = [f"* {title}", f".include {self.header}", f".include {self.netlist}", *body]
-        (self.dir / f"{name}.sp").write_text("\n".join(deck) + "\n")
-        log = self.dir / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=60 * SPICE_MINUTES)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise meas.ModelBenchError(f"{name}: ngspice exit {done.returncode} (see {log})")
+        log, text = self.ngspice(name, deck, SPICE_MINUTES)
         try:
             meas.check_log(text)
             return meas.printed(text, names)

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,10 +12,10 @@ import numpy as np  # noqa: E402
 
 from revmeas import gates  # noqa: E402
 from revmeas.gates import GatesError  # noqa: E402
+from revmeas.runfolder import RunFolder  # noqa: E402
 
 NETLIST = ROOT / "flow" / "routed" / "revtencell_seq.v"
 WIRES = ROOT / "flow" / "routed" / "revtencell_seq.wires"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SPICE_MINUTES = 10
 OUTPUT_PINS = ("X", "Y", "Q", "Q_N", "L_HI", "L_LO")   # may be left open, as the clock tree's dummy loads
 
@@ -100,31 +99,16 @@ def reference():
 
 # ---- RUNS -----------------------------------------------------------------------------------------
 
-class Run:
+class Run(RunFolder):
     def __init__(self):
-        try:
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as err:
-            raise GatesError(f"not run by signoff: {err}") from None
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {pdk / name}" for name in OSDI)]
-        (self.dir / ".spiceinit").write_text("\n".join(init) + "\n")
+        super().__init__(GatesError)
         self.ports = subcircuit_ports(Path(self.netlist))
 
     def spice(self, name, title, body):
         # KLU: at ss -40 C the default sparse solver took ten times as long for each iteration.
         deck = [f"* {title}", f".include {self.header}", f".include {self.netlist}", *body, ".options klu", ".end"]
-        (self.dir / f"{name}.sp").write_text("\n".join(deck) + "\n")
-        log = self.dir / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=60 * SPICE_MINUTES)
-        text = log.read_text(errors="replace").lower()
-        if done.returncode != 0:
-            raise GatesError(f"{name}: ngspice exit {done.returncode} (see {log})")
+        log, text = self.ngspice(name, deck, SPICE_MINUTES)
+        text = text.lower()
         for sign in ("timestep too small", "simulation(s) aborted", "no simulations run",
                      "transient solution failed", "error"):
             if sign in text:
