@@ -100,7 +100,7 @@ plots:
 MODEL_RTL := model/revtencell_model.sv rtl/revtencell_seq.sv
 .PHONY: model
 all: model
-model: build/model/march_tb.vvp build/model/read_tb.vvp
+model: build/model/march_tb.vvp build/model/read_tb.vvp build/model/wake_tb.vvp
 
 build/model/%.vvp: model/%.sv $(MODEL_RTL)
 	@mkdir -p build/model

@@ -10,7 +10,13 @@ module revtencell_model #(
   parameter real V_KNEE  = 0.251,  // V, low line where the stack leaves saturation, column run (tt)
   parameter real T_SA    = 0.726,  // ns, SAE 50% to Q 50% at the model's split, sense run (tt)
   parameter real T_CSL   = 0.320,  // ns, CSLE 50% to CSL 50%, write run (tt)
-  parameter real T_WRITE = 0.499   // ns, later of WL and CSL 50% to the node at 90%, write run (tt)
+  parameter real T_WRITE = 0.499,  // ns, later of WL and CSL 50% to the node at 90%, write run (tt)
+  // ns, the wake time at the pins: RET and PCH_N falling to the first WLE, AE or CSLE rise. The
+  // longest of the bitlines' precharge from 0 V (blk_colpre_wake, 3.53 ns at ss 0.9 V -40 C), the gated
+  // rails back at VDD - 10 mV (blk_ret t_rail_ns, 2.77 ns at ss) and the selected S up (blk_ret
+  // t_select_ns, 2.24 ns at ss), each at its worst corner; the datasheet's pin table states it. Not a
+  // corner figure: the same minimum holds at every corner.
+  parameter real T_WAKE  = 3.53
 ) (
   input  logic [5:0] A,
   input  logic [3:0] D,
@@ -101,6 +107,51 @@ module revtencell_model #(
 
   assign awake = RET === 1'b0;
 
+  // WAKE
+  // After RET falls the gated rails, the predecoders and the precharge need T_WAKE. An access whose
+  // enable (WLE for a read; AE, WLE and CSLE for a write) rose sooner than T_WAKE after RET's last
+  // fall, or before it, gives X: the read's Q, or the written word. In retention (RET not 0) with the
+  // precharge off the bitlines float towards 0 V, and they are ready again only after PCH_N has been
+  // low for T_WAKE; a read or a write on lines not ready gives X as well.
+  realtime ret_fall, pch_fall, wle_rise, ae_rise, csle_rise;
+  logic    pch_low, precharged;
+
+  initial begin
+    ret_fall   = 0.0;
+    pch_fall   = 0.0;
+    wle_rise   = -1.0e9;
+    ae_rise    = -1.0e9;
+    csle_rise  = -1.0e9;
+    pch_low    = 1'b0;
+    precharged = 1'b0;
+  end
+
+  always @(RET) if (RET === 1'b0) ret_fall = $realtime;
+  always @(posedge WLE) wle_rise = $realtime;
+  always @(posedge AE) ae_rise = $realtime;
+  always @(posedge CSLE) csle_rise = $realtime;
+
+  // One block for both pins, so that RET and PCH_N rising in the same step (entering idle) leave the
+  // lines floating whichever event comes first.
+  always @(RET or PCH_N) begin
+    if (PCH_N === 1'b0) begin
+      if (!pch_low) begin
+        pch_low  = 1'b1;
+        pch_fall = $realtime;
+      end
+    end else begin
+      if (pch_low) begin
+        pch_low = 1'b0;
+        if ($realtime - pch_fall >= T_WAKE) precharged = 1'b1;
+      end
+      if (RET !== 1'b0) precharged = 1'b0;
+    end
+  end
+
+  function automatic logic woke(input realtime enable_rise);
+    woke = awake && enable_rise - ret_fall >= T_WAKE;
+  endfunction
+
   // SENSE AMPLIFIER
   // The latch decides T_SA after SAE; a split under the bound gives no data.
   real        split_at_sense;
@@ -113,7 +164,7 @@ module revtencell_model #(
 
   always @(posedge SAE) begin
     split_at_sense = split;
-    decision       = split_at_sense >= SENSE_BOUND && awake ? word(row, col) : 4'bx;
+    decision       = split_at_sense >= SENSE_BOUND && woke(wle_rise) && precharged ? word(row, col) : 4'bx;
     Q <= #(T_SA) decision;
   end
 
@@ -131,7 +182,9 @@ module revtencell_model #(
   task automatic flip(input int unsigned mine);
     #(T_WRITE);
     if (pulse == mine)
-      for (int b = 0; b < 4; b++) storage[row][4 * b + col] = AE === 1'b1 && awake ? D[b] : 1'bx;
+      for (int b = 0; b < 4; b++)
+        storage[row][4 * b + col] = AE === 1'b1 && woke(ae_rise) && woke(wle_rise) && woke(csle_rise) && precharged
+                                    ? D[b] : 1'bx;
   endtask
 
   always @(written) begin

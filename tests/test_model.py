@@ -232,3 +232,62 @@ def test_access_in_retention_reads_unknown(tmp_path):
     # every read bit, plus the 80 retention checks, which still see RET = 1
     figures = patched_march(tmp_path, "ret_high_always.patch")
     assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS
+
+
+# ---- WAKE (D40) ----
+
+WAKE_CASES = ["wake_slot_read", "wake_wle_early_read", "wake_after_t_wake_read", "wake_before_t_wake_read",
+              "wake_short_precharge_read", "wake_t_wake_precharge_read", "wake_ae_early_write",
+              "wake_rewrite_read"]
+
+
+def wake(tmp_path, **params):
+    """{case: Q as printed (4 characters of 0, 1 or x)} of model/wake_tb.sv."""
+    text = run_model(tmp_path, "wake_tb.sv", **params)
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name in WAKE_CASES:
+            assert name not in found, f"{name} printed twice"
+            found[name] = value.strip()
+    assert model.printed(text, ["wake_cases"])["wake_cases"] == len(WAKE_CASES)
+    assert sorted(found) == sorted(WAKE_CASES), "the wake bench stopped early"
+    assert all(len(q) == 4 and set(q) <= set("01x") for q in found.values()), found
+    return found
+
+
+def test_enable_a_slot_early_after_retention_gives_x(tmp_path):
+    q = wake(tmp_path)
+    # the sequencer's slots (RET and PCH_N fall a slot before WLE or AE) give the data
+    assert q["wake_slot_read"] == "1010"
+    # WLE rising with RET, after a full slot of precharge: X
+    assert q["wake_wle_early_read"] == "xxxx"
+    # AE rising with RET in a write: the word is unknown, and a write in the slots restores it
+    assert q["wake_ae_early_write"] == "xxxx"
+    assert q["wake_rewrite_read"] == "0110"
+
+
+def test_wake_time_known_answer(tmp_path):
+    # T_WAKE = 3.53 ns: WLE 50 ps after it reads, 50 ps before it gives X, and so does a precharge
+    # after retention 50 ps too short; half or twice the parameter would move both edges
+    q = wake(tmp_path)
+    assert q["wake_after_t_wake_read"] == "1010"
+    assert q["wake_before_t_wake_read"] == "xxxx"
+    assert q["wake_t_wake_precharge_read"] == "1010"
+    assert q["wake_short_precharge_read"] == "xxxx"
+
+
+def test_wake_time_is_the_parameter(tmp_path):
+    # the datasheet's 3.53 ns (blk_colpre_wake at ss) is the default
+    text = run_model(tmp_path, "wake_tb.sv")
+    assert model.printed(text, ["wake_t_wake_ns"])["wake_t_wake_ns"] == pytest.approx(3.53, abs=1e-6)
+    # a 2 ns precharge after retention reads with T_WAKE = 1.5 ns; T_WAKE = 5.1 ns, beyond the slot,
+    # makes even the sequencer's read X
+    assert wake(tmp_path, T_WAKE=1.5)["wake_short_precharge_read"] == "1010"
+    assert wake(tmp_path, T_WAKE=5.1)["wake_slot_read"] == "xxxx"
+
+
+def test_sequencer_slots_leave_room_for_the_wake(tmp_path):
+    # the march through the sequencer returns every word with the wake time of the datasheet
+    figures = model.printed(run_model(tmp_path, "march_tb.sv", T_WAKE=3.53), ["march_errors", "march_reads"])
+    assert figures == {"march_errors": 0, "march_reads": 448}

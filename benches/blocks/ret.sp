@@ -54,6 +54,14 @@ cvru vssru 0 21f
 * the selected S must be up within the slot as well
 .meas tran ty0 when v(y0)='0.9*vdd' rise=1
 .meas tran t_select_ns param='(ty0-tret)*1e9'
+* RET 50% fall to the last gated rail back at VDD - 10 mV (the wake time at the pins, with t_select_ns
+* and blk_colpre's t_wake_ns); rise=last, as each rail falls again only after RET rises at 12 ns
+.meas tran tpdu when v(xpd.vddv)='vdd-0.01' rise=last
+.meas tran tcsu when v(xcs.vddv)='vdd-0.01' rise=last
+.meas tran tcuu when v(xcu.vddv)='vdd-0.01' rise=last
+.meas tran tsau when v(xsa.vddv)='vdd-0.01' rise=last
+.meas tran twdu when v(xwd.vddv)='vdd-0.01' rise=last
+.meas tran t_rail_ns param='(max(max(max(tpdu,tcsu),tcuu),max(tsau,twdu))-tret)*1e9'
 * CSL and the lines through entry and exit (mV above ground, worst)
 .meas tran csl_s max v(csls) from=0 to=20n
 .meas tran csl_u max v(cslu) from=0 to=20n
