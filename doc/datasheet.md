@@ -39,10 +39,29 @@ same VDD. Level shifters are not provided.
 | CSLE | in | column-select enable for a write (CSL of the selected columns) |
 | AE | in | write-driver and assist enable (raises VSSL or VSSR of the selected columns by the data) |
 | SAE | in | sense-amplifier enable |
-| RET | in | retention: 1 turns off the headers of the periphery and clamps its outputs; 0 in every access |
+| RET | in | retention: 1 turns off the headers of the periphery and clamps its outputs; 0 in every access, falling with PCH_N at least the wake time (3.53 ns) before the first WLE, AE or CSLE rise |
 
 Bit b of column address c sits in physical column 4b + c, so the four bits of a word are four
 columns apart. Q is undefined until the first read, because the output latch has no reset.
+
+Wake time: after retention, RET and PCH_N must both have fallen (50%) at least 3.53 ns before the
+first WLE, AE or CSLE rise (50%). It is the longest of three block figures at their worst corner, ss
+0.9 V -40 C: both bitlines of a column precharged from 0 V to VDD - 10 mV (blk_colpre t_wake_ns, 3.53
+ns), every gated rail back at VDD - 10 mV (blk_ret t_rail_ns, 2.77 ns) and the selected predecoder
+output at 90% (blk_ret t_select_ns, 2.24 ns), all on the schematic leaves (run of 2026-12-26 on
+commit db3f878, `signoff sim signoff/revtencell.toml blk_colpre blk_ret` at tt, ss, ff, sf and fs).
+
+| corner | bitlines from 0 V (blk_colpre) | gated rails (blk_ret) | selected S (blk_ret) |
+|---|---|---|---|
+| tt 0.9 V 27 C | 2.44 ns | 2.13 ns | 1.63 ns |
+| ss 0.9 V -40 C | 3.53 ns | 2.77 ns | 2.24 ns |
+| ff 1.32 V 85 C | 1.00 ns | 1.02 ns | 0.67 ns |
+| sf 0.9 V -40 C | 2.11 ns | 1.90 ns | 1.48 ns |
+| fs 0.9 V 85 C | 2.75 ns | 2.41 ns | 1.85 ns |
+
+The sequencer leaves a whole slot (5 ns). An enable sooner than the wake time is outside the
+datasheet: coldrv's keepers let go of VSSL and VSSR while their rail returns, the predecoders are
+not up and the bitlines are still low. The model gives X for it (see Model).
 
 ## Access sequencer
 
@@ -243,7 +262,9 @@ The model (model/revtencell_model.sv) times an access from nine parameters that 
 the low data line falls at I_READ / C_BL until V_KNEE, the sense amplifier returns the word T_SA
 after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have
 both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
-cells and Q hold, and a sense or a write gives X. The same command simulates the extracted macro's
+cells and Q hold, and a sense or a write gives X. After retention an access whose WLE (read) or AE,
+WLE or CSLE (write) rises sooner than the wake time T_WAKE = 3.53 ns after RET falls, or whose
+bitlines had less than T_WAKE of precharge after retention, gives X (model/wake_tb.sv). The same command simulates the extracted macro's
 read at that corner and compares.
 
 | corner | read access, model / macro | split at SAE, model / macro | WL 50% to 50 mV split, model / macro | beyond the slot, error | march errors |
