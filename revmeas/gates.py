@@ -167,26 +167,86 @@ def rising(t, v, level):
 
 # ---- REGISTER REQUIREMENTS ------------------------------------------------------------------------
 
-def requirement(offsets, good, kind):
-    """Setup (kind 'setup', data before the clock) or hold (data after it) requirement in ns from a
-    comb of registers: offsets are D minus CLK at 50% and good says whether each took the right value
-    within the pushout. Setup: every offset at or below -requirement was good; hold: every offset at
-    or above the requirement."""
+# The comb's boundary is refined until the last good and the first bad offset lie this close (ns), in at
+# most REFINE_ROUNDS further runs of at most REFINE_POINTS offsets a comb each.
+RESOLUTION = 0.005
+REFINE_ROUNDS = 3
+REFINE_POINTS = 10
+
+
+def boundary(offsets, good, kind):
+    """Indices (good, bad) of the two offsets at a comb's boundary. offsets are D minus CLK at 50% (ns)
+    and good says whether each test took the right value within the pushout. Setup (data before the
+    clock): the first bad offset from the early side and the good one before it; hold (data after the
+    clock): the last bad offset and the good one after it."""
     offsets = np.asarray(offsets, dtype=float)
     good = np.asarray(good, dtype=bool)
-    order = np.argsort(offsets)
-    offsets, good = offsets[order], good[order]
-    if good.all() or not good.any():
-        raise GatesError(f"{kind} comb did not reach the boundary (all {'good' if good.all() else 'bad'})")
+    if offsets.ndim != 1 or offsets.shape != good.shape or len(offsets) < 2 or not np.all(np.isfinite(offsets)):
+        raise GatesError(f"{kind} comb: garbled offsets {offsets!r}")
+    order = np.argsort(offsets, kind="stable")
+    ordered = good[order]
+    if ordered.all() or not ordered.any():
+        raise GatesError(f"{kind} comb did not reach the boundary (all {'good' if ordered.all() else 'bad'})")
     if kind == "setup":
-        if not good[0]:
+        if not ordered[0]:
             raise GatesError("setup comb: the earliest data was not taken")
-        return float(-offsets[np.argmin(good)])
+        first_bad = int(np.argmin(ordered))
+        return int(order[first_bad - 1]), int(order[first_bad])
     if kind == "hold":
-        if not good[-1]:
+        if not ordered[-1]:
             raise GatesError("hold comb: the latest change still upset the register")
-        return float(offsets[len(good) - 1 - np.argmin(good[::-1])])
+        last_bad = len(ordered) - 1 - int(np.argmin(ordered[::-1]))
+        return int(order[last_bad + 1]), int(order[last_bad])
     raise GatesError(f"unknown requirement {kind}")
+
+
+def requirement(offsets, good, kind):
+    """(requirement, resolution) in ns from a comb. Setup: the last good offset before the first bad
+    one, negated (data must arrive that long before the clock); hold: the first good offset after the
+    last bad one. Both are the safe side of the boundary; the resolution is the distance to the bad
+    offset beside it, the most by which the requirement can be too large."""
+    offsets = np.asarray(offsets, dtype=float)
+    at_good, at_bad = boundary(offsets, good, kind)
+    need = -offsets[at_good] if kind == "setup" else offsets[at_good]
+    return float(need), float(abs(offsets[at_bad] - offsets[at_good]))
+
+
+def refine(combs, measure, step=RESOLUTION, rounds=REFINE_ROUNDS, points=REFINE_POINTS):
+    """Refine the boundary of each comb to `step` or better. combs is {key: (kind, tests)} with tests
+    [(asked, found, good)]: the offset the deck asked for, the offset found at the register, and
+    whether the test was good. Each round asks measure({key: [asked offsets]}) for offsets evenly
+    inside the asked span of each comb's boundary that is still wider than step; measure returns
+    {key: [(found, good)]} in the same order. Returns {key: (requirement, resolution)}; fails if a
+    boundary is still wider than step after `rounds` runs."""
+    tests = {key: list(found) for key, (_, found) in combs.items()}
+    for done in range(rounds + 1):
+        result, ask = {}, {}
+        for key, (kind, _) in combs.items():
+            asked = [a for a, _, _ in tests[key]]
+            found = [f for _, f, _ in tests[key]]
+            good = [g for _, _, g in tests[key]]
+            result[key] = requirement(found, good, kind)
+            if result[key][1] > step:
+                at_good, at_bad = boundary(found, good, kind)
+                low, high = asked[at_good], asked[at_bad]
+                count = min(points, max(1, math.ceil(result[key][1] / step)))
+                ask[key] = [low + (high - low) * (k + 1) / (count + 1) for k in range(count)]
+        if not ask:
+            return result
+        if done == rounds:
+            wide = ", ".join(f"{key} {result[key][1] * 1e3:.1f} ps" for key in ask)
+            raise GatesError(f"comb boundary wider than {step * 1e3:.0f} ps after {rounds} refining runs: {wide}")
+        got = measure(ask)
+        for key, offsets in ask.items():
+            answers = got.get(key) if isinstance(got, dict) else None
+            if answers is None or len(answers) != len(offsets):
+                raise GatesError(f"refining run gave {0 if answers is None else len(answers)} tests for {key}, "
+                                 f"asked {len(offsets)}")
+            for asked, (found, good) in zip(offsets, answers):
+                if not math.isfinite(found):
+                    raise GatesError(f"refining run: offset {found} for {key}")
+                tests[key].append((asked, float(found), bool(good)))
+    raise GatesError("unreachable")
 
 
 def comb_tests(t, edges, d, q, vdd, starts):

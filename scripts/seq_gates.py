@@ -176,15 +176,16 @@ SETUP_OFFSETS = [-0.8 + 0.04 * k for k in range(23)]
 HOLD_OFFSETS = [-0.3 + 0.04 * k for k in range(21)]
 
 
-def comb(run, cell):
-    """Setup and hold requirement (ns) of a register cell. Two registers, buffered as in the routed
-    block (buf_4 clock, buf_1 data), run a test each 3.5 ns: a restore edge takes v, and the test
-    edge must take the opposite level while D moves at a stepped offset from it (setup: D moves to
-    !v before the edge; hold: D holds !v and returns to v after it). v alternates, so every offset is
-    tried both ways."""
+def comb_run(run, cell, tests, name):
+    """One comb deck: two registers, buffered as in the routed block (buf_4 clock, buf_1 data), run a
+    test each 3.5 ns: a restore edge takes v, and the test edge must take the opposite level while D
+    moves at an offset from it (setup: D moves to !v before the edge; hold: D holds !v and returns to v
+    after it). tests is {kind: [(offset asked, v)]} with v alternating from 0, as each test's end is
+    the next one's start. Returns {kind: [(offset found at the register, clock-to-Q, taken)]}."""
     vdd = run.vdd
-    tests = {"setup": [(o, v) for o in SETUP_OFFSETS for v in (0, 1)],
-             "hold": [(o, v) for o in HOLD_OFFSETS for v in (0, 1)]}
+    for kind, listed in tests.items():
+        if [v for _, v in listed] != [k % 2 for k in range(len(listed))]:
+            raise GatesError(f"comb {name}: the {kind} tests must alternate v from 0")
     count = max(len(t) for t in tests.values())
     clock = [(0, 0)]
     for j in range(count):
@@ -208,7 +209,6 @@ def comb(run, cell):
     for k in range(3):
         body.append(run.instance(f"rl{k}", cell, {"CLK": "ck", "D": "0", "Q": f"ql{k}", "Q_N": f"qnl{k}",
                                                    "RESET_B": "vdd", "VDD": "vdd", "VSS": "0"}))
-    name = f"comb_{cell}"
     body += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
              f"tran 5p {count * TEST}n 0 0.1n",
              f"wrdata {name}.dat v(ck) v(dsetup) v(qsetup) v(dhold) v(qhold)", ".endc"]
@@ -216,9 +216,18 @@ def comb(run, cell):
     t = wave["time"] * 1e9
     edges = gates.rising(t, wave["v(ck)"], vdd / 2)
     if len(edges) != 2 * count:
-        raise GatesError(f"comb: {len(edges)} clock edges, expected {2 * count}")
-    results = {kind: gates.comb_tests(t, edges, wave[f"v(d{kind})"], wave[f"v(q{kind})"], vdd,
-                                      [start for _, start in tests[kind]]) for kind in tests}
+        raise GatesError(f"comb {name}: {len(edges)} clock edges, expected {2 * count}")
+    return {kind: gates.comb_tests(t, edges, wave[f"v(d{kind})"], wave[f"v(q{kind})"], vdd,
+                                   [start for _, start in tests[kind]]) for kind in tests}
+
+
+def comb(run, cell):
+    """Setup and hold requirement (ns) of a register cell and their resolution: a comb of 40 ps steps
+    both ways, then refining runs inside the boundary of each (gates.refine) until the last good and
+    the first bad offset lie within gates.RESOLUTION."""
+    tests = {"setup": [(o, v) for o in SETUP_OFFSETS for v in (0, 1)],
+             "hold": [(o, v) for o in HOLD_OFFSETS for v in (0, 1)]}
+    results = comb_run(run, cell, tests, f"comb_{cell}")
 
     # Clock-to-Q with the earliest data of each way is the reference of the pushout.
     reference = {}
@@ -227,14 +236,49 @@ def comb(run, cell):
         if not all(ok for _, _, ok in early):
             raise GatesError(f"comb: {cell} took its earliest data wrong")
         reference[start] = sorted(cq for _, cq, _ in early)[1]
+
+    def good(start, cq, ok):
+        return ok and cq <= gates.PUSHOUT * reference[start]
+
+    combs = {}
+    for kind in tests:
+        for start in (0, 1):
+            mine = [(asked, found, good(start, cq, ok))
+                    for (found, cq, ok), (asked, v) in zip(results[kind], tests[kind]) if v == start]
+            combs[(kind, start)] = (kind, mine)
+
+    rounds = []
+
+    def measure(ask):
+        # both ways of a kind interleaved from v = 0, the shorter list padded with its last offset
+        asked = {kind: [] for kind in tests}
+        for kind in tests:
+            lists = [ask.get((kind, start), []) for start in (0, 1)]
+            for k in range(max(len(x) for x in lists)):
+                for start in (0, 1):
+                    mine = lists[start] or [SETUP_OFFSETS[0] if kind == "setup" else HOLD_OFFSETS[-1]]
+                    asked[kind].append((mine[min(k, len(mine) - 1)], start))
+        if not any(asked.values()):
+            raise GatesError("refining run with nothing to ask")
+        for kind in tests:
+            if not asked[kind]:   # a kind already refined still gets one pair of its safest tests
+                asked[kind] = [(SETUP_OFFSETS[0] if kind == "setup" else HOLD_OFFSETS[-1], v) for v in (0, 1)]
+        rounds.append(asked)
+        found = comb_run(run, cell, asked, f"comb_{cell}_refine{len(rounds)}")
+        answers = {}
+        for (kind, start), offsets in ask.items():
+            mine = [(f, good(start, cq, ok)) for (f, cq, ok), (_, v) in zip(found[kind], asked[kind]) if v == start]
+            answers[(kind, start)] = mine[:len(offsets)]
+        return answers
+
+    refined = gates.refine(combs, measure)
     needs = {}
     for kind in tests:
-        worst = -math.inf
-        for start in (0, 1):
-            mine = [r for r, (_, v) in zip(results[kind], tests[kind]) if v == start]
-            good = [ok and cq <= gates.PUSHOUT * reference[start] for _, cq, ok in mine]
-            worst = max(worst, gates.requirement([o for o, _, _ in mine], good, kind))
-        needs[kind] = worst
+        worst = max((refined[(kind, start)] for start in (0, 1)), key=lambda r: (r[0], r[1]))
+        needs[kind] = worst[0]
+        needs[f"{kind}_resolution"] = worst[1]
+        print(f"# {cell} {kind}: {worst[0]:.4f} ns, resolution {worst[1] * 1e3:.1f} ps "
+              f"({len(rounds)} refining runs)")
     return needs
 
 
@@ -442,7 +486,9 @@ def figures(run):
           f"latest macro pin {macro_worst}, latest user pin {user_worst}")
     return {
         "setup_slack_ns": worst["setup"][0],
+        "setup_resolution_ns": needs[registers[worst["setup"][1]]["cell"]]["setup_resolution"],
         "hold_slack_ns": worst["hold"][0],
+        "hold_resolution_ns": needs[registers[worst["hold"][1]]["cell"]]["hold_resolution"],
         "input_delay_max_ns": INPUT_MAX + worst["input"][0] - MARGIN,
         "register_setup_ns": max(n["setup"] for n in needs.values()),
         "register_hold_ns": max(n["hold"] for n in needs.values()),

@@ -78,17 +78,20 @@ def test_charge_of_a_square_pulse():
 
 # ---- REQUIREMENTS ----
 
-def test_setup_is_the_first_offset_that_fails():
+def test_setup_is_the_last_good_offset():
     offsets = [-0.4, -0.3, -0.2, -0.1, 0.0]
-    assert gates.requirement(offsets, [1, 1, 1, 0, 0], "setup") == pytest.approx(0.1)
-    assert gates.requirement(offsets[::-1], [0, 0, 1, 1, 1], "setup") == pytest.approx(0.1)
+    assert gates.requirement(offsets, [1, 1, 1, 0, 0], "setup") == pytest.approx((0.2, 0.1))
+    assert gates.requirement(offsets[::-1], [0, 0, 1, 1, 1], "setup") == pytest.approx((0.2, 0.1))
+    # a bad offset early in the comb bounds the requirement, whatever follows it
+    assert gates.requirement(offsets, [1, 0, 1, 0, 0], "setup") == pytest.approx((0.4, 0.1))
 
 
-def test_hold_is_the_last_offset_that_fails():
+def test_hold_is_the_first_good_offset():
     offsets = [-0.2, -0.1, 0.0, 0.1, 0.2]
-    assert gates.requirement(offsets, [0, 0, 0, 1, 1], "hold") == pytest.approx(0.0)
-    assert gates.requirement(offsets, [0, 1, 0, 1, 1], "hold") == pytest.approx(0.0)
-    assert gates.requirement(offsets, [0, 1, 1, 1, 1], "hold") == pytest.approx(-0.2)
+    assert gates.requirement(offsets, [0, 0, 0, 1, 1], "hold") == pytest.approx((0.1, 0.1))
+    assert gates.requirement(offsets, [0, 1, 0, 1, 1], "hold") == pytest.approx((0.1, 0.1))
+    assert gates.requirement(offsets, [0, 1, 1, 1, 1], "hold") == pytest.approx((-0.1, 0.1))
+    assert gates.requirement(offsets[::-1], [1, 1, 0, 0, 0], "hold") == pytest.approx((0.1, 0.1))
 
 
 @pytest.mark.parametrize("good, kind", [([1, 1, 1], "setup"), ([0, 0, 0], "hold"), ([0, 1, 1], "setup"),
@@ -96,6 +99,99 @@ def test_hold_is_the_last_offset_that_fails():
 def test_requirement_fails_without_a_boundary(good, kind):
     with pytest.raises(GatesError):
         gates.requirement([-0.2, -0.1, 0.0], good, kind)
+
+
+@pytest.mark.parametrize("offsets, good", [([-0.2, float("nan"), 0.0], [1, 1, 0]), ([-0.2, -0.1], [1, 1, 0]),
+                                           ([-0.2], [1])])
+def test_requirement_fails_on_garbled_comb(offsets, good):
+    with pytest.raises(GatesError):
+        gates.requirement(offsets, good, "setup")
+
+
+# ---- REFINING THE BOUNDARY ----
+
+# A register whose setup boundary lies at D 0.1234 ns before CLK for v = 0 and 0.1411 ns for v = 1,
+# and whose hold boundary lies at 0.0517 ns after CLK for v = 0 and 0.0362 ns for v = 1: each between
+# two points of the 40 ps comb. The register sees D 13 ps later than the deck asks (its buffer).
+BOUNDARY = {("setup", 0): -0.1234, ("setup", 1): -0.1411, ("hold", 0): 0.0517, ("hold", 1): 0.0362}
+SHIFT = 0.013
+COMB = {"setup": [-0.8 + 0.04 * k for k in range(23)], "hold": [-0.3 + 0.04 * k for k in range(21)]}
+
+
+def taken(key, found):
+    kind, _ = key
+    return found <= BOUNDARY[key] if kind == "setup" else found >= BOUNDARY[key]
+
+
+def known_combs(boundary):
+    return {key: (key[0], [(a, a + SHIFT, found_taken) for a in COMB[key[0]]
+                           for found_taken in [taken_at(boundary, key, a + SHIFT)]]) for key in boundary}
+
+
+def taken_at(boundary, key, found):
+    return found <= boundary[key] if key[0] == "setup" else found >= boundary[key]
+
+
+def refined(boundary, calls):
+    def measure(ask):
+        calls.append({key: len(offsets) for key, offsets in ask.items()})
+        return {key: [(a + SHIFT, taken_at(boundary, key, a + SHIFT)) for a in offsets] for key, offsets in ask.items()}
+    return gates.refine(known_combs(boundary), measure)
+
+
+def test_refined_boundary_known_answer():
+    calls = []
+    result = refined(BOUNDARY, calls)
+    for key, edge in BOUNDARY.items():
+        need, resolution = result[key]
+        # the safe side of the true boundary, within 5 ps of it
+        true_need = -edge if key[0] == "setup" else edge
+        assert true_need <= need <= true_need + 0.005 + 1e-12
+        assert 0 < resolution <= 0.005
+    # the coarse comb alone was 40 ps; one refining run of at most 10 offsets a comb
+    assert len(calls) == 1 and all(n <= gates.REFINE_POINTS for n in calls[0].values())
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_of_both_ways_is_the_larger_requirement(swap):
+    boundary = dict(BOUNDARY)
+    if swap:
+        boundary[("setup", 0)], boundary[("setup", 1)] = boundary[("setup", 1)], boundary[("setup", 0)]
+        boundary[("hold", 0)], boundary[("hold", 1)] = boundary[("hold", 1)], boundary[("hold", 0)]
+    result = refined(boundary, [])
+    setup = max(result[("setup", 0)], result[("setup", 1)])
+    hold = max(result[("hold", 0)], result[("hold", 1)])
+    assert 0.1411 <= setup[0] <= 0.1461
+    assert 0.0517 <= hold[0] <= 0.0567
+
+
+def test_refining_is_bounded():
+    # a deck that never places D inside the boundary (D lands at the comb's earliest offset) can't
+    # narrow it: the refinement stops after its rounds and fails
+    calls = []
+
+    def measure(ask):
+        calls.append(ask)
+        return {key: [(-0.8 + SHIFT, True) for _ in offsets] for key, offsets in ask.items()}
+    with pytest.raises(GatesError):
+        gates.refine({("setup", 0): known_combs(BOUNDARY)[("setup", 0)]}, measure)
+    assert len(calls) == gates.REFINE_ROUNDS
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "missing"])
+def test_garbled_refining_run_fails(garble):
+    def measure(ask):
+        out = {key: [(a + SHIFT, taken_at(BOUNDARY, key, a + SHIFT)) for a in offsets] for key, offsets in ask.items()}
+        key = sorted(out)[0]
+        if garble == "short":
+            out[key] = out[key][:-1]
+        elif garble == "nan":
+            out[key][0] = (float("nan"), True)
+        else:
+            del out[key]
+        return out
+    with pytest.raises(GatesError):
+        gates.refine(known_combs(BOUNDARY), measure)
 
 
 # ---- SLACKS ----
