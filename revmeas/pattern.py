@@ -4,6 +4,10 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from revmeas import energy
+
 # A cell reads 1 where V(L) - V(H) > VDD/2 and 0 below -VDD/2; Q reads 1 above 0.8 VDD and 0 below
 # 0.2 VDD. Anything between is never right. hold_margin_mv leaves out the word being accessed.
 ROWS, COLS, BITS = 16, 16, 4
@@ -166,6 +170,19 @@ def raw_hold(path, t_end_ns):
     return 1e3 * hold, 1e9 * t
 
 
+def write_energy(folder, spec, vdd):
+    """The write energy split of revmeas.energy from the deck's raw-point file."""
+    names, rows = load_samples(folder / spec["file"])
+    if names[:1] != ["time"] or len(rows) < 3:
+        raise PatternError(f"{spec['file']}: no time column or too few points")
+    data = np.array(rows)
+    t_ns = data[:, 0] * 1e9
+    if np.any(np.diff(t_ns) <= 0):
+        raise PatternError(f"{spec['file']}: time does not increase")
+    vectors = {name: data[:, k] for k, name in enumerate(names)}
+    return energy.figures(t_ns, vectors, vdd, spec)
+
+
 def check_log(path):
     """The deck's log must exist, show that the operating point converged without ngspice's transient
     fallback, and show no aborted analysis (linearize fills a cut run with zeros)."""
@@ -193,7 +210,8 @@ def main(argv=None):
         raw = None
         if "hold_raw" in expect:
             raw = raw_hold(folder / expect["hold_raw"], max(check["t_ns"] for check in expect["checks"]))
-    except (PatternError, KeyError, ValueError, OSError) as error:
+        split = write_energy(folder, expect["energy_split"], vdd) if "energy_split" in expect else {}
+    except (PatternError, energy.EnergyError, KeyError, ValueError, OSError) as error:
         print(f"error: pattern scorer: {error}")
         return 1
     for line in notes[:40]:
@@ -208,6 +226,8 @@ def main(argv=None):
         print(f"hold_margin_raw_mv = {raw[0]:.2f}")
     if q_mv is not None:
         print(f"{labels.get('q_margin', 'q_margin_mv')} = {q_mv:.2f}")
+    for name, value in split.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -638,6 +638,34 @@ def leak_part():
     return part, {"checks": checks, "samples": "leak.dat", "figures": {"upsets": "hold_upsets"}}
 
 
+def line_ammeters(lines, columns):
+    """The supply-split macro (split_dut's lines) with a 0 V ammeter Vln_vssl<p> and Vln_vssr<p> between
+    the array's assist lines of each column p in columns and the column driver's: i(v.xdut.vln_vssr<p>)
+    is the current that the column's cells send into that line (positive out of the array)."""
+    logical = []
+    for line in lines:
+        if line.startswith("+ ") and logical:
+            logical[-1] += line[1:]
+        else:
+            logical.append(line)
+    out, inside, found = [], False, 0
+    for line in logical:
+        words = line.split()
+        if words[:2] == [".subckt", "revtencell_split"]:
+            inside = True
+        elif inside and words[:1] == ["xarr"]:
+            renamed = {f"{kind}{p}": f"{kind}A{p}" for kind in ("VSSL", "VSSR") for p in columns}
+            line = " ".join(renamed.get(w, w) for w in words)
+            found = sum(w in renamed for w in words)
+        elif inside and words[:2] == [".ends", "revtencell_split"]:
+            out += [f"Vln_{kind.lower()}{p} {kind}A{p} {kind}{p} 0" for p in columns for kind in ("VSSL", "VSSR")]
+            inside = False
+        out.append(line)
+    if found != 2 * len(columns):
+        raise ValueError(f"assist-line ammeters: {found} of {2 * len(columns)} array lines found")
+    return [wrapped for line in out for wrapped in (wrap(line) if line.strip() else [line])]
+
+
 def power_part():
     # Checkerboard background, but column address 1 of every bit holds 0 in every row (an all-opposite
     # column for a write of 1111 at (0, 1) and (2, 1): 15 and 14 opposite cells per written column, D3).
@@ -646,10 +674,29 @@ def power_part():
                 ("write", 0, 1, "1111"), ("read", 0, 1, None), ("write", 2, 1, "1111"), ("read", 2, 1, None)]
     t_end = T0 + len(accesses) * ACCESS
     dut, _ = split_dut()
+    # The array's energy of a write split into written and half-selected cells (revmeas/energy.py): the
+    # array's supply and the grounded assist line of each written column, on raw time points.
+    written = sorted({column(b, c) for kind, _, c, _ in accesses if kind == "write" for b in range(BITS)})
+    dut = line_ammeters(dut, written)
+    writes = []
+    for k, (kind, _, c, word) in enumerate(accesses):
+        if kind != "write":
+            continue
+        if accesses[k + 1][0] != "read":
+            raise ValueError("each write of the power bench must be followed by a read, its baseline")
+        # data 1 raises VSSL and grounds VSSR; data 0 the other way
+        lines = [{"csl": f"v(xdut.csl{column(b, c)})",
+                  "line": f"i(v.xdut.vln_{'vssr' if v else 'vssl'}{column(b, c)})"} for b, v in sorted(word_bits(word).items())]
+        writes.append({"access": k, "base": k + 1, "kind": "wcb" if c == 0 else "wopp", "columns": lines})
+    vectors = ["i(vam_array)"] + [f"i(v.xdut.vln_{kind}{p})" for p in written for kind in ("vssl", "vssr")] + \
+              [f"v(xdut.csl{p})" for p in written]
     part = pwl_part("Power bench: write and read alternating, (5,0) on the checkerboard, then (0,1) and (2,1) "
                     "into all-opposite columns.", state, accesses, t_end, dut)
+    part += "\n".join([".control", "set energy = ( " + " ".join(vectors) + " )", ".endc"]) + "\n"
+    energy = {"file": "power_lines.dat", "array": "i(vam_array)",
+              "t_acc_ns": [round((T0 + k * ACCESS) * 1e9, 6) for k in range(len(accesses) + 1)], "writes": writes}
     return part, {"checks": expectations(state, accesses), "samples": "power.dat",
-                  "figures": {"bit_errors": "power_bit_errors", "upsets": "power_upsets"}}
+                  "figures": {"bit_errors": "power_bit_errors", "upsets": "power_upsets"}, "energy_split": energy}
 
 
 def write_all(out_dir):
