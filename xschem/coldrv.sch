@@ -38,7 +38,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l13 lab=S}
 C {lab_pin.sym} 20 -210 0 1 {name=l14 lab=NC1}
 C {lab_pin.sym} 20 -180 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -150 0 1 {name=l16 lab=VSS}
-T {CSL inverter. Load: 32 cell gates (MN3/MN4, 0.4/0.13 um) plus ~10 fF wire, about 40 fF.
+T {CSL inverter. Load: 32 cell gates (MN3/MN4, 0.2/0.13 um, about 0.5 fF each) plus the drawn CSL wire (15.4 fF extracted), about 30 fF.
 MP3 1.5/0.2 um gives a CSL rise of a few hundred ps at ss 0.9 V and leaks 1.5 nA in hold at ff 1.32 V 85 C (4.2 at 1/0.13 um); MN3 0.6 um, since the fall is a slot before AE falls (D2)} 600 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l17 lab=CN}
@@ -157,7 +157,10 @@ ff 1.32 V 85 C). The CSL NAND (MP1/MP2) stays on VDD, so CN keeps MN3 on and CSL
 exit: on VDDV, CN would lag the rail at exit and let MP3 lift CSL.
 MPH 2/0.25 um feeds MP3 (1.5/0.2) and one of MP8/MP12 (1/0.25) in a write, 74 uA at ss 0.9 V -40 C
 (line up in 3.1 ns); it holds off the full supply in retention, so 0.25 um (1.4 nA at ff 1.32 V 85 C).
-MND 0.3 um only holds VDDV, and is off from slot 0, before CSLE or AE can rise} 1300 -470 0 0 0.2 0.2 {}
+MND is VDDV's ground in retention, so that the NANDs on VDDV have a defined rail. It holds VDDV only against MPH's
+off-state leakage and is off from slot 0 (RET = 0), before CSLE or AE can rise, so its width sets only how fast
+VDDV falls at entry: 0.3 um takes VDDV to 10% in 0.83 ns at ss 0.9 V -40 C (0.97 ns at 0.15 um), and from
+0.15 to 1.2 um the rail's return at exit (t_rail_ns) moves by 6 ps and the held lines by 0.2 mV (blk_ret sweep)} 1300 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=MPH l=0.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -400 0 0 {name=l201 lab=RET}
 C {lab_pin.sym} 1320 -430 0 1 {name=l202 lab=VDD}

@@ -183,7 +183,10 @@ T {Retention (RET high): MPH cuts VDDV off from the latch, its resets and the SE
 output latch (MP7-MP10, MN7-MN10, on VDD) keeps Q. MCS/MCR hold SET and RST low whenever SAE is low:
 at exit SN and RN lag the rail with MP11/MP12 on, so clamps released by RET could set the latch.
 MCS/MCR 0.6 um: twice MP11/MP12, so SET and RST stay under 30 mV while the rail returns from ground.
-MPI/MNI, on VDD, make SAEN. MPH 8/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, and at
+MPI/MNI, on VDD, make SAEN: SAE's rise releases the clamps when MNI pulls SAEN down, 0.13 ns after SAE at
+ss 0.9 V -40 C, while SET or RST reaches 50% only 0.87 ns after SAE and Q 1.39 ns (sa_delay, 1.5 ns), so
+the release is not in the sense path. Minimum MNI: 0.3 or 0.6 um releases 0.1 ns sooner and adds 1 or
+4 ps to sa_delay through SAE's load. MPI 0.3 um brings SAEN back up when SAE falls, for the reset. MPH 8/0.2 um: the latch PMOS (2/0.25 each) regenerate through it, and at
 4 um SAE to Q grew from 1.29 to 1.43 ns at ss 0.9 V -40 C (1.37 ns at 8 um). The resets restore SN, RN,
 XP and XN in slot 0, before SAE can rise} 2060 -870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 -800 0 0 {name=MPH l=0.2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
