@@ -55,13 +55,13 @@ cvru vssru 0 21f
 .meas tran ty0 when v(y0)='0.9*vdd' rise=1
 .meas tran t_select_ns param='(ty0-tret)*1e9'
 * RET 50% fall to the last gated rail back at VDD - 10 mV (the wake time at the pins, with t_select_ns
-* and blk_colpre's t_wake_ns); rise=last, as each rail falls again only after RET rises at 12 ns
-.meas tran tpdu when v(xpd.vddv)='vdd-0.01' rise=last
-.meas tran tcsu when v(xcs.vddv)='vdd-0.01' rise=last
-.meas tran tcuu when v(xcu.vddv)='vdd-0.01' rise=last
-.meas tran tsau when v(xsa.vddv)='vdd-0.01' rise=last
-.meas tran twdu when v(xwd.vddv)='vdd-0.01' rise=last
-.meas tran t_rail_ns param='(max(max(max(tpdu,tcsu),tcuu),max(tsau,twdu))-tret)*1e9'
+* and blk_colpre's t_wake_ns). The lowest rail is forced to VDD at 11 ns, before RET rises again, so
+* that a rail that never returns gives a late time (about 8.7 ns) rather than no measure, which would
+* leave the other figures of this bench unmeasured.
+Brails rails 0 V=min(min(min(v(xpd.vddv),v(xcs.vddv)),v(xcu.vddv)),min(v(xsa.vddv),v(xwd.vddv)))
+Bup railup 0 V=time > 11e-9 ? {vdd} : v(rails)
+.meas tran tup when v(railup)='vdd-0.01' rise=last
+.meas tran t_rail_ns param='(tup-tret)*1e9'
 * CSL and the lines through entry and exit (mV above ground, worst)
 .meas tran csl_s max v(csls) from=0 to=20n
 .meas tran csl_u max v(cslu) from=0 to=20n
