@@ -60,6 +60,34 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran tw1_3 PARAM='tn1_3-max(twl1,tcsl1_3)'
 .meas tran ln1_3 MAX v(xdut.vssl13) FROM={t_acc1+2*slot} TO={t_acc1+3*slot}
 .meas tran vt1 MAX v(xdut.xarr.vt8) FROM={t_acc1+2*slot} TO={t_acc1+3*slot}
+* Assist before CSL (D44): the raised line of each written column (VSSL for a 1, VSSR for a 0)
+* at VDD - 10 mV to that column's CSL at 10%, rising; positive when the line is up before CSL
+* rises. Figure t_assist_csl_ns, the least of the eight; a line that never gets up fails it.
+.meas tran tup0_0 WHEN v(xdut.vssl1)='vdd-0.01' RISE=1 TD={t_acc0}
+.meas tran tcs100_0 WHEN v(xdut.csl1)='0.1*vdd' RISE=1 TD={t_acc0}
+.meas tran as0_0 PARAM='tcs100_0-tup0_0'
+.meas tran tup0_1 WHEN v(xdut.vssl5)='vdd-0.01' RISE=1 TD={t_acc0}
+.meas tran tcs100_1 WHEN v(xdut.csl5)='0.1*vdd' RISE=1 TD={t_acc0}
+.meas tran as0_1 PARAM='tcs100_1-tup0_1'
+.meas tran tup0_2 WHEN v(xdut.vssl9)='vdd-0.01' RISE=1 TD={t_acc0}
+.meas tran tcs100_2 WHEN v(xdut.csl9)='0.1*vdd' RISE=1 TD={t_acc0}
+.meas tran as0_2 PARAM='tcs100_2-tup0_2'
+.meas tran tup0_3 WHEN v(xdut.vssl13)='vdd-0.01' RISE=1 TD={t_acc0}
+.meas tran tcs100_3 WHEN v(xdut.csl13)='0.1*vdd' RISE=1 TD={t_acc0}
+.meas tran as0_3 PARAM='tcs100_3-tup0_3'
+.meas tran tup1_0 WHEN v(xdut.vssr1)='vdd-0.01' RISE=1 TD={t_acc1}
+.meas tran tcs101_0 WHEN v(xdut.csl1)='0.1*vdd' RISE=1 TD={t_acc1}
+.meas tran as1_0 PARAM='tcs101_0-tup1_0'
+.meas tran tup1_1 WHEN v(xdut.vssr5)='vdd-0.01' RISE=1 TD={t_acc1}
+.meas tran tcs101_1 WHEN v(xdut.csl5)='0.1*vdd' RISE=1 TD={t_acc1}
+.meas tran as1_1 PARAM='tcs101_1-tup1_1'
+.meas tran tup1_2 WHEN v(xdut.vssr9)='vdd-0.01' RISE=1 TD={t_acc1}
+.meas tran tcs101_2 WHEN v(xdut.csl9)='0.1*vdd' RISE=1 TD={t_acc1}
+.meas tran as1_2 PARAM='tcs101_2-tup1_2'
+.meas tran tup1_3 WHEN v(xdut.vssr13)='vdd-0.01' RISE=1 TD={t_acc1}
+.meas tran tcs101_3 WHEN v(xdut.csl13)='0.1*vdd' RISE=1 TD={t_acc1}
+.meas tran as1_3 PARAM='tcs101_3-tup1_3'
+.meas tran t_assist_csl_ns PARAM='1e9*min(min(min(min(min(min(min(as0_0,as0_1),as0_2),as0_3),as1_0),as1_1),as1_2),as1_3)'
 .meas tran t_write_ns PARAM='1e9*max(max(max(max(max(max(max(tw0_0,tw0_1),tw0_2),tw0_3),tw1_0),tw1_1),tw1_2),tw1_3)'
 .meas tran line_rise_mv PARAM='1e3*max(max(max(max(max(max(max(ln0_0,ln0_1),ln0_2),ln0_3),ln1_0),ln1_1),ln1_2),ln1_3)'
 .meas tran vt_rise_mv PARAM='1e3*max(vt0,vt1)'
