@@ -3,8 +3,14 @@ import re
 
 import numpy as np
 
-# I_READ and C_BL come from the window in which the split grows from 50 to 150 mV, before the column
-# mux slows down near mid-rail: I_READ = charge / duration and C_BL = charge / 0.1 V.
+# The read stack's current scale (for T_ON and the knee) comes from the window in which the split grows
+# from 50 to 150 mV, where the column mux passes the line to DL/DLB at once. I_READ and C_BL come from
+# the read's own window, from the 50 mV split to the model's sense instant (or to the knee, if the low
+# line gets there first): the column mux's transmission gate conducts least with the line near mid-rail
+# (at ss -40 C its NMOS is below threshold and its PMOS weak from about 0.55 to 0.66 V), so DL/DLB lag
+# the bitline there and catch up below, and the charge per volt of split is not constant over a read
+# (41 fF in the 50-150 mV window at ss, 43 fF over the read). The model's constant slope I_READ / C_BL
+# then meets the column's split at the sense instant. I_READ = charge / duration, C_BL = charge / split.
 WINDOW_V = (0.05, 0.15)
 COLUMN_NAMES = ("time", "v(wl0)", "v(split)", "v(low)", "i(vread)")
 
@@ -102,31 +108,50 @@ def integral(t, y, t_from, t_to):
     return float(np.trapezoid(np.interp(grid, t, y), grid))
 
 
-def column_figures(wave, vdd):
+def column_figures(wave, vdd, sense_after_wl):
+    """Model parameters from the column run. sense_after_wl: the model's SAE instant in ns after WL 50%
+    (the slot less T_WL)."""
     t, wl, split = wave["time"], wave["v(wl0)"], wave["v(split)"]
     low, current = wave["v(low)"], wave["i(vread)"]
+    if not (math.isfinite(sense_after_wl) and sense_after_wl > 0):
+        raise ModelBenchError(f"sense instant {sense_after_wl} ns after WL: not a time")
     t_start, k_start = crossing(t, split, WINDOW_V[0])
-    t_end, k_end = crossing(t, split, WINDOW_V[1], k_start)
-    charge = integral(t, current, t_start, t_end)
+    t_early, k_early = crossing(t, split, WINDOW_V[1], k_start)
+    charge = integral(t, current, t_start, t_early)
     if charge <= 0:
         raise ModelBenchError("the read stack carried no charge over the window")
-    i_read = charge / (t_end - t_start)
-    c_bl = charge / (WINDOW_V[1] - WINDOW_V[0])
+    i_early = charge / (t_early - t_start)
+    c_early = charge / (WINDOW_V[1] - WINDOW_V[0])
 
     # onset: WL 50% to half the read current
     t_wl, k_wl = crossing(t, wl, 0.5 * vdd)
-    t_half, _ = crossing(t, current, 0.5 * i_read, k_wl)
-    if t_half > t_end:
+    t_half, _ = crossing(t, current, 0.5 * i_early, k_wl)
+    if t_half > t_early:
         raise ModelBenchError("the read current reached half of its mean only after the window")
 
-    # knee: the current back at half of i_read, after the window
-    below = np.nonzero(current[k_end:] < 0.5 * i_read)[0]
+    # knee: the current back at half of the early current, after the window
+    below = np.nonzero(current[k_early:] < 0.5 * i_early)[0]
     if len(below) == 0:
         raise ModelBenchError("the read current never fell to half: no knee")
-    k = k_end + below[0]
-    share = (0.5 * i_read - current[k - 1]) / (current[k] - current[k - 1])
+    k = k_early + below[0]
+    share = (0.5 * i_early - current[k - 1]) / (current[k] - current[k - 1])
     v_half = low[k - 1] + share * (low[k] - low[k - 1])
     if not 0 < v_half < vdd:
         raise ModelBenchError(f"knee at {v_half} V: the low line is not where a knee can be")
-    return {"i_read_ua": float(i_read * 1e6), "c_bl_ff": float(c_bl * 1e15),
-            "t_on_ns": float((t_half - t_wl) * 1e9), "v_knee_v": float(2 * v_half)}
+    v_knee = 2 * v_half
+
+    # the read's window: 50 mV to the sense instant, or to the knee if the low line reaches it first
+    t_sense = t_wl + sense_after_wl * 1e-9
+    if t_sense > t[-1]:
+        raise ModelBenchError(f"the column run ends before the sense instant ({sense_after_wl:.3f} ns after WL)")
+    at_knee = np.nonzero((low <= v_knee) & (t > t_start))[0]
+    t_end = min(t_sense, float(t[at_knee[0]]) if len(at_knee) else math.inf)
+    if t_end <= t_early:
+        raise ModelBenchError("the read reaches its sense instant or knee before a 150 mV split")
+    split_end = float(np.interp(t_end, t, split))
+    charge = integral(t, current, t_start, t_end)
+    return {"i_read_ua": float(charge / (t_end - t_start) * 1e6),
+            "c_bl_ff": float(charge / (split_end - WINDOW_V[0]) * 1e15),
+            "t_on_ns": float((t_half - t_wl) * 1e9), "v_knee_v": float(v_knee),
+            "i_early_ua": float(i_early * 1e6), "c_early_ff": float(c_early * 1e15),
+            "column_split_mv": float(np.interp(t_sense, t, split) * 1e3)}

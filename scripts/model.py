@@ -259,7 +259,9 @@ def main():
     # blocks
     row = run.spice("column", "RevTenCell model block: row driver and one extracted column's read",
                     column_body(), ["t_wl_ns", "t_wl_edge_ns"])
-    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"), run.vdd)
+    # the model's SAE rises a slot after WLE, so SLOT - T_WL after WL 50%
+    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"), run.vdd,
+                                 macro.SLOT * 1e9 - row["t_wl_ns"])
     write = run.spice("write", "RevTenCell model block: one cell's write", write_body(),
                       ["t_write_ns", "t_csl_ns"])
     params = {"VDD": run.vdd, "T_WL": row["t_wl_ns"], "T_ON": column["t_on_ns"],
@@ -283,6 +285,9 @@ def main():
 
     figures["access_error_pct"] = meas.error_pct(model["model_access_ns"], extracted["macro_access_ns"])
     figures["split_error_pct"] = meas.error_pct(model["model_split_mv"], extracted["macro_split_mv"])
+    # the column run's own split at the model's sense instant against the macro's: the part of the split
+    # error that the column run, not the model's equation, carries
+    figures["column_split_error_pct"] = meas.error_pct(column["column_split_mv"], extracted["macro_split_mv"])
     figures["t50_error_pct"] = meas.error_pct(model["model_t50_ns"], extracted["macro_t50_ns"])
     figures["beyond_slot_error_pct"] = meas.beyond_slot_error_pct(model["model_access_ns"], extracted["macro_access_ns"],
                                                                   macro.SLOT * 1e9)
@@ -292,6 +297,8 @@ def main():
     figures.update(extracted)
     figures.update({"t_wl_ns": params["T_WL"], "t_wl_edge_ns": row["t_wl_edge_ns"], "t_on_ns": params["T_ON"],
                     "i_read_ua": params["I_READ"], "c_bl_ff": params["C_BL"],
+                    "i_early_ua": column["i_early_ua"], "c_early_ff": column["c_early_ff"],
+                    "column_split_mv": column["column_split_mv"],
                     "v_knee_mv": 1e3 * params["V_KNEE"], "t_sa_ns": params["T_SA"],
                     "t_csl_ns": params["T_CSL"], "t_write_ns": params["T_WRITE"]})
     for name, value in figures.items():

@@ -11,8 +11,10 @@ CASES = os.path.join(ROOT, "tests", "cases")
 RTL = [os.path.join(ROOT, "model", "revtencell_model.sv"), os.path.join(ROOT, "rtl", "revtencell_seq.sv")]
 
 
-def column(name):
-    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")), 0.9)
+def column(name, sense=4.59):
+    """Figures of a synthetic column run, with the model's sense instant `sense` ns after WL 50% (the
+    slot less a T_WL of 0.41 ns)."""
+    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")), 0.9, sense)
 
 
 # ---- PRINTED FIGURES ----
@@ -77,6 +79,36 @@ def test_column_known_answer():
     assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
     assert figures["t_on_ns"] == pytest.approx(0.1, abs=0.005)
     assert figures["v_knee_v"] == pytest.approx(0.25, rel=0.02)
+
+
+def test_column_window_ends_at_the_knee_or_the_sense_instant():
+    # constant 6 uA into 30 fF: the read's window gives the early window's figures, whether it ends at
+    # the knee (0.25 V, about 4.3 ns after WL) or at an earlier sense instant; the column's own split at
+    # the sense instant is 0.2 V/ns from the onset
+    for sense in (4.59, 3.0):
+        figures = column("known", sense)
+        assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+        assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
+    assert column("known", 3.0)["column_split_mv"] == pytest.approx(200 * (3.0 - 0.1), rel=0.01)
+
+
+def test_column_lagging_line_known_answer():
+    # 30 fF to a 150 mV split, 60 fF to 350 mV, 20 fF above (tests/cases/model_make_cases.py): 6 uA
+    # reaches 50 mV 0.35 ns after WL 50%, 150 mV at 0.85, 350 mV at 2.85 and 545 mV at the sense
+    # instant 3.5 ns after WL; 18.9 fC over 495 mV is 38.2 fF, where the early window gives 30 fF
+    figures = column("lagging", 3.5)
+    assert figures["c_early_ff"] == pytest.approx(30.0, rel=0.01)
+    assert figures["i_early_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["c_bl_ff"] == pytest.approx(18.9e-15 / 0.495 * 1e15, rel=0.01)
+    assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["column_split_mv"] == pytest.approx(545, rel=0.01)
+
+
+@pytest.mark.parametrize("sense", [0.5, float("nan"), -1.0, 20.0])
+def test_column_fails_without_a_sense_window(sense):
+    # a sense instant before a 150 mV split, not a time, or past the run's end
+    with pytest.raises(model.ModelBenchError):
+        column("known", sense)
 
 
 def test_column_twice_the_capacitance():

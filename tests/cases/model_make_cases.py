@@ -5,7 +5,8 @@ A read stack of 6 uA discharges 30 fF from 0.9 V, at constant current while the 
 a knee of 0.25 V and in proportion to the line below it. WL rises through 50% at 1 ns, and the
 current ramps from 0 at 1 ns to its full value at 1.2 ns (half at 1.1 ns). The high line stays
 at 0.9 V, so the split is 0.9 V less the low line. The file runs to 12 ns in 20 ps steps,
-integrated in 1 ps steps.
+integrated in 1 ps steps. The lagging case has a charge per volt of split that changes with the
+split (lagging()).
 """
 import os
 
@@ -21,6 +22,12 @@ WL_50 = 1e-9
 RAMP = 0.2e-9
 
 
+def lagging(split):
+    """Charge per volt of split of a column whose DL lags the line near mid-rail: 30 fF below a 150 mV
+    split, 60 fF from 150 to 350 mV, 20 fF above."""
+    return 30e-15 if split < 0.15 else 60e-15 if split < 0.35 else 20e-15
+
+
 def column(current=CURRENT, capacitance=CAPACITANCE, knee=KNEE, sign=1.0):
     fine = 1e-12
     t = np.arange(0, 12e-9 + fine / 2, fine)
@@ -32,7 +39,7 @@ def column(current=CURRENT, capacitance=CAPACITANCE, knee=KNEE, sign=1.0):
         drive = min(max((time - WL_50) / RAMP, 0.0), 1.0)
         read[k] = current * drive * min(1.0, level / knee)
         low[k] = level
-        level -= fine * read[k] / capacitance
+        level -= fine * read[k] / (capacitance(VDD - level) if callable(capacitance) else capacitance)
     keep = slice(0, len(t), round(STEP / fine))
     return t[keep], wl[keep], VDD - low[keep], low[keep], sign * read[keep]
 
@@ -53,5 +60,6 @@ if __name__ == "__main__":
     write("double", column(capacitance=2 * CAPACITANCE))
     write("reversed", column(sign=-1.0))
     write("noknee", column(capacitance=5 * CAPACITANCE))
+    write("lagging", column(capacitance=lagging))
     write("garbled", column(), garble=True)
     write("unnamed", column(), names=("time", "v(split)", "v(low)", "i(vam)", "v(wl0)"))
