@@ -6,11 +6,14 @@ import numpy as np
 # The read stack's current scale (for T_ON and the knee) comes from the window in which the split grows
 # from 50 to 150 mV, where the column mux passes the line to DL/DLB at once. I_READ and C_BL come from
 # the read's own window, from the 50 mV split to the model's sense instant (or to the knee, if the low
-# line gets there first): the column mux's transmission gate conducts least with the line near mid-rail
-# (at ss -40 C its NMOS is below threshold and its PMOS weak from about 0.55 to 0.66 V), so DL/DLB lag
-# the bitline there and catch up below, and the charge per volt of split is not constant over a read
-# (41 fF in the 50-150 mV window at ss, 43 fF over the read). The model's constant slope I_READ / C_BL
-# then meets the column's split at the sense instant. I_READ = charge / duration, C_BL = charge / split.
+# line gets there first). The column mux's transmission gate passes the low data line poorly near
+# 0.6-0.7 V: its PMOS, with its source there, is weak, and its NMOS, with its source on the falling
+# bitline, turns on only once the bitline is low. In the macro's read at ss 0.9 V -40 C, DLB stalls
+# between 0.70 and 0.61 V from 2 to 3.5 ns after WL while BLB falls from 0.63 to 0.33 V, then catches
+# up; the column run shows the same. So the charge per volt of split is not constant over a read (41 fF
+# in the 50-150 mV window at ss, 43 fF over the read), and the model's constant slope I_READ / C_BL
+# meets the column's split at the sense instant only with the read's window. I_READ = charge /
+# duration, C_BL = charge / split.
 WINDOW_V = (0.05, 0.15)
 COLUMN_NAMES = ("time", "v(wl0)", "v(split)", "v(low)", "i(vread)")
 
