@@ -133,14 +133,14 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 .meas tran e_wopp_array_pj PARAM='1e12*vdd*(q4_array+q6_array)/2'
 .meas tran e_read_array_pj PARAM='1e12*vdd*(q1_array+q3_array+q5_array+q7_array)/4'
 * The array's share of a write, split (revmeas/energy.py, printed by the scorer): e_wcb_hsel_cells_pj
-* and e_wopp_hsel_cells_pj are the column-half-selected cells of the written columns, from the
-* current each written column's cells send into its grounded assist line (a 0 V ammeter Vln_* between
-* the array and the column driver), its steady value late in the CSL pulse, when the written cell has
-* flipped and only the half-selected cells holding the opposite data conduct, times the CSL pulse,
-* times VDD; e_wcb_write_cells_pj and e_wopp_write_cells_pj are the array's supply energy over the
-* write less that over the read after it (leakage, word line) less the half-selected cells': the
-* written cells' flip and their conduction before it. e_*_line_pj is the grounded lines' whole charge
-* times VDD, written cells included. Each is the mean of the two writes of its kind.
+* and e_wopp_hsel_cells_pj are the column-half-selected cells of the written columns: the charge each
+* written column's cells send into its grounded assist line over the CSL pulse (a 0 V ammeter Vln_*
+* between the array and the column driver), less the written cell's share (what the line carries
+* above the half-selected cells' steady current before the written cell has flipped), times VDD.
+* e_wcb_write_cells_pj and e_wopp_write_cells_pj are the array's supply energy over the write less
+* that over the read after it (leakage, word line) less the half-selected cells': the written cells'
+* flip, their current into the line before it, and CSL's coupling into the cells. e_*_line_pj is the
+* grounded lines' whole charge times VDD. Each is the mean of the two writes of its kind.
 * Every access's blocks against the macro's supply: must stay near zero.
 .meas tran e_residual_pj PARAM='-1e12*vdd*(q0+q1+q2+q3+q4+q5+q6+q7)-1e12*vdd*(q0_array+q0_predec+q0_rowdrv+q0_sg13g2_inv_2+q0_colpre+q0_coldrv+q0_colmux+q0_wrdrv+q0_sa+q1_array+q1_predec+q1_rowdrv+q1_sg13g2_inv_2+q1_colpre+q1_coldrv+q1_colmux+q1_wrdrv+q1_sa+q2_array+q2_predec+q2_rowdrv+q2_sg13g2_inv_2+q2_colpre+q2_coldrv+q2_colmux+q2_wrdrv+q2_sa+q3_array+q3_predec+q3_rowdrv+q3_sg13g2_inv_2+q3_colpre+q3_coldrv+q3_colmux+q3_wrdrv+q3_sa+q4_array+q4_predec+q4_rowdrv+q4_sg13g2_inv_2+q4_colpre+q4_coldrv+q4_colmux+q4_wrdrv+q4_sa+q5_array+q5_predec+q5_rowdrv+q5_sg13g2_inv_2+q5_colpre+q5_coldrv+q5_colmux+q5_wrdrv+q5_sa+q6_array+q6_predec+q6_rowdrv+q6_sg13g2_inv_2+q6_colpre+q6_coldrv+q6_colmux+q6_wrdrv+q6_sa+q7_array+q7_predec+q7_rowdrv+q7_sg13g2_inv_2+q7_colpre+q7_coldrv+q7_colmux+q7_wrdrv+q7_sa)'
 

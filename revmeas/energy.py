@@ -4,23 +4,26 @@ written columns (design review D45), from the power bench's raw time points (pow
 While CSL is high, every cell of a written column that holds the opposite data conducts from its
 pull-up through MN3/MN7 (or MN4/MN8) into the column's grounded assist line: the deck has a 0 V ammeter
 between the array and the column driver on each line of the written columns, so that current is
-measured per column. Once the written cell has flipped (within t_write, 1.24 ns at ss 0.9 V), the
-grounded line carries the half-selected cells' current alone, which holds steady while CSL is high.
+measured per column. The written cell conducts into the same line only until it flips (within
+t_write, 1.24 ns at ss 0.9 V); after that the line carries the half-selected cells' current alone,
+which holds steady while CSL is high.
 
-- hsel: the grounded line's mean current over the late window (HSEL_SETTLE_NS after CSL's 50% rise to
-  its 50% fall) times the time CSL is high, over VDD, summed over the written columns. That current
-  comes from VDD through the half-selected cells' pull-ups. Not included: the charge that CSL's edges
-  couple into their nodes and that comes back after CSL falls (counted in written).
+- hsel: the grounded line's whole charge over the CSL pulse (0.5 ns before CSL's 50% rise to 1 ns
+  after its fall) less the written cell's share, times VDD, summed over the written columns. The
+  written cell's share is the charge the line carries above the half-selected cells' steady current
+  (its mean from HSEL_SETTLE_NS after CSL's rise to CSL's fall) before that settling time. The line's
+  charge comes from VDD through the half-selected cells' pull-ups; what CSL's rise draws from their
+  nodes comes back from VDD after CSL falls, within the access.
 - written: the array's supply energy over the write access, less the array's supply energy over the
   read access that follows it (the same 40 ns with a word line and no CSL: leakage of the 256 cells
-  and the word line's coupling) and less hsel. It holds the written cells' flip (their rising node and
-  the crowbar current) and their conduction into the grounded line before the flip.
-- line: the grounded lines' whole charge from CSL's rise to 1 ns after its fall, over VDD; line - hsel
-  is the written cells' share of it, printed as a check on the late-window estimate.
+  and the word line's coupling) and less hsel: the written cells' flip (their rising node and the
+  crowbar current), their current into the line before the flip, and CSL's coupling into the cells.
+- line: the grounded lines' whole charge over the CSL pulse times VDD, written cells included.
 """
 import numpy as np
 
 HSEL_SETTLE_NS = 3.0   # after CSL's rise: the written cells have flipped
+LINE_LEAD_NS = 0.5     # before CSL's 50% rise: the line's charge counted from here
 LINE_TAIL_NS = 1.0     # after CSL's fall: the line's charge still counted
 NEGATIVE_A = -1e-9     # a mean line current below this flows the wrong way: the ammeter or line is wrong
 
@@ -74,8 +77,12 @@ def split_write(t_ns, vectors, vdd, write, t_acc_ns, array="i(vam_array)"):
         late = integral(t_ns, line, rise + HSEL_SETTLE_NS, fall) / ((fall - rise - HSEL_SETTLE_NS) * 1e-9)
         if late < NEGATIVE_A:
             raise EnergyError(f"write {k}: {name} carries {late * 1e6:.3f} uA out of the line while CSL is high")
-        q_hsel += late * (fall - rise) * 1e-9
-        q_line += integral(t_ns, line, rise, fall + LINE_TAIL_NS)
+        whole = integral(t_ns, line, rise - LINE_LEAD_NS, fall + LINE_TAIL_NS)
+        written_share = integral(t_ns, np.maximum(line - late, 0.0), rise - LINE_LEAD_NS, rise + HSEL_SETTLE_NS)
+        q_line += whole
+        q_hsel += whole - written_share
+    if q_hsel < 0:
+        raise EnergyError(f"write {k}: the grounded lines carried {q_hsel * 1e15:.1f} fC in all")
     e_hsel = vdd * q_hsel
     written = e_array - e_base - e_hsel
     if not np.isfinite(written) or written < 0:
