@@ -91,10 +91,27 @@ macro's measured input charge) at every corner's own supply. The interface it ho
 | figure | value |
 |---|---|
 | input window | req, we, addr and wdata stable from 2.5 ns after a rising edge of clk until 0.1 ns after the next |
-| setup and hold slack in that window | at least 0.960 ns setup (ss) and 0.291 ns hold (ff 1.32 V), against 0.25 ns |
+| setup and hold slack in that window | at least 0.949 ns setup (ss) and 0.262 ns hold (ff 1.32 V), against 0.25 ns, each to 5 ps or better |
 | clock to the macro's pins | at most 1.95 ns (ss, 0.48 ns at ff 1.32 V) |
 | clock to ready and rvalid (10 fF) | at most 2.42 ns (ss, ready) |
 | PCH_N at 90% at the precharge gates before WL at 10% | at least 0.111 ns (ff 1.32 V), 0.58 ns at ss |
+
+Each register's setup requirement is the last offset of data before the clock that it still takes
+within 10% of its clock-to-Q, and its hold requirement the first offset after the clock that no longer
+upsets it: a comb of 40 ps steps, refined inside the boundary to 5 ps or better, so each slack is
+pessimistic by at most its resolution. Setup and hold slack at every corner (seq_gates, routed
+netlist, run of 2026-12-26 on commit 677bb33, `signoff sim signoff/revtencell.toml seq_gates`):
+
+| corner | setup slack (resolution) | hold slack (resolution) |
+|---|---|---|
+| tt 0.9 V 27 C | 1.256 ns (4.4 ps) | 0.756 ns (3.9 ps) |
+| ss 0.9 V -40 C | 0.949 ns (3.2 ps) | 0.985 ns (2.6 ps) |
+| ff 1.32 V 85 C | 1.910 ns (4.3 ps) | 0.262 ns (3.9 ps) |
+| sf 0.9 V -40 C | 1.293 ns (4.8 ps) | 0.805 ns (1.4 ps) |
+| fs 0.9 V 85 C | 1.196 ns (2.9 ps) | 0.745 ns (4.5 ps) |
+
+The hold slack at ff 1.32 V is 12 ps above the 0.25 ns row. The clock-to-pin and PCH_N-to-WL figures
+above are the same in this run.
 
 The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow in a 140
 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the kit's
