@@ -131,8 +131,16 @@ module revtencell_model #(
   always @(posedge AE) ae_rise = $realtime;
   always @(posedge CSLE) csle_rise = $realtime;
 
-  // One block for both pins, so that RET and PCH_N rising in the same step (entering idle) leave the
-  // lines floating whichever event comes first.
+  // The lines float in retention only if RET and PCH_N are both still high 1 ps after either moved,
+  // so that pins changing in one step (RET and PCH_N rising into idle, or PCH_N rising as RET falls)
+  // give the same result in whichever order the simulator takes them.
+  localparam real SETTLE = 0.001;  // ns
+
+  task automatic float_check();
+    #(SETTLE);
+    if (RET !== 1'b0 && PCH_N !== 1'b0) precharged = 1'b0;
+  endtask
+
   always @(RET or PCH_N) begin
     if (PCH_N === 1'b0) begin
       if (!pch_low) begin
@@ -144,7 +152,7 @@ module revtencell_model #(
         pch_low = 1'b0;
         if ($realtime - pch_fall >= T_WAKE) precharged = 1'b1;
       end
-      if (RET !== 1'b0) precharged = 1'b0;
+      if (RET !== 1'b0) fork float_check(); join_none
     end
   end
 

@@ -323,3 +323,12 @@ def test_sequencer_slots_leave_room_for_the_wake(tmp_path):
     # the march through the sequencer returns every word with the wake time of the datasheet
     figures = model.printed(run_model(tmp_path, "march_tb.sv", T_WAKE=3.53), ["march_errors", "march_reads"])
     assert figures == {"march_errors": 0, "march_reads": 448}
+
+
+def test_enable_a_slot_early_through_the_sequencer(tmp_path):
+    # RET falls with WLE or AE (tests/cases/seq/ret_late_a_slot.patch): every read bit is X, and so
+    # is Q in the 80 retention checks; 7 more, as the checkerboard march's retention check starts in
+    # the slot 0 of its last write, which the patch leaves at RET = 1, and counts slots 1-7 at RET = 0
+    figures = patched_march(tmp_path, "ret_late_a_slot.patch")
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS + 7
+
