@@ -14,8 +14,8 @@ C {iopin.sym} -400 -380 0 0 {name=p4 lab=VDD}
 T {MP1: BL pull-up. 0.3 um, set by the wake row (blk_colpre_wake): after retention both bitlines and, behind
 a selected colmux gate, DL/DLB come from 0 V to VDD - 10 mV within slot 0, 3.53 of 5 ns at ss 0.9 V -40 C
 with the drawn array's 14 fF of wire. The recovery after a full-swing write (blk_colpre_t_pre, 1.33 of
-15 ns at ss) no longer binds. Wider would buy wake margin but adds PCH_N load (16 columns x 3 gates
-a slice), which slows PCH_N's rise ahead of WL (seq_gates_pch_wl, 0.111 ns at ff 1.32 V)} 60 -470 0 0 0.2 0.2 {}
+15 ns at ss) no longer binds. Wider would buy wake margin but adds PCH_N load (16 columns x 3 gates),
+which slows PCH_N's rise ahead of WL (seq_gates_pch_wl, 0.111 ns at ff 1.32 V)} 60 -470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=PCH_N}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}

@@ -48,8 +48,9 @@ Wake time: after retention, RET and PCH_N must both have fallen (50%) at least 3
 first WLE, AE or CSLE rise (50%). It is the longest of three block figures at their worst corner, ss
 0.9 V -40 C: both bitlines of a column precharged from 0 V to VDD - 10 mV (blk_colpre t_wake_ns, 3.53
 ns), every gated rail back at VDD - 10 mV (blk_ret t_rail_ns, 2.77 ns) and the selected predecoder
-output at 90% (blk_ret t_select_ns, 2.24 ns), all on the schematic leaves (run of 2026-12-26 on
-commit db3f878, `signoff sim signoff/revtencell.toml blk_colpre blk_ret` at tt, ss, ff, sf and fs).
+output at 90% (blk_ret t_select_ns, 2.24 ns), all on the schematic leaves (runs of 2026-12-26,
+blk_ret on commit 3a986cc and blk_colpre unchanged since 5975ffa, `signoff sim
+signoff/revtencell.toml blk_colpre blk_ret` at tt, ss, ff, sf and fs).
 
 | corner | bitlines from 0 V (blk_colpre) | gated rails (blk_ret) | selected S (blk_ret) |
 |---|---|---|---|
