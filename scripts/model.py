@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -10,36 +9,20 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import gen_benches as macro  # noqa: E402
 from revmeas import model as meas  # noqa: E402
+from revmeas.runfolder import RunFolder  # noqa: E402
 
 SPICE_MINUTES = 20
 RTL = [ROOT / "model" / "revtencell_model.sv", ROOT / "rtl" / "revtencell_seq.sv"]
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
-class Run:
+class Run(RunFolder):
     def __init__(self):
-        try:
-            self.dir = Path(os.environ["SIGNOFF_DIR"])
-            self.header = os.environ["SIGNOFF_HEADER"]
-            self.netlist = os.environ["SIGNOFF_NETLIST"]
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError) as err:
-            raise meas.ModelBenchError(f"not run by signoff: {err}") from None
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-        init = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {pdk / name}" for name in OSDI)]
-        (self.dir / ".spiceinit").write_text("\n".join(init) + "\n")
+        super().__init__(meas.ModelBenchError)
 
     def spice(self, name, title, body, names):
         """Write NAME.sp, run it on one thread, return its printed measures."""
         deck = [f"* {title}", f".include {self.header}", f".include {self.netlist}", *body]
-        (self.dir / f"{name}.sp").write_text("\n".join(deck) + "\n")
-        log = self.dir / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.dir, stdout=out,
-                                  stderr=subprocess.STDOUT, timeout=60 * SPICE_MINUTES)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise meas.ModelBenchError(f"{name}: ngspice exit {done.returncode} (see {log})")
+        log, text = self.ngspice(name, deck, SPICE_MINUTES)
         try:
             meas.check_log(text)
             return meas.printed(text, names)
@@ -276,7 +259,9 @@ def main():
     # blocks
     row = run.spice("column", "RevTenCell model block: row driver and one extracted column's read",
                     column_body(), ["t_wl_ns", "t_wl_edge_ns"])
-    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"), run.vdd)
+    # the model's SAE rises a slot after WLE, so SLOT - T_WL after WL 50%
+    column = meas.column_figures(meas.read_columns(run.dir / "column.dat"), run.vdd,
+                                 macro.SLOT * 1e9 - row["t_wl_ns"])
     write = run.spice("write", "RevTenCell model block: one cell's write", write_body(),
                       ["t_write_ns", "t_csl_ns"])
     params = {"VDD": run.vdd, "T_WL": row["t_wl_ns"], "T_ON": column["t_on_ns"],
@@ -300,6 +285,9 @@ def main():
 
     figures["access_error_pct"] = meas.error_pct(model["model_access_ns"], extracted["macro_access_ns"])
     figures["split_error_pct"] = meas.error_pct(model["model_split_mv"], extracted["macro_split_mv"])
+    # the column run's own split at the model's sense instant against the macro's: the part of the split
+    # error that the column run, not the model's equation, carries
+    figures["column_split_error_pct"] = meas.error_pct(column["column_split_mv"], extracted["macro_split_mv"])
     figures["t50_error_pct"] = meas.error_pct(model["model_t50_ns"], extracted["macro_t50_ns"])
     figures["beyond_slot_error_pct"] = meas.beyond_slot_error_pct(model["model_access_ns"], extracted["macro_access_ns"],
                                                                   macro.SLOT * 1e9)
@@ -309,6 +297,8 @@ def main():
     figures.update(extracted)
     figures.update({"t_wl_ns": params["T_WL"], "t_wl_edge_ns": row["t_wl_edge_ns"], "t_on_ns": params["T_ON"],
                     "i_read_ua": params["I_READ"], "c_bl_ff": params["C_BL"],
+                    "i_early_ua": column["i_early_ua"], "c_early_ff": column["c_early_ff"],
+                    "column_split_mv": column["column_split_mv"],
                     "v_knee_mv": 1e3 * params["V_KNEE"], "t_sa_ns": params["T_SA"],
                     "t_csl_ns": params["T_CSL"], "t_write_ns": params["T_WRITE"]})
     for name, value in figures.items():

@@ -11,8 +11,10 @@ CASES = os.path.join(ROOT, "tests", "cases")
 RTL = [os.path.join(ROOT, "model", "revtencell_model.sv"), os.path.join(ROOT, "rtl", "revtencell_seq.sv")]
 
 
-def column(name):
-    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")), 0.9)
+def column(name, sense=4.59):
+    """Figures of a synthetic column run, with the model's sense instant `sense` ns after WL 50% (the
+    slot less a T_WL of 0.41 ns)."""
+    return model.column_figures(model.read_columns(os.path.join(CASES, f"model_column_{name}.dat")), 0.9, sense)
 
 
 # ---- PRINTED FIGURES ----
@@ -77,6 +79,36 @@ def test_column_known_answer():
     assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
     assert figures["t_on_ns"] == pytest.approx(0.1, abs=0.005)
     assert figures["v_knee_v"] == pytest.approx(0.25, rel=0.02)
+
+
+def test_column_window_ends_at_the_knee_or_the_sense_instant():
+    # constant 6 uA into 30 fF: the read's window gives the early window's figures, whether it ends at
+    # the knee (0.25 V, about 4.3 ns after WL) or at an earlier sense instant; the column's own split at
+    # the sense instant is 0.2 V/ns from the onset
+    for sense in (4.59, 3.0):
+        figures = column("known", sense)
+        assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+        assert figures["c_bl_ff"] == pytest.approx(30.0, rel=0.01)
+    assert column("known", 3.0)["column_split_mv"] == pytest.approx(200 * (3.0 - 0.1), rel=0.01)
+
+
+def test_column_lagging_line_known_answer():
+    # 30 fF to a 150 mV split, 60 fF to 350 mV, 20 fF above (tests/cases/model_make_cases.py): 6 uA
+    # reaches 50 mV 0.35 ns after WL 50%, 150 mV at 0.85, 350 mV at 2.85 and 545 mV at the sense
+    # instant 3.5 ns after WL; 18.9 fC over 495 mV is 38.2 fF, where the early window gives 30 fF
+    figures = column("lagging", 3.5)
+    assert figures["c_early_ff"] == pytest.approx(30.0, rel=0.01)
+    assert figures["i_early_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["c_bl_ff"] == pytest.approx(18.9e-15 / 0.495 * 1e15, rel=0.01)
+    assert figures["i_read_ua"] == pytest.approx(6.0, rel=0.01)
+    assert figures["column_split_mv"] == pytest.approx(545, rel=0.01)
+
+
+@pytest.mark.parametrize("sense", [0.5, float("nan"), -1.0, 20.0])
+def test_column_fails_without_a_sense_window(sense):
+    # a sense instant before a 150 mV split, not a time, or past the run's end
+    with pytest.raises(model.ModelBenchError):
+        column("known", sense)
 
 
 def test_column_twice_the_capacitance():
@@ -232,3 +264,71 @@ def test_access_in_retention_reads_unknown(tmp_path):
     # every read bit, plus the 80 retention checks, which still see RET = 1
     figures = patched_march(tmp_path, "ret_high_always.patch")
     assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS
+
+
+# ---- WAKE (D40) ----
+
+WAKE_CASES = ["wake_slot_read", "wake_wle_early_read", "wake_after_t_wake_read", "wake_before_t_wake_read",
+              "wake_short_precharge_read", "wake_t_wake_precharge_read", "wake_ae_early_write",
+              "wake_rewrite_read"]
+
+
+def wake(tmp_path, **params):
+    """{case: Q as printed (4 characters of 0, 1 or x)} of model/wake_tb.sv."""
+    text = run_model(tmp_path, "wake_tb.sv", **params)
+    found = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name in WAKE_CASES:
+            assert name not in found, f"{name} printed twice"
+            found[name] = value.strip()
+    assert model.printed(text, ["wake_cases"])["wake_cases"] == len(WAKE_CASES)
+    assert sorted(found) == sorted(WAKE_CASES), "the wake bench stopped early"
+    assert all(len(q) == 4 and set(q) <= set("01x") for q in found.values()), found
+    return found
+
+
+def test_enable_a_slot_early_after_retention_gives_x(tmp_path):
+    q = wake(tmp_path)
+    # the sequencer's slots (RET and PCH_N fall a slot before WLE or AE) give the data
+    assert q["wake_slot_read"] == "1010"
+    # WLE rising with RET, after a full slot of precharge: X
+    assert q["wake_wle_early_read"] == "xxxx"
+    # AE rising with RET in a write: the word is unknown, and a write in the slots restores it
+    assert q["wake_ae_early_write"] == "xxxx"
+    assert q["wake_rewrite_read"] == "0110"
+
+
+def test_wake_time_known_answer(tmp_path):
+    # T_WAKE = 3.53 ns: WLE 50 ps after it reads, 50 ps before it gives X, and so does a precharge
+    # after retention 50 ps too short; half or twice the parameter would move both edges
+    q = wake(tmp_path)
+    assert q["wake_after_t_wake_read"] == "1010"
+    assert q["wake_before_t_wake_read"] == "xxxx"
+    assert q["wake_t_wake_precharge_read"] == "1010"
+    assert q["wake_short_precharge_read"] == "xxxx"
+
+
+def test_wake_time_is_the_parameter(tmp_path):
+    # the datasheet's 3.53 ns (blk_colpre_wake at ss) is the default
+    text = run_model(tmp_path, "wake_tb.sv")
+    assert model.printed(text, ["wake_t_wake_ns"])["wake_t_wake_ns"] == pytest.approx(3.53, abs=1e-6)
+    # a 2 ns precharge after retention reads with T_WAKE = 1.5 ns; T_WAKE = 5.1 ns, beyond the slot,
+    # makes even the sequencer's read X
+    assert wake(tmp_path, T_WAKE=1.5)["wake_short_precharge_read"] == "1010"
+    assert wake(tmp_path, T_WAKE=5.1)["wake_slot_read"] == "xxxx"
+
+
+def test_sequencer_slots_leave_room_for_the_wake(tmp_path):
+    # the march through the sequencer returns every word with the wake time of the datasheet
+    figures = model.printed(run_model(tmp_path, "march_tb.sv", T_WAKE=3.53), ["march_errors", "march_reads"])
+    assert figures == {"march_errors": 0, "march_reads": 448}
+
+
+def test_enable_a_slot_early_through_the_sequencer(tmp_path):
+    # RET falls with WLE or AE (tests/cases/seq/ret_late_a_slot.patch): every read bit is X, and so
+    # is Q in the 80 retention checks; 7 more, as the checkerboard march's retention check starts in
+    # the slot 0 of its last write, which the patch leaves at RET = 1, and counts slots 1-7 at RET = 0
+    figures = patched_march(tmp_path, "ret_late_a_slot.patch")
+    assert figures["march_errors"] == 4 * figures["march_reads"] + RETENTION_BITS + 7
+

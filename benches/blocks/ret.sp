@@ -54,6 +54,14 @@ cvru vssru 0 21f
 * the selected S must be up within the slot as well
 .meas tran ty0 when v(y0)='0.9*vdd' rise=1
 .meas tran t_select_ns param='(ty0-tret)*1e9'
+* RET 50% fall to the last gated rail back at VDD - 10 mV (the wake time at the pins, with t_select_ns
+* and blk_colpre's t_wake_ns). The lowest rail is forced to VDD at 11 ns, before RET rises again, so
+* that a rail that never returns gives a late time (about 8.7 ns) rather than no measure, which would
+* leave the other figures of this bench unmeasured.
+Brails rails 0 V=min(min(min(v(xpd.vddv),v(xcs.vddv)),v(xcu.vddv)),min(v(xsa.vddv),v(xwd.vddv)))
+Bup railup 0 V=time > 11e-9 ? {vdd} : v(rails)
+.meas tran tup when v(railup)='vdd-0.01' rise=last
+.meas tran t_rail_ns param='(tup-tret)*1e9'
 * CSL and the lines through entry and exit (mV above ground, worst)
 .meas tran csl_s max v(csls) from=0 to=20n
 .meas tran csl_u max v(cslu) from=0 to=20n
