@@ -206,3 +206,87 @@ proc finish {name} {
     set bb [box values]
     puts [format "%s drawn" $name]
 }
+
+# MORE DEVICES AND VIAS
+# mosx: as mos, but the source/drain columns listed in OPEN get no contact (the inner nodes of a
+# series stack), and PITCH, when given, spaces the gates wider than the contacts need, so that a
+# stack lines up with a parallel device of another width.
+proc mosx {type x y w l ng open {pitch 0}} {
+    global cut enc cpo cap
+    set wf [expr {double($w) / $ng}]
+    set y1 [expr {$y + $wf}]
+    set narrow [expr {$wf < $cut + 2 * $enc - 1e-6}]
+    set c2g [expr {$narrow ? $enc + $enc : $cpo}]
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set step [expr {max($pitch, $cut + 2 * $c2g + $l)}]
+    set sd {}
+    set gates {}
+    set xc [expr {$x + $enc + $cut / 2}]
+    for {set k 0} {$k <= $ng} {incr k} {
+        lappend sd $xc
+        if {$k < $ng} { lappend gates [expr {$xc + $step / 2}] }
+        set xc [expr {$xc + $step}]
+    }
+    set x1 [expr {[lindex $sd end] + $cut / 2 + $enc}]
+    rect $diff $x $y $x1 $y1
+    set ymid [expr {($y + $y1) / 2}]
+    set k 0
+    foreach xc $sd {
+        if {[lsearch -exact $open $k] >= 0} { incr k ; continue }
+        incr k
+        if {$narrow} {
+            rect $diff [expr {$xc - $cut / 2 - $enc}] [expr {$ymid - $cut / 2 - $enc}] [expr {$xc + $cut / 2 + $enc}] [expr {$ymid + $cut / 2 + $enc}]
+            set cuts [list $ymid]
+        } else {
+            set n [expr {max(1, int(floor(($wf - 2 * $enc + 0.18) / ($cut + 0.18) + 1e-6)))}]
+            set span [expr {$n * $cut + ($n - 1) * 0.18}]
+            set c0 [expr {$ymid - $span / 2 + $cut / 2}]
+            set cuts {}
+            for {set i 0} {$i < $n} {incr i} { lappend cuts [expr {$c0 + $i * ($cut + 0.18)}] }
+        }
+        foreach yc $cuts { square $cont $xc $yc $cut }
+        set yb [expr {[lindex $cuts 0] - $cut / 2 - 0.05}]
+        set yt [expr {[lindex $cuts end] + $cut / 2 + 0.05}]
+        rect m1 [expr {$xc - 0.08}] $yb [expr {$xc + 0.08}] $yt
+    }
+    set ydiff0 [expr {$narrow ? min($y, $ymid - $cut / 2 - $enc) : $y}]
+    set ydiff1 [expr {$narrow ? max($y1, $ymid + $cut / 2 + $enc) : $y1}]
+    set bot [expr {$y - $cap}]
+    set top [expr {$y1 + $cap}]
+    foreach g $gates {
+        rect poly [expr {$g - $l / 2}] $bot [expr {$g + $l / 2}] $top
+    }
+    return [dict create sd $sd gate $gates y0 $y y1 $y1 top $top bot $bot x0 $x x1 $x1 l $l \
+                yd0 $ydiff0 yd1 $ydiff1 ym $ymid]
+}
+
+# Via stack from Metal1 up to Metal2, 3, 4 or 5 at one point, 0.38 um pads on every layer between.
+proc stack {xc yc top} {
+    via1 $xc $yc
+    if {$top >= 3} { via2 $xc $yc }
+    if {$top >= 4} { square via3 $xc $yc 0.20 ; square m4 $xc $yc 0.38 }
+    if {$top >= 5} { square via4 $xc $yc 0.20 ; square m5 $xc $yc 0.38 }
+}
+
+# Vertical poly of length L from y1 to y2 at x (a gate carried past its device to a contact).
+proc vpoly {x y1 y2 {l 0.13}} {
+    rect poly [expr {$x - $l / 2}] [expr {min($y1, $y2)}] [expr {$x + $l / 2}] [expr {max($y1, $y2)}]
+}
+
+# Via stack from Metal1 to Metal3 with narrow pads (0.22 um wide, 0.70 um tall in Metal2 and
+# Metal3), for a lane squeezed between two wires.
+proc nstack {xc yc} {
+    square via1 $xc $yc 0.20
+    rect m1 [expr {$xc - 0.11}] [expr {$yc - 0.15}] [expr {$xc + 0.11}] [expr {$yc + 0.15}]
+    rect m2 [expr {$xc - 0.11}] [expr {$yc - 0.35}] [expr {$xc + 0.11}] [expr {$yc + 0.35}]
+    square via2 $xc $yc 0.20
+    rect m3 [expr {$xc - 0.11}] [expr {$yc - 0.35}] [expr {$xc + 0.11}] [expr {$yc + 0.35}]
+}
+
+# Substrate tie stretched along a rail, 0.90 x 0.30 um (pSD area), where poly ends crowd a square one.
+proc ptaph {xc yc} {
+    rect psd [expr {$xc - 0.45}] [expr {$yc - 0.15}] [expr {$xc + 0.45}] [expr {$yc + 0.15}]
+    square psc $xc $yc 0.16
+    rect m1 [expr {$xc - 0.15}] [expr {$yc - 0.13}] [expr {$xc + 0.15}] [expr {$yc + 0.13}]
+}
