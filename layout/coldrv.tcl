@@ -34,15 +34,15 @@ set y_vss1 12.92
 set y_nd   13.40 ;# keeper NMOS
 set y_rnd  15.95 ;# RN and LN, pull-up gates
 set y_ret  16.45
-set y_pd   16.80 ;# pull-up PMOS and header
-set y_vv2  19.15
-set y_vdd2 19.63
-set y_vss2 20.68 ;# pull-down VSS rail, 0.6 um
-set y_bar  21.35 ;# pull-down gate bars
-set y_p0   21.67 ;# first pull-down strip
+set y_pd   17.20 ;# pull-up PMOS and header
+set y_vv2  19.55
+set y_vdd2 20.03
+set y_vss2 21.08 ;# pull-down VSS rail, 0.6 um
+set y_bar  21.75 ;# pull-down gate bars
+set y_p0   22.07 ;# first pull-down strip
 set strip_step 1.30
-set y_top_bar 26.95
-set height 27.50
+set y_top_bar 27.35
+set height 27.90
 
 proc hrail {y {x1 0} {x2 4.40} {w 0.30}} {
     rect m1 $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]
@@ -246,8 +246,8 @@ hline $y_ae
 set mnd [mos n 1.795 [expr {$y_nd + 1.7}] 0.3 0.13 1]
 set mph [mos p 1.735 $y_pd 2.0 0.25 1]
 vpoly 2.20 [dict get $mnd top] $y_ret 0.13
-vpoly 2.20 $y_ret [dict get $mph bot] 0.25
 polycon 2.20 $y_ret
+vpoly 2.20 $y_ret [dict get $mph bot] 0.25
 hline $y_ret
 vwire m1 1.945 [expr {$y_nd + 1.85}] $y_vss1
 via1 2.455 [expr {$y_nd + 1.85}] 0.30
