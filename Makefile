@@ -35,7 +35,7 @@ build/array.spice: scripts/gen_array.py | build/xschem
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 # Periphery leaves drawn so far, one script each (layout/LEAF.tcl, sourcing layout/devices.tcl)
-DRAWN   := colpre coldrv wrdrv
+DRAWN   := colpre coldrv wrdrv colmux
 WELL_ONLY := colpre   # leaves with no N+ outside an n-well, where LU.b has nothing to judge
 layout: build/layout/rules.txt $(patsubst %,build/layout/%.rules.txt,$(DRAWN))
 
