@@ -1,9 +1,7 @@
 source [file join [file dirname [info script]] devices.tcl]
 
-# One column, 4.40 um. The left half drives VSSR and the right half, its mirror image, VSSL; the
-# CSL path, the data inverter and the retention header sit between them. Rows from the bottom:
-# CSL NAND and inverter with the data inverter, the line NAND3s, the keeper NORs, keepers and line
-# pull-ups with the header, then the two 16-finger pull-downs next to the array.
+# One column, 4.40 um: the VSSR half on the left, the VSSL half its mirror image, the pull-downs
+# on top next to the array.
 set pitch 4.40
 set x_vssr 0.41
 set x_csl  2.20
@@ -120,7 +118,7 @@ proc side {mirror} {
     vpoly $xg_keep $y_kc [dict get $keep bot]
     vwire m1 $q0 [expr {$y_nd + 1.0}] $y_vss1
     set pull [mos p [expr {$q1 - 0.63 - 0.15}] $y_pd 1.0 0.25 1]
-    lassign [dict get $pull sd] u0 u1
+    lassign [dict get $pull sd] u0
     set xg_pull [lindex [dict get $pull gate] 0]
     vwire m1 $u0 [expr {$y_pd + 0.5}] $y_vv2
     vpoly $xg_pull $y_rnd [dict get $pull bot] 0.25

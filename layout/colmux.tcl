@@ -1,10 +1,7 @@
 source [file join [file dirname [info script]] devices.tcl]
 
-# One bitslice of four columns, 17.6 um. Each column's BL and BLB come down on the array's Metal2
-# tracks (odd columns mirrored in x). Every branch is one drawing, NMOS DL | BL | DL in two fingers
-# under a PMOS DL | BL, so BL and BLB branches of a column are mirror images about its centre. DL and
-# DLB are gathered on two buses of equal length and leave downwards, 0.51 um either side of the
-# bitslice centre, where the write driver takes them.
+# One bitslice of four columns, 17.6 um, BL and BLB on the array's Metal2 tracks.
+# DL and DLB leave downwards 0.51 um either side of the centre, where the write driver takes them.
 set pitch 4.40
 set width [expr {4 * $pitch}]
 set x_dl  8.29

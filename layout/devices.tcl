@@ -283,10 +283,3 @@ proc nstack {xc yc} {
     square via2 $xc $yc 0.20
     rect m3 [expr {$xc - 0.11}] [expr {$yc - 0.35}] [expr {$xc + 0.11}] [expr {$yc + 0.35}]
 }
-
-# Substrate tie stretched along a rail, 0.90 x 0.30 um (pSD area), where poly ends crowd a square one.
-proc ptaph {xc yc} {
-    rect psd [expr {$xc - 0.45}] [expr {$yc - 0.15}] [expr {$xc + 0.45}] [expr {$yc + 0.15}]
-    square psc $xc $yc 0.16
-    rect m1 [expr {$xc - 0.15}] [expr {$yc - 0.13}] [expr {$xc + 0.15}] [expr {$yc + 0.13}]
-}

@@ -1,10 +1,8 @@
 source [file join [file dirname [info script]] devices.tcl]
 
-# One bitslice, 17.6 um. DL and DLB run through the cell in Metal2, 0.51 um either side of the
-# centre, so the colmux and sense amplifier above and below meet them. The DL half (left) and the
-# DLB half (right) are mirror images: pull-downs MN7/MN8 in one strip, precharge and equalize in
-# one strip, the cross-coupled pair in one strip, and the GA and GB NORs. The AE and D inverters sit
-# at the left end, the retention header at the right of the cross-coupled pair.
+# One bitslice, 17.6 um: the DL half on the left, the DLB half its mirror image.
+# DL and DLB run through the cell in Metal2, 0.51 um either side of the centre, where the colmux
+# above and the sense amplifier meet them.
 set width 17.6
 set x_dl  8.29
 set x_dlb [expr {$width - $x_dl}]
