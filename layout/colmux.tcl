@@ -8,8 +8,8 @@ set x_dl  8.29
 set x_dlb [expr {$width - $x_dl}]
 
 # ROWS (y, um)
-set y_vss  0.30
-set y_busb 0.90 ;# DLB bus
+set y_busb 0.40 ;# DLB bus
+set y_vss  0.95 ;# between the buses, so that each has ground on one side
 set y_bus  1.50 ;# DL bus
 set y_n    1.75 ;# NMOS
 set y_bar  2.80 ;# NMOS gate bars
@@ -81,9 +81,9 @@ place 0 0 0
 
 # DL and DLB out of the bottom edge
 vwire m2 $x_dl 0.10 $y_bus
-via1 $x_dl $y_bus 0.30
+via1 $x_dl $y_bus
 vwire m2 $x_dlb 0.10 $y_busb
-via1 $x_dlb $y_busb 0.30
+via1 $x_dlb $y_busb
 
 # TAPS AND WELL
 foreach x {2.20 6.60 11.00 15.40} { ptap $x $y_vss }
