@@ -46,20 +46,21 @@ proc riser {x ndev pdev} {
 set x 0.50
 taps $x
 
-# HEADER MPH: VDDV | RET | VDD | RET | VDDV; the two VDDV columns meet below the fingers
+# HEADER MPH: VDDV | RET | VDD | RET | VDDV | RET | VDD | RET | VDDV; the VDDV columns meet below
+# the fingers
 set x [expr {$x + 1.00}]
-set mph [mos p $x [expr {$y_p - 1.0}] 2.0 0.20 2]
-lassign [dict get $mph sd] h0 h1 h2
+set mph [mos p $x [expr {$y_p - 1.0}] 4.0 0.20 4]
+lassign [dict get $mph sd] h0 h1 h2 h3 h4
 set x_ret [expr {$h0 - 0.45}]
 joingates $mph bot $x_ret
 via1 $x_ret $y_v1 0.30
 vwire m1 $x_ret $y_v1 $y_bar 0.26
 land $x_ret $y_v1 RET
-foreach xs [list $h0 $h2] { vwire m1 $xs $y_bar [expr {$y_p - 0.5}] }
-hwire m1 $h0 $h2 $y_bar
-vwire m1 $h1 [expr {$y_p - 0.5}] $height
-vwire m1 $h2 [expr {$y_p - 0.5}] $y_vddv
-set x_bus [expr {$h2 - 0.15}]
+foreach xs [list $h0 $h2 $h4] { vwire m1 $xs $y_bar [expr {$y_p - 0.5}] }
+hwire m1 $h0 $h4 $y_bar
+foreach xs [list $h1 $h3] { vwire m1 $xs [expr {$y_p - 0.5}] $height }
+vwire m1 $h4 [expr {$y_p - 0.5}] $y_vddv
+set x_bus [expr {$h4 - 0.15}]
 set vddv_columns {}
 
 # INPUT INVERTERS A1 -> A1N, A0 -> A0N
@@ -111,18 +112,18 @@ for {set k 0} {$k < 4} {incr k} {
     hwire m1 $s3 $x_yn [expr {$y_n + 0.225}]
     vwire m1 $x_yn [expr {$y_n + 0.225}] $y_nbar
 
-    # output inverter, MNY under MPY's gate
+    # output inverter: MPY in two fingers (VDDV | Yk | VDDV), MNY in one under MPY's first gate
     set p_x [expr {$s3 + 0.60}]
-    set mpy [mos p $p_x [expr {$y_p - 1.0}] 1.0 0.13 1]
-    lassign [dict get $mpy sd] p0 p1
+    set mpy [mos p $p_x [expr {$y_p - 1.0}] 2.0 0.13 2]
+    lassign [dict get $mpy sd] p0 p1 p2
     joingates $mpy bot $p0
     hwire m1 $x_yn $p0 $y_bar
-    set mny [mos n $p_x $y_n 0.5 0.13 1]
+    set mny [mos n $p_x $y_n 1.0 0.13 1]
     lassign [dict get $mny sd] q0 q1
     set g [lindex [dict get $mny gate] 0]
     rect poly [expr {$g - 0.065}] [dict get $mny top] [expr {$g + 0.065}] $y_bar
     vwire m1 $q0 [expr {$y_n + 0.25}] 0
-    lappend vddv_columns $p0
+    lappend vddv_columns $p0 $p2
 
     # Yk: drain strap, Via1 and the Metal2 output up through the top edge
     vwire m1 $p1 [expr {$y_n + 0.25}] [expr {$y_p - 0.5}] 0.30

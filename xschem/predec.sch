@@ -7,7 +7,7 @@ E {}
 T {2-to-4 predecoder with enable: Yk = EN and (A1A0 == k), static CMOS: input inverters, NAND3 + inverter per output.
 Three copies: row high and row low (each Yk drives 4 rowdrv NAND3 inputs, ~1 fF each, and the wire down 16 rows)
 and column (each Yk drives the selects of 4 bit slices: 2 colmux NMOS gates, the S_N inverter and 3 coldrv gates,
-about 8 fF a slice, plus wire): sized for ~50 fF. The address is held from slot 0, so delay is not critical.} 0 -860 0 0 0.3 0.3 {}
+about 8 fF a slice, plus wire). The address is held from slot 0, and the decode must settle within the slot.} 0 -860 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -700 0 0 {name=p1 lab=A1}
 C {iopin.sym} -400 -680 0 0 {name=p2 lab=A0}
 C {iopin.sym} -400 -660 0 0 {name=p3 lab=EN}
@@ -20,11 +20,13 @@ C {iopin.sym} -400 -540 0 0 {name=p9 lab=VSS}
 C {iopin.sym} -400 -520 0 0 {name=p10 lab=RET}
 T {Input inverters A1 -> A1N, A0 -> A0N: PMOS 0.4 um, NMOS 0.3 um; each drives two NAND3 inputs} 0 -470 0 0 0.2 0.2 {}
 T {NAND3(EN, A1 term, A0 term) -> YkN: PMOS 0.3 um, NMOS 0.45 um in series; each drives only its output inverter} 0 -170 0 0 0.2 0.2 {}
-T {Output inverters Yk: PMOS 1 um, NMOS 0.5 um: ~50 fF in about 0.5 ns at ss 0.9 V -40 C, a tenth of the slot} 1500 -170 0 0 0.2 0.2 {}
+T {Output inverters Yk: PMOS 2 um in two fingers, NMOS 1 um. The column copy's Yk carries the drawn selects of four
+slices (colmux, coldrv and the S_N inverter with their wire): with 1/0.5 um the extracted decode took 2.4 ns to 50%
+at ss 0.9 V -40 C and missed the bench's 3.5 ns sample, with 2/1 um it takes 1.65 ns} 1500 -170 0 0 0.2 0.2 {}
 T {Retention (RET high): MPH cuts VDDV off and MC0-MC3 hold every Yk low, so no row driver or column is selected.
-MPH 2/0.2 um: it feeds one NAND3 and one output inverter at a time (MP Y 1/0.13 um, 59 uA at ss 0.9 V -40 C)
-with 86 uA, and 0.2 um leaks a quarter of 0.13 um. Clamps 0.3 um: they only hold Y, and are off before slot 1} 1500 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MPH l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+MPH 4/0.2 um in four fingers: it feeds one NAND3 and one output inverter at a time (MPY 2/0.13 um), so it doubled
+with MPY, and 0.2 um leaks a quarter of 0.13 um. Clamps 0.3 um: they only hold Y, and are off before slot 1} 1500 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=MPH l=0.2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -400 0 0 {name=l1 lab=RET}
 C {lab_pin.sym} 1520 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 1520 -400 0 1 {name=l3 lab=VDD}
@@ -79,12 +81,12 @@ C {lab_pin.sym} -20 320 0 0 {name=l41 lab=A0N}
 C {lab_pin.sym} 20 290 0 1 {name=l42 lab=N02}
 C {lab_pin.sym} 20 320 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP0Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP0Y l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l45 lab=Y0N}
 C {lab_pin.sym} 1520 -30 0 1 {name=l46 lab=VDDV}
 C {lab_pin.sym} 1520 0 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 1520 30 0 1 {name=l48 lab=Y0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MN0Y l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MN0Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 120 0 0 {name=l49 lab=Y0N}
 C {lab_pin.sym} 1520 90 0 1 {name=l50 lab=Y0}
 C {lab_pin.sym} 1520 120 0 1 {name=l51 lab=VSS}
@@ -124,12 +126,12 @@ C {lab_pin.sym} -20 820 0 0 {name=l77 lab=A0}
 C {lab_pin.sym} 20 790 0 1 {name=l78 lab=N12}
 C {lab_pin.sym} 20 820 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 20 850 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MP1Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MP1Y l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 500 0 0 {name=l81 lab=Y1N}
 C {lab_pin.sym} 1520 470 0 1 {name=l82 lab=VDDV}
 C {lab_pin.sym} 1520 500 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1520 530 0 1 {name=l84 lab=Y1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MN1Y l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 620 0 0 {name=MN1Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 620 0 0 {name=l85 lab=Y1N}
 C {lab_pin.sym} 1520 590 0 1 {name=l86 lab=Y1}
 C {lab_pin.sym} 1520 620 0 1 {name=l87 lab=VSS}
@@ -169,12 +171,12 @@ C {lab_pin.sym} -20 1320 0 0 {name=l113 lab=A0N}
 C {lab_pin.sym} 20 1290 0 1 {name=l114 lab=N22}
 C {lab_pin.sym} 20 1320 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 20 1350 0 1 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MP2Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1000 0 0 {name=MP2Y l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1000 0 0 {name=l117 lab=Y2N}
 C {lab_pin.sym} 1520 970 0 1 {name=l118 lab=VDDV}
 C {lab_pin.sym} 1520 1000 0 1 {name=l119 lab=VDD}
 C {lab_pin.sym} 1520 1030 0 1 {name=l120 lab=Y2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1120 0 0 {name=MN2Y l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1120 0 0 {name=MN2Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1120 0 0 {name=l121 lab=Y2N}
 C {lab_pin.sym} 1520 1090 0 1 {name=l122 lab=Y2}
 C {lab_pin.sym} 1520 1120 0 1 {name=l123 lab=VSS}
@@ -214,12 +216,12 @@ C {lab_pin.sym} -20 1820 0 0 {name=l149 lab=A0}
 C {lab_pin.sym} 20 1790 0 1 {name=l150 lab=N32}
 C {lab_pin.sym} 20 1820 0 1 {name=l151 lab=VSS}
 C {lab_pin.sym} 20 1850 0 1 {name=l152 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MP3Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1500 0 0 {name=MP3Y l=0.13u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1500 0 0 {name=l153 lab=Y3N}
 C {lab_pin.sym} 1520 1470 0 1 {name=l154 lab=VDDV}
 C {lab_pin.sym} 1520 1500 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1520 1530 0 1 {name=l156 lab=Y3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1620 0 0 {name=MN3Y l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1620 0 0 {name=MN3Y l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1620 0 0 {name=l157 lab=Y3N}
 C {lab_pin.sym} 1520 1590 0 1 {name=l158 lab=Y3}
 C {lab_pin.sym} 1520 1620 0 1 {name=l159 lab=VSS}
