@@ -9,7 +9,7 @@ set height 2.30
 start colpre
 
 # MP1, MP3, MP2 in one strip: VDD | BL | BLB | VDD
-set w 0.3 ; set l 0.13
+set w 0.4 ; set l 0.13
 set half 0.915
 place [expr {$pitch / 2 - $half}] 0.70
 set strip [mos p 0 0 [expr {3 * $w}] $l 3]
