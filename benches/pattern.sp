@@ -25,8 +25,12 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 * This deck alone loosens the sign-off's step control: Newton's reltol 3e-4 (1e-4 elsewhere) and
 * trtol 14 (7), with nearly half the time points. Its hold margin on the raw time points moves by
 * under 2 mV against trtol 7 at fs 0.9 V and ff 1.32 V (doc/design-notes.md).
+* rshunt of 1 pA/V, as in the read and write decks: with the colpre leaf extracted the run stopped at
+* 598 ns with 'timestep too small' on a background cell's floating Y node at ss 0.9 V -40 C; with the
+* shunt the same deck passes in about the same time.
 .options klu
 .options reltol=3e-4
+.options rshunt=1e12
 .tran 5n {t_stop} 0 2.5n
 
 .control
