@@ -111,6 +111,8 @@ plots:
 	  --title "Write 1111 to word 3, retention, read words 0 and 1, tt 0.9 V ($(RUN))"
 	$(PYTHON) scripts/results_table.py $(SPEC) --run "$(RUN)"
 	klayout -zz -rd gds=build/layout/array.gds -rd png=doc/array_corner.png -r layout/plot.py
+	klayout -zz -rd group=rowdec -rd png=doc/layout_rowdec.png -r layout/plot_leaves.py
+	klayout -zz -rd group=bitslice -rd png=doc/layout_bitslice.png -r layout/plot_leaves.py
 
 # The real-number model and its testbenches must compile in Icarus; the model bench
 # (scripts/model.py) runs them at each corner with that corner's parameters.
