@@ -334,9 +334,9 @@ tie n 0.6 [expr {$y + 0.5}] VDD $ch3
 # gates share, so each gate net of the output stage has one track.
 set y [expr {[top_of $ch3] + 0.45}]
 set ch45 [channel [expr {$y + 2.0 + 0.45}] {RET QB RST SAE SET Q SAEN}]
-set o_w [strip_width 1.5 0.13 4]
+set o_w [strip_width 1.0 0.13 4]
 set xo [expr {$width / 2 - $o_w / 2}]
-strip p $xo $y 6.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch3 $ch45
+strip p $xo $y 4.0 0.13 4 {Q PQ VDD PQB QB} {QB RST SET Q} $ch3 $ch45
 set x [expr {$xo + $o_w + $gap}]
 strip p $x $y 0.3 0.13 1 {SAEN VDD} {SAE} $ch3 $ch45
 strip p [expr {$x + [strip_width 0.3 0.13 1] + $gap}] $y 8.0 0.2 4 {VDD VDDV VDD VDDV VDD} {RET RET RET RET} $ch3 $ch45
@@ -350,14 +350,14 @@ rect nwell 0 $y_well $width $y_well_top
 set y [expr {max([top_of $ch45] + 0.45, $y_well_top + 0.31)}]
 set ch5 [channel [expr {$y + 1.8 + 0.45}] {SET Q VSS QB RST SAEN}]
 set wc [strip_width 1.8 0.13 2]
-set wl [strip_width 1.2 0.13 2]
+set wl [strip_width 0.8 0.13 2]
 set total [expr {$wc + 2 * $wl + 2 * $gap}]
 set x [expr {($width - $total) / 2}]
-strip n $x $y 2.4 0.13 2 {Q VSS Q} {RST QB} $ch5 $ch45
+strip n $x $y 1.6 0.13 2 {Q VSS Q} {RST QB} $ch5 $ch45
 set x [expr {$x + $wl + $gap}]
 strip n $x $y 3.6 0.13 2 {SET VSS RST} {SAEN SAEN} $ch5 $ch45
 set x [expr {$x + $wc + $gap}]
-strip n $x $y 2.4 0.13 2 {QB VSS QB} {SET Q} $ch5 $ch45
+strip n $x $y 1.6 0.13 2 {QB VSS QB} {SET Q} $ch5 $ch45
 set x [expr {$x + $wl + $gap}]
 strip n $x $y 0.15 0.13 1 {SAEN VSS} {SAE} $ch5 $ch45
 tie p 0.6 [expr {$y + 0.5}] VSS $ch5

@@ -135,46 +135,48 @@ C {lab_pin.sym} 2020 -280 0 1 {name=l58 lab=RST}
 C {lab_pin.sym} 2020 -250 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 2020 -220 0 1 {name=l60 lab=VSS}
 T {MP7/MP8: NOR(RST, QB) pull-up, two in series (RST at VDD, QB at Q: QB switches last when Q rises).
-1.5/0.13 um each: two series PMOS raise Q into one kit gate and the drawn Q wire (about 8 fF)} 2460 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MP7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+1/0.13 um each: two series PMOS raise Q into one kit gate and the drawn Q wire (about 7 fF). The latch stays on VDD in
+retention, so its widths count in the hold leakage: at 1.5 um (and 1.2 um NMOS) sa_delay was 0.09 ns shorter and the
+macro leaked 4.01 nA a bit at ff 1.32 V 85 C} 2460 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -400 0 0 {name=l61 lab=RST}
 C {lab_pin.sym} 2420 -430 0 1 {name=l62 lab=VDD}
 C {lab_pin.sym} 2420 -400 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 2420 -370 0 1 {name=l64 lab=PQ}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=MP8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=MP8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -250 0 0 {name=l65 lab=QB}
 C {lab_pin.sym} 2420 -280 0 1 {name=l66 lab=PQ}
 C {lab_pin.sym} 2420 -250 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2420 -220 0 1 {name=l68 lab=Q}
-T {MN7/MN8: NOR(RST, QB) pull-downs in parallel. 1.2/0.13 um: one NMOS alone pulls Q and its drawn wire down} 2460 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MN7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7/MN8: NOR(RST, QB) pull-downs in parallel. 0.8/0.13 um: one NMOS alone pulls Q and its drawn wire down} 2460 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -100 0 0 {name=MN7 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 -100 0 0 {name=l69 lab=RST}
 C {lab_pin.sym} 2420 -130 0 1 {name=l70 lab=Q}
 C {lab_pin.sym} 2420 -100 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 2420 -70 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MN8 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2380 0 0 0 {name=l73 lab=QB}
 C {lab_pin.sym} 2420 -30 0 1 {name=l74 lab=Q}
 C {lab_pin.sym} 2420 0 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 2420 30 0 1 {name=l76 lab=VSS}
 T {MP9/MP10: NOR(SET, Q) pull-up; mirror of MP7/MP8 (SET at VDD, Q at QB)} 2760 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=MP9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -400 0 0 {name=MP9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -400 0 0 {name=l77 lab=SET}
 C {lab_pin.sym} 2720 -430 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 2720 -400 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 2720 -370 0 1 {name=l80 lab=PQB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=MP10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -250 0 0 {name=MP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 -250 0 0 {name=l81 lab=Q}
 C {lab_pin.sym} 2720 -280 0 1 {name=l82 lab=PQB}
 C {lab_pin.sym} 2720 -250 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 2720 -220 0 1 {name=l84 lab=QB}
 T {MN9/MN10: NOR(SET, Q) pull-downs; mirror of MN7/MN8} 2760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MN9 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=MN9 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 -100 0 0 {name=l85 lab=SET}
 C {lab_pin.sym} 2720 -130 0 1 {name=l86 lab=QB}
 C {lab_pin.sym} 2720 -100 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 2720 -70 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 0 0 0 {name=MN10 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2680 0 0 0 {name=l89 lab=Q}
 C {lab_pin.sym} 2720 -30 0 1 {name=l90 lab=QB}
 C {lab_pin.sym} 2720 0 0 1 {name=l91 lab=VSS}

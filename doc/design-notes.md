@@ -1777,3 +1777,122 @@ One run at one corner, from `time` on the signoff command (user time, the machin
   every corner point, and 43 mV below it at ss 0.8 V -40 C (709.5 against 752.6 mV), so the
   grid missed short dips that the raw points see; the smallest raw figure at 0.9 V is 734 mV (fs).
 
+
+## Fifth release: the periphery drawn
+
+### How the leaves are drawn
+
+Every leaf is one Magic Tcl script under layout/ that sources layout/devices.tcl: painted MOS strips
+(`mos`, fingers side by side with their contact columns), poly contacts, via stacks, ties, wires
+and port labels, all in um and under the kit's ordinary logic rules. colpre and coldrv fit one
+column (4.40 um), colmux, wrdrv and sa one bitslice (17.6 um), rowdrv one cell row (3.37 um, two
+rows mirrored about a shared rail). signoff/periphery.toml signs off DRC, LVS and extraction of each
+leaf and one block-bench row on each; layout/rules.py (LU.b, wide metal) runs on every leaf's GDS
+from `make layout`.
+
+| leaf | size (um) | extracted wiring (fF) | row on the extracted leaf (ss) |
+|---|---|---|---|
+| predec | 28.1 x 3.87 | 38 | 0 decode errors, 1.65 ns decode |
+| rowdrv | 8.20 x 3.37 | 5.8 | WLE to WL 0.62 ns |
+| colpre | 4.40 x 2.30 | 2 | wake 4.50 ns |
+| colmux | 17.6 x 9.00 | 46 (with wire resistance) | one branch 1,028 ohm |
+| wrdrv | 17.6 x 9.90 | 29 | AE to the low bitline 1.46 ns |
+| coldrv | 4.40 x 27.9 | 39 | line rise 6.1 mV |
+| sa | 17.6 x 30.7 | 75 | SAE to Q 1.75 ns (open) |
+
+Figures from `signoff sim signoff/periphery.toml BENCH`, fifth-release code, 2026-12-26; the leaf's
+own bench runs its load cells (bit cells, row tails) from their drawn layouts too, so a bench that
+also carries a wire estimate for the array's lines counts that wire twice (colpre's wake is 3.58 ns
+in the macro's configuration, where the bit cells are schematic).
+
+### Sense amplifier
+
+The input pair is drawn as one strip ABBAABBA (common centroid, shared TAIL columns, dummy poly at
+both ends), with the tail's two fingers at the strip's ends. The latch NMOS are two two-finger
+islands a device in ABBA order, the right half the mirror image of the left with SN/RN and XP/XN
+exchanged, with dummy poly beyond the outer gate legs. The latch PMOS are four one-finger islands
+ABBA. Each island's gates are joined beside the diffusion and led out at its side, so SN and RN live
+in one channel between the latch NMOS and PMOS, and the XP/XN tracks are shared by the pair's
+drains and the latch's sources. The output stage's PMOS and NMOS share one gate channel.
+
+Attempts at ss 0.9 V -40 C (blk_sa, extracted leaf; schematic 1.39 ns with the fourth release's
+sizes):
+
+| layout and sizes | SN / RN wiring (fF) | SAE to Q (ns) |
+|---|---|---|
+| devices in bands, each net on its own track, trunks on the left | 24.5 / 21.7 | Q wrong in one direction |
+| pair nets mirrored about the centre, equal spans, like neighbours | 25.8 / 22.4 | Q wrong again (XP/XN 3 fF apart) |
+| the latch NMOS as mirrored three-finger islands | 19.4 / 20.0 | 2.85 |
+| output stage x3 (SET/RST inverters 0.9/4.5 um at the same trip, clamps 1.8 um, NOR latch 1.5/1.2 um) | | 2.31 |
+| output stage gathered, SET/RST inverters beside the latch | 17.1 / 17.7 | 2.10 |
+| SN/RN in one channel, gates led out at the island sides | 9.3 / 9.1 | 1.76 |
+| the output stage under one shared gate channel | 9.3 / 9.1 | 1.66 |
+| NOR latch back to 1.0/0.8 um (leakage) | | 1.75 (kept) |
+
+- **Wrong decisions on the first drawings.** Cause: SN and RN (and then XP and XN) carried 3 fF
+  apart, more than a 50 mV split overcomes. Fix: the pair's tracks take the union of both nets'
+  spans and like neighbours, and the islands are mirror images.
+- **Slow output stage.** Cause: SET, RST, Q and QB were driven by 0.3 and 0.4 um devices and
+  carried 8 to 12 fF of drawn wire each, against about 3 fF of gates. Fix: SET/RST inverters at
+  three times their width with the same 1:5 ratio (the trip below the common-mode dip stays), the
+  clamps twice MP11, the output stage gathered. The NOR latch went back to 1.0/0.8 um: it stays
+  on VDD in retention, and at 1.5/1.2 um the macro leaked 4.01 nA a bit at ff 1.32 V 85 C for
+  0.09 ns of sa_delay.
+- Scaling the whole StrongARM core by 1.5 gained 0.05 ns, so it was not kept.
+- What is left (1.75 against 1.5 ns) is SAE to SN at 0.2 V (0.72 ns, 0.52 on the schematic) and the
+  output stage (SN to Q about 1 ns): the next step is a hand layout of the output stage in the
+  style of a standard cell, PMOS over NMOS on shared poly. Read access with it is 6.03 ns at ss
+  0.9 V -40 C (extracted array and leaves).
+- A script check (`crossings` in layout/sa.tcl) refuses a Metal1 pad or gate contact that lands
+  beside another net's riser: a riser crossing a channel to a lower track once shorted SN to SET.
+- Offset sigma at ff on the extracted leaf: 7.46 mV (40 samples), against 8.54 mV on the schematic
+  in CI-10.
+
+### Predecoder and precharge with the drawn selects
+
+- **Column decode missed at ss.** With colmux and coldrv extracted, each Yk of the column copy
+  carries about 100 fF, and Y0 took 2.4 ns to 50% (1.8 ns from YkN), so the bench's sample 3.5 ns
+  after each input change found 6 wrong outputs. Fix: output inverter 2/1 um (two PMOS fingers)
+  and the header 4 um to feed it; 1.65 ns, 0 errors at every corner.
+- **Wake from retention at the edge of slot 0.** With the leaves drawn, colpre took 4.56 ns at ss
+  in the macro's block bench and 5.82 ns in its own (drawn cells and the estimate). Fix: 0.4 um
+  devices, 3.58 and 4.50 ns; PCH_N's rise before WL stays positive at ff (seq_gates_pch_wl 0.120 ns
+  with the extracted leaves).
+
+### Pattern deck and floating nodes
+
+With colpre extracted (and the fourth release's sa), the pattern deck at ss 0.9 V -40 C stopped at
+598 ns with 'timestep too small' on node xr3c5_y2, a background cell's Y node, floating while its
+WL and CSL are low and its L is 0. Rerun from the same run folder to 640 ns with `.options
+rshunt=1e12` (the read and write decks have it) it passed, in half the time of the failing run. The
+pattern deck now carries the shunt (1 pA/V: a storage node at VDD loses 0.9 pA).
+
+### Design failures met while drawing
+
+- **Metal1 and Metal2 notches between via pads** (sa, rowdrv, predec): pads wider than the wire
+  they sit on leave a notch under 0.21 um. Fix: tracks as wide as the pads, or one bar over both.
+- **A mirror flag lost in a helper** (sa): restoring the placement passed the mirror factor (-1 or
+  1) where a flag was expected, so every shape after the first source/drain column was mirrored.
+  Fix: the flag is restored as a flag.
+- **A Tcl string replace with an empty pattern** rewrote layout/sa.tcl between every character; the
+  file was restored from the pattern's removal and the edit made again.
+- **Strip widths** (coldrv, wrdrv): `mos` takes the total width over its fingers; the per-device
+  width drew half-wide NAND and NOR stacks (Act.a). Fix: fingers times width.
+- **Wells at the column edges** (coldrv): PMOS near the 4.40 um edges had under 0.31 um of n-well.
+  Fix: the wells reach 0.31 um past both edges and overlap the mirrored neighbour's.
+- **pSD around a gate** (coldrv): a substrate tie between two NMOS rows could not keep 0.30 um of
+  pSD from both rows' gates. Fix: no tie there; the nearest is 6 um away, within LU.b.
+- **DL/DLB balance** (colmux): the DLB bus ran beside the ground rail, DL did not (9.83 against
+  10.59 fF). Fix: the ground rail runs between the buses (10.33 and 10.19 fF).
+- **Predecoder input tracks** (predec): full-length 0.30 um Metal3 tracks with each input beside its
+  complement (54 fF in all) delayed the decode at ss. Fix: each track stops at its last drop, 0.20
+  um wide, no complement beside its own input (36 fF).
+- **Tie and rail spacing** (rowdrv): contact columns 0.17 um from the VSS rail. Fix: route from the
+  contact centre and drop the NAND PMOS by 0.08 um.
+
+### Wire resistance
+
+colmux's row is a resistance, so its leaf is extracted with wire resistance in periphery.toml
+(1,028 ohm at ss against 979 ohm on the schematic). coldrv with wire resistance gave Magic
+resistors of 0.1 to 0.6 MOhm and a line-up of 7.7 ns, which does not look like the drawing, so every
+leaf is extracted with capacitance only in the macro's configuration.
