@@ -4,12 +4,14 @@ Design review
 Every finding of the reviews of RevTenCell is kept here: the architecture's review (D1-D13), the
 second review of the plan (R1, R2), the review of the first release and of the plans for the second
 and third (D14-D24), the findings of the third release's own work (D25-D29), and the review of the
-third release and of the plans for the fourth and fifth (D30-D39). Each row gives the
+third release and of the plans for the fourth and fifth (D30-D39), and the review of the fourth
+release and of the plans for the fifth and sixth (D40-D51). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
 first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
 README; every row of doc/results.md that CI-4 measured has the same figure in CI-6. CI-10 is the
-whole sign-off run of the fourth release.
+whole sign-off run of the fourth release (CI-11, on the landing commit, took 2,922 s), CI-12 that of
+the fifth.
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
 not built (the part does not exist yet, and signoff/pending lists it).
@@ -356,3 +358,107 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - CI wall time and CPU-minutes recorded (README)
      - met for 8 cores: 2,899 s and 358 CPU-minutes (CI-10); the 2-core aim stays open
        (signoff/pending: ci_time); seq_gates took 26.8 CPU-minutes against its estimate of 5
+   * - D40
+     - RET falling in the same edge as WLE or AE leaves the assist-line keepers dropping while VDDV
+       returns and the bitlines near 0 V; the pin table states no wake time and the model precharges
+       instantly
+     - medium
+     - the pin table states 3.53 ns from RET and PCH_N falling to the first WLE, AE or CSLE rise (worst
+       of blk_colpre_wake and blk_ret's t_rail_ns, ss, schematic); the model returns X for an enable
+       sooner than T_WAKE after RET falls and for bitlines precharged for less than T_WAKE
+     - model/wake_tb.sv with five tests in tests/test_model.py (one slot early gives X, T_WAKE +/-
+       50 ps, a short precharge, an early AE, a sequencer with RET a slot late)
+     - met: the tests pass; datasheet pin table. The drawn colpre wakes in 3.58 ns at ss (0.4 um
+       devices, extracted leaves)
+   * - D41
+     - The gate-level bench takes the first failing offset of a 40 ps comb as a register's
+       requirement, so a hold slack of 0.291 ns may hide up to 40 ps
+     - medium
+     - the last good offset (setup) and the first good offset (hold), refined inside the comb to
+       5 ps or better in at most three runs; the resolution printed beside each slack
+     - tests/test_gates.py (a boundary between comb points, both orders, bounded rounds, garbled
+       runs); seq_gates at every corner
+     - met: requirements to 4.8 ps or better; setup slack 0.949 ns (ss), hold slack 0.262 ns (ff
+       1.32 V), routed netlist with the schematic leaves; 0.263 ns with the extracted leaves
+   * - D42
+     - Size reasons made stale by the retention work (colpre MP1/MP2, the coldrv CSL inverter's load,
+       the sa's SAE inverter, coldrv MND, the coldrv_header_off patch's text)
+     - low
+     - each comment rewritten against the present rows; the patch's text says that MND is off once
+       RET is 0 and VDDV floats near ground
+     - reading the leaves; the four fault patches apply and are caught
+     - met; the fifth release rewrote colpre's, predec's and the sa's reasons again for their new
+       sizes
+   * - D43
+     - The model's split agreement drifted to 13.0% at ss, for a cause not measured
+     - medium
+     - the column run and the macro agree on sense timing and the bitline's shape; the model's
+       constant slope I_READ / C_BL was fitted in the 50-150 mV window, while DLB stalls behind the
+       column mux near mid-rail; I_READ and C_BL now come from the 50 mV split to the sense instant
+     - model bench at every corner, split error printed; known-answer test with a lagging column
+     - met: split error at most 2.2% (ff), 1.6% at ss, with the schematic leaves (model bench runs,
+       2026-12-26); CI-12 gives it on the drawn leaves
+   * - D44
+     - The assist line's rise before CSL is asserted, not measured
+     - low
+     - the write deck prints t_assist_csl_ns, CSL at 10% less the raised line at VDD - 10 mV, the
+       least over both writes and four bits
+     - write deck at every corner
+     - met: 0.868 ns at ss, schematic leaves; CI-12 gives it on the drawn leaves
+   * - D45
+     - A write's energy is mostly the half-selected cells of the written columns
+     - medium
+     - the power bench splits the array's energy of a write into the written cells and the
+       half-selected cells, from ammeters on the written columns' assist lines (revmeas/energy.py)
+     - tests/test_energy.py; power bench
+     - met: half-selected 3.94 of 3.99 pJ of the array's share (all-opposite), written cells
+       0.05 pJ, tt 1.2 V, schematic leaves; the pulsed CSL that would cut it is not built
+       (signoff/pending: pulsed_csl)
+   * - D46
+     - The run-folder set-up is written twice
+     - low
+     - one module, revmeas/runfolder.py, for the model and seq_gates benches
+     - tests/test_runfolder.py; the model and seq_gates benches
+     - met
+   * - D47
+     - The circuit faults sit in leaves that this release draws; a patched schematic alone would
+       fail LVS or change nothing once the leaf is extracted
+     - high
+     - rowdrv_wl_pmos_long, coldrv_header_off and sa_set_reset_swapped each make the same slip in the
+       leaf's schematic and its Magic script; one new layout fault, layout_sa_inputs_crossed (the sa's
+       input pair drawn crossed), in signoff/periphery.toml
+     - the faults in signoff/revtencell.toml and signoff/periphery.toml; each patch checked to keep
+       LVS matching (the layout fault to break it)
+     - met: CI-12 catches every fault
+   * - D48
+     - The assembled macro cannot pass LVS while its SPICE levels hold wire estimates
+     - high
+     - assembly moves to the sixth release; the fifth keeps the estimates above the leaves, and only
+       leaves are keyed
+     - the sixth release's macro LVS
+     - not built (sixth release)
+   * - D49
+     - New configurations need locked limits of their own name
+     - high
+     - signoff/periphery.toml includes the locked signoff/periphery.limits.toml (tt, ss, ff, no rows)
+       and lists the seven leaves with one row each
+     - signoff run signoff/periphery.toml
+     - met: DRC, LVS and extraction of every leaf pass; every row but sa_delay is met; SIGNOFF OPEN
+       with sa_delay pending (CI-12)
+   * - D50
+     - The CI has no room for the extracted periphery
+     - high
+     - one run of each bench class timed with all seven leaves extracted before the keys were set
+       (README, CPU table): pattern +14%, power +12%, model +27%, seq_gates +6%, margin slice and
+       offset samples about +30%
+     - CPU table (estimate, then measured) and the clean-clone CI record
+     - open: CI-12's time in the README; nothing was bought back this release (signoff/pending:
+       ci_time)
+   * - D51
+     - Power and sense delay have less room than extraction takes
+     - medium
+     - power and blk_sa rerun on the drawn leaves; the sa sized with a wiring allowance and its
+       layout redrawn five times; past 88 uW the pulsed CSL was to come forward
+     - power and blk_sa on the extracted leaves
+     - open: sa_delay 1.75 ns at ss against 1.5 ns; power POWER_FIG uW against the 90 uW budget (100 uW met);
+       the pulsed CSL is not built (signoff/pending)

@@ -7,16 +7,20 @@ module revtencell_model #(
   parameter real T_ON    = 0.113,  // ns, WL 50% to half the read current, column run (tt)
   parameter real I_READ  = 5.87,   // uA, read-stack current, column run (tt)
   parameter real C_BL    = 28.5,   // fF, charge per volt of split at DL/DLB, column run (tt)
+  // The first 50 mV of split come faster than the rest (DL/DLB lag the bitline through the column
+  // mux later in the read), so they take the column run's early-window slope.
+  parameter real I_EARLY = I_READ, // uA, read current in the early window, column run
+  parameter real C_EARLY = C_BL,   // fF, charge per volt in the early window, column run
   parameter real V_KNEE  = 0.251,  // V, low line where the stack leaves saturation, column run (tt)
   parameter real T_SA    = 0.726,  // ns, SAE 50% to Q 50% at the model's split, sense run (tt)
   parameter real T_CSL   = 0.320,  // ns, CSLE 50% to CSL 50%, write run (tt)
   parameter real T_WRITE = 0.499,  // ns, later of WL and CSL 50% to the node at 90%, write run (tt)
   // ns, the wake time at the pins: RET and PCH_N falling to the first WLE, AE or CSLE rise. The
-  // longest of the bitlines' precharge from 0 V (blk_colpre_wake, 3.53 ns at ss 0.9 V -40 C), the gated
-  // rails back at VDD - 10 mV (blk_ret t_rail_ns, 2.77 ns at ss) and the selected S up (blk_ret
-  // t_select_ns, 2.24 ns at ss), each at its worst corner; the datasheet's pin table states it. Not a
-  // corner figure: the same minimum holds at every corner.
-  parameter real T_WAKE  = 3.53
+  // longest of the bitlines' precharge from 0 V (blk_colpre_wake, 3.58 ns at ss 0.9 V -40 C), the gated
+  // rails back at VDD - 10 mV (blk_ret t_rail_ns, 2.56 ns at ss) and the selected S up (blk_ret
+  // t_select_ns, 1.67 ns at ss), each at its worst corner on the drawn leaves; the datasheet's pin table
+  // states it. Not a corner figure: the same minimum holds at every corner.
+  parameter real T_WAKE  = 3.58
 ) (
   input  logic [5:0] A,
   input  logic [3:0] D,
@@ -31,6 +35,7 @@ module revtencell_model #(
 
   // Five sigmas of the 10 mV sense offset of the specification; never a corner figure.
   localparam real SENSE_BOUND = 0.050;  // V
+  localparam real EARLY_SPLIT = 0.050;  // V, where the column run's later fit starts
   localparam real STEP        = 0.005;  // ns, bitline integration step
 
   // ARRAY
@@ -77,12 +82,13 @@ module revtencell_model #(
   end
 
   task automatic advance();
-    real current;
+    real current, charge;
     current = 0.0;
+    charge  = split < EARLY_SPLIT ? C_EARLY : C_BL;
     if (wl_on === 1'b1 && $realtime >= wl_50_rise + T_ON)
-      current = I_READ * (v_low < V_KNEE ? v_low / V_KNEE : 1.0);
+      current = (split < EARLY_SPLIT ? I_EARLY : I_READ) * (v_low < V_KNEE ? v_low / V_KNEE : 1.0);
     if (PCH_N !== 1'b1) v_low = VDD;
-    else                v_low = v_low - STEP * current / C_BL;
+    else                v_low = v_low - STEP * current / charge;
     if (v_low < 0.0) v_low = 0.0;
     split = VDD - v_low;
   endtask

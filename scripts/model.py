@@ -143,8 +143,11 @@ def sense_body(split):
         "Cdl dl 0 8f", "Cdlb dlb 0 8f",
         "Vsae saein 0 pwl(0 0 3n 0 3.15n {vdd} 8n {vdd} 8.15n 0 13n 0 13.15n {vdd} 18n {vdd} 18.15n 0 "
         "23n 0 23.15n {vdd} 28n {vdd} 28.15n 0)",
-        "xbsae sae saein vddd 0 sg13g2_buf_4", "Csae sae 0 5f",
+        "xbsae sae saein vddd 0 sg13g2_buf_4", "Csae sae 0 18.4f",
         "xdut dl dlb sae q vdd 0 0 sa",
+        # the macro's SAE line: the other three slices' amplifiers and the slice wire estimates
+        "Vother dlo 0 {vdd-0.05}",
+        "xo1 vdd dlo sae qo1 vdd 0 0 sa", "xo2 vdd dlo sae qo2 vdd 0 0 sa", "xo3 vdd dlo sae qo3 vdd 0 0 sa",
         "xload qn q vddd 0 sg13g2_inv_1", "Cq q 0 3f",
         ".ic v(xdut.qb)=0 v(q)={vdd}",
         ".options klu",
@@ -266,6 +269,7 @@ def main():
                       ["t_write_ns", "t_csl_ns"])
     params = {"VDD": run.vdd, "T_WL": row["t_wl_ns"], "T_ON": column["t_on_ns"],
               "I_READ": column["i_read_ua"], "C_BL": column["c_bl_ff"], "V_KNEE": column["v_knee_v"],
+              "I_EARLY": column["i_early_ua"], "C_EARLY": column["c_early_ff"],
               "T_CSL": write["t_csl_ns"], "T_WRITE": write["t_write_ns"]}
 
     # the sense amplifier at the model's own split

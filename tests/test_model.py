@@ -300,7 +300,7 @@ def test_enable_a_slot_early_after_retention_gives_x(tmp_path):
 
 
 def test_wake_time_known_answer(tmp_path):
-    # T_WAKE = 3.53 ns: WLE 50 ps after it reads, 50 ps before it gives X, and so does a precharge
+    # T_WAKE = 3.58 ns: WLE 50 ps after it reads, 50 ps before it gives X, and so does a precharge
     # after retention 50 ps too short; half or twice the parameter would move both edges
     q = wake(tmp_path)
     assert q["wake_after_t_wake_read"] == "1010"
@@ -310,9 +310,9 @@ def test_wake_time_known_answer(tmp_path):
 
 
 def test_wake_time_is_the_parameter(tmp_path):
-    # the datasheet's 3.53 ns (blk_colpre_wake at ss) is the default
+    # the datasheet's 3.58 ns (blk_colpre_wake at ss) is the default
     text = run_model(tmp_path, "wake_tb.sv")
-    assert model.printed(text, ["wake_t_wake_ns"])["wake_t_wake_ns"] == pytest.approx(3.53, abs=1e-6)
+    assert model.printed(text, ["wake_t_wake_ns"])["wake_t_wake_ns"] == pytest.approx(3.58, abs=1e-6)
     # a 2 ns precharge after retention reads with T_WAKE = 1.5 ns; T_WAKE = 5.1 ns, beyond the slot,
     # makes even the sequencer's read X
     assert wake(tmp_path, T_WAKE=1.5)["wake_short_precharge_read"] == "1010"
@@ -321,7 +321,7 @@ def test_wake_time_is_the_parameter(tmp_path):
 
 def test_sequencer_slots_leave_room_for_the_wake(tmp_path):
     # the march through the sequencer returns every word with the wake time of the datasheet
-    figures = model.printed(run_model(tmp_path, "march_tb.sv", T_WAKE=3.53), ["march_errors", "march_reads"])
+    figures = model.printed(run_model(tmp_path, "march_tb.sv", T_WAKE=3.58), ["march_errors", "march_reads"])
     assert figures == {"march_errors": 0, "march_reads": 448}
 
 

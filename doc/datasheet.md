@@ -39,26 +39,26 @@ same VDD. Level shifters are not provided.
 | CSLE | in | column-select enable for a write (CSL of the selected columns) |
 | AE | in | write-driver and assist enable (raises VSSL or VSSR of the selected columns by the data) |
 | SAE | in | sense-amplifier enable |
-| RET | in | retention: 1 turns off the headers of the periphery and clamps its outputs; 0 in every access, falling with PCH_N at least the wake time (3.53 ns) before the first WLE, AE or CSLE rise |
+| RET | in | retention: 1 turns off the headers of the periphery and clamps its outputs; 0 in every access, falling with PCH_N at least the wake time (3.58 ns) before the first WLE, AE or CSLE rise |
 
 Bit b of column address c sits in physical column 4b + c, so the four bits of a word are four
 columns apart. Q is undefined until the first read, because the output latch has no reset.
 
-Wake time: after retention, RET and PCH_N must both have fallen (50%) at least 3.53 ns before the
+Wake time: after retention, RET and PCH_N must both have fallen (50%) at least 3.58 ns before the
 first WLE, AE or CSLE rise (50%). It is the longest of three block figures at their worst corner, ss
-0.9 V -40 C: both bitlines of a column precharged from 0 V to VDD - 10 mV (blk_colpre t_wake_ns, 3.53
-ns), every gated rail back at VDD - 10 mV (blk_ret t_rail_ns, 2.77 ns) and the selected predecoder
-output at 90% (blk_ret t_select_ns, 2.24 ns), all on the schematic leaves (runs of 2026-12-26,
-blk_ret on commit 3a986cc and blk_colpre unchanged since 5975ffa, `signoff sim
-signoff/revtencell.toml blk_colpre blk_ret` at tt, ss, ff, sf and fs).
+0.9 V -40 C: both bitlines of a column precharged from 0 V to VDD - 10 mV (blk_colpre t_wake_ns, 3.58
+ns), every gated rail back at VDD - 10 mV (blk_ret t_rail_ns, 2.56 ns) and the selected predecoder
+output at 90% (blk_ret t_select_ns, 1.67 ns), all on the drawn leaves' extraction (runs of
+2026-12-26, `signoff sim signoff/revtencell.toml blk_colpre blk_ret` at tt, ss, ff, sf and fs, fifth
+release).
 
 | corner | bitlines from 0 V (blk_colpre) | gated rails (blk_ret) | selected S (blk_ret) |
 |---|---|---|---|
-| tt 0.9 V 27 C | 2.44 ns | 2.13 ns | 1.63 ns |
-| ss 0.9 V -40 C | 3.53 ns | 2.77 ns | 2.24 ns |
-| ff 1.32 V 85 C | 1.00 ns | 1.02 ns | 0.67 ns |
-| sf 0.9 V -40 C | 2.11 ns | 1.90 ns | 1.48 ns |
-| fs 0.9 V 85 C | 2.75 ns | 2.41 ns | 1.85 ns |
+| tt 0.9 V 27 C | 2.49 ns | 2.15 ns | 1.11 ns |
+| ss 0.9 V -40 C | 3.58 ns | 2.56 ns | 1.67 ns |
+| ff 1.32 V 85 C | 1.03 ns | 1.13 ns | 0.43 ns |
+| sf 0.9 V -40 C | 2.19 ns | 1.75 ns | 1.06 ns |
+| fs 0.9 V 85 C | 2.76 ns | 2.44 ns | 1.28 ns |
 
 The sequencer leaves a whole slot (5 ns). An enable sooner than the wake time is outside the
 datasheet: coldrv's keepers let go of VSSL and VSSR while their rail returns, the predecoders are
@@ -240,9 +240,29 @@ The figure of every row at every corner is in doc/results.md, generated from the
 | array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-10 |
 | sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-10 |
 
-The periphery is not drawn, so the macro's area is that of the array plus an undrawn periphery.
-
 ![Corner of the drawn array with the row tails](array_corner.png)
+
+The periphery leaves are drawn one Magic Tcl script each and signed off in signoff/periphery.toml
+(kit DRC clean, LVS matched, each leaf's block figure on its extraction). The macro is not assembled
+yet, so its area is the sum of its leaves plus the wiring of the sixth release's assembly.
+
+| leaf | copies | drawn size (um) | pitch |
+|---|---|---|---|
+| predec | 3 | 28.1 by 3.87 | free |
+| rowdrv | 16 | 8.20 by 3.37 | one cell row; two rows mirrored share a rail |
+| colpre | 16 | 4.40 by 2.30 | one column |
+| coldrv | 16 | 4.40 by 27.9 | one column |
+| colmux | 4 | 17.6 by 9.00 | one bitslice of four columns |
+| wrdrv | 4 | 17.6 by 9.90 | one bitslice |
+| sa | 4 | 17.6 by 30.7 | one bitslice |
+
+The sense amplifier's input pair is drawn common-centroid (ABBAABBA, dummy poly at both ends) and
+its latch NMOS as mirrored islands in ABBA order; the write driver, column mux and column driver
+are drawn as mirror images across BL and BLB (or VSSL and VSSR).
+
+![Row-decoder leaves: the predecoder and two row drivers mirrored about a shared rail](layout_rowdec.png)
+
+![One bitslice's leaves as a column stacks them: sa, wrdrv, colmux, four coldrv and four colpre](layout_bitslice.png)
 
 ## Margins
 
@@ -281,7 +301,7 @@ the low data line falls at I_READ / C_BL until V_KNEE, the sense amplifier retur
 after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have
 both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
 cells and Q hold, and a sense or a write gives X. After retention an access whose WLE (read) or AE,
-WLE or CSLE (write) rises sooner than the wake time T_WAKE = 3.53 ns after RET falls, or whose
+WLE or CSLE (write) rises sooner than the wake time T_WAKE = 3.58 ns after RET falls, or whose
 bitlines had less than T_WAKE of precharge after retention, gives X (model/wake_tb.sv). The same command simulates the extracted macro's
 read at that corner and compares.
 

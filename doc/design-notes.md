@@ -1896,3 +1896,20 @@ colmux's row is a resistance, so its leaf is extracted with wire resistance in p
 (1,028 ohm at ss against 979 ohm on the schematic). coldrv with wire resistance gave Magic
 resistors of 0.1 to 0.6 MOhm and a line-up of 7.7 ns, which does not look like the drawing, so every
 leaf is extracted with capacitance only in the macro's configuration.
+
+### Model on the drawn leaves
+
+With the leaves extracted, the model bench at ss 0.9 V -40 C first missed two of its own rows: the
+50 mV time by 17.2% (0.933 ns in the model against 0.796 ns on the macro) and the part of the read
+beyond the slot by 15.1%.
+
+- **50 mV time.** Cause: since D43 the model's one slope comes from the 50 mV split to the sense
+  instant, where DL and DLB lag the bitline through the drawn column mux; the first 50 mV come
+  faster (the 50-150 mV window's slope, 5.14 uA over 62 fF against 4.84 uA over 75 fF). Fix: the
+  model takes the early slope (I_EARLY, C_EARLY) below a 50 mV split and the later one above it.
+- **Beyond the slot.** Cause: the model's sense run strobed one sense amplifier with 5 fF on SAE,
+  while the macro's SAE buffer drives four drawn amplifiers and the slices' wire. Fix: the sense run
+  carries the other three amplifiers and the four 4.6 fF slice estimates; T_SA 1.51 -> 1.66 ns.
+- After both (model bench, `signoff sim signoff/revtencell.toml model`, 2026-12-26): at ss access
+  0.28%, split 0.09%, 50 mV time 3.56%, beyond the slot 1.56%; at ff 0.45%, 1.79%, 7.89%, 5.31%.
+- T_WAKE is 3.58 ns, the drawn colpre's wake at ss (3.53 ns on the schematic leaves).
