@@ -14,14 +14,9 @@ xm BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 S0 S1 S2 S3 S0_N S1_N S2_N S3_N DL DLB VD
 xw D AE PCH_N DL DLB VDD VSS RET wrdrv
 xs DL DLB SAE Q VDD VSS RET sa
 * WIRE LOADS
-* Estimates at 0.26 fF/um, the drawn bitline's 13.9 fF over 16 rows of 3.37 um. DL and DLB cross the
-* slice's four columns (17.6 um) and run about 10 um down to the write driver and the sense amplifier.
-* PCH_N, AE, CSLE, SAE and RET cross the slice once (17.6 um), so the macro's line is four of these.
-cdl   DL    VSS 7f
-cdlb  DLB   VSS 7f
-cpch  PCH_N VSS 4.6f
-cae   AE    VSS 4.6f
-ccsle CSLE  VSS 4.6f
+* The drawn leaves carry the slice's lines: colmux the DL/DLB buses across the four columns, wrdrv
+* DL/DLB down through it, colpre, coldrv and wrdrv PCH_N, AE, CSLE and RET across their columns.
+* SAE crosses the slice outside every leaf: 17.6 um at 0.26 fF/um (the drawn bitline's 13.9 fF over
+* 16 rows of 3.37 um), so the macro's line is four of these.
 csae  SAE   VSS 4.6f
-cret  RET   VSS 4.6f
 .ends bitslice

@@ -31,14 +31,6 @@ xb2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 CSL8 CSL9 CSL10 CSL11 VSSL8 VSSL9 VS
 xb3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 CSL12 CSL13 CSL14 CSL15 VSSL12 VSSL13 VSSL14 VSSL15 VSSR12 VSSR13 VSSR14 VSSR15
 + S0 S1 S2 S3 S0_N S1_N S2_N S3_N D3 Q3 PCH_N AE CSLE SAE VDD VSS RET bitslice
 * WIRE LOADS
-* Estimates at 0.26 fF/um, the drawn bitline's 13.9 fF over 16 rows of 3.37 um: S and S_N each cross
-* the four bit slices (16 columns of 4.40 um, 70.4 um).
-cs0  S0   VSS 18.3f
-cs1  S1   VSS 18.3f
-cs2  S2   VSS 18.3f
-cs3  S3   VSS 18.3f
-csn0 S0_N VSS 18.3f
-csn1 S1_N VSS 18.3f
-csn2 S2_N VSS 18.3f
-csn3 S3_N VSS 18.3f
+* None: S and S_N cross the four bit slices inside the drawn column muxes (and each column driver
+* carries its own S), so the extraction holds them.
 .ends revtencell

@@ -22,8 +22,8 @@ xr13 PA3 PB1 WLE WL13 PD13 VDD VSS rowdrv
 xr14 PA3 PB2 WLE WL14 PD14 VDD VSS rowdrv
 xr15 PA3 PB3 WLE WL15 PD15 VDD VSS rowdrv
 * WIRE LOADS
-* Estimates at 0.26 fF/um, the drawn bitline's 13.9 fF over 16 rows of 3.37 um: PA, PB and WLE each
-* run the height of the 16 rows (53.9 um).
+* Estimates at 0.26 fF/um, the drawn bitline's 13.9 fF over 16 rows of 3.37 um: PA and PB each run
+* the height of the 16 rows (53.9 um) beside the drivers. WLE runs through the drawn row drivers.
 cpa0 PA0 VSS 14f
 cpa1 PA1 VSS 14f
 cpa2 PA2 VSS 14f
@@ -32,5 +32,4 @@ cpb0 PB0 VSS 14f
 cpb1 PB1 VSS 14f
 cpb2 PB2 VSS 14f
 cpb3 PB3 VSS 14f
-cwle WLE VSS 14f
 .ends rowdec

@@ -106,7 +106,11 @@ def test_real_macro_wire_loads_reach_the_split_copies():
             split[current] = []
         elif current and words[0][0].lower() == "c":
             split[current].append(" ".join(words))
+    # the top level has none since its S/S_N lines are drawn in the column muxes; the slice and the
+    # row decoder keep theirs
+    total = 0
     for name, (_, body) in subckts.items():
         caps = [" ".join(line.split()) for line in body if line[0].lower() == "c"]
-        assert caps, f"{name} has no wire loads"
         assert split[name + "_split"] == caps
+        total += len(caps)
+    assert total >= 9
