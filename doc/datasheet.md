@@ -295,9 +295,10 @@ sense offset is measured on the schematic sense amplifier behind its column mux.
 
 ## Model
 
-The model (model/revtencell_model.sv) times an access from nine parameters that the command bench
+The model (model/revtencell_model.sv) times an access from eleven parameters that the command bench
 `model` measures at each corner: WL rises T_WL after WLE, the read stack starts T_ON after WL 50%,
-the low data line falls at I_READ / C_BL until V_KNEE, the sense amplifier returns the word T_SA
+the low data line falls at I_EARLY / C_EARLY up to a 50 mV split and at I_READ / C_BL from there
+until V_KNEE, the sense amplifier (timed with the macro's SAE load) returns the word T_SA
 after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have
 both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
 cells and Q hold, and a sense or a write gives X. After retention an access whose WLE (read) or AE,
