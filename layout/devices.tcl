@@ -114,82 +114,15 @@ proc ntap {xc yc} {
 # gate (x of each gate centre), y0 y1 (diffusion), top bot (gate poly ends), x1 (right diffusion edge).
 # Contacts are not wired: the caller joins sources and drains. Gates are joined by joingates.
 proc mos {type x y w l ng} {
-    global cut enc cpo cap
-    set wf [expr {double($w) / $ng}]
-    set y1 [expr {$y + $wf}]
-    set narrow [expr {$wf < $cut + 2 * $enc - 1e-6}]
-    set c2g [expr {$narrow ? $enc + $enc : $cpo}]
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set pitch [expr {$cut + 2 * $c2g + $l}]
-    set sd {}
-    set gates {}
-    set xc [expr {$x + $enc + $cut / 2}]
-    for {set k 0} {$k <= $ng} {incr k} {
-        lappend sd $xc
-        if {$k < $ng} { lappend gates [expr {$xc + $cut / 2 + $c2g + $l / 2}] }
-        set xc [expr {$xc + $pitch}]
-    }
-    set x1 [expr {[lindex $sd end] + $cut / 2 + $enc}]
-    rect $diff $x $y $x1 $y1
-    set ymid [expr {($y + $y1) / 2}]
-    foreach xc $sd {
-        if {$narrow} {
-            rect $diff [expr {$xc - $cut / 2 - $enc}] [expr {$ymid - $cut / 2 - $enc}] [expr {$xc + $cut / 2 + $enc}] [expr {$ymid + $cut / 2 + $enc}]
-            set cuts [list $ymid]
-        } else {
-            set n [expr {max(1, int(floor(($wf - 2 * $enc + 0.18) / ($cut + 0.18) + 1e-6)))}]
-            set span [expr {$n * $cut + ($n - 1) * 0.18}]
-            set c0 [expr {$ymid - $span / 2 + $cut / 2}]
-            set cuts {}
-            for {set i 0} {$i < $n} {incr i} { lappend cuts [expr {$c0 + $i * ($cut + 0.18)}] }
-        }
-        foreach yc $cuts { square $cont $xc $yc $cut }
-        set yb [expr {[lindex $cuts 0] - $cut / 2 - 0.05}]
-        set yt [expr {[lindex $cuts end] + $cut / 2 + 0.05}]
-        rect m1 [expr {$xc - 0.08}] $yb [expr {$xc + 0.08}] $yt
-    }
-    set ydiff0 [expr {$narrow ? min($y, $ymid - $cut / 2 - $enc) : $y}]
-    set ydiff1 [expr {$narrow ? max($y1, $ymid + $cut / 2 + $enc) : $y1}]
-    set bot [expr {$y - $cap}]
-    set top [expr {$y1 + $cap}]
-    foreach g $gates {
-        rect poly [expr {$g - $l / 2}] $bot [expr {$g + $l / 2}] $top
-    }
-    return [dict create sd $sd gate $gates y0 $y y1 $y1 top $top bot $bot x0 $x x1 $x1 l $l \
-                yd0 $ydiff0 yd1 $ydiff1]
+    return [mosx $type $x $y $w $l $ng {} 0]
 }
 
 # Series devices (a NAND's stack): as mos, with contacts only at the two ends. The inner nodes keep
 # the contacted pitch, so the gates line up with a mos of the same L above or below.
 proc chain {type x y w l ng} {
-    global cut enc cpo cap
-    set y1 [expr {$y + $w}]
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set pitch [expr {$cut + 2 * $cpo + $l}]
-    set sd {}
-    set gates {}
-    set xc [expr {$x + $enc + $cut / 2}]
-    for {set k 0} {$k <= $ng} {incr k} {
-        lappend sd $xc
-        if {$k < $ng} { lappend gates [expr {$xc + $cut / 2 + $cpo + $l / 2}] }
-        set xc [expr {$xc + $pitch}]
-    }
-    set x1 [expr {[lindex $sd end] + $cut / 2 + $enc}]
-    rect $diff $x $y $x1 $y1
-    set n [expr {max(1, int(floor(($w - 2 * $enc + 0.18) / ($cut + 0.18) + 1e-6)))}]
-    set span [expr {$n * $cut + ($n - 1) * 0.18}]
-    set c0 [expr {($y + $y1) / 2 - $span / 2 + $cut / 2}]
-    foreach xc [list [lindex $sd 0] [lindex $sd end]] {
-        for {set i 0} {$i < $n} {incr i} { square $cont $xc [expr {$c0 + $i * ($cut + 0.18)}] $cut }
-        rect m1 [expr {$xc - 0.08}] [expr {$c0 - $cut / 2 - 0.05}] [expr {$xc + 0.08}] [expr {$c0 + $span - $cut / 2 + 0.05}]
-    }
-    foreach g $gates {
-        rect poly [expr {$g - $l / 2}] [expr {$y - $cap}] [expr {$g + $l / 2}] [expr {$y1 + $cap}]
-    }
-    return [dict create sd $sd gate $gates y0 $y y1 $y1 top [expr {$y1 + $cap}] bot [expr {$y - $cap}] \
-                x0 $x x1 $x1 l $l yd0 $y yd1 $y1]
+    set inner {}
+    for {set k 1} {$k < $ng} {incr k} { lappend inner $k }
+    return [mosx $type $x $y [expr {$w * $ng}] $l $ng $inner]
 }
 
 # Join a device's gates with a poly bar above (side top) or below (side bot) the diffusion, at least
