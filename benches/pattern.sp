@@ -22,14 +22,13 @@ xql3 qb3 q3 vio 0 sg13g2_inv_1
 * KLU solves the 10,000-node matrix about twice as fast as the default solver. tstep 5 ns sets the
 * grid of linearize below. The 2.5 ns maximum step stays below d_cosim's output delay (4.8 ns), so
 * that no sequencer output falls behind an accepted step.
-* This deck alone loosens the sign-off's step control: Newton's reltol 3e-4 (1e-4 elsewhere) and
-* trtol 14 (7), with nearly half the time points. Its hold margin on the raw time points moves by
-* under 2 mV against trtol 7 at fs 0.9 V and ff 1.32 V (doc/design-notes.md).
-* rshunt of 1 pA/V, as in the read and write decks: with the colpre leaf extracted the run stopped at
-* 598 ns with 'timestep too small' on a background cell's floating Y node at ss 0.9 V -40 C; with the
-* shunt the same deck passes in about the same time.
+* The deck keeps the sign-off's reltol (1e-4) and loosens trtol to 14 (7 elsewhere), with far fewer
+* time points. With the leaves extracted, reltol 3e-4 (taken in the third release) stopped 5 of the
+* 11 runs with 'timestep too small' at a background cell's floating Y node, and so did 3e-4 with
+* trtol 7; 1e-4 with trtol 14 passed the same runs. The hold margin on the raw time points moved by
+* under 2 mV between trtol 14 and 7 at fs 0.9 V and ff 1.32 V (doc/design-notes.md). rshunt of
+* 1 pA/V, as in the read and write decks, keeps floating nodes tied.
 .options klu
-.options reltol=3e-4
 .options rshunt=1e12
 .tran 5n {t_stop} 0 2.5n
 
