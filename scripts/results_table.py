@@ -24,16 +24,18 @@ def rows_of(config):
 def source(row):
     bench = row["figure"].split(".")[0]
     if bench == "model":
-        return "model against extracted array"
+        return "model against extracted array and leaves"
     if bench in ("seq_bench",):
         return "RTL (Icarus)"
     if bench == "seq_flow":
         return "routed netlist (OpenROAD)"
     if bench == "seq_gates":
-        return "routed netlist (kit cell SPICE), schematic macro leaves"
+        return "routed netlist (kit cell SPICE), extracted macro leaves"
     if bench in EXTRACTED:
-        return "extracted array, schematic periphery"
-    return "schematic"
+        return "extracted array and leaves"
+    if bench in ("rsnm", "wm", "hsel"):
+        return "schematic cells, extracted periphery leaves"
+    return "extracted leaves, schematic cells"
 
 
 def limit(row):
