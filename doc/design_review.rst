@@ -397,14 +397,18 @@ not built (the part does not exist yet, and signoff/pending lists it).
        column mux near mid-rail; I_READ and C_BL now come from the 50 mV split to the sense instant
      - model bench at every corner, split error printed; known-answer test with a lagging column
      - met: split error at most 2.2% (ff), 1.6% at ss, with the schematic leaves (model bench runs,
-       2026-12-26); CI-12 gives it on the drawn leaves
+       2026-12-26); on the drawn leaves the model also takes the early slope below 50 mV and the
+       macro's SAE load, and the split error is at most 4.1% (ff), 1.7% at ss (CI-12)
    * - D44
      - The assist line's rise before CSL is asserted, not measured
      - low
      - the write deck prints t_assist_csl_ns, CSL at 10% less the raised line at VDD - 10 mV, the
        least over both writes and four bits
      - write deck at every corner
-     - met: 0.868 ns at ss, schematic leaves; CI-12 gives it on the drawn leaves
+     - open: 0.868 ns at ss on the schematic leaves, but -1.70 ns at ss on the drawn leaves (CI-12;
+       0.45 ns at fs, 0.87 to 1.39 ns elsewhere): the drawn column driver raises the line in 3.77 ns
+       at ss, so the assist is not in place when CSL rises; the write still completes in 1.31 ns and
+       every margin row is met (signoff/pending: assist_before_csl)
    * - D45
      - A write's energy is mostly the half-selected cells of the written columns
      - medium
@@ -452,13 +456,14 @@ not built (the part does not exist yet, and signoff/pending lists it).
        (README, CPU table): pattern +14%, power +12%, model +27%, seq_gates +6%, margin slice and
        offset samples about +30%
      - CPU table (estimate, then measured) and the clean-clone CI record
-     - open: CI-12's time in the README; nothing was bought back this release (signoff/pending:
-       ci_time)
+     - open: CI-12 took 3,251 s and 400 CPU-minutes with five pattern runs stopped early; about 520
+       CPU-minutes estimated with the fixed pattern deck; nothing was bought back this release
+       (signoff/pending: ci_time)
    * - D51
      - Power and sense delay have less room than extraction takes
      - medium
      - power and blk_sa rerun on the drawn leaves; the sa sized with a wiring allowance and its
        layout redrawn five times; past 88 uW the pulsed CSL was to come forward
      - power and blk_sa on the extracted leaves
-     - open: sa_delay 1.75 ns at ss against 1.5 ns; power POWER_FIG uW against the 90 uW budget (100 uW met);
-       the pulsed CSL is not built (signoff/pending)
+     - open: sa_delay 1.76 ns at ss against 1.5 ns (CI-12); power 91.5 uW against the 90 uW budget
+       (100 uW met, CI-12); the pulsed CSL is not built (signoff/pending)

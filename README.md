@@ -66,87 +66,107 @@ from slot 0 through slot 7, and Q holds from SAE's rise until the next read, ret
 
 ## Results
 
-Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit 93247ca
-(run "CI-10", 2026-12-26, 8 cores, empty HOME). The whole-macro rows simulate the extracted array
-(Magic, capacitance only) inside the schematic periphery, and signoff labels them "on the
-schematic" because the periphery is not drawn. The margin, offset and block rows simulate the
-schematic cells, with 40 fixed-seed mismatch samples at each listed corner. Corners: tt 0.9 V
-27 C, ss 0.9 V -40 C, ff 1.32 V 85 C, sf 0.9 V -40 C, fs 0.9 V 85 C. doc/results.md has every row
-at every corner.
+Figures come from the whole sign-off run of `bash .ci/run` on a clean clone of commit e87e415
+(run "CI-12", 2026-12-26, 8 cores, empty HOME), with every leaf drawn and extracted (Magic,
+capacitance only; colmux with wire resistance in its own configuration). signoff labels a row "on
+the schematic" when any cell in its bench is a schematic one (the kit's buffers, or the bit cells of
+the margin and block benches). The margin and offset rows take 40 fixed-seed mismatch samples at
+each listed corner. Corners: tt 0.9 V 27 C, ss 0.9 V -40 C, ff 1.32 V 85 C, sf 0.9 V -40 C, fs 0.9 V
+85 C. doc/results.md has every row at every corner.
+
+In CI-12 five of the eleven pattern runs (tt 0.9 V, sf 0.9 V, ss at 0.8, 0.9 and 1.32 V) stopped with
+'timestep too small' at a background cell's floating Y node, so CI-12 ended in SIGNOFF FAIL for
+signoff/revtencell.toml. The pattern deck now keeps the sign-off's reltol (commit d30f349); the pattern
+rows below come from the six runs that CI-12 completed and from those five points rerun with the
+fixed deck (`signoff sim signoff/revtencell.toml pattern --corner` tt, sf and ss, 2026-12-26, nine runs with
+the 0.8 V row at each of those corners; 0 errors and 0 upsets in each, 21 to 24 CPU-minutes a run with
+nine runs on eight cores). The CI after this release's last commit is the first whole run with it.
 
 | row | limit | figure (worst) | where | netlist | status |
 |---|---|---|---|---|---|
-| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array, sequencer through d_cosim | met |
-| read access, WL rise to latched Q | <= 8 ns | 5.68 ns (the wake read 5.50 ns) | ss 0.9 V -40 C | extracted array | met |
-| split at SAE; over the offset sigma (goal) | >= 0; >= 5 | 383 mV; 44.8 | ss 0.9 V 85 C; offset sigma at ff | extracted array, schematic sa | met |
-| write time (the first write wakes from retention) | <= 4 ns | 1.24 ns | ss 0.9 V | extracted array | met |
-| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean ff, worst sigma fs | schematic cell, real write path | met |
-| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | sf | schematic cell, real write path | met (the architecture's 120 mV budget is pending) |
-| hold leakage, from the settled retention state | <= 5 nA/bit (budget 4.0, goal 2.5) | 3.82 nA/bit | ff 1.32 V 85 C | extracted array | met (the goal is pending) |
-| macro power; own budget | <= 100 uW; <= 90 uW | 84.3 uW | tt 1.2 V 27 C | extracted array | met |
-| model: read access error; march errors | <= 15%; 0 | 0.34%; 0 | every corner at 0.9 V | model against extracted array | met |
-| own: model split, 50 mV time and beyond-slot errors | <= 15% | 13.0% (split, ss); 7.6% (50 mV time, fs); 5.0% (beyond the slot, ff) | | model against extracted array | met |
+| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array and leaves, sequencer through d_cosim | met (six CI-12 runs, five reruns) |
+| read access, WL rise to latched Q | <= 8 ns | 6.16 ns | ss 0.9 V -40 C | extracted array and leaves | met |
+| split at SAE | >= 0 | 301 mV | ss 0.9 V 85 C | extracted array and leaves | met |
+| split over the offset sigma (goal) | >= 5 | no figure (40 from the 199 decided samples) | one undecided strobe of 200 at ss | extracted sa | open (pending) |
+| write time (the first write wakes from retention) | <= 4 ns | 1.31 ns | ss 0.9 V | extracted array and leaves | met |
+| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean ff, worst sigma fs | schematic cell, extracted periphery | met |
+| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | sf | schematic cell, extracted periphery | met (the architecture's 120 mV budget is pending) |
+| own: half-select mean - 4 sigma | >= 100 mV | 132 mV, no flip in 80 samples | worst mean fs, worst sigma ff | schematic cell, extracted periphery | met |
+| own: low bitline at the flip | <= 10 mV | 8.70 mV | sf, 40 samples | schematic cell, extracted periphery | met |
+| hold leakage, from the settled retention state | <= 5 nA/bit (budget 4.0, goal 2.5) | 3.95 nA/bit | ff 1.32 V 85 C | extracted array and leaves | met (the goal is pending) |
+| macro power; own budget | <= 100 uW; <= 90 uW | 91.5 uW | tt 1.2 V 27 C | extracted array and leaves | met; budget missed (pending) |
+| model: read access error; march errors | <= 15%; 0 | 1.37%; 0 | every corner at 0.9 V | model against extracted array and leaves | met |
+| own: model split, 50 mV time and beyond-slot errors | <= 15% | 4.1%; 7.2%; 11.2% (all ff) | | model against extracted array and leaves | met |
 | sequencer bench failures; unknowns after reset | 0; 0 | 0; 0 | Icarus | RTL and model | met |
 | sequencer setup; hold slack (flow) | >= 0 ns | 0.081; 0.287 ns | slow 1.08 V; fast 1.32 V, 5% derate | routed block | met |
 | sequencer routing violations | 0 | 0 | | routed block | met |
-| own: sequencer setup; hold slack at 0.9 V | >= 0.25 ns | 0.960; 0.291 ns | ss; ff 1.32 V | routed netlist, kit cell SPICE | met |
-| own: PCH_N at 90% before WL at 10% | > 0 ns | 0.111 ns | ff 1.32 V | routed netlist, schematic rowdrv | met |
-| stretch: patterns at 0.8 V | 0 | 0 errors, 0 upsets | ss 0.8 V -40 C | extracted array | met |
-| stretch: sense offset sigma | <= 10 mV | 8.54 mV | ff | schematic sa | met |
-| own: half-select mean - 4 sigma | >= 100 mV | 116 mV, no flip in 80 samples | worst mean fs, worst sigma ff | schematic cell, real write path | met |
-| own: low bitline at the flip | <= 10 mV | 9.26 mV | sf, 40 samples | schematic cell, real write path | met |
-| own: retention exit, rail shortfall at slot 1; held lines | <= 10 mV; <= 30 mV | 0.095 mV; 16.7 mV | ss; ff | schematic | met |
-| own: precharge from 0 V within slot 0 | <= 5 ns | 3.53 ns | ss | schematic | met |
-| own: block budgets | architecture | all met | every corner | schematic | met |
+| own: sequencer setup; hold slack at 0.9 V | >= 0.25 ns | 0.949; 0.263 ns (each to 5 ps or better) | ss; ff 1.32 V | routed netlist, extracted leaves | met |
+| own: PCH_N at 90% before WL at 10% | > 0 ns | 0.099 ns | ff 1.32 V | routed netlist, extracted leaves | met |
+| own: SAE to Q (sa_delay) | <= 1.5 ns | 1.76 ns | ss 0.9 V -40 C | extracted sa | missed (pending) |
+| own: retention exit, rail shortfall at slot 1; held lines | <= 10 mV; <= 30 mV | 0.064 mV; 16.5 mV | ss; ff | extracted leaves | met |
+| own: precharge from 0 V within slot 0 | <= 5 ns | 3.58 ns | ss | extracted leaves | met |
+| own: other block budgets | architecture | all met | every corner | extracted leaves | met |
+| stretch: patterns at 0.8 V | 0 | 0 errors, 0 upsets | ss 0.8 V -40 C | extracted array and leaves | met (rerun) |
+| stretch: sense offset sigma | <= 10 mV | 7.46 mV from the 199 decided samples (ff) | every corner | extracted sa | no figure (one undecided sample) |
 | array (signoff/array.toml): DRC, LVS, array hold leakage | 0, match, <= 5 nA/bit | 0, match, 3.93 nA/bit | ff 1.32 V 85 C | layout | SIGNOFF PASS |
+| periphery (signoff/periphery.toml): DRC, LVS, one row a leaf | 0, match, own rows | 0, match, 7 of 8 rows met (sa_delay 1.75 ns) | tt, ss, ff | layout | SIGNOFF OPEN |
 
-Planted faults, all caught in CI-10: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
-(blk_rowdrv_wle_wl at every corner), seq_csle_early (seq_bench_failures), coldrv_header_off (a
-column driver's header left off: blk_ret_rail at every corner), and in the array's configuration
-layout_bl_swap (LVS) and layout_taps_removed (the project's LU.b script).
-
-CI-10 ended in SIGNOFF PASS for both configurations. The hold leakage row is met, so it left the
-pending list. What signoff/pending still lists is the project's own: the write margin's 120 mV
-budget, the 2.5 nA leakage goal, the 2-core CPU aim, a tool row and a listed test miss. An earlier
-whole run of this release (CI-9, commit 36a1e9e) stopped at the model bench, whose column deck
-lacked the bit slice's new RET input; every other figure of CI-9 equals CI-10's.
+Planted faults, all caught in CI-12: sa_set_reset_swapped (sa_q_value), rowdrv_wl_pmos_long
+(blk_rowdrv_wle_wl at every corner), seq_csle_early (seq_bench_failures) and coldrv_header_off
+(blk_ret_rail at every corner), each now the same slip in the leaf's schematic and its Magic script;
+in the array's configuration layout_bl_swap (LVS) and layout_taps_removed (the project's LU.b
+script); in the periphery's, layout_sa_inputs_crossed (LVS).
 
 ## CI time
 
-CI wall time: 2,899 s (48 minutes) on 8 cores, 358 CPU-minutes (CI-10). Budget: under 60 minutes
-on 8 cores (hard limit 120); aim for a 2-core machine: 200 CPU-minutes.
+CI wall time: 3,251 s (54 minutes) on 8 cores, 400 CPU-minutes (CI-12, with five pattern runs stopped
+early; see below). Budget: under
+60 minutes on 8 cores (hard limit 120); aim for a 2-core machine: 200 CPU-minutes; the plan for this
+release: at or under CI-10's 2,900 s and 360 CPU-minutes.
 
-CI-10 took 2,899 s (48 minutes) on 8 cores and 358 CPU-minutes (user and system time of every
-process that .ci/run started). The aim of 60 minutes on 8 cores is met. The aim of 200 CPU-minutes,
-which a 2-core machine needs to stay under two hours, is not (signoff/pending: ci_time). The table
-gives each bench's CPU-minutes in one whole run: the estimate made before this release changed or
-added it (architecture, CPU section), and the time measured from CI-10's run folders (start of the
-deck to its last output, one thread a run).
+Before the leaves were keyed, one run of each bench class was timed with all seven leaves extracted
+and again with the same leaves on their schematics, side by side on this machine (2026-12-26, user
+and system time of `signoff sim`, which includes its own netlisting and extraction):
 
-| bench | runs | estimate | measured |
+| bench class | schematic leaves (CPU-s) | extracted leaves (CPU-s) | ratio |
 |---|---|---|---|
-| pattern | 11 | 169 in CI-6; at most 10% more with the retention intervals | 150.3 |
-| sa_offset | 200 | unchanged | 34.5 |
-| hsel | 80 | about 20 more for the three slices than in CI-6, with the write path and line loads | 30.5 |
-| wm | 200 | (with hsel) | 29.6 |
-| seq_gates | 5 | 5 (new) | 26.8 |
-| model | 5 | about 20 (unchanged bench) | 21.3 |
-| rsnm | 200 | (with hsel) | 20.9 |
-| power | 1 | 15 in CI-6 (unchanged bench) | 15.9 |
-| write | 5 | about 10 more with read, for the wake accesses | 12.1 |
-| read | 2 | (with write) | 5.2 |
-| leak | 1 | 2 (the settled retention state) | 3.7 |
-| seq_flow | 1 | 1 | 0.9 |
-| seq_bench | 1 | under 0.1 | 0.0 |
-| block benches (blk_coldrv, blk_colpre, blk_predec, blk_ret, blk_rowdrv, blk_sa, blk_wrdrv) | 36 | blk_ret 0.1 (new) | 4.6 |
-| sum of the run folders | 748 | | 356 |
+| pattern, two runs at ss 0.9 V | 1,637 | 1,874 | 1.14 |
+| power, tt 1.2 V | 923 | 1,036 | 1.12 |
+| model bench, tt | 225 | 286 | 1.27 |
+| seq_gates, tt | 343 | 362 | 1.06 |
+| wm, two samples at sf | 21.5 | 28.4 | 1.32 |
+| sa_offset, two samples at tt | 22.8 | 29.4 | 1.29 |
+| blk_sa, ss | 2.9 | 5.0 | 1.7 |
 
-seq_gates took five times its estimate: its 112 ns gate deck needs about 20,000 Newton iterations of
-1,900 transistors at every corner. The three margin slices, now with the write path and the line
-loads, took 81 CPU-minutes together; CI-6's run folders were not kept, so their growth against the
-20 estimated is not measured. The pattern runs took 150 CPU-minutes against 169 in CI-6 although
-each run is 5.5% longer, which we have not explained.
+The table gives each bench's CPU-minutes in a whole run: CI-10's, the estimate for this release
+(CI-10 times the ratio above; hsel and rsnm as wm, write, read, leak and the block benches 1.3), and
+CI-12's, measured from its run folders (start of the deck to its last output, one thread a run).
 
+| bench | runs | CI-10 | estimate | CI-12 |
+|---|---|---|---|---|
+| pattern | 11 | 150.3 | 172 | 123.9 (five runs stopped early) |
+| sa_offset | 200 | 34.5 | 44.5 | 46.5 |
+| hsel | 80 | 30.5 | 40 | 44.1 |
+| wm | 200 | 29.6 | 39 | 41.4 |
+| seq_gates | 5 | 26.8 | 29 (with the refining comb of D41) | 32 |
+| model | 5 | 21.3 | 27 | 24 |
+| rsnm | 200 | 20.9 | 27 | 31.7 |
+| power | 1 | 15.9 | 17.8 | 18.4 |
+| write | 5 | 12.1 | 15.7 | 15.4 |
+| read | 2 | 5.2 | 6.8 | 7.6 |
+| leak | 1 | 3.7 | 4.8 | 4.0 |
+| seq_flow | 1 | 0.9 | 0.9 | under 1 |
+| seq_bench | 1 | 0.0 | 0.0 | under 0.1 |
+| block benches (revtencell) | 36 | 4.6 | 6 | 7.0 |
+| periphery leaves' benches (periphery.toml, new) | 22 | | 6 | 12.3 |
+| sum of the run folders | | 356 | 437 | 410 (about 520 with eleven whole pattern runs) |
+
+CI-12 took 3,251 s and 400 CPU-minutes, over the plan's 2,900 s and 360 CPU-minutes, and five of
+its pattern runs stopped early. The pattern deck now runs at the sign-off's reltol (1e-4) with trtol
+14: to 340 ns at tt 0.9 V that took 244 CPU-s against 211 with reltol 3e-4 (+16%), and the nine reruns
+of the stopped points took 21 to 24 CPU-minutes each, so a whole run is
+estimated at about 520 CPU-minutes and 65 to 70 minutes on 8 cores, under the 120-minute limit and
+over the 60-minute aim. Nothing was bought back in this release; signoff/pending: ci_time.
 
 ## Set up and run
 

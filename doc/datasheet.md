@@ -12,11 +12,13 @@ accesses. The macro, the sequencer and the user's logic share VDD. A real-number
 of the macro, timed from block simulations at each corner, runs march tests and longer system
 simulations.
 
-Every figure below names its netlist and the run that made it. "Extracted" means the drawn array,
-extracted by Magic (capacitance only), inside the schematic periphery; "schematic" means the
-xschem cells; "model" means the real-number model; "routed" means the sequencer's routed gate
-netlist simulated with the kit's standard-cell SPICE. CI-10 is the whole sign-off run of this
-release (`bash .ci/run` on a clean clone of commit 93247ca, 2026-12-26, see README).
+Every figure below names its netlist and the run that made it. "Extracted" means the drawn array
+and the drawn periphery leaves, extracted by Magic (capacitance only), with the levels above the
+leaves in SPICE with wire estimates; "schematic" means the xschem cells; "model" means the
+real-number model; "routed" means the sequencer's routed gate netlist simulated with the kit's
+standard-cell SPICE. CI-12 is the whole sign-off run of this release (`bash .ci/run` on a clean
+clone of commit e87e415, 2026-12-26, see README); its pattern bench stopped at five of its eleven
+points, which were rerun with the fixed deck (README, Results).
 
 ## Supply
 
@@ -119,7 +121,8 @@ by 140 um block (the platform's power ring sets the 100 um core). The flow times
 slow (1.08 V 125 C) and fast (1.32 V -40 C) corners with a 5% derate, each macro pin loaded by its
 measured input charge: setup slack 0.081 ns at the slow corner (the PCH_N path, whose pin is held to
 1.0 ns so that a sg13g2_buf_8 drives it), hold slack 0.287 ns at the fast corner, no routing
-violation, 3,825 um2 of cells (bench seq_flow, CI-10).
+violation, 3,825 um2 of cells (bench seq_flow, CI-12; the pin loads are the fourth release's measured
+charges, see Open items).
 
 ## Timing
 
@@ -134,22 +137,23 @@ to Q's 50% swing.
 
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
-The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (CI-10): the sequencer runs in
-Icarus inside ngspice (d_cosim) and drives the extracted array and the schematic periphery through
+The timing diagram is taken from the pattern bench at tt 0.9 V 27 C (the rerun of CI-12's point with
+the fixed deck, README): the sequencer runs in Icarus inside ngspice (d_cosim) and drives the
+extracted array and leaves through
 kit buffers, each behind a 40 ps RC that rounds its bridge's ramp. It shows a write of 1111 to word
 3 (row 0), the 40 ns retention interval that follows (PCH_N high, every enable low), and reads of
 words 0 (0000) and 1 (1111).
 
-![Read of a 1 at ss 0.9 V -40 C, extracted array](read_ss.png)
+![Read of a 1 at ss 0.9 V -40 C, extracted array and leaves](read_ss.png)
 
-The read waveform is from the read bench at ss 0.9 V -40 C (CI-10, extracted array). The split at
-SAE is 463 mV there (383 mV at 85 C, the worst) and read access 5.68 ns. The wake read, the first
-access after retention, takes 5.50 ns.
+The read waveform is from the read bench at ss 0.9 V -40 C (CI-12, extracted array and leaves). The
+split at SAE is 350 mV there (301 mV at 85 C, the worst) and read access 6.16 ns. The wake read, the
+first access after retention, takes 5.85 ns.
 
 ## Retention and wake
 
 Idle is the retention state. With PCH_N = 1 the bitlines and the data lines float and settle (at ff
-1.32 V 85 C near 27 mV on the bitlines and 41 mV on DL/DLB, leak bench, extracted, CI-10), which
+1.32 V 85 C near 38 mV on the bitlines and 49 mV on DL/DLB, leak bench, extracted, CI-12), which
 stops the cells' bitline leakage. With RET = 1 the predecoders, the column drivers' logic, the write
 drivers and the sense amplifiers lose their supply through long-channel PMOS headers, and their
 outputs are clamped: the predecoders' outputs low (no row or column selected), CSL low, VSSL and
@@ -159,19 +163,19 @@ stays low, the column mux stays off and Q holds.
 
 Slot 0 of every access (RET = 0, PCH_N = 0) restores the gated rails and precharges the bitlines
 from their settled level before WLE or AE rises in slot 1. The retention path's block bench
-(blk_ret, schematic, CI-10) holds every gated rail within 0.1 mV of VDD when slot 1 starts and every
-clamped line within 17 mV (ff) of ground through entry and exit, and the precharge brings both
-bitlines of a column from 0 V to VDD - 10 mV in at most 3.53 ns (colpre bench, ss 0.9 V -40 C,
-schematic, CI-10). The read and write benches start from the settled retention state, so their first
-access is a wake access, and it counts in read access and write time: the wake read takes 5.50 ns at
-ss 0.9 V -40 C (5.39 ns at 85 C), and the write time with the wake write included is 1.24 ns at ss
-(extracted, CI-10).
+(blk_ret, extracted leaves, CI-12) holds every gated rail within 0.1 mV of VDD when slot 1 starts
+and every clamped line within 17 mV (ff) of ground through entry and exit, and the precharge brings
+both bitlines of a column from 0 V to VDD - 10 mV in at most 3.58 ns (colpre bench, ss 0.9 V -40 C,
+extracted leaves, CI-12). The read and write benches start from the settled retention state, so
+their first access is a wake access, and it counts in read access and write time: the wake read
+takes 5.85 ns at ss 0.9 V -40 C (5.72 ns at 85 C), and the write time with the wake write included
+is 1.31 ns at ss (extracted, CI-12).
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| hold leakage | 3.82 nA a bit (978 nA in all) | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-10 |
-| of which | array 676 nA, row drivers 84, column drivers 87, colpre with the cells' bitline leakage 50, sa 43, wrdrv 20, S_N inverters 12, predecoders 6 (the headers' own off current counted in their blocks) | the same | extracted, CI-10 |
-| hold leakage of the array alone | 3.93 nA a bit (bitlines held at VDD, as the array configuration specifies) | ff 1.32 V 85 C, array configuration | extracted, CI-10 |
+| hold leakage | 3.95 nA a bit (1,011 nA in all) | ff 1.32 V 85 C, settled retention state, every bit checked | extracted, CI-12 |
+| of which | array 676 nA, column drivers 85, row drivers 83, colpre with the cells' bitline leakage 65, sa 58, wrdrv 20, predecoders 13, S_N inverters 12 (the headers' own off current counted in their blocks) | the same | extracted, CI-12 |
+| hold leakage of the array alone | 3.93 nA a bit (bitlines held at VDD, as the array configuration specifies) | ff 1.32 V 85 C, array configuration | extracted, CI-12 |
 
 The array's own core current is most of what remains. An access that follows another back to back
 never enters retention, so the power row (writes and reads alternating) does not include it.
@@ -197,48 +201,50 @@ Rows that name their own supply or temperature run there at each of their corner
 
 ## Results
 
-Binding rows of the specification, worst over their corners (CI-10):
+Binding rows of the specification, worst over their corners (CI-12, pattern rows as stated):
 
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
-| patterns at the typical corner, bit errors | 0 | 0 | tt 0.9 V | extracted, driven by the sequencer |
 | patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, with retention intervals | extracted, driven by the sequencer |
-| read access, WL rise to latched Q | <= 8 ns | 5.68 ns | ss 0.9 V -40 C (5.55 ns at 85 C) | extracted |
-| split at SAE | >= 0 | 383 mV | ss 0.9 V 85 C | extracted |
-| split over the sense-offset sigma (goal) | >= 5 | 44.8 | 383 mV over 8.54 mV | extracted, schematic sa |
-| write time, WL/CSL to the node at 90% | <= 4 ns | 1.24 ns | ss 0.9 V | extracted |
-| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean at ff, worst sigma at fs | schematic |
-| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | worst mean and sigma at sf | schematic |
-| hold leakage | <= 5 nA a bit | 3.82 nA a bit | ff 1.32 V 85 C, retention | extracted |
-| macro power, writes and reads alternating | <= 100 uW | 84.3 uW | tt 1.2 V 27 C | extracted |
-| model against transistors, read access error | <= 15% | 0.34% | every corner at 0.9 V | model, extracted |
+| read access, WL rise to latched Q | <= 8 ns | 6.16 ns | ss 0.9 V -40 C (6.00 ns at 85 C) | extracted |
+| split at SAE | >= 0 | 301 mV | ss 0.9 V 85 C | extracted |
+| split over the sense-offset sigma (goal) | >= 5 | no figure; 40 from the 199 decided samples | 301 mV over 7.46 mV | extracted |
+| write time, WL/CSL to the node at 90% | <= 4 ns | 1.31 ns | ss 0.9 V | extracted |
+| RSNM mean - 4 sigma (goal) | >= 120 mV | 303 mV | worst mean at ff, worst sigma at fs | schematic cell, extracted periphery |
+| write margin mean - 4 sigma (goal) | >= 80 mV | 103 mV | worst mean and sigma at sf | schematic cell, extracted periphery |
+| hold leakage | <= 5 nA a bit | 3.95 nA a bit | ff 1.32 V 85 C, retention | extracted |
+| macro power, writes and reads alternating | <= 100 uW | 91.5 uW | tt 1.2 V 27 C | extracted |
+| model against transistors, read access error | <= 15% | 1.37% | every corner at 0.9 V | model, extracted |
 | model, march errors | 0 | 0 | every corner at 0.9 V | model |
 | sequencer testbench failures | 0 | 0 | Icarus | RTL |
 | sequencer outputs unknown after reset | 0 | 0 | Icarus | RTL |
 | sequencer setup and hold slack | >= 0 | 0.081 ns and 0.287 ns | slow and fast, 5% derate | routed block |
 | sequencer routing violations | 0 | 0 | | routed block |
 
-Stretch rows (CI-10): patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (extracted), and the
-sense offset sigma is at most 8.54 mV (ff) against 10 mV (schematic). Every block budget of the
-architecture is met at every corner (CI-10, schematic), for example WLE to WL 0.52 ns at ss against
-1 ns and SAE to Q 1.39 ns at ss against 1.5 ns. The pattern bench also prints the smallest
-storage-node difference of every cell not being accessed over the simulator's own time points: 734
-mV at fs 0.9 V and 710 mV at ss 0.8 V -40 C, the lowest of the runs (extracted, CI-10).
+The sense offset (stretch) has no figure in CI-12: at one strobe of one sample at ss the drawn
+sense amplifier, with its input within a strobe's step of its offset, left Q at 0.699 V at the end
+of its 5 ns slot, and the offset bench voids such a sample. The 199 samples that decided give
+sigmas of 6.27 to 7.46 mV (ff) and mean offsets of 3.8 to 5.9 mV (extracted sa, CI-12). The
+stretch patterns at ss 0.8 V -40 C give 0 errors and 0 upsets (rerun with the fixed deck). The
+smallest storage-node difference of the cells not being accessed, over the simulator's own time
+points, is 735 mV at fs 0.9 V (CI-12) and 712 mV at ss 0.8 V -40 C (rerun). The architecture's block budgets are met at every
+corner (CI-12, extracted leaves) except SAE to Q, 1.76 ns at ss against 1.5 ns; WLE to WL is 0.53 ns
+at ss against 1 ns.
 
-The figure of every row at every corner is in doc/results.md, generated from the same run.
+The figure of every row at every corner is in doc/results.md, generated from CI-12.
 
 ## Energy, leakage and area
 
 | figure | value | condition | netlist, run |
 |---|---|---|---|
-| energy of a write, checkerboard | 3.86 pJ | tt 1.2 V 27 C, one 40 ns access | extracted, CI-10 |
-| energy of a write into an all-opposite column | 5.73 pJ | the same; 3.99 pJ of it in the array | extracted, CI-10 |
-| energy of a read | 1.02 pJ | the same; colpre 0.48 pJ, sa 0.33 pJ | extracted, CI-10 |
-| power, writes and reads alternating every 40 ns | 84.3 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-10 |
-| hold leakage in retention | 3.82 nA a bit | ff 1.32 V 85 C | extracted, CI-10 |
+| energy of a write, checkerboard | 4.16 pJ | tt 1.2 V 27 C, one 40 ns access; 2.05 pJ of it in half-selected cells | extracted, CI-12 |
+| energy of a write into an all-opposite column | 6.05 pJ | the same; 3.98 pJ in the array, 3.93 pJ of it in half-selected cells, 0.05 pJ in the written ones | extracted, CI-12 |
+| energy of a read | 1.29 pJ | the same; colpre 0.54 pJ, sa 0.55 pJ | extracted, CI-12 |
+| power, writes and reads alternating every 40 ns | 91.5 uW | tt 1.2 V 27 C, writes into all-opposite columns | extracted, CI-12 |
+| hold leakage in retention | 3.95 nA a bit | ff 1.32 V 85 C | extracted, CI-12 |
 | bit cell | 4.40 by 3.37 um (14.83 um2) | drawn | layout |
-| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-10 |
-| sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-10 |
+| array with its 16 row tails | 4,291 um2 | drawn, signoff's bounding box | layout, CI-12 |
+| sequencer | 3,825 um2 of cells in a 140 by 140 um block | placed and routed | OpenROAD, CI-12 |
 
 ![Corner of the drawn array with the row tails](array_corner.png)
 
@@ -268,8 +274,9 @@ are drawn as mirror images across BL and BLB (or VSSL and VSSR).
 
 The margins are measured on the schematic cell in its real column and row: 15 more cells on each,
 colpre, coldrv, the row tail, and the write path of the macro (the column's colmux and wrdrv,
-driven from D, AE, S and PCH_N), with the drawn array's wiring on every line. Each corner has 40
-fixed-seed mismatch samples at 0.9 V (CI-10, schematic).
+driven from D, AE, S and PCH_N), with the drawn array's wiring on every line; the periphery leaves
+are their extractions. Each corner has 40 fixed-seed mismatch samples at 0.9 V (CI-12, schematic
+cell, extracted periphery leaves).
 
 ![Read static noise margin, 40 samples at each corner](rsnm.png)
 
@@ -277,21 +284,23 @@ fixed-seed mismatch samples at 0.9 V (CI-10, schematic).
 
 | figure | tt | ss | ff | sf | fs | goal of mean - 4 sigma |
 |---|---|---|---|---|---|---|
-| RSNM mean (mV) | 381.1 | 406.7 | 340.9 | 385.4 | 348.9 | 303 mV (limit 120) |
-| RSNM sigma (mV) | 6.64 | 5.23 | 8.15 | 7.75 | 9.49 | |
-| write margin mean (mV) | 271.1 | 192.8 | 343.0 | 175.8 | 357.8 | 103 mV (limit 80) |
-| write margin sigma (mV) | 15.7 | 15.9 | 15.9 | 18.2 | 15.1 | |
-| low bitline at the flip, worst sample (mV) | | | | 9.26 | | limit 10 (project's own) |
-| half-select margin mean (mV) | | | 288.5 | | 205.0 | 116 mV (project's own, 100) |
-| half-select margin sigma (mV) | | | 22.4 | | 16.7 | |
-| sense offset sigma (mV), stretch | 7.65 | 6.85 | 8.54 | 7.22 | 8.21 | limit 10 |
+| RSNM mean (mV) | 381.3 | 406.7 | 340.4 | 385.4 | 349.0 | 303 mV (limit 120) |
+| RSNM sigma (mV) | 6.43 | 5.23 | 7.64 | 7.70 | 9.36 | |
+| write margin mean (mV) | 271.1 | 192.7 | 343.0 | 175.8 | 357.8 | 103 mV (limit 80) |
+| write margin sigma (mV) | 15.8 | 15.9 | 15.9 | 18.2 | 15.1 | |
+| low bitline at the flip, worst sample (mV) | | | | 8.70 | | limit 10 (project's own) |
+| half-select margin mean (mV) | | | 284.8 | | 203.5 | 132 mV (project's own, 100) |
+| half-select margin sigma (mV) | | | 17.8 | | 16.7 | |
+| sense offset sigma (mV), stretch, decided samples | 6.65 | 6.27 (39) | 7.46 | 6.41 | 7.10 | limit 10 |
 
 The goals take the worst mean less four times the worst sigma over the corners. The write margin
 meets the specification's 80 mV but not the architecture's own budget of 120 mV, which it also
 missed with buffer-driven bitlines. The low bitline at the flip shows that the write path costs
 only a few millivolts of it (row wm_bl_low, at most 10 mV at sf). The half-select margin is the
 project's own row, at the two corners where the hold of a column-half-selected cell is hardest. The
-sense offset is measured on the schematic sense amplifier behind its column mux.
+sense offset is measured on the extracted sense amplifier behind its extracted column mux; its mean
+is 3.8 to 5.9 mV at every corner, which the drawing's XP/XN wiring (5.8 against 4.8 fF) would
+explain, and one sample of the 40 at ss left an undecided strobe (see Results).
 
 ## Model
 
@@ -308,14 +317,14 @@ read at that corner and compares.
 
 | corner | read access, model / macro | split at SAE, model / macro | WL 50% to 50 mV split, model / macro | beyond the slot, error | march errors |
 |---|---|---|---|---|---|
-| tt 27 C | 5.383 / 5.397 ns (0.25%) | 688.1 / 668.0 mV (3.0%) | 0.441 / 0.468 ns (5.7%) | 3.4% | 0 |
-| ss -40 C | 5.663 / 5.682 ns (0.33%) | 525.1 / 464.5 mV (13.0%) | 0.573 / 0.601 ns (4.7%) | 2.8% | 0 |
-| ff 85 C | 5.241 / 5.254 ns (0.24%) | 753.2 / 721.8 mV (4.3%) | 0.365 / 0.378 ns (3.4%) | 5.0% | 0 |
-| sf -40 C | 5.394 / 5.413 ns (0.34%) | 671.1 / 647.9 mV (3.6%) | 0.458 / 0.476 ns (3.8%) | 4.5% | 0 |
-| fs 85 C | 5.387 / 5.398 ns (0.20%) | 684.0 / 666.3 mV (2.7%) | 0.427 / 0.462 ns (7.6%) | 2.7% | 0 |
+| tt 27 C | 5.667 / 5.734 ns (1.17%) | 552.3 / 555.3 mV (0.53%) | 0.528 / 0.560 ns (5.7%) | 9.1% | 0 |
+| ss -40 C | 6.078 / 6.162 ns (1.37%) | 346.2 / 352.1 mV (1.7%) | 0.698 / 0.722 ns (3.4%) | 7.3% | 0 |
+| ff 85 C | 5.440 / 5.495 ns (1.01%) | 641.1 / 615.9 mV (4.1%) | 0.439 / 0.473 ns (7.2%) | 11.2% | 0 |
+| sf -40 C | 5.676 / 5.748 ns (1.25%) | 518.6 / 517.9 mV (0.13%) | 0.546 / 0.570 ns (4.3%) | 9.6% | 0 |
+| fs 85 C | 5.667 / 5.742 ns (1.31%) | 558.4 / 560.2 mV (0.32%) | 0.523 / 0.557 ns (6.2%) | 10.2% | 0 |
 
-All at 0.9 V, from the model bench in CI-10. The macro side is the extracted array in the schematic
-periphery. The model runs March C- and a checkerboard march over all 64 words through the
+All at 0.9 V, from the model bench in CI-12. The macro side is the extracted array and leaves. The
+model runs March C- and a checkerboard march over all 64 words through the
 sequencer with each corner's parameters, through two retention intervals in which Q must hold.
 Read access agrees closely because it is mostly slot timing, so the part of the read beyond the
 5 ns slot, the split at SAE and the time to a 50 mV split are held to 15% as well.
@@ -358,11 +367,19 @@ clocked latch, reset by SAE = 0 in every access.
 
 ## Open items
 
-- The retention goal of 2.5 nA a bit is not met: 3.82 nA a bit (978 nA in all) at ff 1.32 V 85 C
-  (extracted, CI-10). The array's core current is most of the rest, and only a tail source bias
+- The sense amplifier's SAE to Q is 1.76 ns at ss 0.9 V -40 C on its drawing, against the 1.5 ns
+  block budget (1.24 ns on the schematic); read access still meets 8 ns (6.16 ns, extracted,
+  CI-12). Near its offset it can leave Q undecided at the end of a slot, which voided one offset
+  sample of 200 in CI-12.
+- Power is 91.5 uW at tt 1.2 V (extracted, CI-12): the specification's 100 uW is met, the
+  architecture's 90 uW budget is not. The pulsed CSL that would cut the half-selected cells' share
+  of a write is not built.
+- The retention goal of 2.5 nA a bit is not met: 3.95 nA a bit (1,011 nA in all) at ff 1.32 V 85 C
+  (extracted, CI-12). The array's core current is most of the rest, and only a tail source bias
   under RET would reach it.
-- The write margin, 103 mV (schematic, CI-10), misses the architecture's 120 mV budget (the
-  specification's 80 mV is met).
-- The periphery is schematic. Its wire loads are estimates from the drawn pitch (0.26 fF/um), and
-  the macro's area is not yet known.
+- The write margin, 103 mV (schematic cell, extracted periphery, CI-12), misses the architecture's
+  120 mV budget (the specification's 80 mV is met).
+- The macro is not assembled: the levels above the leaves are SPICE with wire estimates where no
+  leaf draws the line (SAE across a slice, PA and PB down the row decoder), and the macro's area is
+  the leaves' sum until the sixth release.
 - The macro is judged through its own benches and the model, and has no Liberty view.

@@ -1913,3 +1913,25 @@ beyond the slot by 15.1%.
 - After both (model bench, `signoff sim signoff/revtencell.toml model`, 2026-12-26): at ss access
   0.28%, split 0.09%, 50 mV time 3.56%, beyond the slot 1.56%; at ff 0.45%, 1.79%, 7.89%, 5.31%.
 - T_WAKE is 3.58 ns, the drawn colpre's wake at ss (3.53 ns on the schematic leaves).
+
+### Whole CI of the fifth release (CI-12)
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of e87e415, 2026-12-26: 240 tests passed
+and 1 xfailed; signoff/array.toml SIGNOFF PASS, signoff/periphery.toml SIGNOFF OPEN (sa_delay
+pending), signoff/revtencell.toml SIGNOFF FAIL; 3,251 s on 8 cores, 400 CPU-minutes; every planted
+fault caught (4 in revtencell, 2 in array, 1 in periphery).
+
+- **Pattern runs stopped.** Five of the eleven pattern runs (tt 0.9 V at 319 ns, sf 0.9 V at 319 ns,
+  ss 0.9 V at 274 ns, ss 1.32 V at 40 ns, ss 0.8 V -40 C at 239 ns) stopped with 'timestep too
+  small' at node xr3c5_y2, a background cell's floating Y node, although the deck carried the
+  1 pA/V shunt. Rerun from CI-12's ss 1.32 V run folder to 70 ns: reltol 3e-4 stopped at 40 ns with
+  trtol 14 or 7 and with a 100 pA/V shunt; reltol 1e-4 passed with trtol 7 or 14. To 340 ns at tt
+  0.9 V and ss 1.32 V, reltol 1e-4 with trtol 14 passed both in 244 and 276 CPU-s. Fix: the deck
+  keeps the sign-off's reltol 1e-4 and trtol 14. The earlier loosening (third release, D29) bought
+  about 45% of the pattern runs' time, and most of it is now given back.
+- **Undecided offset sample.** sa_offset at ss, sample 37, strobe 26: Q at 0.699 V at the end of
+  the 5 ns slot, so the sample is void and sense_offset_sigma (stretch) and the goal
+  read_split_sigmas have no figure. The 199 other samples give sigmas of 6.27 to 7.46 mV and mean
+  offsets of 3.8 to 5.9 mV; the mean follows the drawing's XP/XN imbalance (5.8 against 4.8 fF).
+- **Assist line after CSL at ss.** The write deck's t_assist_csl_ns (D44) is -1.70 ns at ss with
+  the drawn column driver (0.87 ns with the schematic one). The write still completes in 1.31 ns.
