@@ -1,11 +1,11 @@
 """The array's energy of a write, split into the written cells and the column-half-selected cells of the
-written columns (design review D45), from the power bench's raw time points (power_lines.dat).
+written columns, from the power bench's raw time points (power_lines.dat).
 
 While CSL is high, every cell of a written column that holds the opposite data conducts from its
 pull-up through MN3/MN7 (or MN4/MN8) into the column's grounded assist line: the deck has a 0 V ammeter
 between the array and the column driver on each line of the written columns, so that current is
 measured per column. The written cell conducts into the same line only until it flips (within
-t_write, 1.24 ns at ss 0.9 V); after that the line carries the half-selected cells' current alone,
+the write time); after that the line carries the half-selected cells' current alone,
 which holds steady while CSL is high.
 
 - hsel: the grounded line's whole charge over the CSL pulse (0.5 ns before CSL's 50% rise to 1 ns
