@@ -5,7 +5,8 @@ Every finding of the reviews of RevTenCell is kept here: the architecture's revi
 second review of the plan (R1, R2), the review of the first release and of the plans for the second
 and third (D14-D24), the findings of the third release's own work (D25-D29), and the review of the
 third release and of the plans for the fourth and fifth (D30-D39), and the review of the fourth
-release and of the plans for the fifth and sixth (D40-D51). Each row gives the
+release and of the plans for the fifth and sixth (D40-D51), and the project's own findings after
+the fifth release (F1). Each row gives the
 failing case, its severity, the fix or the reason for none, the test or run that covers it, and its
 status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole sign-off runs of the
 first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
@@ -467,3 +468,10 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - power and blk_sa on the extracted leaves
      - open: sa_delay 1.76 ns at ss against 1.5 ns (CI-12); power 91.5 uW against the 90 uW budget
        (100 uW met, CI-12); the pulsed CSL is not built (signoff/pending)
+   * - F1
+     - Read-access figures omit their drive: SAE from a sg13g2_buf_4 in the benches, a sg13g2_buf_1
+       in the routed sequencer
+     - medium
+     - each figure names its SAE drive (datasheet, Timing)
+     - reading the documents
+     - met; not measured through the routed drivers

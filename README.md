@@ -85,7 +85,7 @@ nine runs on eight cores). The CI after this release's last commit is the first 
 | row | limit | figure (worst) | where | netlist | status |
 |---|---|---|---|---|---|
 | patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array and leaves, sequencer through d_cosim | met (six CI-12 runs, five reruns) |
-| read access, WL rise to latched Q | <= 8 ns | 6.16 ns | ss 0.9 V -40 C | extracted array and leaves | met |
+| read access, WL rise to latched Q | <= 8 ns | 6.16 ns (SAE from a sg13g2_buf_4; longer from the routed sequencer's sg13g2_buf_1, see the datasheet, Timing) | ss 0.9 V -40 C | extracted array and leaves | met |
 | split at SAE | >= 0 | 301 mV | ss 0.9 V 85 C | extracted array and leaves | met |
 | split over the offset sigma (goal) | >= 5 | no figure (40 from the 199 decided samples) | one undecided strobe of 200 at ss | extracted sa | open (pending) |
 | write time (the first write wakes from retention) | <= 4 ns | 1.31 ns | ss 0.9 V | extracted array and leaves | met |

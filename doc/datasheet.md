@@ -133,7 +133,10 @@ charges, see Open items).
 
 Inside a write, AE raises the assist line and the write driver drives the bitlines a slot before
 CSL and WL rise, and CSL and WL fall a slot before AE. Read access is the time from WL's 50% rise
-to Q's 50% swing.
+to Q's 50% swing. The read-access figures are taken with SAE, WLE, CSLE and AE each driven by a
+sg13g2_buf_4 and each Q loading one sg13g2_inv_1. The routed sequencer drives these pins through
+sg13g2_buf_1, whose slower SAE edge makes SAE to Q and read access longer. Read access with it has
+not been measured.
 
 ![A write, then a read, driven by the sequencer at tt 0.9 V](timing.png)
 
@@ -147,8 +150,8 @@ words 0 (0000) and 1 (1111).
 ![Read of a 1 at ss 0.9 V -40 C, extracted array and leaves](read_ss.png)
 
 The read waveform is from the read bench at ss 0.9 V -40 C (CI-12, extracted array and leaves). The
-split at SAE is 350 mV there (301 mV at 85 C, the worst) and read access 6.16 ns. The wake read, the
-first access after retention, takes 5.85 ns.
+split at SAE is 350 mV there (301 mV at 85 C, the worst) and read access 6.16 ns (SAE from a
+sg13g2_buf_4, see Timing). The wake read, the first access after retention, takes 5.85 ns.
 
 ## Retention and wake
 
@@ -206,7 +209,7 @@ Binding rows of the specification, worst over their corners (CI-12, pattern rows
 | row | limit | figure (worst) | where | netlist |
 |---|---|---|---|---|
 | patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, with retention intervals | extracted, driven by the sequencer |
-| read access, WL rise to latched Q | <= 8 ns | 6.16 ns | ss 0.9 V -40 C (6.00 ns at 85 C) | extracted |
+| read access, WL rise to latched Q | <= 8 ns | 6.16 ns (SAE from a sg13g2_buf_4; longer from the routed sequencer's sg13g2_buf_1, see Timing) | ss 0.9 V -40 C (6.00 ns at 85 C) | extracted |
 | split at SAE | >= 0 | 301 mV | ss 0.9 V 85 C | extracted |
 | split over the sense-offset sigma (goal) | >= 5 | no figure; 40 from the 199 decided samples | 301 mV over 7.46 mV | extracted |
 | write time, WL/CSL to the node at 90% | <= 4 ns | 1.31 ns | ss 0.9 V | extracted |
@@ -307,9 +310,9 @@ explain, and one sample of the 40 at ss left an undecided strobe (see Results).
 The model (model/revtencell_model.sv) times an access from eleven parameters that the command bench
 `model` measures at each corner: WL rises T_WL after WLE, the read stack starts T_ON after WL 50%,
 the low data line falls at I_EARLY / C_EARLY up to a 50 mV split and at I_READ / C_BL from there
-until V_KNEE, the sense amplifier (timed with the macro's SAE load) returns the word T_SA
-after SAE if the split is at least 50 mV (else X), and a write flips a cell once WL and CSL have
-both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
+until V_KNEE, the sense amplifier (timed with the macro's SAE load, driven by a sg13g2_buf_4)
+returns the word T_SA after SAE if the split is at least 50 mV (else X), and a write flips a cell
+once WL and CSL have both been high for T_WRITE. Column-half-selected cells keep their data. In retention (RET = 1) the
 cells and Q hold, and a sense or a write gives X. After retention an access whose WLE (read) or AE,
 WLE or CSLE (write) rises sooner than the wake time T_WAKE = 3.58 ns after RET falls, or whose
 bitlines had less than T_WAKE of precharge after retention, gives X (model/wake_tb.sv). The same command simulates the extracted macro's
@@ -369,8 +372,9 @@ clocked latch, reset by SAE = 0 in every access.
 
 - The sense amplifier's SAE to Q is 1.76 ns at ss 0.9 V -40 C on its drawing, against the 1.5 ns
   block budget (1.24 ns on the schematic); read access still meets 8 ns (6.16 ns, extracted,
-  CI-12). Near its offset it can leave Q undecided at the end of a slot, which voided one offset
-  sample of 200 in CI-12.
+  CI-12, SAE from a sg13g2_buf_4; longer from the routed sequencer's sg13g2_buf_1, see Timing).
+  Near its offset it can leave Q undecided at the end of a slot, which voided one offset sample of
+  200 in CI-12.
 - Power is 91.5 uW at tt 1.2 V (extracted, CI-12): the specification's 100 uW is met, the
   architecture's 90 uW budget is not. The pulsed CSL that would cut the half-selected cells' share
   of a write is not built.
