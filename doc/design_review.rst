@@ -12,7 +12,7 @@ status. Figures name the run that made them. CI-1, CI-2 and CI-4 are the whole s
 first, second and third releases; CI-6, after the pattern bench's cut (D29), is recorded in the
 README; every row of doc/results.md that CI-4 measured has the same figure in CI-6. CI-10 is the
 whole sign-off run of the fourth release (CI-11, on the landing commit, took 2,922 s), CI-12 that of
-the fifth.
+the fifth; CI-15 is the whole run on commit 7aa0512 (README).
 
 Status words: met (the run was made and holds), open (the run was made and misses, with its figure),
 not built (the part does not exist yet, and signoff/pending lists it).
@@ -129,7 +129,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - high
      - ports clock, reset, request, write and ready; a request is taken only while ready is 1
      - seq_bench (third release)
-     - not built (signoff/pending: sequencer)
+     - met: seq_bench_failures 0 and seq_reset_unknowns 0 (CI-15, RTL in Icarus)
    * - D14
      - The pattern bench's cost was set by a reltol that was never applied; two waves of 20-minute
        pattern runs made CI 2,990 s
@@ -441,7 +441,7 @@ not built (the part does not exist yet, and signoff/pending lists it).
      - assembly moves to the sixth release; the fifth keeps the estimates above the leaves, and only
        leaves are keyed
      - the sixth release's macro LVS
-     - not built (sixth release)
+     - not built (sixth release; signoff/pending: macro_assembly)
    * - D49
      - New configurations need locked limits of their own name
      - high
@@ -457,8 +457,8 @@ not built (the part does not exist yet, and signoff/pending lists it).
        (README, CPU table): pattern +14%, power +12%, model +27%, seq_gates +6%, margin slice and
        offset samples about +30%
      - CPU table (estimate, then measured) and the clean-clone CI record
-     - open: CI-12 took 3,251 s and 400 CPU-minutes with five pattern runs stopped early; about 520
-       CPU-minutes estimated with the fixed pattern deck; nothing was bought back this release
+     - open: CI-12 took 3,251 s and 400 CPU-minutes with five pattern runs stopped early; CI-15,
+       with the fixed pattern deck, 3,995 s and 502 CPU-minutes; nothing was bought back this release
        (signoff/pending: ci_time)
    * - D51
      - Power and sense delay have less room than extraction takes

@@ -72,7 +72,7 @@ capacitance only; colmux with wire resistance in its own configuration). signoff
 the schematic" when any cell in its bench is a schematic one (the kit's buffers, or the bit cells of
 the margin and block benches). The margin and offset rows take 40 fixed-seed mismatch samples at
 each listed corner. Corners: tt 0.9 V 27 C, ss 0.9 V -40 C, ff 1.32 V 85 C, sf 0.9 V -40 C, fs 0.9 V
-85 C. doc/results.md has every row at every corner.
+85 C. doc/results.md has every row at every corner, generated from CI-15 (below).
 
 In CI-12 five of the eleven pattern runs (tt 0.9 V, sf 0.9 V, ss at 0.8, 0.9 and 1.32 V) stopped with
 'timestep too small' at a background cell's floating Y node, so CI-12 ended in SIGNOFF FAIL for
@@ -80,11 +80,15 @@ signoff/revtencell.toml. The pattern deck now keeps the sign-off's reltol (commi
 rows below come from the six runs that CI-12 completed and from those five points rerun with the
 fixed deck (`signoff sim signoff/revtencell.toml pattern --corner` tt, sf and ss, 2026-12-26, nine runs with
 the 0.8 V row at each of those corners; 0 errors and 0 upsets in each, 21 to 24 CPU-minutes a run with
-nine runs on eight cores). The CI after this release's last commit is the first whole run with it.
+nine runs on eight cores). CI-15 (`bash .ci/run` as CI runs it, on a clean clone of commit 7aa0512,
+2026-12-26, whose circuits and benches differ from CI-12's only in the pattern deck's tolerances and a
+rewrite of layout/devices.tcl) ran all eleven pattern points whole: 0 bit errors and 0 upsets in
+each, SIGNOFF PASS for the array, SIGNOFF OPEN for the periphery and the macro with only pending rows
+open, and every row of doc/results.md that CI-12 measured has the same figure in CI-15.
 
 | row | limit | figure (worst) | where | netlist | status |
 |---|---|---|---|---|---|
-| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array and leaves, sequencer through d_cosim | met (six CI-12 runs, five reruns) |
+| patterns, bit errors and half-select upsets | 0 | 0 and 0 | every corner at 0.9 and 1.32 V, two retention intervals in each run | extracted array and leaves, sequencer through d_cosim | met (six CI-12 runs, five reruns; all eleven in CI-15) |
 | read access, WL rise to latched Q | <= 8 ns | 6.16 ns (SAE from a sg13g2_buf_4; longer from the routed sequencer's sg13g2_buf_1, see the datasheet, Timing) | ss 0.9 V -40 C | extracted array and leaves | met |
 | split at SAE | >= 0 | 301 mV | ss 0.9 V 85 C | extracted array and leaves | met |
 | split over the offset sigma (goal) | >= 5 | no figure (40 from the 199 decided samples) | one undecided strobe of 200 at ss | extracted sa | open (pending) |
@@ -119,8 +123,8 @@ script); in the periphery's, layout_sa_inputs_crossed (LVS).
 
 ## CI time
 
-CI wall time: 3,251 s (54 minutes) on 8 cores, 400 CPU-minutes (CI-12, with five pattern runs stopped
-early; see below). Budget: under
+CI wall time: 3,995 s (67 minutes) on 8 cores, 502 CPU-minutes (CI-15, every pattern run whole);
+CI-12 took 3,251 s and 400 CPU-minutes with five pattern runs stopped early (see below). Budget: under
 60 minutes on 8 cores (hard limit 120); aim for a 2-core machine: 200 CPU-minutes; the plan for this
 release: at or under CI-10's 2,900 s and 360 CPU-minutes.
 
@@ -165,8 +169,13 @@ CI-12 took 3,251 s and 400 CPU-minutes, over the plan's 2,900 s and 360 CPU-minu
 its pattern runs stopped early. The pattern deck now runs at the sign-off's reltol (1e-4) with trtol
 14: to 340 ns at tt 0.9 V that took 244 CPU-s against 211 with reltol 3e-4 (+16%), and the nine reruns
 of the stopped points took 21 to 24 CPU-minutes each, so a whole run is
-estimated at about 520 CPU-minutes and 65 to 70 minutes on 8 cores, under the 120-minute limit and
-over the 60-minute aim. Nothing was bought back in this release; signoff/pending: ci_time.
+estimated at about 520 CPU-minutes and 65 to 70 minutes on 8 cores. CI-15 measured 3,995 s and 502
+CPU-minutes, under the 120-minute limit and over the 60-minute aim, the plan's 2,900 s and 360
+CPU-minutes and the 2-core aim of 200 CPU-minutes. Its pattern run folders span 342.6 minutes for
+the eleven runs, but the spans count time spent waiting for a core (all benches' spans sum to 608
+minutes against the 502 CPU-minutes that .ci/run measured), so the table keeps CI-12's column and
+the reruns' 21 to 24 CPU-minutes a pattern run. Nothing was bought back in this release;
+signoff/pending: ci_time.
 
 ## Set up and run
 

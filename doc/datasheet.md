@@ -18,7 +18,10 @@ leaves in SPICE with wire estimates; "schematic" means the xschem cells; "model"
 real-number model; "routed" means the sequencer's routed gate netlist simulated with the kit's
 standard-cell SPICE. CI-12 is the whole sign-off run of this release (`bash .ci/run` on a clean
 clone of commit e87e415, 2026-12-26, see README); its pattern bench stopped at five of its eleven
-points, which were rerun with the fixed deck (README, Results).
+points, which were rerun with the fixed deck (README, Results). CI-15 is the same command, run as CI
+runs it, on a clean clone of commit 7aa0512 (2026-12-26), whose circuits and benches differ from
+CI-12's only in the pattern deck's tolerances and a rewrite of the Magic device library
+(layout/devices.tcl); the sequencer's gate-level figures below are from it.
 
 ## Supply
 
@@ -89,32 +92,34 @@ ready = 1 makes the sequencer's state unknown in RTL simulation.
 
 At 0.9 V the kit gives no standard-cell timing, so the routed sequencer is simulated at gate level
 (bench seq_gates: the routed netlist with the flow's wire capacitance, the kit's cell SPICE and the
-macro's measured input charge) at every corner's own supply. The interface it holds:
+macro's measured input charge) at every corner's own supply. The interface it holds (seq_gates in
+CI-15, routed netlist, extracted leaves):
 
 | figure | value |
 |---|---|
 | input window | req, we, addr and wdata stable from 2.5 ns after a rising edge of clk until 0.1 ns after the next |
-| setup and hold slack in that window | at least 0.949 ns setup (ss) and 0.262 ns hold (ff 1.32 V), against 0.25 ns, each to 5 ps or better |
-| clock to the macro's pins | at most 1.95 ns (ss, 0.48 ns at ff 1.32 V) |
+| setup and hold slack in that window | at least 0.949 ns setup (ss) and 0.263 ns hold (ff 1.32 V), against 0.25 ns, each to 5 ps or better |
+| clock to the macro's pins | at most 2.16 ns (ss, 0.53 ns at ff 1.32 V) |
 | clock to ready and rvalid (10 fF) | at most 2.42 ns (ss, ready) |
-| PCH_N at 90% at the precharge gates before WL at 10% | at least 0.111 ns (ff 1.32 V), 0.58 ns at ss |
+| PCH_N at 90% at the precharge gates before WL at 10% | at least 0.099 ns (ff 1.32 V), 0.54 ns at ss |
 
 Each register's setup requirement is the last offset of data before the clock that it still takes
 within 10% of its clock-to-Q, and its hold requirement the first offset after the clock that no longer
 upsets it: a comb of 40 ps steps, refined inside the boundary to 5 ps or better, so each slack is
-pessimistic by at most its resolution. Setup and hold slack at every corner (seq_gates, routed
-netlist, run of 2026-12-26 on commit 677bb33, `signoff sim signoff/revtencell.toml seq_gates`):
+pessimistic by at most its resolution. Setup and hold slack at every corner (seq_gates in CI-15,
+routed netlist, extracted leaves):
 
 | corner | setup slack (resolution) | hold slack (resolution) |
 |---|---|---|
-| tt 0.9 V 27 C | 1.256 ns (4.4 ps) | 0.756 ns (3.9 ps) |
+| tt 0.9 V 27 C | 1.256 ns (4.4 ps) | 0.755 ns (3.9 ps) |
 | ss 0.9 V -40 C | 0.949 ns (3.2 ps) | 0.985 ns (2.6 ps) |
-| ff 1.32 V 85 C | 1.910 ns (4.3 ps) | 0.262 ns (3.9 ps) |
+| ff 1.32 V 85 C | 1.910 ns (4.3 ps) | 0.263 ns (3.9 ps) |
 | sf 0.9 V -40 C | 1.293 ns (4.8 ps) | 0.805 ns (1.4 ps) |
 | fs 0.9 V 85 C | 1.196 ns (2.9 ps) | 0.745 ns (4.5 ps) |
 
-The hold slack at ff 1.32 V is 12 ps above the 0.25 ns row. The clock-to-pin and PCH_N-to-WL figures
-above are the same in this run.
+The hold slack at ff 1.32 V is 12.5 ps above the 0.25 ns row. On the schematic leaves (run of
+2026-12-26 on commit 677bb33) the clock to the macro's pins was 1.95 ns at ss and PCH_N led WL by
+0.111 ns at ff.
 
 The sequencer is 192 cells of sg13g2_stdcell, placed and routed by the kit's OpenROAD flow in a 140
 by 140 um block (the platform's power ring sets the 100 um core). The flow times it at the kit's
@@ -234,7 +239,8 @@ points, is 735 mV at fs 0.9 V (CI-12) and 712 mV at ss 0.8 V -40 C (rerun). The 
 corner (CI-12, extracted leaves) except SAE to Q, 1.76 ns at ss against 1.5 ns; WLE to WL is 0.53 ns
 at ss against 1 ns.
 
-The figure of every row at every corner is in doc/results.md, generated from CI-12.
+The figure of every row at every corner is in doc/results.md, generated from CI-15; every row that
+CI-12 measured has the same figure there, and CI-15 adds the eleven pattern runs.
 
 ## Energy, leakage and area
 
